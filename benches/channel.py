@@ -1,0 +1,71 @@
+"""Alarm decisions of the analog channel after the bench's own trim search."""
+
+import sys
+
+from diecal import afe, ngspice
+
+WINDOW_NS = 75.0
+SAMPLES = ("early", "middle", "late")
+
+# state, available power at RFIN in dBm (None: RF off), expected alarm
+CASES = [
+    ("rf_off", "0", None, 0),
+    ("ref_above", "0", -9.0, 1),
+    ("ref_below", "0", -21.0, 0),
+    ("att15", "15", -9.0, 0),
+]
+
+
+def control(vdd):
+    text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
+    text += afe.trim_search(vdd)
+    text += 'echo "trim_code = $&trim_code"\n'
+
+    # monitoring: threshold leg on, one window a case
+    text += afe.hold("TH_EN", 1, vdd)
+    for name, state, dbm, _ in CASES:
+        text += afe.hold_state(state, vdd)
+        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        text += 'echo "%s_decision = $&decision"\n' % name
+        for sample in SAMPLES:
+            text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
+    return text
+
+
+def settled_difference(found, name):
+    return afe.settled(*(found["%s_%s" % (name, sample)] for sample in SAMPLES))
+
+
+def wrong_decisions(found):
+    wrong = 0
+    for name, _, _, expected in CASES:
+        decision = found[name + "_decision"]
+        if decision not in (0.0, 1.0):
+            raise ngspice.SimulationError("case %s gave decision %g" % (name, decision))
+        wrong += int(decision) != expected
+    return wrong
+
+
+def main():
+    settings = ngspice.signoff_environment()
+    text = afe.deck("channel decisions", settings, control(settings["vdd"]))
+    output = ngspice.run(text, settings["dir"], "channel")
+    names = ["trim_code"] + ["%s_%s" % (name, suffix) for name, _, _, _ in CASES
+                             for suffix in ("decision",) + SAMPLES]
+    found = ngspice.require(ngspice.figures(output), names)
+    print("trim_code = %d" % found["trim_code"])
+    for name, state, dbm, expected in CASES:
+        power = "RF off" if dbm is None else "%g dBm" % dbm
+        print("case %s: state %s, %s, alarm %d (expected %d), OUTP - OUTN %.2f mV at the decision, "
+              "%.2f mV settled" % (name, state, power, found[name + "_decision"], expected,
+                                   1e3 * found[name + "_late"], 1e3 * settled_difference(found, name)))
+        print("%s_vdiff_mv = %.3f" % (name, 1e3 * found[name + "_late"]))
+    print("wrong_decisions = %d" % wrong_decisions(found))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        print("channel: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+"""Detector output for 0 dBm at the attenuator input, and its responsivity at the trip level."""
+
+import sys
+
+from diecal import afe, ngspice
+
+WINDOW_NS = 75.0
+FULL_DBM = 0.0
+TRIP_DBM = -15.0
+WINDOWS = (("full", FULL_DBM), ("trip", TRIP_DBM))
+
+
+def control(vdd):
+    text = afe.hold_state("0", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
+    text += afe.hold("SEARCH", 0, vdd)
+    text += afe.differential("vdiff_quiet", "64", vdd)
+    text += 'echo "quiet_vdiff = $&vdiff_quiet"\n'
+    for name, dbm in WINDOWS:
+        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        for sample in ("early", "middle", "late"):
+            text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
+    return text
+
+
+def figures_from(found):
+    """Output drop at 0 dBm when the window ends, and the settled drop and responsivity at the trip level.
+
+    At 0 dBm the output swings far enough to leave the single-pole settling that the
+    extrapolation assumes, so the full-power figure is the drop reached in the window,
+    which the settled drop can only exceed.
+    """
+    drop = {"full": 1e3 * (found["quiet_vdiff"] - found["full_late"])}
+    level = afe.settled(found["trip_early"], found["trip_middle"], found["trip_late"])
+    drop["trip"] = 1e3 * (found["quiet_vdiff"] - level)
+    return drop, drop["trip"] / 10 ** (TRIP_DBM / 10)
+
+
+def main():
+    settings = ngspice.signoff_environment()
+    text = afe.deck("detector output", settings, control(settings["vdd"]))
+    output = ngspice.run(text, settings["dir"], "detector")
+    names = ["quiet_vdiff"] + ["%s_%s" % (name, sample) for name, _ in WINDOWS
+                               for sample in ("early", "middle", "late")]
+    found = ngspice.require(ngspice.figures(output), names)
+    drop, responsivity = figures_from(found)
+    print("full-power drop at the end of the %g ns window; trip-level drop extrapolated to its settled value"
+          % WINDOW_NS)
+    print("vdiff_mv = %.3f" % drop["full"])
+    print("trip_level_vdiff_mv = %.3f" % drop["trip"])
+    print("responsivity_mv_per_mw = %.1f" % responsivity)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        print("detector: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,112 @@
+"""Trip power in the reference state, found on transistors and confirmed by the comparator.
+
+The search trims the comparator, and one more decision with SEARCH low places its
+threshold within a quarter step.  Two carrier windows give the settled detector
+outputs on either side of the nominal trip, and the trip is where the settled
+difference reaches that threshold, interpolated in milliwatts because the detector
+is square-law there.  A second run sets the same code and lets the comparator decide
+1 dB below and above that power.
+"""
+
+import math
+import sys
+
+from diecal import afe, ngspice
+
+WINDOW_NS = 75.0
+BRACKET_DBM = (-16.5, -13.5)
+CONFIRM_DB = 1.0
+SAMPLES = ("early", "middle", "late")
+
+
+def monitoring(vdd):
+    return afe.hold("TH_EN", 1, vdd) + afe.hold_state("0", vdd)
+
+
+def search_control(vdd):
+    text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
+    text += afe.trim_search(vdd, refine=True)
+    text += afe.differential("vdiff_below", "trim_code - 1", vdd)
+    text += afe.differential("vdiff_at", "trim_code", vdd)
+    text += afe.differential("vdiff_above", "trim_code + 1", vdd)
+    text += afe.hold_code("trim_code", vdd)
+    for name in ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"):
+        text += 'echo "%s = $&%s"\n' % (name, name)
+    text += monitoring(vdd)
+    for index, dbm in enumerate(BRACKET_DBM):
+        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        for sample in SAMPLES:
+            text += 'echo "window%d_%s = $&diff_%s"\n' % (index, sample, sample)
+    return text
+
+
+def confirm_control(vdd, code, trip_dbm):
+    text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
+    text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
+    text += monitoring(vdd)
+    for name, dbm in (("below", trip_dbm - CONFIRM_DB), ("above", trip_dbm + CONFIRM_DB)):
+        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        text += 'echo "%s_decision = $&decision"\n' % name
+    return text
+
+
+def threshold(found):
+    """OUTP - OUTN at which the comparator turns over, within a quarter step."""
+    code = found["trim_code"]
+    span = min(code + 1, 127) - max(code - 1, 0)
+    step = (found["vdiff_below"] - found["vdiff_above"]) / span
+    if step <= 0:
+        raise ValueError("the trim step is %g V, not positive" % step)
+    half = found["offset_halfsteps"] - 2 * (code - 64)
+    if abs(abs(half) - 0.5) > 1e-6:
+        raise ValueError("refining decision gave %g half steps" % half)
+    # half = +0.5: the comparator stayed low at the final code, so it turns over below it
+    return found["vdiff_at"] - half * step / 2
+
+
+def trip_dbm(found, turnover):
+    """Power at which the settled difference reaches the turnover, interpolated in mW."""
+    levels = [afe.settled(*(found["window%d_%s" % (index, sample)] for sample in SAMPLES))
+              for index in range(len(BRACKET_DBM))]
+    powers = [10 ** (dbm / 10) for dbm in BRACKET_DBM]
+    if not levels[0] > levels[1]:
+        raise ValueError("the detector difference does not fall with power (%g, %g V)" % tuple(levels))
+    milliwatts = powers[0] + (levels[0] - turnover) * (powers[1] - powers[0]) / (levels[0] - levels[1])
+    if milliwatts <= 0:
+        raise ValueError("the interpolated trip is not a positive power")
+    trip = 10 * math.log10(milliwatts)
+    if not BRACKET_DBM[0] - 3 <= trip <= BRACKET_DBM[1] + 3:
+        raise ValueError("the trip at %.2f dBm lies too far outside the windows" % trip)
+    return trip
+
+
+def main():
+    settings = ngspice.signoff_environment()
+    vdd = settings["vdd"]
+    output = ngspice.run(afe.deck("trip, search and windows", settings, search_control(vdd)),
+                         settings["dir"], "trip_search")
+    names = ["trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"]
+    names += ["window%d_%s" % (index, sample) for index in range(len(BRACKET_DBM)) for sample in SAMPLES]
+    found = ngspice.require(ngspice.figures(output), names)
+    turnover = threshold(found)
+    trip = trip_dbm(found, turnover)
+
+    output = ngspice.run(afe.deck("trip, confirmation", settings,
+                                  confirm_control(vdd, int(found["trim_code"]), trip)),
+                         settings["dir"], "trip_confirm")
+    decisions = ngspice.require(ngspice.figures(output), ["below_decision", "above_decision"])
+    print("comparator %d at %.2f dBm and %d at %.2f dBm"
+          % (decisions["below_decision"], trip - CONFIRM_DB, decisions["above_decision"], trip + CONFIRM_DB))
+    if decisions["below_decision"] != 0 or decisions["above_decision"] != 1:
+        raise ngspice.SimulationError("the comparator does not confirm a trip at %.2f dBm" % trip)
+    print("trim_code = %d" % found["trim_code"])
+    print("turnover_mv = %.3f" % (1e3 * turnover))
+    print("trip_ref_dbm = %.3f" % trip)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        print("trip: %s" % error, file=sys.stderr)
+        sys.exit(1)

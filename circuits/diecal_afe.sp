@@ -1,0 +1,32 @@
+* Diecal analog front end: RF path, detector pair, trim DAC, comparator and bias
+.subckt diecal_afe RFIN VREF CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF
++ D0 D1 D2 D3 D4 D5 D6 TH_EN SEARCH EN CMP BIAS_OK VDD VSS
+
+* matching coils, lumped, outside the drawn core
+Xlin RFIN A_IN coil l=240p
+Xlout A_OUT TERM coil l=360p
+
+* attenuator
+Xatten A_IN A_OUT SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF VSS atten
+
+* termination
+XRterm TERM VSS VSS rppd w=8u l=1.27u b=0
+
+* detector and replica
+Xdet TERM OUTP OUTN IDET EN VDD VSS detector
+
+* offset trim and threshold
+Xdac D0 D1 D2 D3 D4 D5 D6 TH_EN SEARCH OUTP OUTN IDAC EN VDD VSS trim_dac
+
+* comparator, INP on the replica side
+Xcmp OUTN OUTP CMP_CLK CMP VDD VSS comparator
+
+* reference currents
+Xbias VREF EN IDET IDAC BIAS_OK VDD VSS bias
+
+* estimated wire loads
+Cw_outp OUTP VSS 5f
+Cw_outn OUTN VSS 5f
+Cw_idet IDET VSS 3f
+Cw_idac IDAC VSS 3f
+.ends diecal_afe

@@ -1,0 +1,1 @@
+"""Measurement, search and model code of the Diecal channel."""

@@ -1,0 +1,236 @@
+"""Bench circuits around the analog front end, and the ngspice control code that drives them.
+
+The channel, trip, offset and detector benches share one testbench: the analog
+blocks with every control line held by a kit inverter, the comparator clock from
+a kit inverter fed through 50 ohm, the RF sample and VREF through 50 ohm.  The
+trim search and the trip search run as loops in ngspice's control language, so a
+sample keeps one mismatch draw for the whole run.
+"""
+
+import math
+import os
+from pathlib import Path
+
+from diecal.states import control_words
+
+ROOT = Path(__file__).resolve().parent.parent
+AFE_FILE = ROOT / "circuits" / "diecal_afe.sp"
+CELL_FILE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+HELD_LINES = (["SER"] + ["REF%d" % i for i in range(4)] + ["ATT%d" % i for i in range(4)] + ["OFF"]
+              + ["D%d" % i for i in range(7)] + ["TH_EN", "SEARCH", "EN"])
+CARRIER_HZ = 24e9
+SOURCE_OHMS = 50.0
+RF_STEP_PS = 3
+VREF_VOLTS = 0.6
+
+
+def source_amplitude(dbm):
+    """Open-circuit peak voltage of a 50 ohm source whose available power is dbm."""
+    if not math.isfinite(dbm):
+        raise ValueError("power %r dBm is not a number" % dbm)
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return math.sqrt(8 * SOURCE_OHMS * watts)
+
+
+def coil_value(instance, path=AFE_FILE):
+    """Inductance of a matching coil instance in the front end, as written there."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            if not words[-1].lower().startswith("l="):
+                raise ValueError("%s in %s has no l= value" % (instance, path))
+            return words[-1][2:]
+    raise ValueError("no coil instance %s in %s" % (instance, path))
+
+
+def testbench(vdd):
+    """Supplies, sources, held control lines, the front end and its loads."""
+    lines = [
+        "* supplies and references",
+        "Vsupply vdd 0 %.4f" % vdd,
+        "Vvref vref_source 0 %.4f" % VREF_VOLTS,
+        "Rvref vref_source vref 50",
+        "",
+        "* RF sample, off until a window sets its amplitude",
+        "Vrf rf_source 0 sin(0 0 %g)" % CARRIER_HZ,
+        "Rrf rf_source rfin 50",
+        "",
+        "* comparator clock: held low until the edge that a run sets",
+        "Vclk clk_source 0 pwl(0 %.4f 1 %.4f)" % (vdd, vdd),
+        "Rclk clk_source clk_drive 50",
+        "Xclk cmp_clk clk_drive vdd 0 sg13g2_inv_1",
+        "",
+        "* held control lines, each from a kit inverter",
+    ]
+    for name in HELD_LINES:
+        lines.append("Vh_%s h_%s 0 %.4f" % (name, name, vdd))
+        lines.append("Xh_%s %s h_%s vdd 0 sg13g2_inv_1" % (name, name, name))
+    ports = "rfin vref cmp_clk " + " ".join(HELD_LINES) + " cmp bias_ok vdd 0"
+    lines += [
+        "",
+        "* front end",
+        "Xafe %s diecal_afe" % ports,
+        "",
+        "* next-stage loads of the logic outputs",
+        "Xload_cmp cmp_load cmp vdd 0 sg13g2_inv_1",
+        "Xload_ok ok_load bias_ok vdd 0 sg13g2_inv_1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, settings, control, options=".options method=gear reltol=1e-4"):
+    """A whole deck: signoff's header and cells, the front end, the testbench and control code."""
+    from diecal.ngspice import include_lines
+    cells = os.path.expandvars(CELL_FILE)
+    return (title + "\n" + include_lines(settings, AFE_FILE, cells) + options + "\n"
+            + testbench(settings["vdd"]) + ".control\n" + prelude() + control + ".endc\n.end\n")
+
+
+def hold(name, level, vdd):
+    """Control line name at logic level 0 or 1 (the inverter turns it over)."""
+    if level not in (0, 1):
+        raise ValueError("level of %s must be 0 or 1, not %r" % (name, level))
+    return "alter vh_%s dc = %.4f\n" % (name.lower(), (1 - level) * vdd)
+
+
+def hold_state(state, vdd, words=None):
+    words = words or control_words()
+    return "".join(hold(name, level, vdd) for name, level in sorted(words[str(state)].items()))
+
+
+def hold_code(variable, vdd):
+    """Control code that puts the trim lines at the integer held in variable."""
+    return ("let rest = %s\n"
+            "let k = 0\n"
+            "while k < 7\n"
+            "  let level = rest - 2*floor(rest/2)\n"
+            "  let rest = floor(rest/2)\n"
+            "  let volts = (1 - level)*%.4f\n"
+            "  alter vh_d$&k dc = $&volts\n"
+            "  let k = k + 1\n"
+            "end\n" % (variable, vdd))
+
+
+def clocked_run(edge_ns, vdd, step_ps, tail_ns=30.0, samples=False):
+    """One transient from the operating point with the comparator fired at edge_ns.
+
+    The output is read tail_ns after the edge.  A 1 mV decision takes 9 ns at tt and
+    16 ns at ss_hot, and a read 3 ns after the edge returned the latch's state from
+    the operating point instead of the decision.
+
+    Leaves decision (1 when the comparator output is high), and the mean detector
+    outputs over the 5 ns before the edge in outp_mean and outn_mean.  With samples,
+    it also leaves OUTP - OUTN averaged over 5 ns ending 40, 20 and 0 ns before the
+    edge in diff_early, diff_middle and diff_late, for extrapolating the settled level.
+    """
+    stop = edge_ns + tail_ns
+    text = ("alter @vclk[pwl] = [ 0 %.4f %gn %.4f %gn 0 ]\n"
+            "tran %gp %gn 0 %gp\n"
+            % (vdd, edge_ns, vdd, edge_ns + 0.05, step_ps, stop, step_ps))
+    text += ("meas tran outp_window avg v(xafe.outp) from=%gn to=%gn\n"
+             "meas tran outn_window avg v(xafe.outn) from=%gn to=%gn\n"
+             "let outp_mean = outp_window\n"
+             "let outn_mean = outn_window\n" % (edge_ns - 5, edge_ns, edge_ns - 5, edge_ns))
+    if samples:
+        for name, before in (("early", 40), ("middle", 20)):
+            span = (edge_ns - before - 5, edge_ns - before)
+            text += ("meas tran outp_window avg v(xafe.outp) from=%gn to=%gn\n"
+                     "meas tran outn_window avg v(xafe.outn) from=%gn to=%gn\n"
+                     "let diff_%s = outp_window - outn_window\n" % (span + span + (name,)))
+        text += "let diff_late = outp_mean - outn_mean\n"
+    text += ("let qfinal = v(cmp)[length(v(cmp))-1]\n"
+             "let decision = 0\n"
+             "if qfinal > %.4f\n"
+             "  let decision = 1\n"
+             "end\n"
+             "destroy all\n" % (vdd / 2))
+    return text
+
+
+def prelude():
+    """Control vectors made in the const plot, so that they outlive each run's plot."""
+    names = ["trim_code", "bit", "trial", "rest", "k", "level", "volts", "decision", "qfinal",
+             "outp_mean", "outn_mean", "offset_halfsteps", "vdiff_64", "vdiff_below", "vdiff_at",
+             "vdiff_above", "vdiff_quiet", "diff_early", "diff_middle", "diff_late", "step", "low_dbm", "high_dbm",
+             "middle_dbm", "amplitude", "vdiff_at"]
+    return ("set num_threads=1\nsave xafe.outp xafe.outn cmp\n"
+            + "".join("let %s = 0\n" % name for name in names))
+
+
+def differential(variable, code_expression, vdd):
+    """Operating point at a trim code, leaving OUTP - OUTN in variable."""
+    return ("let trial = %s\n" % code_expression
+            + "if trial < 0\n  let trial = 0\nend\nif trial > 127\n  let trial = 127\nend\n"
+            + hold_code("trial", vdd)
+            + "op\nlet %s = v(xafe.outp) - v(xafe.outn)\ndestroy all\n" % variable)
+
+
+def rf_window(dbm, window_ns, vdd):
+    """A carrier window from the operating point, ending on a comparator edge.
+
+    The window runs with the trapezoidal rule at a fixed 3 ps step (14 points a
+    carrier period).  Gear's damping read the RF device current 13 % low at that
+    step, and gear under its own step control took 1.2 ps steps and 2.6 times the
+    CPU for a result within 1 % of the trapezoidal one.
+    """
+    amplitude = source_amplitude(dbm) if dbm is not None else 0.0
+    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, CARRIER_HZ)
+    text += "option method=trap trtol=1000\n"
+    step_ps = RF_STEP_PS if dbm is not None else 100
+    text += clocked_run(window_ns, vdd, step_ps, tail_ns=20.0, samples=True)
+    text += "option method=gear trtol=7\n"
+    return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % CARRIER_HZ
+
+
+def settled(early, middle, late):
+    """Settled level of a first-order response from three equally spaced samples.
+
+    For v(t) = final + (start - final) exp(-t / tau) the samples give
+    final = (early late - middle^2) / (early + late - 2 middle).
+    """
+    for value in (early, middle, late):
+        if not math.isfinite(value):
+            raise ValueError("sample %r is not a number" % value)
+    first, second = middle - early, late - middle
+    if abs(first) < 1e-6 and abs(second) < 1e-6:
+        return late
+    if first == 0 or not 0 < second / first < 1:
+        raise ValueError("samples %g, %g, %g do not settle like one pole" % (early, middle, late))
+    return (early * late - middle ** 2) / (early + late - 2 * middle)
+
+
+def trim_search(vdd, edge_ns=20.0, refine=False):
+    """The rounded 7-bit search of the bench, with SEARCH held high.
+
+    A trial bit is kept when the comparator is low, since a set bit sinks from
+    OUTP.  Leaves the code in trim_code.  With refine, one more decision at the
+    final code with SEARCH low tells which half step the offset lies in, and
+    offset_halfsteps holds the offset in half steps, rounded to the nearer quarter.
+    """
+    text = hold("SEARCH", 1, vdd)
+    text += ("let trim_code = 0\n"
+             "let bit = 6\n"
+             "while bit >= 0\n"
+             "  let trial = trim_code + 2^bit\n")
+    text += _indent(hold_code("trial", vdd))
+    text += _indent(clocked_run(edge_ns, vdd, 100))
+    text += ("  if decision < 0.5\n"
+             "    let trim_code = trial\n"
+             "  end\n"
+             "  echo search bit $&bit trial $&trial decision $&decision\n"
+             "  let bit = bit - 1\n"
+             "end\n")
+    text += hold_code("trim_code", vdd)
+    text += hold("SEARCH", 0, vdd)
+    if refine:
+        text += clocked_run(edge_ns, vdd, 100)
+        # low: the offset lies above the final code's level
+        text += ("let offset_halfsteps = 2*(trim_code - 64) - 0.5\n"
+                 "if decision < 0.5\n"
+                 "  let offset_halfsteps = 2*(trim_code - 64) + 0.5\n"
+                 "end\n")
+    return text
+
+
+def _indent(text):
+    return "".join("  " + line + "\n" for line in text.splitlines())

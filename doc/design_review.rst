@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit. Each finding below is a
+failing case worked through the plan, with its severity, the fix and the run that covers it.
+The first review (R1 to R9) came before any design work. The second (S1 to S5) was done by
+reading the plan and the specification, with no simulation, and its cases were then checked
+against the circuits and logic as built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A plain 7-bit search truncates, so the residual has a mean of half a step (0.375 mV)
+       and mean plus 3 sigma reaches 1.63 mV.
+     - high
+     - SEARCH adds one DAC unit on OUTN during the search, so the search rounds.
+     - ``trim_levels`` prints the levels at codes 63 to 65 with SEARCH off and on;
+       ``tests/test_search.py`` and ``tests/test_afe.py`` check a centred residual for
+       offsets of both signs.
+   * - R2
+     - Large gate-bias resistors put kT/C of the gate on each detector input, multiplied
+       by gm·RL, and the residual grows to 1.6 to 3.4 mV.
+     - high
+     - Gate resistors of 2 kOhm from one node decoupled by 3 pF.
+     - ``detector_noise`` prints the differential output noise against the 180 uV budget.
+   * - R3
+     - The bias loop's margin falls from 70 to about 54 degrees at ff_cold, and the cure
+       slows start-up at ss_cold.
+     - medium
+     - Phase margin designed at ff_cold, settle wait of 24 cycles.
+     - ``bias_loop`` at every corner (row ``bias_stability``); ``calibration`` prints the
+       settle time and the start of the search at every corner.
+   * - R4
+     - With EN high during the supply ramp the flops come up at random and DONE with a
+       stray code raises ALARM.
+     - medium
+     - BIAS_OK holds the logic in reset, unused states return to reset.
+     - ``powerdown`` ramps the supply with EN tied high and prints the code and the
+       faults seen before BIAS_OK.
+   * - R5
+     - The RF benches were priced at 8 and 15 minutes, and any logic in them or 150 ns
+       carrier windows pass the run limit.
+     - medium
+     - ``channel`` and ``trip`` hold no logic cells and use 75 ns windows.
+     - One timed tt run of each bench, recorded in the README.
+   * - R6
+     - The off-state function case can't occur after calibration.
+     - medium
+     - Cases are RF off, the reference state at -9 and -21 dBm and the 15 dB state at -9 dBm.
+     - ``channel``, row ``function``, at every corner.
+   * - R7
+     - At 30 dB of isolation a 0 dBm sample moves the trim by 1.6 mV during the search.
+     - medium
+     - Isolation planned at 50 dB with OFF closed.
+     - ``atten_sp`` prints the isolation; the trim error from it waits for the model.
+   * - R8
+     - The level plan used the exponential limit, and at IC 0.2 the tt trip lands near
+       -12.7 dBm.
+     - medium
+     - Detector at W/L 80 (IC near 0.05) with Cc over five times the gate capacitance.
+     - ``trip`` (row ``function_tt``); ``detector`` prints the slope at the trip level.
+   * - R9
+     - The clock still runs into the logic in power-down, 0.7 uA over the stretch row.
+     - low
+     - An sg13g2_lgcp_1 gates the clock while EN is low.
+     - ``powerdown`` at 85 C with the clock running.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A logic that keeps a trial bit when CMP is high runs the search to code 127 from
+       zero offset, yet DONE still rises at cycle 33 and no row sees it.
+     - high
+     - The calibration bench gives its cycle count only when the logic's final code lies
+       within one step of the code that cancels the offset measured in the same run, and
+       ALARM stays low with no RF.
+     - ``calibration`` at every corner.
+   * - S2
+     - On a 1 V/ms supply ramp BIAS_OK rose at a low supply and the search ran with a
+       half-size DAC step, leaving 8 mV of offset.
+     - medium
+     - BIAS_OK also waits for VDD to pass about 1.0 V, by comparing a VDD divider with VREF.
+     - ``bias_start`` ramps the supply slowly and prints the supply at which BIAS_OK rises.
+   * - S3
+     - The bit order of ATT and REF was undefined, so the logic and the attenuator could
+       disagree by up to 7 dB with every row passing.
+     - medium
+     - Bit i of ATT and REF is the 2^i dB section, in one table of control words that
+       the RTL decode, ``atten_sp`` and ``channel`` share.
+     - ``tests/test_states.py``; ``atten_sp`` and ``channel`` read the table.
+   * - S4
+     - The detector pair's offset falls as 1/T while the trim step holds, so a trim made
+       cold is 1.6 mV sigma off when the chip is hot.
+     - medium
+     - A run that holds the code while temperature and supply change, and a datasheet
+       rule for when EN must be cycled.
+     - Not built yet (pending).
+   * - S5
+     - LVL changing near the capturing edge can select 0000 for one cycle and raise a
+       false alarm.
+     - medium
+     - The logic accepts a new LVL only after two equal consecutive samples.
+     - The logic bench, not built yet (pending).

@@ -1,0 +1,165 @@
+// Start-up and monitoring control of the Diecal channel. After EN and BIAS_OK rise and
+// a two-flop synchroniser releases the reset, we hold the attenuator off for a settle wait,
+// then trim the comparator offset by a 7-step successive-approximation search of TRIM from
+// code 64. Once the search is done, the attenuator takes the state given by LVL, the threshold
+// leg is switched in and every comparator decision is registered onto ALARM.
+
+module diecal_ctrl (
+    input  logic       CLK,
+    input  logic       EN,
+    input  logic       BIAS_OK,
+    input  logic [3:0] LVL,
+    input  logic       CMP,
+    output logic [6:0] TRIM,
+    output logic       SEARCH,
+    output logic       TH_EN,
+    output logic       DONE,
+    output logic       ALARM,
+    output logic       CMP_CLK,
+    output logic       SER,
+    output logic [3:0] REF,
+    output logic [3:0] ATT,
+    output logic       OFF,
+    output logic       BIAS_EN
+);
+
+    localparam int WAIT_CYCLES = 24;
+
+    typedef enum logic [1:0] {
+        WAIT    = 2'd0,
+        SAR     = 2'd1,
+        MONITOR = 2'd2
+    } state_t;
+
+    // Every register moves on the falling edge of CLK. A trial code
+    // launched on a falling edge settles on the detector outputs for half a period, the
+    // comparator fires on the rising edge of CMP_CLK, and its latched result is read on the
+    // next falling edge, about 490 ns after the decision.
+
+    // reset synchroniser
+    logic       release_n;
+    logic [1:0] sync;
+
+    assign release_n = EN & BIAS_OK;
+
+    always_ff @(negedge CLK or negedge release_n) begin
+        if (!release_n)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+    end
+
+    // clock gate
+    // The synchroniser keeps the ungated clock, so the reset release does not wait for the gate.
+    // One shared inverter gives the falling-edge clock instead of one inverter in every flip-flop.
+    logic gclk;
+    logic gclk_n;
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gclk),
+        .CLK (CLK),
+        .GATE(EN)
+    );
+
+    sg13g2_inv_4 clock_inverter (
+        .Y(gclk_n),
+        .A(gclk)
+    );
+
+    // sequencer and search
+    state_t     state;
+    logic [4:0] count;
+    logic [6:0] code;
+    logic       alarm;
+
+    always_ff @(posedge gclk_n or negedge sync[1]) begin
+        if (!sync[1]) begin
+            state <= WAIT;
+            count <= '0;
+            code  <= 7'd64;
+            alarm <= 1'b0;
+        end else begin
+            alarm <= 1'b0;
+            case (state)
+                WAIT: begin
+                    if (count == 5'(WAIT_CYCLES - 1)) begin
+                        state <= SAR;
+                        count <= 5'd6;
+                    end else begin
+                        count <= count + 5'd1;
+                    end
+                end
+
+                // A set bit sinks current from OUTP, and CMP high means OUTP is already
+                // below OUTN, so the trial bit is cleared on CMP high and kept on CMP low.
+                SAR: begin
+                    if (CMP)
+                        code[count[2:0]] <= 1'b0;
+                    if (count == 5'd0) begin
+                        state <= MONITOR;
+                    end else begin
+                        code[count[2:0] - 3'd1] <= 1'b1;
+                        count <= count - 5'd1;
+                    end
+                end
+
+                MONITOR: alarm <= CMP;
+
+                default: begin
+                    state <= WAIT;
+                    count <= '0;
+                    code  <= 7'd64;
+                end
+            endcase
+        end
+    end
+
+    // level capture
+    // LVL comes from another clock domain, so a new level is taken only when two consecutive
+    // samples agree. This costs one cycle of latency but stops a word caught mid-change
+    // from selecting a wrong state for a cycle.
+    logic [3:0] level_sample;
+    logic [3:0] level_previous;
+    logic [3:0] level;
+
+    always_ff @(posedge gclk_n or negedge sync[1]) begin
+        if (!sync[1]) begin
+            level_sample   <= '0;
+            level_previous <= '0;
+            level          <= '0;
+        end else begin
+            level_sample   <= LVL;
+            level_previous <= level_sample;
+            if (level_sample == level_previous)
+                level <= level_sample;
+        end
+    end
+
+    // outputs
+    logic monitoring;
+    logic comparator_on;
+
+    assign monitoring    = (state == MONITOR);
+    assign comparator_on = (state == SAR) || monitoring;
+
+    assign TRIM   = code;
+    assign SEARCH = (state == SAR);
+    assign TH_EN  = monitoring;
+    assign DONE   = monitoring;
+    assign ALARM  = alarm;
+
+    // The enable changes just after a falling edge, while gclk is low, so the AND is glitch free.
+    assign CMP_CLK = gclk & comparator_on;
+
+    // attenuator decode, off state outside monitoring
+    assign SER = monitoring;
+    assign REF = monitoring ? ~level : 4'b0000;
+    assign ATT = monitoring ? level : 4'b1111;
+    assign OFF = ~monitoring;
+
+    sg13g2_buf_1 bias_buffer (
+        .X(BIAS_EN),
+        .A(EN)
+    );
+
+endmodule

@@ -1,0 +1,150 @@
+"""The bench's trim search and state holding, run in ngspice on a behavioural front end."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from diecal import afe, ngspice
+
+CASES = Path(__file__).parent / "cases"
+STEP_MV = 0.75
+
+
+def run_search(tmp_path, offset_mv):
+    vdd = 1.2
+    deck = ("search on the behavioural front end\n"
+            '.include "%s"\n' % (CASES / "toy_afe.sp")
+            + ".param toy_offset=%gm\n" % offset_mv
+            + afe.testbench(vdd)
+            + ".control\n" + afe.prelude() + afe.trim_search(vdd, refine=True)
+            + 'echo "trim_code = $&trim_code"\necho "offset_halfsteps = $&offset_halfsteps"\n'
+            + ".endc\n.end\n")
+    found = ngspice.figures(ngspice.run(deck, tmp_path, "search"))
+    return ngspice.require(found, ["trim_code", "offset_halfsteps"])
+
+
+@pytest.mark.parametrize("offset_mv", [10.1, -7.3, 0.2, -0.2, 0.5, -0.5, 30.0])
+def test_search_rounds_to_nearest_code(tmp_path, offset_mv):
+    result = run_search(tmp_path, offset_mv)
+    assert result["trim_code"] == 64 + math.floor(offset_mv / STEP_MV + 0.5)
+    residual = offset_mv - (result["trim_code"] - 64) * STEP_MV
+    assert abs(residual) <= STEP_MV / 2
+    # the refining decision places the offset in the correct half step
+    assert abs(result["offset_halfsteps"] * STEP_MV / 2 - offset_mv) <= STEP_MV / 4 + 1e-9
+
+
+def test_search_saturates_beyond_range(tmp_path):
+    assert run_search(tmp_path, 60.0)["trim_code"] == 127
+    assert run_search(tmp_path, -60.0)["trim_code"] == 0
+
+
+def test_source_amplitude():
+    # 0 dBm available from 50 ohm is 0.632 V peak open circuit
+    assert afe.source_amplitude(0.0) == pytest.approx(0.6325, rel=1e-3)
+    assert afe.source_amplitude(-20.0) == pytest.approx(0.06325, rel=1e-3)
+    with pytest.raises(ValueError):
+        afe.source_amplitude(float("nan"))
+
+
+def test_hold_inverts_through_kit_inverter():
+    assert afe.hold("SER", 1, 1.2).strip() == "alter vh_ser dc = 0.0000"
+    assert afe.hold("SER", 0, 1.2).strip() == "alter vh_ser dc = 1.2000"
+    with pytest.raises(ValueError):
+        afe.hold("SER", 2, 1.2)
+
+
+def toy_deck(control, offset_mv=0.0):
+    vdd = 1.2
+    return ("bench code on the behavioural front end\n"
+            '.include "%s"\n' % (CASES / "toy_afe.sp")
+            + ".param toy_offset=%gm\n" % offset_mv
+            + afe.testbench(vdd) + ".control\n" + afe.prelude() + control + ".endc\n.end\n")
+
+
+def test_trip_found_and_confirmed_on_known_trip(tmp_path):
+    import benches.trip as trip
+    output = ngspice.run(toy_deck(trip.search_control(1.2), offset_mv=3.3), tmp_path, "search")
+    found = ngspice.figures(output)
+    turnover = trip.threshold(found)
+    # the toy comparator turns over where OUTP equals OUTN
+    assert abs(turnover) <= 0.75e-3 / 4 + 1e-6
+    trip_dbm = trip.trip_dbm(found, turnover)
+    assert trip_dbm == pytest.approx(-15.0, abs=0.05)
+    output = ngspice.run(toy_deck(trip.confirm_control(1.2, int(found["trim_code"]), trip_dbm),
+                                  offset_mv=3.3), tmp_path, "confirm")
+    found = ngspice.figures(output)
+    assert found["below_decision"] == 0 and found["above_decision"] == 1
+
+
+def test_trip_interpolation_rejects_a_rising_difference():
+    import benches.trip as trip
+    found = {"window0_early": 0.010, "window0_middle": 0.010, "window0_late": 0.010,
+             "window1_early": 0.020, "window1_middle": 0.020, "window1_late": 0.020}
+    with pytest.raises(ValueError):
+        trip.trip_dbm(found, 0.0)
+
+
+def test_settled_level_of_one_pole():
+    for start, final in ((0.0, 0.02), (0.05, -0.01)):
+        levels = [final + (start - final) * math.exp(-t / 30.0) for t in (35, 55, 75)]
+        assert afe.settled(*levels) == pytest.approx(final, abs=1e-9)
+    assert afe.settled(0.01, 0.01, 0.01) == 0.01
+    with pytest.raises(ValueError):
+        afe.settled(0.0, 0.02, 0.01)
+    with pytest.raises(ValueError):
+        afe.settled(0.0, float("nan"), 0.01)
+
+
+def test_channel_cases_on_known_trip(tmp_path):
+    import benches.channel as channel
+    output = ngspice.run(toy_deck(channel.control(1.2), offset_mv=-4.1), tmp_path, "channel")
+    found = ngspice.figures(output)
+    assert channel.wrong_decisions(found) == 0
+    assert found["ref_above_decision"] == 1 and found["att15_decision"] == 0
+    # a wrong expectation is counted
+    found["ref_below_decision"] = 1.0
+    assert channel.wrong_decisions(found) == 1
+
+
+def test_detector_drop_and_responsivity(tmp_path):
+    import benches.detector as detector
+    output = ngspice.run(toy_deck(detector.control(1.2)), tmp_path, "detector")
+    drop, responsivity = detector.figures_from(ngspice.figures(output))
+    # toy: drop = alpha * A^2 / 2 with A^2 = 8 * 50 * P
+    assert drop["full"] == pytest.approx(3.1623 * 8 * 50 * 1e-3 / 2 * 1e3, rel=0.02)
+    assert responsivity == pytest.approx(3.1623 * 8 * 50 / 2, rel=0.02)
+
+
+def test_other_temperature_end():
+    import benches.offset as offset
+    assert offset.other_temperature(-40) == 85
+    assert offset.other_temperature(85) == -40
+    assert offset.other_temperature(27) == -40
+
+
+def test_offset_from_known_levels():
+    import benches.offset as offset
+    step = 0.75e-3
+    result = {"trim_code": 70, "offset_halfsteps": 12.5, "vdiff_64": 0.0,
+              "vdiff_below": -5 * step, "vdiff_at": -6 * step, "vdiff_above": -7 * step}
+    offset_mv, step_mv = offset.offset_from(result)
+    assert step_mv == pytest.approx(0.75)
+    assert offset_mv == pytest.approx(6 * 0.75 + 0.1875)
+    result["offset_halfsteps"] = 11.5
+    assert offset.offset_from(result)[0] == pytest.approx(6 * 0.75 - 0.1875)
+    # a falling level order means a swapped trim sign
+    result["vdiff_below"], result["vdiff_above"] = result["vdiff_above"], result["vdiff_below"]
+    with pytest.raises(ngspice.SimulationError):
+        offset.offset_from(result)
+
+
+def test_coil_value_read_from_front_end(tmp_path):
+    assert afe.coil_value("Xlin") != afe.coil_value("Xlout")
+    netlist = tmp_path / "afe.sp"
+    netlist.write_text("Xlin a b coil l=240p\nXlout c d coil\n")
+    assert afe.coil_value("Xlin", netlist) == "240p"
+    with pytest.raises(ValueError):
+        afe.coil_value("Xlout", netlist)
+    with pytest.raises(ValueError):
+        afe.coil_value("Xother", netlist)

@@ -1,0 +1,94 @@
+# Design notes
+
+Each entry is a failure met while designing Diecal, with its cause and the fix. Figures name the run that showed them.
+
+## Attenuator
+
+**The planned arm values could not be met with real switches.** The ideal section values of the
+plan with 60 to 100 um switches gave about 11 dB of insertion loss. Each switch terminal carries
+about 0.27 fF of junction per um and Ron·W is about 660 Ohm·um at tt, while the Lin, C, Lout
+match absorbs only about 130 fF. The switches were cut to 40 um or less, every section got a
+bypass, and the steps were fitted again (`atten_sp` at tt, schematic).
+
+**Kit resistors setting the steps gave too much error.** With MOS kept under 30 % of every arm,
+the best fit under 7 dB of loss still had 0.75 to 1.3 dB of RMS error. The series switch now sets
+the T steps, as the transistor replaces the series resistor of the switching T-attenuator in
+"Millimeter-Wave Concurrent Dual-Band SiGe BiCMOS RFIC Phased-Array Transmitter and Components"
+(Bae, 2017), Section 4.2.3. The Pi shunt arms are mostly switch. The price is a wider step spread
+over corners (the 1 dB step runs from 0.84 to 1.30 dB), while state 15 stays within 0.07 dB.
+
+**The gate resistors cost 0.46 dB.** The plate capacitance of the 46 um rppd gate feed lets the
+gates follow about half the RF. The switches were characterised again with their gate feed and
+the loss was absorbed. The resistor can't be shortened, because it would fall below 20 kOhm at
+the bcs corner.
+
+**rsil drifted at ss_cold.** With rsil in the Pi 8 dB series arm the ss_cold RMS error was
+0.47 dB, since rsil falls 21 % at -40 C while the MOS resistance rises. That arm and every shunt
+arm use rppd now, and ss_cold reads 0.28 dB.
+
+**A short rsil crashed ngspice.** A 0.5 um wide rsil asked for 11 Ohm came out with a negative
+length, because its end resistance alone is 18 Ohm, and ngspice stopped with a segmentation fault
+and an empty log. Resistors are now sized with a length of at least twice their width.
+
+**Insertion loss stays over the stretch row.** The reference state passes four bypass switches
+of about 25 Ohm each, so the loss is 6.5 dB at tt against the 6 dB stretch row and the plan's
+4 dB. The detector gain was raised to place the trip (below).
+
+## Detector, trim DAC and bias
+
+**The detector pair carried twice its current.** At L = 0.5 um the pair's drains sat 0.8 V above
+the reference diode's and DIBL doubled the current (outputs dropped 239 mV instead of 124 mV).
+Cascodes biased from a stacked reference diode now hold the pair's VDS at the reference VGS.
+
+**The DAC step came out at 0.50 mV.** DIBL moved the 8 um long unit by 25 % between the diode's
+0.25 V and the sinks' 0.8 V of VDS, and the bit 6 switch had a different VGS from the others. A
+cascode diode on IDAC, switch gates driven from the IDAC node and switch fingers scaled to each
+bit fixed it (`trim_levels` at tt: 0.760 mV).
+
+**A third of a unit can't be drawn as a longer device.** A device three times as long carried 0.76
+of a unit, not a third. The threshold leg is 53 whole units instead of 53 1/3 (19.9 mV).
+
+**The bias loop had 42 degrees of margin at ff_cold.** The compensation capacitor went from 1.35
+to 2.4 pF with 5 kOhm in series for a zero near 13 MHz (`bias_loop` at ff_cold: 64 degrees), and
+the settle at ss_cold is 5.2 us.
+
+**The tt trip landed at -12.9 dBm.** With 6.5 dB of attenuator loss and the planned ID·RL of
+100 mV, the 20 mV threshold needed -12.9 dBm at RFIN, outside -17 to -13 dBm. Each side now
+carries 5 uA into 30 kOhm (ID·RL of 150 mV), Cc went from 0.3 to 1 pF so the gate keeps 97 % of
+the swing, and the DAC unit was scaled to 12.5 nA so the step stays 0.75 mV and the threshold
+20 mV on the larger load. The differential output noise rose from 173 to 202 uV, over the plan's
+180 uV budget (`detector_noise` at tt), while its input-referred value fell.
+
+## Comparator and logic
+
+**The comparator showed hysteresis.** A +1 mV decision after a -5 mV one came out wrong, because
+a NAND latch loaded the two StrongARM outputs differently in its two states. Equal inverters
+between those outputs and a NOR latch removed it.
+
+**The first comparator estimated 459 uV of noise.** Small drain capacitors and a short tail gave
+only 0.6 ns of integration. A 16/1 um pair in 8 fingers and 600 fF on each drain give 212 uV at
+tt and 281 uV at ss_hot (`comp_noise`, an estimate from .noise).
+
+**The balanced latch is no bias point for .noise.** With CLK at VDD the DC solution has the input
+pair in triode with a gain of 0.0075. The bench searches for the clock level that puts the drains
+150 mV below VDD, which holds the pair saturated with the precharge devices as its load.
+
+**The synchroniser on the rising edge made DONE land at cycle 32 or 33.** It depended on when the
+reset was released, so the synchroniser runs on the falling edge like the rest of the logic.
+
+## Benches
+
+**ngspice's control language has traps.** A `>` inside `let` is an output redirect, so comparisons
+use `gt`; a vector made with `let` after an analysis lives in that analysis's plot and is lost with
+it, so the benches make their loop variables first, in the constant plot; parameters such as
+`{vdd}` are not seen by control code, so the decks read a source that carries the supply.
+
+**The calibration run stopped with "timestep too small" at clock edges.** With a 50 ns maximum
+step the simulator stepped over the logic's quiet periods and then failed at an edge, at a
+different node each time. `rshunt=1e12` and a 20 ns print step let the whole run finish.
+
+**A 75 ns carrier window took over 12 minutes.** Gear under its own step control took 1.2 ps steps
+at reltol=1e-4. The windows run with the trapezoidal rule at a fixed 3 ps step, within 1 % of the
+small-step result for the RF device's mean current, where gear at 3 ps read 13 % low. Since a
+window is about 2.5 output time constants, the benches extrapolate the settled detector output
+from three samples in the window, and the comparator decisions stay those of the 75 ns window.
