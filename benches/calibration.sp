@@ -2,7 +2,7 @@ Diecal calibration from a supply ramp
 .include "$ROOT/circuits/diecal_afe.sp"
 .include "$ROOT/circuits/diecal_channel.sp"
 .include "$ROOT/build/rtl/diecal_ctrl.spice"
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl4=100
 
 * supply ramp, then enable
 Vsupply vdd 0 pwl(0 0 5u {vdd})
@@ -29,6 +29,16 @@ Rlvl0 lvl_source lvl0 50
 Rlvl1 lvl_source lvl1 50
 Rlvl2 lvl_source lvl2 50
 Rlvl3 lvl_source lvl3 50
+
+* pad and wire capacitance of the bench's 50 ohm sources
+Cpad_en en 0 50f
+Cpad_clk clk 0 50f
+Cpad_vref vref 0 50f
+Cpad_lvl0 lvl0 0 50f
+Cpad_lvl1 lvl1 0 50f
+Cpad_lvl2 lvl2 0 50f
+Cpad_lvl3 lvl3 0 50f
+Cpad_rfin rfin 0 50f
 
 Xchan rfin vref clk en lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
 

@@ -1,8 +1,9 @@
 """Offset before trim, found by the bench's own rounded search on one mismatch sample.
 
-After the search at the run's temperature the bench moves to the other end of the
-temperature range and finds the offset again, so the drift of a trim held across
-that change is printed beside the offset.
+In the runs at the low end of the supply range, after the search the bench moves
+to the other end of both ranges and finds the offset again, so the drift of a trim
+held across that change is printed beside the offset.  Those runs start at both
+ends of the temperature range, so both directions of the change are covered.
 """
 
 import sys
@@ -11,6 +12,7 @@ from diecal import afe, ngspice
 
 LEVELS = ("trim_code", "offset_halfsteps", "vdiff_64", "vdiff_below", "vdiff_at", "vdiff_above")
 TEMPERATURES = (-40.0, 85.0)
+SUPPLIES = (1.08, 1.32)
 
 
 def measurement(vdd, prefix):
@@ -32,11 +34,22 @@ def other_temperature(temperature):
     return max(TEMPERATURES, key=lambda end: abs(end - temperature))
 
 
+def other_supply(vdd):
+    """The far end of the supply range from the run's own supply."""
+    return max(SUPPLIES, key=lambda end: abs(end - vdd))
+
+
+def moves(vdd):
+    return vdd < (SUPPLIES[0] + SUPPLIES[1]) / 2
+
+
 def control(vdd, temperature):
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += measurement(vdd, "")
-    text += "option temp=%g\n" % other_temperature(temperature)
-    text += measurement(vdd, "moved_")
+    if moves(vdd):
+        text += "option temp=%g\n" % other_temperature(temperature)
+        text += "alter vsupply dc = %g\n" % other_supply(vdd)
+        text += measurement(vdd, "moved_")
     return text
 
 
@@ -56,22 +69,24 @@ def offset_from(result, prefix=""):
 
 def main():
     settings = ngspice.signoff_environment()
-    text = afe.deck("offset search", settings, control(settings["vdd"], settings["temp"]))
-    output = ngspice.run(text, settings["dir"], "offset")
-    names = list(LEVELS) + ["moved_" + name for name in LEVELS]
-    result = ngspice.require(ngspice.figures(output), names)
+    vdd, temperature = settings["vdd"], settings["temp"]
+    output = ngspice.run(afe.deck("offset search", settings, control(vdd, temperature)),
+                         settings["dir"], "offset")
+    prefixes = ["", "moved_"] if moves(vdd) else [""]
+    result = ngspice.require(ngspice.figures(output), [prefix + name for prefix in prefixes for name in LEVELS])
     offset_mv, step_mv = offset_from(result)
-    moved_mv, _ = offset_from(result, "moved_")
-    for prefix in ("", "moved_"):
+    for prefix in prefixes:
         if result[prefix + "trim_code"] in (0, 127):
             print("note: the search saturated at code %d, so the offset is past the trim range"
                   % result[prefix + "trim_code"])
-    print("offset at %g C, then at %g C with the same supply"
-          % (settings["temp"], other_temperature(settings["temp"])))
     print("trim_code = %d" % result["trim_code"])
     print("step_mv = %.4f" % step_mv)
     print("offset_mv = %.4f" % offset_mv)
-    print("drift_mv = %.4f" % (moved_mv - offset_mv))
+    if moves(vdd):
+        moved_mv, _ = offset_from(result, "moved_")
+        print("offset at %g C and %g V, then at %g C and %g V with the code held"
+              % (temperature, vdd, other_temperature(temperature), other_supply(vdd)))
+        print("drift_mv = %.4f" % (moved_mv - offset_mv))
 
 
 if __name__ == "__main__":

@@ -32,7 +32,9 @@ First review
        by gm·RL, and the residual grows to 1.6 to 3.4 mV.
      - high
      - Gate resistors of 2 kOhm from one node decoupled by 3 pF.
-     - ``detector_noise`` prints the differential output noise against the 180 uV budget.
+     - ``detector_noise`` prints the differential output noise. It reads 202 uV at tt,
+       over the 180 uV budget, because the detector gain was raised by 1.5 times to place
+       the trip; referred to the input the noise fell.
    * - R3
      - The bias loop's margin falls from 70 to about 54 degrees at ff_cold, and the cure
        slows start-up at ss_cold.
@@ -92,8 +94,11 @@ Second review
        zero offset, yet DONE still rises at cycle 33 and no row sees it.
      - high
      - The calibration bench gives its cycle count only when the logic's final code lies
-       within one step of the code that cancels the offset measured in the same run, and
-       ALARM stays low with no RF.
+       within one step of the code that cancels the offset measured in the same run (the
+       detector outputs at code 64 and a replica comparator's offset found by bisection),
+       and ALARM stays low with no RF. A wrong keep rule runs to code 0 or 127 and leaves
+       the row unmeasured. The runs are nominal, so the offset is a fraction of a step;
+       a run with a mismatch seed of several steps was not added, to hold the CI time.
      - ``calibration`` at every corner.
    * - S2
      - On a 1 V/ms supply ramp BIAS_OK rose at a low supply and the search ran with a
@@ -112,12 +117,14 @@ Second review
      - The detector pair's offset falls as 1/T while the trim step holds, so a trim made
        cold is 1.6 mV sigma off when the chip is hot.
      - medium
-     - A run that holds the code while temperature and supply change, and a datasheet
-       rule for when EN must be cycled.
-     - Not built yet (pending).
+     - The offset bench holds each sample's trim while temperature and supply move to the
+       far ends of their ranges and prints the drift, and the datasheet says when EN must
+       be cycled.
+     - ``offset`` (``drift_mv`` beside ``offset_mv``, 30 samples at each end of the ranges).
    * - S5
      - LVL changing near the capturing edge can select 0000 for one cycle and raise a
        false alarm.
      - medium
-     - The logic accepts a new LVL only after two equal consecutive samples.
-     - The logic bench, not built yet (pending).
+     - The logic accepts a new LVL only after two equal consecutive samples, one cycle of
+       extra latency, stated in the datasheet.
+     - The logic bench, not built yet (listed in ``signoff/pending``).

@@ -116,11 +116,13 @@ def test_detector_drop_and_responsivity(tmp_path):
     assert responsivity == pytest.approx(3.1623 * 8 * 50 / 2, rel=0.02)
 
 
-def test_other_temperature_end():
+def test_other_end_of_each_range():
     import benches.offset as offset
     assert offset.other_temperature(-40) == 85
     assert offset.other_temperature(85) == -40
     assert offset.other_temperature(27) == -40
+    assert offset.other_supply(1.08) == 1.32
+    assert offset.other_supply(1.32) == 1.08
 
 
 def test_offset_from_known_levels():
