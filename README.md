@@ -26,7 +26,53 @@ CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) �
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, in the run of `.ci/run` on a clean clone of commit
+7570d07 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and
+ff_cold unless a row names fewer). No block is drawn yet, so no figure comes from an extracted
+layout, and the model is not built yet. `signoff/pending` lists every row not yet met.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| RMS amplitude error, 16 states, 22 to 26 GHz | at most 0.6 dB | 0.41 dB | ss_hot |
+| Isolation, off state, 24 GHz | at least 30 dB | 88.4 dB | ss_cold |
+| Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 8.4 dB, missed (5.4 at ff_cold, 6.5 at tt) | ss_hot |
+| Detector output, 0 dBm, reference state | at least 20 mV | 270 mV | ss_hot |
+| Comparator noise, input-referred (estimate from .noise) | at most 300 uV | 281 uV | ss_hot |
+| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -15.8 to 18.3 mV | tt, -40 C, 1.32 V |
+| Offset after trim with noise (model) | within +/-1.5 mV | not built | |
+| Calibration time | at most 40 cycles | CALIBRATION_RESULT | |
+| Wrong alarm decisions, four cases | 0 | 0 | every corner |
+| Trip power, reference state | -17 to -13 dBm | -14.73 dBm | tt |
+| Supply power while monitoring | at most 30 uW | POWER_RESULT | tt |
+| Power-down current at 85 C (stretch) | at most 500 nA | POWERDOWN_RESULT | |
+| Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
+| Model against transistors, trip | at most 0.5 dB | not built | tt |
+| Logic bench, reset test, flow | | not built | |
+
+## Bench run times
+
+Each bench was timed once at the tt corner with `signoff sim signoff/diecal.toml BENCH --corner tt`
+on this machine, one ngspice thread a run. The figures are CPU minutes of that run and set the
+bench's `minutes` in `signoff/diecal.toml` with margin for the slow corners.
+
+| Bench | CPU minutes at tt | Plan |
+|---|---|---|
+| atten_sp | 0.1 | 0.5 |
+| detector | 9.6 | 3 |
+| comp_noise | 0.2 | 0.5 |
+| offset | 0.7 a sample, 1.6 with the drift run | 0.5 a sample |
+| calibration | CALIBRATION_TIME | 15 |
+| channel | 14.6 | 20 |
+| trip | 18.9 | 20 |
+| bias_loop | 0.1 | 0.5 |
+| powerdown | 5 to 7 a run | 3 |
+| trim_levels, bias_start, comparator_tran | under 1 each | |
+| detector_noise | 4.3 | |
+
+The carrier windows set most of this. With about 280 PSP devices, a 75 ns window at 24 GHz
+takes 4 to 5 minutes at a fixed 3 ps step, so `detector` (two windows), `channel` (three) and
+`trip` (four, in two runs) cost what they do. A whole sign-off run took 47 minutes of wall time
+on eight cores.
 
 ## Using it
 

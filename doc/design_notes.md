@@ -83,9 +83,23 @@ use `gt`; a vector made with `let` after an analysis lives in that analysis's pl
 it, so the benches make their loop variables first, in the constant plot; parameters such as
 `{vdd}` are not seen by control code, so the decks read a source that carries the supply.
 
-**The calibration run stopped with "timestep too small" at clock edges.** With a 50 ns maximum
-step the simulator stepped over the logic's quiet periods and then failed at an edge, at a
-different node each time. `rshunt=1e12` and a 20 ns print step let the whole run finish.
+**The whole-circuit runs stopped with "timestep too small".** The calibration and power-down
+benches (analog blocks with the logic's 1,600 transistors) failed at a different time and node
+from run to run (1.2 to 34.5 us, at `en`, `lvl0`, `clk`, `vref`, `rfin` or the attenuator output),
+mostly within a nanosecond of a logic clock edge and always at a node fed through 50 Ohm or a
+coil that sits near 0 V. Maximum steps of 50, 10 and 5 ns, more iterations per time point
+(`itl4=100`), `rshunt`, `gmin`, KLU, the trapezoidal rule, 50 fF pads on the bench inputs and a
+sine clock squared by kit inverters each failed somewhere. A failure at 1.40 us on the ff_cold
+supply ramp repeated exactly, and it passed once the absolute current tolerance was loosened
+from 1 pA to 10 pA (`abstol=1e-11`, with `vntol=1e-5` and `chgtol=1e-16`). We think Newton could
+not meet 1 pA at nodes whose currents are leakage-sized, since a looser `vntol` alone did not
+help. Both benches now run with these tolerances, which stay far below the 12.5 nA trim unit and
+the 10 uV that a 0.75 mV step needs.
+
+**Comparator decisions were read too early.** A read 3 ns after the clock edge returned the SR
+latch's state from the operating point, because a 1 mV decision takes 9 ns at tt and 16 ns at
+ss_hot, and an 18 mV input came out as an alarm. The benches now read 30 ns after the edge in the
+search and 20 ns after it in carrier windows.
 
 **A 75 ns carrier window took over 12 minutes.** Gear under its own step control took 1.2 ps steps
 at reltol=1e-4. The windows run with the trapezoidal rule at a fixed 3 ps step, within 1 % of the
