@@ -76,7 +76,7 @@ ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C).
 | BIAS_OK supply threshold, 1 V/ms ramp | 1.005 V | 1.003 to 1.006 V | |
 | Wrong alarm decisions, four function cases | 0 | 0 | 0 |
 
-The trip moves with the detector's responsivity over the corners, about +2.5 dB at ss_hot and
+The trip moves with the detector's responsivity over the corners, about +2.9 dB at ss_hot and
 -2.5 dB at ff_cold from the tt trip, which is the drift that the model is to report.
 
 ## Application notes
@@ -108,3 +108,11 @@ The trim's own residual uses about 0.4 mV of the 1.5 mV allowed after trim, whic
 that after about 18 C. EN must therefore be cycled (low for at least one clock cycle, then high)
 whenever the die temperature has moved by more than 15 C since the last enable. The full search
 takes 33 cycles (33 us at 1 MHz), during which ALARM is held low.
+
+## Curves
+
+The plots are drawn by `doc/plots.py` from the clean-clone run of commit 7570d07.
+
+![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
+
+![Offset before trim over 30 mismatch samples at each end of the temperature and supply ranges](plots/offset_pretrim.png)
