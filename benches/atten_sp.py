@@ -1,13 +1,9 @@
 """Attenuator S-parameters in all 17 states, from RFIN to the termination node."""
 
-import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from diecal import afe, ngspice, sparams  # noqa: E402
-from diecal.states import LINES, STATES, control_words  # noqa: E402
+from diecal import afe, ngspice, sparams
+from diecal.states import LINES, STATES, control_words
 
 # matching coils, as the front end has them
 LIN = afe.coil_value("Xlin")
@@ -94,8 +90,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, OSError, ValueError, KeyError) as error:
-        print("atten_sp failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("atten_sp", main)

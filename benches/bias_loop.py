@@ -1,6 +1,5 @@
 """Phase margin and unity-gain frequency of the bias reference loop."""
 
-import sys
 from pathlib import Path
 
 from diecal import loopgain, ngspice
@@ -64,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError, OSError) as error:
-        print("bias_loop failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("bias_loop", main)

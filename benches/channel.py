@@ -1,7 +1,5 @@
 """Alarm decisions of the analog channel after the bench's own trim search."""
 
-import sys
-
 from diecal import afe, ngspice
 
 WINDOW_NS = 75.0
@@ -64,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, OSError, ValueError) as error:
-        print("channel: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("channel", main)

@@ -1,7 +1,5 @@
 """Detector output for 0 dBm at the attenuator input, and its responsivity at the trip level."""
 
-import sys
-
 from diecal import afe, ngspice
 
 WINDOW_NS = 75.0
@@ -51,8 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, OSError, ValueError) as error:
-        print("detector: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("detector", main)

@@ -6,8 +6,6 @@ held across that change is printed beside the offset.  Those runs start at both
 ends of the temperature range, so both directions of the change are covered.
 """
 
-import sys
-
 from diecal import afe, ngspice
 
 LEVELS = ("trim_code", "offset_halfsteps", "vdiff_64", "vdiff_below", "vdiff_at", "vdiff_above")
@@ -90,8 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, OSError) as error:
-        print("offset: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("offset", main)

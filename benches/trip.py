@@ -9,7 +9,6 @@ is square-law there.  A second run sets the same code and lets the comparator de
 """
 
 import math
-import sys
 
 from diecal import afe, ngspice
 
@@ -105,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, OSError, ValueError) as error:
-        print("trip: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    ngspice.bench("trip", main)

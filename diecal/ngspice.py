@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -80,3 +81,12 @@ def require(found, names):
             raise SimulationError("the simulation printed %s = %s" % (name, found[name]))
         values[name] = found[name]
     return values
+
+
+def bench(name, main):
+    """Runs a command bench, turning any failure into one message and exit status 1."""
+    try:
+        main()
+    except (SimulationError, OSError, ValueError, KeyError) as error:
+        print("%s: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)
