@@ -2,7 +2,7 @@ Diecal power-down current and the supply ramp with EN tied high
 .include "$ROOT/circuits/diecal_afe.sp"
 .include "$ROOT/circuits/diecal_channel.sp"
 .include "$ROOT/build/rtl/diecal_ctrl.spice"
-.options method=gear reltol=1e-4 itl4=100 vntol=1e-5 abstol=1e-11 chgtol=1e-16
+.options method=gear reltol=1e-4 rshunt=1e12 itl4=100
 
 * supply, ramped in the second run
 Vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
@@ -21,13 +21,9 @@ Rvref vref_source vref 50
 * RF port terminated
 Rrf rfin 0 50
 
-* 1 MHz clock running: a sine reference through 50 ohm, squared by two kit inverters
-* A pulse source's corners are breakpoints, and the runs stopped with "timestep too small"
-* within a nanosecond of them; a sine has none and the inverters still give real edges.
-Vclk clk_source 0 sin({vdd/2} {vdd/2} 1meg 0 0 -90)
-Rclk clk_source clk_sine 50
-Xclk_square clk_bar clk_sine vdd 0 sg13g2_inv_1
-Xclk_drive clk clk_bar vdd 0 sg13g2_inv_1
+* 1 MHz clock running through 50 ohm, 2 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clk_source clk 50
 
 * level 0
 Vlvl lvl_source 0 0
@@ -38,7 +34,7 @@ Rlvl3 lvl_source lvl3 50
 
 * pad and wire capacitance of the bench's 50 ohm sources
 Cpad_en en 0 50f
-Cpad_clk clk_sine 0 50f
+Cpad_clk clk 0 50f
 Cpad_vref vref 0 50f
 Cpad_lvl0 lvl0 0 50f
 Cpad_lvl1 lvl1 0 50f

@@ -40,11 +40,11 @@ layout, and the model is not built yet. `signoff/pending` lists every row not ye
 | Comparator noise, input-referred (estimate from .noise) | at most 300 uV | 281 uV | ss_hot |
 | Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -15.8 to 18.3 mV | tt, -40 C, 1.32 V |
 | Offset after trim with noise (model) | within +/-1.5 mV | not built | |
-| Calibration time | at most 40 cycles | CALIBRATION_RESULT | |
+| Calibration time | at most 40 cycles | not measured: the run stops with "timestep too small" (pending) | every corner |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
 | Trip power, reference state | -17 to -13 dBm | -14.73 dBm | tt |
-| Supply power while monitoring | at most 30 uW | POWER_RESULT | tt |
-| Power-down current at 85 C (stretch) | at most 500 nA | POWERDOWN_RESULT | |
+| Supply power while monitoring | at most 30 uW | not measured, as above (pending) | tt |
+| Power-down current at 85 C (stretch) | at most 500 nA | 2,243 nA at ff_cold, missed; 543 nA at tt before that run's ramp part stopped, and the slow corners stop as above | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
 | Model against transistors, trip | at most 0.5 dB | not built | tt |
 | Logic bench, reset test, flow | | not built | |
@@ -61,7 +61,7 @@ bench's `minutes` in `signoff/diecal.toml` with margin for the slow corners.
 | detector | 9.6 | 3 |
 | comp_noise | 0.2 | 0.5 |
 | offset | 0.7 a sample, 1.6 with the drift run | 0.5 a sample |
-| calibration | CALIBRATION_TIME | 15 |
+| calibration | 17 until it stopped at 34.5 us of 50 us | 15 |
 | channel | 14.6 | 20 |
 | trip | 18.9 | 20 |
 | bias_loop | 0.1 | 0.5 |

@@ -83,18 +83,20 @@ use `gt`; a vector made with `let` after an analysis lives in that analysis's pl
 it, so the benches make their loop variables first, in the constant plot; parameters such as
 `{vdd}` are not seen by control code, so the decks read a source that carries the supply.
 
-**The whole-circuit runs stopped with "timestep too small".** The calibration and power-down
-benches (analog blocks with the logic's 1,600 transistors) failed at a different time and node
-from run to run (1.2 to 34.5 us, at `en`, `lvl0`, `clk`, `vref`, `rfin` or the attenuator output),
-mostly within a nanosecond of a logic clock edge and always at a node fed through 50 Ohm or a
-coil that sits near 0 V. Maximum steps of 50, 10 and 5 ns, more iterations per time point
-(`itl4=100`), `rshunt`, `gmin`, KLU, the trapezoidal rule, 50 fF pads on the bench inputs and a
-sine clock squared by kit inverters each failed somewhere. A failure at 1.40 us on the ff_cold
-supply ramp repeated exactly, and it passed once the absolute current tolerance was loosened
-from 1 pA to 10 pA (`abstol=1e-11`, with `vntol=1e-5` and `chgtol=1e-16`). We think Newton could
-not meet 1 pA at nodes whose currents are leakage-sized, since a looser `vntol` alone did not
-help. Both benches now run with these tolerances, which stay far below the 12.5 nA trim unit and
-the 10 uV that a 0.75 mV step needs.
+**The whole-circuit runs stop with "timestep too small".** This is still open. The calibration
+and power-down benches (analog blocks with the logic's 1,600 transistors) fail at a different
+time and node from run to run (1.2 to 34.5 us, at `en`, `lvl0`, `clk`, `vref`, `rfin` or the
+attenuator output), mostly within a nanosecond of a logic clock edge and always at a node fed
+through 50 Ohm or a coil that sits near 0 V. Each of these was tried and failed somewhere:
+maximum steps of 50, 10 and 5 ns, `itl4=100`, `rshunt=1e12`, `gmin=1e-10`, KLU, the
+trapezoidal rule, `trtol=50`, 50 fF pads on the bench inputs, a sine clock squared by kit
+inverters, and looser absolute tolerances (`abstol=1e-11`, `vntol=1e-5`). A failure that
+repeated exactly at 1.40 us on the ff_cold supply ramp passed with the looser tolerances, but the
+full runs then failed later. The sine clock also put the squaring inverters' crowbar current on
+the channel's supply (1.8 uA in power-down), so the benches keep the pulse clock, with the pads,
+`rshunt` and `itl4`, which is the version that the sign-off run used. Since the logic alone ran
+40 us without a failure at a 2 ns maximum step, the next step is to find which block or device
+the edge disturbs, starting from the repeatable ff_cold case.
 
 **Comparator decisions were read too early.** A read 3 ns after the clock edge returned the SR
 latch's state from the operating point, because a 1 mV decision takes 9 ns at tt and 16 ns at
