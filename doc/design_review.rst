@@ -41,14 +41,17 @@ First review
      - medium
      - Phase margin designed at ff_cold, settle wait of 24 cycles.
      - ``bias_loop`` at every corner (row ``bias_stability``); ``calibration`` prints the
-       settle time and the start of the search at every corner.
+       settle time and the start of the search, but its run stops with "timestep too
+       small" before DONE at every corner (pending); ``bias_start`` prints the bias settle
+       time (5.2 us at ss_cold).
    * - R4
      - With EN high during the supply ramp the flops come up at random and DONE with a
        stray code raises ALARM.
      - medium
      - BIAS_OK holds the logic in reset, unused states return to reset.
-     - ``powerdown`` ramps the supply with EN tied high and prints the code and the
-       faults seen before BIAS_OK.
+     - ``powerdown`` ramps the supply with EN tied high and counts DONE, ALARM or a code
+       other than 64 before BIAS_OK (row ``ramp_with_enable``: no fault at tt and ff_cold,
+       the slow corners stop with "timestep too small" and are pending).
    * - R5
      - The RF benches were priced at 8 and 15 minutes, and any logic in them or 150 ns
        carrier windows pass the run limit.
@@ -75,7 +78,7 @@ First review
      - The clock still runs into the logic in power-down, 0.7 uA over the stretch row.
      - low
      - An sg13g2_lgcp_1 gates the clock while EN is low.
-     - ``powerdown`` at 85 C with the clock running.
+     - ``powerdown`` at 85 C with the clock running (stretch row, 2.2 uA at ff_cold).
 
 Second review
 -------------
@@ -99,7 +102,8 @@ Second review
        and ALARM stays low with no RF. A wrong keep rule runs to code 0 or 127 and leaves
        the row unmeasured. The runs are nominal, so the offset is a fraction of a step;
        a run with a mismatch seed of several steps was not added, to hold the CI time.
-     - ``calibration`` at every corner.
+     - ``calibration`` at every corner, whose run stops with "timestep too small" before
+       DONE, so the check is written but not yet shown (pending).
    * - S2
      - On a 1 V/ms supply ramp BIAS_OK rose at a low supply and the search ran with a
        half-size DAC step, leaving 8 mV of offset.

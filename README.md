@@ -51,21 +51,23 @@ layout, and the model is not built yet. `signoff/pending` lists every row not ye
 
 ## Bench run times
 
-Each bench was timed once at the tt corner with `signoff sim signoff/diecal.toml BENCH --corner tt`
-on this machine, one ngspice thread a run. The figures are CPU minutes of that run and set the
-bench's `minutes` in `signoff/diecal.toml` with margin for the slow corners.
+Each bench was timed once at the tt corner on this eight-core machine, one ngspice thread a run,
+either alone with `signoff sim signoff/diecal.toml BENCH --corner tt` or, where marked (CI), as
+the CPU time of its tt process in the clean-clone sign-off run. This is a benchmark, not a timed
+test. The figures set each bench's `minutes` in `signoff/diecal.toml` with margin for the slow
+corners.
 
 | Bench | CPU minutes at tt | Plan |
 |---|---|---|
 | atten_sp | 0.1 | 0.5 |
-| detector | 9.6 | 3 |
+| detector | 9.6 (CI) | 3 |
 | comp_noise | 0.2 | 0.5 |
-| offset | 0.7 a sample, 1.6 with the drift run | 0.5 a sample |
-| calibration | 17 until it stopped at 34.5 us of 50 us | 15 |
+| offset | 0.7 a sample, 1.6 with the drift run (CI) | 0.5 a sample |
+| calibration | 17 until it stopped at 34.5 us of 50 us (CI) | 15 |
 | channel | 14.6 | 20 |
 | trip | 18.9 | 20 |
 | bias_loop | 0.1 | 0.5 |
-| powerdown | 5 to 7 a run | 3 |
+| powerdown | 5 to 7 a run (CI) | 3 |
 | trim_levels, bias_start, comparator_tran | under 1 each | |
 | detector_noise | 4.3 | |
 

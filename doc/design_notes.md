@@ -45,6 +45,10 @@ Cascodes biased from a stacked reference diode now hold the pair's VDS at the re
 cascode diode on IDAC, switch gates driven from the IDAC node and switch fingers scaled to each
 bit fixed it (`trim_levels` at tt: 0.760 mV).
 
+**The DAC's switches need complementary drives.** The plan's port list of `trim_dac` has no
+supply, but steering each sink between OUTP and OUTN needs the inverse of every code bit. The
+block has a VDD port for its own inverters, and the front end ties it to the channel's supply.
+
 **A third of a unit can't be drawn as a longer device.** A device three times as long carried 0.76
 of a unit, not a third. The threshold leg is 53 whole units instead of 53 1/3 (19.9 mV).
 
