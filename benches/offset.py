@@ -16,12 +16,7 @@ SUPPLIES = (1.08, 1.32)
 def measurement(vdd, prefix):
     text = afe.hold("SEARCH", 0, vdd)
     text += afe.differential("vdiff_64", "64", vdd)
-    text += afe.trim_search(vdd, refine=True)
-
-    # local step around the final code, SEARCH low
-    text += afe.differential("vdiff_below", "trim_code - 1", vdd)
-    text += afe.differential("vdiff_at", "trim_code", vdd)
-    text += afe.differential("vdiff_above", "trim_code + 1", vdd)
+    text += afe.refined_search(vdd)
     for name in LEVELS:
         text += 'echo "%s%s = $&%s"\n' % (prefix, name, name)
     return text
@@ -38,7 +33,8 @@ def other_supply(vdd):
 
 
 def moves(vdd):
-    return vdd < (SUPPLIES[0] + SUPPLIES[1]) / 2
+    """Whether a run at this supply also measures the drift."""
+    return abs(vdd - SUPPLIES[0]) < 1e-6
 
 
 def control(vdd, temperature):
@@ -53,16 +49,8 @@ def control(vdd, temperature):
 
 def offset_from(result, prefix=""):
     """Offset at code 64, referred to the detector outputs, in mV, and the local step."""
-    code = result[prefix + "trim_code"]
-    span = min(code + 1, 127) - max(code - 1, 0)
-    step = (result[prefix + "vdiff_below"] - result[prefix + "vdiff_above"]) / span
-    if step <= 0:
-        raise ngspice.SimulationError("the trim step is %g V, not positive" % step)
-    half = result[prefix + "offset_halfsteps"] - 2 * (code - 64)
-    if abs(abs(half) - 0.5) > 1e-6:
-        raise ngspice.SimulationError("refining decision gave %g half steps" % half)
-    shift = result[prefix + "vdiff_64"] - result[prefix + "vdiff_at"]
-    return 1e3 * (shift + half * step / 2), 1e3 * step
+    turnover, step = afe.turnover(result, prefix)
+    return 1e3 * (result[prefix + "vdiff_64"] - turnover), 1e3 * step
 
 
 def main():

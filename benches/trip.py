@@ -24,11 +24,7 @@ def monitoring(vdd):
 
 def search_control(vdd):
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
-    text += afe.trim_search(vdd, refine=True)
-    text += afe.differential("vdiff_below", "trim_code - 1", vdd)
-    text += afe.differential("vdiff_at", "trim_code", vdd)
-    text += afe.differential("vdiff_above", "trim_code + 1", vdd)
-    text += afe.hold_code("trim_code", vdd)
+    text += afe.refined_search(vdd)
     for name in ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"):
         text += 'echo "%s = $&%s"\n' % (name, name)
     text += monitoring(vdd)
@@ -51,16 +47,7 @@ def confirm_control(vdd, code, trip_dbm):
 
 def threshold(found):
     """OUTP - OUTN at which the comparator turns over, within a quarter step."""
-    code = found["trim_code"]
-    span = min(code + 1, 127) - max(code - 1, 0)
-    step = (found["vdiff_below"] - found["vdiff_above"]) / span
-    if step <= 0:
-        raise ValueError("the trim step is %g V, not positive" % step)
-    half = found["offset_halfsteps"] - 2 * (code - 64)
-    if abs(abs(half) - 0.5) > 1e-6:
-        raise ValueError("refining decision gave %g half steps" % half)
-    # half = +0.5: the comparator stayed low at the final code, so it turns over below it
-    return found["vdiff_at"] - half * step / 2
+    return afe.turnover(found)[0]
 
 
 def trip_dbm(found, turnover):

@@ -232,5 +232,35 @@ def trim_search(vdd, edge_ns=20.0, refine=False):
     return text
 
 
+def refined_search(vdd):
+    """The refined search, then OUTP - OUTN at the final code and its neighbours with SEARCH low.
+
+    Leaves vdiff_below, vdiff_at and vdiff_above, and the final code on the trim lines.
+    """
+    text = trim_search(vdd, refine=True)
+    text += differential("vdiff_below", "trim_code - 1", vdd)
+    text += differential("vdiff_at", "trim_code", vdd)
+    text += differential("vdiff_above", "trim_code + 1", vdd)
+    return text + hold_code("trim_code", vdd)
+
+
+def turnover(found, prefix=""):
+    """OUTP - OUTN at which the comparator turns over, within a quarter step, and the local step.
+
+    Reads what refined_search leaves, under names that start with prefix.
+    """
+    from diecal.ngspice import SimulationError
+    code = found[prefix + "trim_code"]
+    span = min(code + 1, 127) - max(code - 1, 0)
+    step = (found[prefix + "vdiff_below"] - found[prefix + "vdiff_above"]) / span
+    if step <= 0:
+        raise SimulationError("the trim step is %g V, not positive" % step)
+    half = found[prefix + "offset_halfsteps"] - 2 * (code - 64)
+    if abs(abs(half) - 0.5) > 1e-6:
+        raise SimulationError("refining decision gave %g half steps" % half)
+    # half = +0.5: the comparator stayed low at the final code, so it turns over below it
+    return found[prefix + "vdiff_at"] - half * step / 2, step
+
+
 def _indent(text):
     return "".join("  " + line + "\n" for line in text.splitlines())

@@ -123,6 +123,7 @@ def test_other_end_of_each_range():
     assert offset.other_temperature(27) == -40
     assert offset.other_supply(1.08) == 1.32
     assert offset.other_supply(1.32) == 1.08
+    assert offset.moves(1.08) and not offset.moves(1.2) and not offset.moves(1.32)
 
 
 def test_offset_from_known_levels():
