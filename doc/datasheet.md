@@ -35,8 +35,9 @@ the threshold leg switches into the replica side and the comparator result is re
 ALARM once a cycle.
 
 A new LVL is taken only after two equal consecutive samples on the falling edges of CLK, so a
-level written from another clock domain takes effect one cycle later than a synchronous one and
-never passes through an intermediate code. A drop of EN at any time returns the channel to
+level written from another clock domain takes effect one cycle later than a synchronous one, and
+a word caught while its bits change is not applied unless the same word is seen on two edges in
+a row. A drop of EN at any time returns the channel to
 reset, and nothing is stored across a power cycle.
 
 | Phase | Cycles at 1 MHz | Attenuator | Threshold leg |
@@ -50,7 +51,7 @@ reset, and nothing is stored across a power cycle.
 
 Bit i of LVL selects the 2^i dB section of the attenuator (bit 0 the T 1 dB section, bit 3 the
 Pi 8 dB section). The control words of every state are in `circuits/atten_states.csv`, which the
-logic's decode, the attenuator bench and the channel bench share. For LVL = k the trip lies k dB
+logic's decode follows and the attenuator and channel benches read. For LVL = k the trip lies k dB
 above the reference-state trip, for example -15 dBm with LVL = 0 and -5 dBm with LVL = 10.
 
 ## Characteristics
