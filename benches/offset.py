@@ -1,10 +1,4 @@
-"""Offset before trim, found by the bench's own rounded search on one mismatch sample.
-
-In the runs at the low end of the supply range, after the search the bench moves
-to the other end of both ranges and finds the offset again, so the drift of a trim
-held across that change is printed beside the offset.  Those runs start at both
-ends of the temperature range, so both directions of the change are covered.
-"""
+"""Offset before trim, from the bench's own rounded search on one mismatch sample."""
 
 from diecal import afe, ngspice
 
@@ -33,7 +27,12 @@ def other_supply(vdd):
 
 
 def moves(vdd):
-    """Whether a run at this supply also measures the drift."""
+    """Whether a run at this supply also measures the drift.
+
+    The runs at the low supply end hold their code while temperature and supply move to the
+    far ends of their ranges. They start at both temperature ends, so both directions of
+    the change are covered.
+    """
     return abs(vdd - SUPPLIES[0]) < 1e-6
 
 

@@ -1,12 +1,4 @@
-"""Trip power in the reference state, found on transistors and confirmed by the comparator.
-
-The search trims the comparator, and one more decision with SEARCH low places its
-threshold within a quarter step.  Two carrier windows give the settled detector
-outputs on either side of the nominal trip, and the trip is where the settled
-difference reaches that threshold, interpolated in milliwatts because the detector
-is square-law there.  A second run sets the same code and lets the comparator decide
-1 dB below and above that power.
-"""
+"""Trip power in the reference state, found on transistors and confirmed by the comparator."""
 
 import math
 
@@ -51,7 +43,13 @@ def threshold(found):
 
 
 def trip_dbm(found, turnover):
-    """Power at which the settled difference reaches the turnover, interpolated in mW."""
+    """Power at which the settled difference reaches the turnover, interpolated in mW.
+
+    A 75 ns window is only 2.5 output time constants, so a comparator search over the
+    power would read the trip high. We interpolate the extrapolated settled levels of two
+    windows instead, in milliwatts because the detector is square-law there, and let a
+    second run confirm it with comparator decisions 1 dB either side.
+    """
     levels = [afe.settled(*(found["window%d_%s" % (index, sample)] for sample in SAMPLES))
               for index in range(len(BRACKET_DBM))]
     powers = [10 ** (dbm / 10) for dbm in BRACKET_DBM]

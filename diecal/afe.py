@@ -1,11 +1,4 @@
-"""Bench circuits around the analog front end, and the ngspice control code that drives them.
-
-The channel, trip, offset and detector benches share one testbench: the analog
-blocks with every control line held by a kit inverter, the comparator clock from
-a kit inverter fed through 50 ohm, the RF sample and VREF through 50 ohm.  The
-trim search and the trip search run as loops in ngspice's control language, so a
-sample keeps one mismatch draw for the whole run.
-"""
+"""Testbench around the analog front end, and the ngspice control code that drives it."""
 
 import math
 import os
@@ -44,7 +37,11 @@ def coil_value(instance, path=AFE_FILE):
 
 
 def testbench(vdd):
-    """Supplies, sources, held control lines, the front end and its loads."""
+    """Supplies, sources, held control lines, the front end and its loads.
+
+    The trim and trip searches run as loops in ngspice's control language around this
+    circuit, so a mismatch sample keeps one draw for the whole search.
+    """
     lines = [
         "* supplies and references",
         "Vsupply vdd 0 %.4f" % vdd,
