@@ -1,19 +1,34 @@
-"""Offset before trim, from the bench's own rounded search on one mismatch sample."""
+"""Offset before trim of one mismatch sample: the front end's levels, then the comparator by bisection."""
+
+import argparse
+import os
+import re
+from pathlib import Path
 
 from diecal import afe, ngspice
 
-LEVELS = ("trim_code", "offset_halfsteps", "vdiff_64", "vdiff_below", "vdiff_at", "vdiff_above")
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR_FILE = ROOT / "circuits" / "detector.sp"
+CELL_FILE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TEMPERATURES = (-40.0, 85.0)
 SUPPLIES = (1.08, 1.32)
+PROBES = 10
+SPAN_V = 16e-3
+EDGE_NS = 20.0
+READ_NS = 40.0
+CODES = (64, 63, 65)
 
 
-def measurement(vdd, prefix):
-    text = afe.hold("SEARCH", 0, vdd)
-    text += afe.differential("vdiff_64", "64", vdd)
-    text += afe.refined_search(vdd)
-    for name in LEVELS:
-        text += 'echo "%s%s = $&%s"\n' % (prefix, name, name)
-    return text
+def source_impedance(path=DETECTOR_FILE):
+    """Instance parameters of the detector's load resistor and filter capacitor on OUTP."""
+    text = Path(path).read_text()
+    found = {}
+    for name, kind in (("XRLP", "rppd"), ("XCFP", "cap_cmim")):
+        match = re.search(r"^%s\s.*?\s%s\s+([^;]*?)\s*(;.*)?$" % (name, kind), text, re.M)
+        if not match or "w=" not in match.group(1) or "l=" not in match.group(1):
+            raise ValueError("%s has no %s line %s with w= and l=" % (path, kind, name))
+        found[kind] = match.group(1)
+    return found
 
 
 def other_temperature(temperature):
@@ -26,50 +41,172 @@ def other_supply(vdd):
     return max(SUPPLIES, key=lambda end: abs(end - vdd))
 
 
-def moves(vdd):
-    """Whether a run at this supply also measures the drift.
-
-    The runs at the low supply end hold their code while temperature and supply move to the
-    far ends of their ranges. They start at both temperature ends, so both directions of
-    the change are covered.
-    """
-    return abs(vdd - SUPPLIES[0]) < 1e-6
+def conditions(vdd, temperature, drift):
+    """The run's own condition, and with drift the far ends of both ranges, each with its prefix."""
+    found = [("", temperature, vdd)]
+    if drift:
+        found.append(("moved_", other_temperature(temperature), other_supply(vdd)))
+    return found
 
 
-def control(vdd, temperature):
+def probe_circuit(impedance):
+    """A comparator fed from two sources through copies of the detector's load and filter."""
+    return """
+.if (phase == 2)
+Vprobe_supply probe_vdd 0 {vdd}
+Vprobe_p probe_p_source 0 0
+Vprobe_n probe_n_source 0 0
+XRprobe_p probe_p_source probe_p 0 rppd %(rppd)s
+XRprobe_n probe_n_source probe_n 0 rppd %(rppd)s
+XCprobe_p probe_p 0 cap_cmim %(cap_cmim)s
+XCprobe_n probe_n 0 cap_cmim %(cap_cmim)s
+Vprobe_clk probe_clk_source 0 pwl(0 {vdd} 1 {vdd})
+Rprobe_clk probe_clk_source probe_clk_drive 50
+Xprobe_clk probe_clk probe_clk_drive probe_vdd 0 sg13g2_inv_1
+Xprobe probe_n probe_p probe_clk probe_q probe_vdd 0 comparator
+Xprobe_load probe_load probe_q probe_vdd 0 sg13g2_inv_1
+.endif
+""" % impedance
+
+
+def front_end_levels(vdd, prefix):
+    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
-    text += measurement(vdd, "")
-    if moves(vdd):
-        text += "option temp=%g\n" % other_temperature(temperature)
-        text += "alter vsupply dc = %g\n" % other_supply(vdd)
-        text += measurement(vdd, "moved_")
+    text += afe.hold("SEARCH", 0, vdd)
+    for code in CODES:
+        text += "let trial = %d\n" % code + afe.hold_code("trial", vdd) + "op\n"
+        text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
+        text += 'echo "%svdiff_%d = $&vdiff_at"\n' % (prefix, code)
+        if code == 64:
+            text += "let %soutp_keep = v(xafe.outp)\nlet %soutn_keep = v(xafe.outn)\n" % (prefix, prefix)
+            text += 'echo "%soutp_64 = $&%soutp_keep"\necho "%soutn_64 = $&%soutn_keep"\n' % ((prefix,) * 4)
+        text += "destroy all\n"
     return text
 
 
+def bisection(vdd, prefix):
+    """OUTP - OUTN at which the comparator turns over, from PROBES decisions.
+
+    The probe's INP is the OUTN side. CMP high means OUTN is above OUTP by more than the
+    comparator's own offset, so a decision high moves the turnover above the trial.
+    """
+    return ("let low = -%(span)g\n"
+            "let high = %(span)g\n"
+            "let common = (%(prefix)soutp_keep + %(prefix)soutn_keep)/2\n"
+            "let probe = 0\n"
+            "while probe < %(probes)d\n"
+            "  let middle = (low + high)/2\n"
+            "  let volts = common + middle/2\n"
+            "  alter vprobe_p dc = $&volts\n"
+            "  let volts = common - middle/2\n"
+            "  alter vprobe_n dc = $&volts\n"
+            "  alter @vprobe_clk[pwl] = [ 0 %(vdd).4f %(edge)gn %(vdd).4f %(edge_top)gn 0 ]\n"
+            "  tran 100p %(stop)gn 0 100p\n"
+            "  let last = length(v(probe_q)) - 1\n"
+            "  let q = v(probe_q)[last]\n"
+            "  let xa = v(xprobe.xa)[last]\n"
+            "  let xb = v(xprobe.xb)[last]\n"
+            "  destroy all\n"
+            '  echo "%(prefix)sdecision $&middle $&q $&xa $&xb"\n'
+            "  if q gt %(half).4f\n"
+            "    let low = middle\n"
+            "  else\n"
+            "    let high = middle\n"
+            "  end\n"
+            "  let probe = probe + 1\n"
+            "end\n"
+            "let turnover = (low + high)/2\n"
+            'echo "%(prefix)sturnover = $&turnover"\n'
+            % {"span": SPAN_V / 2, "prefix": prefix, "probes": PROBES, "vdd": vdd, "edge": EDGE_NS,
+               "edge_top": EDGE_NS + 0.05, "stop": EDGE_NS + READ_NS, "half": vdd / 2})
+
+
+def control(vdd, temperature, drift):
+    runs = conditions(vdd, temperature, drift)
+    names = ["trial", "rest", "k", "level", "volts", "vdiff_at", "low", "high", "common", "middle",
+             "probe", "last", "q", "xa", "xb", "turnover"]
+    names += [prefix + side for prefix, _, _ in runs for side in ("outp_keep", "outn_keep")]
+    text = "set num_threads=1\nsave xafe.outp xafe.outn\n" + "".join("let %s = 0\n" % name for name in names)
+    for prefix, run_temperature, supply in runs:
+        text += "option temp=%g\nalter vsupply dc = %g\n" % (run_temperature, supply)
+        text += front_end_levels(supply, prefix)
+
+    # the comparator alone, at the levels that the front end gave
+    text += "alterparam phase = 2\nreset\nsave probe_q xprobe.xa xprobe.xb\n"
+    for prefix, run_temperature, supply in runs:
+        text += "option temp=%g\nalter vprobe_supply dc = %g\n" % (run_temperature, supply)
+        text += bisection(supply, prefix)
+    return text
+
+
+def deck(settings, drift):
+    cells = os.path.expandvars(CELL_FILE)
+    return ("offset before trim\n"
+            + ngspice.include_lines(settings, afe.AFE_FILE, cells)
+            + ".param phase = 1\n.options method=gear reltol=1e-4\n"
+            + ".if (phase == 1)\n" + afe.testbench(settings["vdd"]) + ".endif\n"
+            + probe_circuit(source_impedance())
+            + ".control\n" + control(settings["vdd"], settings["temp"], drift) + ".endc\n.end\n")
+
+
+def decisions(text, vdd, prefix=""):
+    """The bisection's decisions, each checked for a latch that has decided."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == prefix + "decision":
+            try:
+                middle, q, xa, xb = (float(word) for word in words[1:])
+            except ValueError:
+                raise ngspice.SimulationError("garbled decision line: %s" % line)
+            if min(xa, xb) > vdd / 2 or max(xa, xb) < vdd / 2:
+                raise ngspice.SimulationError("the comparator had not decided at %.3f mV (XA %.3f V, XB %.3f V)"
+                                              % (1e3 * middle, xa, xb))
+            found.append((middle, int(q > vdd / 2)))
+    if len(found) != PROBES:
+        raise ngspice.SimulationError("the bisection printed %d decisions, not %d" % (len(found), PROBES))
+    return found
+
+
 def offset_from(result, prefix=""):
-    """Offset at code 64, referred to the detector outputs, in mV, and the local step."""
-    turnover, step = afe.turnover(result, prefix)
+    """Offset at code 64 referred to the detector outputs, and the trim step from 64 to 65, in mV.
+
+    A set trim bit lowers OUTP, so the step is OUTP - OUTN at code 64 less that at 65.
+    The step from 63 to 64 carries every bit over and shows the array's mismatch instead.
+    """
+    step = result[prefix + "vdiff_64"] - result[prefix + "vdiff_65"]
+    if step <= 0:
+        raise ngspice.SimulationError("the trim step is %g V, not positive" % step)
+    turnover = result[prefix + "turnover"]
+    if abs(turnover) >= SPAN_V / 2 * (1 - 2.0 ** -PROBES):
+        raise ngspice.SimulationError("the comparator's turnover lies at the edge of the +/-%g mV bisection"
+                                      % (1e3 * SPAN_V / 2))
     return 1e3 * (result[prefix + "vdiff_64"] - turnover), 1e3 * step
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--drift", action="store_true",
+                        help="also measure with the draw held at the far ends of temperature and supply")
+    arguments = parser.parse_args()
     settings = ngspice.signoff_environment()
     vdd, temperature = settings["vdd"], settings["temp"]
-    output = ngspice.run(afe.deck("offset search", settings, control(vdd, temperature)),
-                         settings["dir"], "offset")
-    prefixes = ["", "moved_"] if moves(vdd) else [""]
-    result = ngspice.require(ngspice.figures(output), [prefix + name for prefix in prefixes for name in LEVELS])
+    output = ngspice.run(deck(settings, arguments.drift), settings["dir"], "offset")
+    runs = conditions(vdd, temperature, arguments.drift)
+    names = [prefix + name for prefix, _, _ in runs
+             for name in ("vdiff_64", "vdiff_63", "vdiff_65", "outp_64", "outn_64", "turnover")]
+    result = ngspice.require(ngspice.figures(output), names)
+    for prefix, _, supply in runs:
+        decisions(output, supply, prefix)
     offset_mv, step_mv = offset_from(result)
-    for prefix in prefixes:
-        if result[prefix + "trim_code"] in (0, 127):
-            print("note: the search saturated at code %d, so the offset is past the trim range"
-                  % result[prefix + "trim_code"])
-    print("trim_code = %d" % result["trim_code"])
+    print("comparator_offset_mv = %.4f" % (-1e3 * result["turnover"]))
+    print("detector_offset_mv = %.4f" % (1e3 * result["vdiff_64"]))
     print("step_mv = %.4f" % step_mv)
+    print("midscale_step_mv = %.4f" % (1e3 * (result["vdiff_63"] - result["vdiff_64"])))
     print("offset_mv = %.4f" % offset_mv)
-    if moves(vdd):
+    if arguments.drift:
         moved_mv, _ = offset_from(result, "moved_")
-        print("offset at %g C and %g V, then at %g C and %g V with the code held"
+        print("offset at %g C and %g V, then at %g C and %g V with the draw held"
               % (temperature, vdd, other_temperature(temperature), other_supply(vdd)))
         print("drift_mv = %.4f" % (moved_mv - offset_mv))
 

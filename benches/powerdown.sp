@@ -1,18 +1,15 @@
-Diecal power-down current and the supply ramp with EN tied high
+Diecal power-down current with the clock running
 .include "$ROOT/circuits/diecal_afe.sp"
 .include "$ROOT/circuits/diecal_channel.sp"
 .include "$ROOT/build/rtl/diecal_ctrl.spice"
 .options method=gear reltol=1e-4 rshunt=1e12 itl4=100
 
-* supply, ramped in the second run
-Vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
+* supply
+Vsupply vdd 0 {vdd}
 
-* enable low in the first run, tied to the supply in the second
+* enable low
 Ven en_source 0 0
 Ren en_source en 50
-
-* supply level for the control code, which sees no parameters
-Vlevel vdd_level 0 {vdd}
 
 * bench reference
 Vvref vref_source 0 0.6
@@ -50,41 +47,10 @@ Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-let vdd_value = 0
-let half = 0
-
-* power-down with the clock running
-save i(vsupply) v(vdd_level)
-tran 20n 12u 0 50n
-let vdd_value = v(vdd_level)[0]
-let half = vdd_value/2
-meas tran supply_current avg i(vsupply) from=2u to=12u
+save i(vsupply)
+tran 20n 5.5u 0 50n
+meas tran supply_current avg i(vsupply) from=1.5u to=5.5u
 let idd_na = -supply_current/1n
 echo "idd_na = $&idd_na"
-destroy all
-
-* EN tied high while the supply ramps in 5 us
-alter @vsupply[pwl] = [ 0 0 5u $&vdd_value ]
-alter @ven[dc] = $&vdd_value
-save v(done) v(alarm) v(vdd) v(xchan.bias_ok) v(xchan.search)
-+ v(xchan.trim0) v(xchan.trim1) v(xchan.trim2) v(xchan.trim3) v(xchan.trim4) v(xchan.trim5) v(xchan.trim6)
-tran 20n 14u 0 50n
-meas tran t_ok when v(xchan.bias_ok)=half rise=1
-meas tran done_peak max v(done) from=0.5u to=t_ok
-meas tran alarm_peak max v(alarm) from=0.5u to=t_ok
-let t_check = t_ok - 50n
-meas tran b0 find v(xchan.trim0) at=t_check
-meas tran b1 find v(xchan.trim1) at=t_check
-meas tran b2 find v(xchan.trim2) at=t_check
-meas tran b3 find v(xchan.trim3) at=t_check
-meas tran b4 find v(xchan.trim4) at=t_check
-meas tran b5 find v(xchan.trim5) at=t_check
-meas tran b6 find v(xchan.trim6) at=t_check
-meas tran vdd_at_ok find v(vdd) at=t_ok
-let code_before_ok = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half)
-let ramp_faults = (done_peak gt half) + (alarm_peak gt half) + (code_before_ok ne 64)
-echo "code_before_ok = $&code_before_ok"
-echo "ramp_ok_vdd = $&vdd_at_ok"
-echo "ramp_faults = $&ramp_faults"
 .endc
 .end

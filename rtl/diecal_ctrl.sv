@@ -23,7 +23,9 @@ module diecal_ctrl (
     output logic       BIAS_EN
 );
 
-    localparam int WAIT_CYCLES = 24;
+    // The detector outputs settle within 0.19 mV 2.5 us after BIAS_OK at ss_cold, the
+    // slowest corner, so the synchroniser and this wait give them about three times that.
+    localparam int WAIT_CYCLES = 6;
 
     typedef enum logic [1:0] {
         WAIT    = 2'd0,

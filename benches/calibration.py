@@ -1,0 +1,297 @@
+"""Calibration of the whole channel from EN, with the logic's gate-level netlist in Icarus."""
+
+import argparse
+import os
+from pathlib import Path
+
+from diecal import ngspice, waveforms
+from diecal.states import control_words
+
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC_VVP = ROOT / "build" / "rtl" / "diecal_ctrl_cosim.vvp"
+CHANNEL_FILES = [ROOT / "circuits" / "diecal_afe.sp", ROOT / "circuits" / "diecal_channel.sp"]
+CELL_FILE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# shim vectors, most significant bit first
+LOGIC_INPUTS = ["CLK", "EN", "BIAS_OK", "LVL3", "LVL2", "LVL1", "LVL0", "CMP"]
+LOGIC_OUTPUTS = (["TRIM%d" % bit for bit in range(6, -1, -1)]
+                 + ["SEARCH", "TH_EN", "DONE", "ALARM", "CMP_CLK", "SER", "REF3", "REF2", "REF1", "REF0",
+                    "ATT3", "ATT2", "ATT1", "ATT0", "OFF", "BIAS_EN"])
+PORTS = ("CLK EN BIAS_OK LVL0 LVL1 LVL2 LVL3 CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 SEARCH TH_EN "
+         "DONE ALARM CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF BIAS_EN VDD VSS")
+
+EN_US = 1.0
+STOP_US = EN_US + 48.0
+CLOCK_US = 1.0
+SETTLE_BAND_V = 0.19e-3
+MONITOR_CYCLES = 4
+EDGE_NS = 20.0
+READ_NS = 40.0
+
+WAVES = ["en", "clk", "bias_ok", "search", "done", "alarm", "outp", "outn", "supply"] + ["trim%d" % bit for bit in range(7)]
+SAVED = ["v(en)", "v(clk)", "v(xchan.bias_ok)", "v(xchan.search)", "v(done)", "v(alarm)",
+         "v(xchan.xafe.outp)", "v(xchan.xafe.outn)", "i(vsupply)"] + ["v(xchan.trim%d)" % bit for bit in range(7)]
+
+
+def logic(vvp):
+    """The logic's place in diecal_channel: Icarus behind bridges, or held lines for the check.
+
+    Every output goes through a pair of kit inverters on the channel's supply, so the
+    analog blocks see transistor edges, and every input carries a kit gate as its load.
+    """
+    digital_in = ["d_%s" % name.lower() for name in LOGIC_INPUTS]
+    digital_out = ["d_%s" % name.lower() for name in LOGIC_OUTPUTS]
+    bridged = ["b_%s" % name.lower() for name in LOGIC_OUTPUTS]
+    lines = [".subckt diecal_ctrl " + PORTS,
+             ".if (logic_on == 1)",
+             ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})",
+             ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+             '.model ctrl_logic d_cosim simulation="ivlng" sim_args=["%s"]' % vvp,
+             "Ain [%s] [%s] to_logic" % (" ".join(LOGIC_INPUTS), " ".join(digital_in)),
+             "Alogic [%s] [%s] ctrl_logic" % (" ".join(digital_in), " ".join(digital_out)),
+             "Aout [%s] [%s] from_logic" % (" ".join(digital_out), " ".join(bridged)),
+             ".else"]
+    # the check holds every line from a source in place of the bridges
+    for name, node in zip(LOGIC_OUTPUTS, bridged):
+        lines.append("Vhold_%s %s VSS pwl(0 0 1 0)" % (name.lower(), node))
+    lines.append(".endif")
+    for name, node in zip(LOGIC_OUTPUTS, bridged):
+        lines.append("Xdrive_%s %s_n %s VDD VSS sg13g2_inv_1" % (name.lower(), name, node))
+        lines.append("Xout_%s %s %s_n VDD VSS sg13g2_inv_1" % (name.lower(), name, name))
+    for name in LOGIC_INPUTS:
+        lines.append("Xload_%s %s_load %s VDD VSS sg13g2_inv_1" % (name.lower(), name, name))
+    lines.append(".ends diecal_ctrl")
+    return "\n".join(lines) + "\n"
+
+
+def testbench():
+    return """
+* supply settled, EN raised once
+Vsupply vdd 0 {vdd}
+Ven en_source 0 pwl(0 0 %(en)gu 0 %(en_top)gu {vdd})
+Ren en_source en 50
+
+* reference and RF port, no sample during calibration
+Vvref vref_source 0 0.6
+Rvref vref_source vref 50
+Rrf rfin 0 50
+
+* 1 MHz clock through 50 ohm, 2 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clk_source clk 50
+
+* level 0
+Vlvl lvl_source 0 0
+Rlvl0 lvl_source lvl0 50
+Rlvl1 lvl_source lvl1 50
+Rlvl2 lvl_source lvl2 50
+Rlvl3 lvl_source lvl3 50
+
+* pad and wire capacitance of the bench's sources
+Cpad_en en 0 50f
+Cpad_clk clk 0 50f
+Cpad_vref vref 0 50f
+Cpad_rfin rfin 0 50f
+
+Xchan rfin vref clk en lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
+
+* next-stage loads
+Xload_done done_load done vdd 0 sg13g2_inv_1
+Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
+""" % {"en": EN_US, "en_top": EN_US + 0.002}
+
+
+def hold(name, level, vdd):
+    return "alter @v.xchan.xctrl.vhold_%s[pwl] = [ 0 %.4f 1 %.4f ]\n" % (name.lower(), level * vdd, level * vdd)
+
+
+def check_control(vdd):
+    """Decisions of the channel's own comparator at the neighbours of the logic's final code.
+
+    The logic is replaced by held lines in the search's state (attenuator off, SEARCH
+    low at code 64 as before the search, then high at the three codes). The comparator
+    fires from an operating point at each code and is read READ_NS after its edge,
+    together with its latch nodes, so an undecided latch is seen.
+    """
+    words = control_words()["off"]
+    text = "alterparam logic_on = 0\nreset\n"
+    text += "alter @ven[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
+    for name, level in sorted(words.items()):
+        text += hold(name, level, vdd)
+    for name, level in (("TH_EN", 0), ("BIAS_EN", 1), ("DONE", 0), ("ALARM", 0)):
+        text += hold(name, level, vdd)
+    # code 64 first with SEARCH low, the state that the search started from
+    text += hold("SEARCH", 0, vdd)
+    text += ("save xchan.xafe.outp xchan.xafe.outn xchan.cmp xchan.xafe.xcmp.xa xchan.xafe.xcmp.xb\n"
+             "let probe = 0\n"
+             "while probe < 4\n"
+             "  if probe eq 1\n"
+             "    alter @v.xchan.xctrl.vhold_search[pwl] = [ 0 %.4f 1 %.4f ]\n"
+             "  end\n"
+             "  let trial = check_codes[probe]\n"
+             "  let rest = trial\n" % (vdd, vdd))
+    for bit in range(7):
+        text += ("  let volts = %.4f*(rest - 2*floor(rest/2))\n"
+                 "  alter @v.xchan.xctrl.vhold_trim%d[pwl] = [ 0 $&volts 1 $&volts ]\n"
+                 "  let rest = floor(rest/2)\n" % (vdd, bit))
+    text += ("  alter @v.xchan.xctrl.vhold_cmp_clk[pwl] = [ 0 0 %(edge)gn 0 %(edge_top)gn %(vdd).4f ]\n"
+             "  tran 100p %(stop)gn 0 100p\n"
+             "  let last = length(v(xchan.cmp)) - 1\n"
+             "  let q = v(xchan.cmp)[last]\n"
+             "  let xa = v(xchan.xafe.xcmp.xa)[last]\n"
+             "  let xb = v(xchan.xafe.xcmp.xb)[last]\n"
+             "  let vdiff = v(xchan.xafe.outp)[0] - v(xchan.xafe.outn)[0]\n"
+             '  echo "check$&probe code $&trial q $&q xa $&xa xb $&xb vdiff $&vdiff"\n'
+             "  destroy all\n"
+             "  let probe = probe + 1\n"
+             "end\n"
+             % {"vdd": vdd, "edge": EDGE_NS, "edge_top": EDGE_NS + 0.05, "stop": EDGE_NS + READ_NS})
+    return text
+
+
+def control(vdd, data_file):
+    text = ("set num_threads=1\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            "let check_codes = vector(4)\n"
+            "let probe = 0\nlet trial = 0\nlet rest = 0\nlet k = 0\nlet level = 0\nlet volts = 0\n"
+            "let last = 0\nlet q = 0\nlet xa = 0\nlet xb = 0\nlet vdiff = 0\nlet code_final = 0\n"
+            "save %s\n" % " ".join(SAVED))
+    text += "tran 20n %gu 0 50n\n" % STOP_US
+    text += "wrdata %s %s\n" % (data_file, " ".join(SAVED))
+    text += "let code_final = 0\n"
+    for bit in range(7):
+        text += "let code_final = code_final + %d*(v(xchan.trim%d)[length(v(xchan.trim%d))-1] gt %.4f)\n" % (
+            2 ** bit, bit, bit, vdd / 2)
+    text += 'echo "final_code = $&code_final"\n'
+    # codes 64, final - 1, final and final + 1, clamped to the range
+    text += ("let check_codes[0] = 64\n"
+             "let check_codes[1] = code_final - 1\n"
+             "let check_codes[2] = code_final\n"
+             "let check_codes[3] = code_final + 1\n"
+             "if code_final < 1\n  let check_codes[1] = 0\nend\n"
+             "if code_final > 126\n  let check_codes[3] = 127\nend\n")
+    text += "destroy all\n"
+    return text + check_control(vdd)
+
+
+def deck(settings, data_file):
+    if not LOGIC_VVP.is_file():
+        raise ngspice.SimulationError("the logic's Icarus build %s is missing; run make all" % LOGIC_VVP)
+    cells = os.path.expandvars(CELL_FILE)
+    return ("calibration from enable\n"
+            + ngspice.include_lines(settings, *CHANNEL_FILES, cells)
+            + ".param logic_on = 1\n"
+            + ".options method=gear reltol=1e-4\n"
+            + logic(LOGIC_VVP) + testbench()
+            + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
+
+
+def checks(text, vdd):
+    """The decisions of the check at codes 64, final - 1, final and final + 1."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("check") and len(words) == 11:
+            try:
+                values = dict(zip(words[1::2], (float(word) for word in words[2::2])))
+            except ValueError:
+                raise ngspice.SimulationError("garbled check line: %s" % line)
+            found.append(values)
+    if len(found) != 4:
+        raise ngspice.SimulationError("the check printed %d decisions, not 4" % len(found))
+    for values in found:
+        if min(values["xa"], values["xb"]) > vdd / 2 or max(values["xa"], values["xb"]) < vdd / 2:
+            raise ngspice.SimulationError("the comparator had not decided at code %d (XA %.3f V, XB %.3f V)"
+                                          % (values["code"], values["xa"], values["xb"]))
+        values["decision"] = int(values["q"] > vdd / 2)
+    return found
+
+
+def timing(wave, vdd):
+    """Times from EN of BIAS_OK, the search and DONE, and the settling before the search."""
+    half = vdd / 2
+    time = wave["time"]
+    t_en = waveforms.first_crossing(time, wave["en"], half)
+    t_ok = waveforms.first_crossing(time, wave["bias_ok"], half, after=t_en)
+    t_search = waveforms.first_crossing(time, wave["search"], half, after=t_ok)
+    t_done = waveforms.first_crossing(time, wave["done"], half, after=t_search)
+    difference = wave["outp"] - wave["outn"]
+    start_level = waveforms.value_at(time, difference, t_search)
+    settled = waveforms.settle_time(time, difference, start_level, SETTLE_BAND_V, t_ok, t_search)
+    return {"en": t_en, "ok": t_ok, "search": t_search, "done": t_done, "settled": settled,
+            "start_level": start_level}
+
+
+def monitoring_power(wave, vdd, t_done):
+    """Supply power over whole clock cycles of monitoring, starting at the second rising edge after DONE."""
+    time = wave["time"]
+    edges = [moment for moment in waveforms.crossings(time, wave["clk"], vdd / 2) if moment > t_done]
+    if len(edges) < MONITOR_CYCLES + 2:
+        raise ngspice.SimulationError("the run ends %d clock edges after DONE" % len(edges))
+    start, stop = edges[1], edges[1 + MONITOR_CYCLES]
+    return -vdd * waveforms.average(time, wave["supply"], start, stop), (start, stop)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--logic-power-at", metavar="CORNER",
+                        help="at this corner, also run the logic on transistors for its share of the monitoring power")
+    arguments = parser.parse_args()
+    settings = ngspice.signoff_environment()
+    vdd = settings["vdd"]
+    data_file = "calibration.data"
+    output = ngspice.run(deck(settings, data_file), settings["dir"], "calibration")
+    wave = waveforms.read_wrdata(Path(settings["dir"]) / data_file, WAVES)
+    final_code = int(ngspice.require(ngspice.figures(output), ["final_code"])["final_code"])
+    times = timing(wave, vdd)
+    probes = checks(output, vdd)
+
+    us = 1e6
+    print("bias_ok_us = %.3f" % ((times["ok"] - times["en"]) * us))
+    print("settle_us = %.3f" % ((times["settled"] - times["en"]) * us))
+    print("search_start_us = %.3f" % ((times["search"] - times["en"]) * us))
+    print("done_us = %.3f" % ((times["done"] - times["en"]) * us))
+    print("trim_code = %d" % final_code)
+    print("offset_steps = %d" % (final_code - 64))
+
+    # the check's operating point at code 64 must be the state that the search started from
+    drift = probes[0]["vdiff"] - times["start_level"]
+    print("start_vdiff_mv = %.4f" % (1e3 * times["start_level"]))
+    print("check_vdiff_mv = %.4f" % (1e3 * probes[0]["vdiff"]))
+    if abs(drift) > SETTLE_BAND_V:
+        raise ngspice.SimulationError("OUTP - OUTN at code 64 was %.3f mV when the search started and %.3f mV "
+                                      "settled, so the search started unsettled"
+                                      % (1e3 * times["start_level"], 1e3 * probes[0]["vdiff"]))
+
+    below, at, above = probes[1], probes[2], probes[3]
+    print("check: CMP %d at code %d, %d at code %d, %d at code %d"
+          % (below["decision"], below["code"], at["decision"], at["code"], above["decision"], above["code"]))
+    alarm_peak = max(level for moment, level in zip(wave["time"], wave["alarm"]) if moment >= times["done"])
+    power, window = monitoring_power(wave, vdd, times["done"])
+    print("analog_monitor_power_uw = %.3f" % (power * us))
+
+    if arguments.logic_power_at == settings["corner"]:
+        logic_power = logic_monitoring_power(settings)
+        print("logic_monitor_power_uw = %.3f" % (logic_power * us))
+        print("monitor_power_uw = %.3f" % ((power + logic_power) * us))
+
+    # a set bit lowers OUTP and CMP high means OUTP is below OUTN, so the turnover lies
+    # between the codes where CMP is low below it and high above it
+    if final_code in (0, 127):
+        print("the search ended at code %d, at the end of the trim range, so no cycle count is given" % final_code)
+    elif below["decision"] != 0 or above["decision"] != 1:
+        print("the final code %d does not cancel the offset within one step, so no cycle count is given"
+              % final_code)
+    elif alarm_peak > vdd / 2:
+        print("ALARM rose after DONE with no RF, so no cycle count is given")
+    else:
+        print("cal_cycles = %.3f" % ((times["done"] - times["en"]) / (CLOCK_US / us)))
+
+
+def logic_monitoring_power(settings):
+    from benches import logic_power
+    return logic_power.measure(settings)
+
+
+if __name__ == "__main__":
+    ngspice.bench("calibration", main)
