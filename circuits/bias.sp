@@ -58,6 +58,11 @@ XMCAL1 CA1 CA1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCAL2 CA CA1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCAP OKA CA VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XMCAN OKA NT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+* power-down levels
+* With the tail off, CA and OKA floated to near the ready gate's threshold and BIAS_OK pulsed
+* high at enable. CA is held high so the pull-down on OKA carries no current.
+XMCAOFF CA EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMOKAOFF OKA ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * supply comparator
 XMCBT TB NT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
@@ -67,6 +72,9 @@ XMCBL1 CB1 CB1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCBL2 CB CB1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCBP OKB CB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XMCBN OKB NT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
+* power-down levels, as for the current comparator
+XMCBOFF CB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMOKBOFF OKB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ready gate
 * BIAS_OK = EN and OKA and OKB, so the flag is low in power-down whatever the comparators do

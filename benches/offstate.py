@@ -1,0 +1,147 @@
+"""Large sample on the off attenuator during the search: reflection, trim shift and switch voltages."""
+
+import os
+from pathlib import Path
+
+from diecal import afe, ngspice, offstate
+
+# largest sample during the search that the datasheet allows
+MAX_SAMPLE_DBM = 3.0
+
+PERIOD = 1 / afe.CARRIER_HZ
+STEP = PERIOD / 16
+SETTLE_NS = 3.0
+WINDOW_NS = 3.0
+
+DETECTOR_CURRENT = "@n.xafe.xdet.xm1.nsg13_lv_nmos[ids]"
+REPLICA_CURRENT = "@n.xafe.xdet.xm2.nsg13_lv_nmos[ids]"
+
+# attenuator ports as the front end and the testbench connect them
+PORT_NETS = {"rfin": "xafe.a_in", "rfout": "xafe.a_out", "vss": "0"}
+
+
+def load_copy(netlist):
+    """A bench copy of the detector's load resistor, with an ammeter across the output drop.
+
+    The copy gives RL at the corner for the trim shift.
+    """
+    for line in subckt_lines(netlist, "detector"):
+        words = line.split()
+        if words[0].lower() == "xrlp":
+            geometry = " ".join(words[4:])
+            return ("* copy of the detector load, for RL at this corner\n"
+                    "Xload_copy vdd load_copy 0 %s\n"
+                    "Vload_copy load_copy 0 dc {vdd - 0.15}\n" % geometry)
+    raise ngspice.SimulationError("the detector has no load resistor XRLP")
+
+
+def subckt_lines(netlist, name):
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return lines
+        elif inside and not words[0].startswith("+"):
+            lines.append(line)
+    raise ngspice.SimulationError("no subcircuit %s in the netlist" % name)
+
+
+def node_vectors(ports, terminals):
+    """Simulation vector of every attenuator switch terminal, by the subcircuit's node name."""
+    vectors = {}
+    for nodes in terminals.values():
+        for name in nodes:
+            if name in PORT_NETS:
+                vectors[name] = PORT_NETS[name]
+            elif name in ports:
+                vectors[name] = name
+            else:
+                vectors[name] = "xafe.xatten." + name
+    return vectors
+
+
+def control(vdd, amplitude, vectors):
+    stop_ns = SETTLE_NS + WINDOW_NS
+    saved = ["rf_source", "rfin", "vload_copy#branch", DETECTOR_CURRENT, REPLICA_CURRENT]
+    saved += sorted(set(vector for vector in vectors.values() if vector != "0"))
+    text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
+    text += afe.hold("SEARCH", 1, vdd)
+    text += "let trial = 64\n" + afe.hold_code("trial", vdd)
+    text += "save %s\n" % " ".join(saved)
+    text += "set wr_singlescale\nset wr_vecnames\noption method=trap trtol=1000\n"
+    for name, volts in (("quiet", 0.0), ("sample", amplitude)):
+        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (volts, afe.CARRIER_HZ)
+        text += "tran %.6gp %gn 0 %.6gp\n" % (STEP * 1e12, stop_ns, STEP * 1e12)
+        text += "wrdata %s.txt %s\n" % (name, " ".join(saved))
+        text += "echo %s run done\ndestroy all\n" % name
+    return text
+
+
+def main():
+    settings = ngspice.signoff_environment()
+    folder = Path(settings["dir"])
+    vdd = settings["vdd"]
+    sample_dbm = float(os.environ.get("SIGNOFF_SAMPLE_DBM", MAX_SAMPLE_DBM))
+    amplitude = afe.source_amplitude(sample_dbm)
+
+    netlist = Path(settings["netlist"]).read_text()
+    ports, terminals = offstate.switch_terminals(netlist, "atten")
+    vectors = node_vectors(ports, terminals)
+
+    cells = os.path.expandvars(afe.CELL_FILE)
+    deck = ("offstate: large sample on the off attenuator\n"
+            + ngspice.include_lines(settings, afe.AFE_FILE, cells)
+            + ".options method=gear reltol=1e-4\n"
+            + afe.testbench(vdd) + load_copy(netlist)
+            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors) + ".endc\n.end\n")
+    for name in ("quiet", "sample"):
+        (folder / (name + ".txt")).unlink(missing_ok=True)
+    output = ngspice.run(deck, folder, "offstate")
+    for name in ("quiet", "sample"):
+        if "%s run done" % name not in output:
+            raise ngspice.SimulationError("the %s run did not finish" % name)
+
+    quiet = offstate.read_waves(folder / "quiet.txt")
+    sample = offstate.read_waves(folder / "sample.txt")
+    start = SETTLE_NS * 1e-9
+
+    delivered = offstate.delivered_power(sample["time"], sample["rf_source"], sample["rfin"],
+                                         afe.SOURCE_OHMS, PERIOD, start)
+    available = offstate.available_power(amplitude, afe.SOURCE_OHMS)
+    reflected = offstate.reflected_db(available, delivered)
+
+    # The cascodes hold the pair's drains, so the pair current does not follow the
+    # output and its change over the window is the change that the output settles to.
+    currents = {}
+    for name, waves in (("quiet", quiet), ("sample", sample)):
+        currents[name] = tuple(offstate.period_mean(waves["time"], waves[vector.lower()], PERIOD, start)
+                               for vector in (DETECTOR_CURRENT, REPLICA_CURRENT))
+    load_current = offstate.period_mean(quiet["time"], quiet["vload_copy#branch"], PERIOD, start)
+    if not load_current > 0:
+        raise ngspice.SimulationError("the load copy carries %g A" % load_current)
+    load_ohms = 0.15 / load_current
+    shift = offstate.trim_shift_mv(currents["quiet"], currents["sample"], load_ohms)
+
+    nets = {device: tuple(vectors[node] for node in nodes) for device, nodes in terminals.items()}
+    stress = offstate.device_stress(sample, nets, start)
+
+    print("sample of %.1f dBm at 24 GHz on the off attenuator, corner %s" % (sample_dbm, settings["corner"]))
+    print("available %.3f mW, delivered %.4f mW" % (available * 1e3, delivered * 1e3))
+    print("detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
+          % (currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
+             currents["quiet"][1] * 1e6, currents["sample"][1] * 1e6, load_ohms))
+    for name in offstate.STRESSES:
+        print("largest |%s| %.3f V on %s" % (name.upper(), stress[name][0], stress[name][1]))
+    print("sample_dbm = %.2f" % sample_dbm)
+    print("reflected_db = %.4f" % reflected)
+    print("trim_shift_mv = %.5f" % shift)
+    for name in offstate.STRESSES:
+        print("max_%s_v = %.4f" % (name, stress[name][0]))
+
+
+if __name__ == "__main__":
+    ngspice.bench("offstate", main)

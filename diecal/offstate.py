@@ -1,0 +1,161 @@
+"""Large-signal measurements of the attenuator's off state: reflection, trim shift and switch voltages."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+STRESSES = ("vds", "vgs", "vgd", "vdb", "vsb")
+GROUND = "0"
+
+
+def read_waves(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError("waveform file %s is missing" % path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError("%s holds no waveform" % path)
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise ValueError("%s has a line that is not numbers" % path)
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ValueError("%s has %d names but rows of another width" % (path, len(names)))
+    return {name: rows[:, k] for k, name in enumerate(names)}
+
+
+def period_mean(time, values, period, start):
+    """Mean of values over the largest whole number of periods from start.
+
+    Trapezoidal, with the window's end interpolated, so any time grid serves.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("the waveform holds a value that is not a number")
+    if not period > 0:
+        raise ValueError("period %r is not positive" % period)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    count = math.floor((time[-1] - start) / period * (1 + 1e-9))
+    if start < time[0] or count < 1:
+        raise ValueError("the waveform from %g s holds no whole period of %g s" % (start, period))
+    stop = start + count * period
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    area = np.sum(np.diff(grid) * (level[1:] + level[:-1]) / 2)
+    return area / (stop - start)
+
+
+def delivered_power(time, source, port, ohms, period, start):
+    """Mean power into port from a source behind ohms, over whole periods from start."""
+    port = np.asarray(port, dtype=float)
+    current = (np.asarray(source, dtype=float) - port) / ohms
+    return period_mean(time, port * current, period, start)
+
+
+def available_power(amplitude, ohms):
+    """Available power of a sine source of open-circuit peak amplitude behind ohms."""
+    if not (math.isfinite(amplitude) and amplitude > 0 and ohms > 0):
+        raise ValueError("amplitude %r V behind %r ohm gives no available power" % (amplitude, ohms))
+    return amplitude ** 2 / (8 * ohms)
+
+
+def reflected_db(available, delivered):
+    """Share of the available power that is reflected, in dB (0 dB is total reflection).
+
+    Delivered power a little above the available is rounding and reads as no reflection.
+    """
+    for value in (available, delivered):
+        if not math.isfinite(value):
+            raise ValueError("power %r is not a number" % value)
+    if available <= 0:
+        raise ValueError("available power %g W is not positive" % available)
+    share = 1 - delivered / available
+    if share > 1 + 1e-3 or share < -1e-3:
+        raise ValueError("delivered %g W against %g W available is not a passive load" % (delivered, available))
+    if share <= 0:
+        return float("-inf")
+    return 10 * math.log10(min(share, 1.0))
+
+
+def trim_shift_mv(quiet, sample, load_ohms):
+    """Shift of the settled OUTP - OUTN in mV from the detector and replica mean currents.
+
+    quiet and sample are (detector, replica) mean drain currents in A. Both sides sink
+    from a resistor load, so more detector current pulls OUTP down.
+    """
+    values = list(quiet) + list(sample) + [load_ohms]
+    if len(values) != 5 or not all(math.isfinite(value) for value in values):
+        raise ValueError("currents %r, %r and load %r are not all numbers" % (quiet, sample, load_ohms))
+    if load_ohms <= 0:
+        raise ValueError("load %g ohm is not positive" % load_ohms)
+    detector = sample[0] - quiet[0]
+    replica = sample[1] - quiet[1]
+    return -(detector - replica) * load_ohms * 1e3
+
+
+def switch_terminals(netlist, subckt="atten"):
+    """Drain, gate, source and bulk nodes of every MOS instance in one subcircuit."""
+    terminals = {}
+    inside = False
+    ports = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            inside = True
+            ports = [word.lower() for word in words[2:]]
+        elif head == ".ends" and inside:
+            break
+        elif inside and head.startswith("x") and len(words) >= 6 and "mos" in words[5].lower():
+            terminals[head] = tuple(word.lower() for word in words[1:5])
+    if ports is None:
+        raise ValueError("no subcircuit %s in the netlist" % subckt)
+    if not terminals:
+        raise ValueError("subcircuit %s holds no MOS device" % subckt)
+    return ports, terminals
+
+
+def device_stress(waves, terminals, start=0.0):
+    """Largest |VDS|, |VGS|, |VGD|, |VDB| and |VSB| over the devices from start on.
+
+    waves maps node names to voltages and must hold "time"; the node "0" is ground.
+    Returns each quantity's (volts, device), the worst device winning.
+    """
+    if "time" not in waves:
+        raise ValueError("the waveforms hold no time")
+    time = np.asarray(waves["time"], dtype=float)
+    keep = time >= start
+    if not np.any(keep):
+        raise ValueError("no waveform point lies after %g s" % start)
+
+    def node(name):
+        if name == GROUND:
+            return np.zeros(np.count_nonzero(keep))
+        if name not in waves:
+            raise ValueError("no waveform for node %s" % name)
+        values = np.asarray(waves[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise ValueError("the waveform of node %s is garbled" % name)
+        return values[keep]
+
+    worst = {}
+    for device, (drain, gate, source, bulk) in sorted(terminals.items()):
+        d, g, s, b = node(drain), node(gate), node(source), node(bulk)
+        spans = {"vds": d - s, "vgs": g - s, "vgd": g - d, "vdb": d - b, "vsb": s - b}
+        for name in STRESSES:
+            volts = float(np.max(np.abs(spans[name])))
+            if name not in worst or volts > worst[name][0]:
+                worst[name] = (volts, device)
+    if not worst:
+        raise ValueError("no device to check")
+    return worst

@@ -1,0 +1,179 @@
+"""Reflection, trim shift and switch voltages of the off-state bench on waveforms with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from diecal import offstate
+
+PERIOD = 1 / 24e9
+AMPLITUDE = 1.0
+OHMS = 50.0
+
+
+def carrier(load_ohms, periods=20.3, points=16):
+    """A 50 ohm sine source into a resistive load, on a grid that ends mid-period."""
+    time = np.arange(0, periods * PERIOD, PERIOD / points)
+    source = AMPLITUDE * np.sin(2 * math.pi * time / PERIOD)
+    if math.isinf(load_ohms):
+        port = source.copy()
+    else:
+        port = source * load_ohms / (load_ohms + OHMS)
+    return time, source, port
+
+
+def reflected(load_ohms):
+    time, source, port = carrier(load_ohms)
+    delivered = offstate.delivered_power(time, source, port, OHMS, PERIOD, 2 * PERIOD)
+    return offstate.reflected_db(offstate.available_power(AMPLITUDE, OHMS), delivered)
+
+
+def test_matched_load_takes_the_available_power():
+    time, source, port = carrier(OHMS)
+    delivered = offstate.delivered_power(time, source, port, OHMS, PERIOD, 2 * PERIOD)
+    assert delivered == pytest.approx(AMPLITUDE ** 2 / 400, rel=1e-3)
+    assert reflected(OHMS) < -60
+
+
+def test_open_reflects_everything():
+    assert reflected(math.inf) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_150_ohm_reflects_a_quarter():
+    # |(150 - 50)/(150 + 50)|^2 = 1/4
+    assert reflected(150.0) == pytest.approx(10 * math.log10(0.25), abs=0.01)
+    # 16.7 ohm reflects the same share
+    assert reflected(50.0 / 3) == pytest.approx(10 * math.log10(0.25), abs=0.01)
+
+
+def test_swapped_source_and_port_fail():
+    time, source, port = carrier(150.0)
+    delivered = offstate.delivered_power(time, port, source, OHMS, PERIOD, 2 * PERIOD)
+    assert delivered < 0
+    with pytest.raises(ValueError):
+        offstate.reflected_db(offstate.available_power(AMPLITUDE, OHMS), delivered)
+
+
+def test_period_mean_uses_whole_periods():
+    time = np.arange(0, 10.5 * PERIOD, PERIOD / 7)
+    values = 2.0 + np.sin(2 * math.pi * time / PERIOD)
+    assert offstate.period_mean(time, values, PERIOD, 0.0) == pytest.approx(2.0, abs=1e-3)
+    assert offstate.period_mean(time, values, PERIOD, 0.25 * PERIOD) == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("start", [-PERIOD, 10 * PERIOD])
+def test_period_mean_needs_a_whole_period(start):
+    time = np.arange(0, 10.5 * PERIOD, PERIOD / 8)
+    with pytest.raises(ValueError):
+        offstate.period_mean(time, np.ones_like(time), PERIOD, start)
+
+
+def test_period_mean_rejects_garbled_waves():
+    time = np.arange(0, 4 * PERIOD, PERIOD / 8)
+    values = np.ones_like(time)
+    values[5] = math.nan
+    with pytest.raises(ValueError):
+        offstate.period_mean(time, values, PERIOD, 0.0)
+    with pytest.raises(ValueError):
+        offstate.period_mean(time, np.ones(3), PERIOD, 0.0)
+    with pytest.raises(ValueError):
+        offstate.period_mean(time[::-1], values, PERIOD, 0.0)
+
+
+def test_reflected_db_rejects_bad_powers():
+    with pytest.raises(ValueError):
+        offstate.reflected_db(0.0, 0.0)
+    with pytest.raises(ValueError):
+        offstate.reflected_db(1e-3, math.nan)
+    with pytest.raises(ValueError):
+        offstate.reflected_db(1e-3, 1.5e-3)
+    with pytest.raises(ValueError):
+        offstate.available_power(math.nan, OHMS)
+
+
+def test_trim_shift_sign_and_scale():
+    # 6.3 nA more in the detector side over 30 kOhm pulls OUTP down by 0.19 mV
+    shift = offstate.trim_shift_mv((5e-6, 5e-6), (5.0063e-6, 5e-6), 30e3)
+    assert shift == pytest.approx(-0.189, abs=1e-3)
+    # the same change on the replica side moves it up
+    assert offstate.trim_shift_mv((5e-6, 5e-6), (5e-6, 5.0063e-6), 30e3) == pytest.approx(0.189, abs=1e-3)
+    # a common change cancels
+    assert offstate.trim_shift_mv((5e-6, 5e-6), (5.1e-6, 5.1e-6), 30e3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_shift_rejects_bad_input():
+    with pytest.raises(ValueError):
+        offstate.trim_shift_mv((5e-6, math.nan), (5e-6, 5e-6), 30e3)
+    with pytest.raises(ValueError):
+        offstate.trim_shift_mv((5e-6,), (5e-6, 5e-6), 30e3)
+    with pytest.raises(ValueError):
+        offstate.trim_shift_mv((5e-6, 5e-6), (5e-6, 5e-6), 0.0)
+
+
+NETLIST = """
+.subckt other A B
+XM9 A A B B sg13_lv_nmos w=1u l=0.13u
+.ends other
+.subckt atten RFIN RFOUT SER VSS
+* switches
+XMA RFIN GA MID VSS sg13_lv_nmos w=10u l=0.13u ng=4 ; series
+XRGA SER GA VSS rppd w=0.5u l=46u b=0
+XMB MID GB RFOUT VSS sg13_lv_nmos w=10u l=0.13u ng=4
+.ends atten
+"""
+
+
+def test_switch_terminals():
+    ports, terminals = offstate.switch_terminals(NETLIST, "atten")
+    assert ports == ["rfin", "rfout", "ser", "vss"]
+    assert terminals == {"xma": ("rfin", "ga", "mid", "vss"), "xmb": ("mid", "gb", "rfout", "vss")}
+    with pytest.raises(ValueError):
+        offstate.switch_terminals(NETLIST, "detector")
+    with pytest.raises(ValueError):
+        offstate.switch_terminals(".subckt atten A B\nR1 A B 1\n.ends atten\n", "atten")
+
+
+def stress_waves(first, second):
+    time = np.linspace(0, 1e-9, 11)
+    return {"time": time, "a": first * np.sin(time * 5e9), "b": second * np.sin(time * 5e9),
+            "g": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("first, second, device", [(0.4, 1.3, "xm2"), (1.3, 0.4, "xm1")])
+def test_device_stress_picks_the_worst_in_either_order(first, second, device):
+    # xm1 drain on a, xm2 drain on b, both with grounded gate, source and bulk
+    terminals = {"xm1": ("a", "g", "0", "0"), "xm2": ("b", "g", "0", "0")}
+    worst = offstate.device_stress(stress_waves(first, second), terminals)
+    peak = max(first, second) * max(abs(np.sin(np.linspace(0, 1e-9, 11) * 5e9)))
+    assert worst["vds"] == (pytest.approx(peak), device)
+    assert worst["vgd"] == (pytest.approx(peak), device)
+    assert worst["vdb"] == (pytest.approx(peak), device)
+    assert worst["vgs"][0] == 0.0
+
+
+def test_device_stress_rejects_missing_and_garbled_nodes():
+    waves = stress_waves(1.0, 1.0)
+    with pytest.raises(ValueError):
+        offstate.device_stress(waves, {"xm1": ("c", "g", "0", "0")})
+    waves["a"][3] = math.nan
+    with pytest.raises(ValueError):
+        offstate.device_stress(waves, {"xm1": ("a", "g", "0", "0")})
+    del waves["time"]
+    with pytest.raises(ValueError):
+        offstate.device_stress(waves, {"xm1": ("b", "g", "0", "0")})
+
+
+def test_read_waves(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time  rfin  xafe.a_in\n 0 1 2\n 1e-12 3 4\n 2e-12 5 6\n")
+    waves = offstate.read_waves(path)
+    assert list(waves["xafe.a_in"]) == [2, 4, 6]
+    path.write_text(" time  rfin\n 0 1\n 1e-12 x\n 2e-12 5\n")
+    with pytest.raises(ValueError):
+        offstate.read_waves(path)
+    path.write_text(" time  rfin\n 0 1 7\n 1e-12 3 4\n 2e-12 5 6\n")
+    with pytest.raises(ValueError):
+        offstate.read_waves(path)
+    with pytest.raises(FileNotFoundError):
+        offstate.read_waves(tmp_path / "none.txt")
