@@ -1,10 +1,10 @@
 BIAS_OK at enable after a supply ramp with EN low
 * supply ramp with EN low, EN rising once the supply has settled
-vsup vdd 0 pwl(0 0 100u {vdd})
+vsup vdd 0 pwl(0 0 5u {vdd})
 vlevel vdd_level 0 {vdd}
 vref vrefs 0 0.6
 rref vrefs vref 50
-ven ens 0 pwl(0 0 200u 0 200.001u {vdd})
+ven ens 0 pwl(0 0 20u 0 20.001u {vdd})
 ren ens en 50
 cpad_en en 0 50f
 
@@ -25,9 +25,9 @@ cok bias_ok 0 3f
 .save i(vsup) v(vdd_level) v(bias_ok) v(xbias.oka) v(xbias.okb) v(xbias.vr)
 .control
 set num_threads=1
-tran 10n 215u 0 100n
+tran 10n 35u 0 100n
 let half = v(vdd_level)[0]/2
-let t_en = 200u
+let t_en = 20u
 
 * BIAS_OK rising edges
 let above = v(bias_ok) gt half
@@ -39,16 +39,16 @@ let bias_ok_rises = mean(rise_flags)*length(rise_flags)
 * reference current against half its settled value, as VR across RREF
 let vr_final = v(xbias.vr)[n-1]
 let vr_half = vr_final/2
-meas tran t_iref when v(xbias.vr)=vr_half rise=1 from=200u
+meas tran t_iref when v(xbias.vr)=vr_half rise=1 from=20u
 meas tran t_ok when v(bias_ok)=half rise=1
 let early = t_ok lt t_iref
 let enable_faults = abs(bias_ok_rises - 1) + early
 let bias_ok_us = (t_ok - t_en)*1e6
 let iref_half_us = (t_iref - t_en)*1e6
 let vr_mv = vr_final*1e3
-meas tran oka_before find v(xbias.oka) at=199.9u
-meas tran okb_before find v(xbias.okb) at=199.9u
-meas tran supply_off avg i(vsup) from=150u to=199u
+meas tran oka_before find v(xbias.oka) at=19.9u
+meas tran okb_before find v(xbias.okb) at=19.9u
+meas tran supply_off avg i(vsup) from=15u to=19.9u
 let idd_off_na = -supply_off*1e9
 echo "idd_off_na = $&idd_off_na"
 echo "vr_mv = $&vr_mv"
