@@ -59,10 +59,10 @@ XMCAL2 CA CA1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCAP OKA CA VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XMCAN OKA NT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 * power-down levels
-* With the tail off, CA and OKA floated to near the ready gate's threshold and BIAS_OK pulsed
-* high at enable. CA is held high so the pull-down on OKA carries no current.
-XMCAOFF CA EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMOKAOFF OKA ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* With the tail off, CA and OKA floated after a supply ramp to near the ready gate's threshold,
+* and BIAS_OK pulsed high at enable. CA is held high so that the pull-down on OKA carries no current.
+XMCAOFF CA EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum size, it only holds the node while the tail is off
+XMOKAOFF OKA ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size, it only holds the node while the tail is off
 
 * supply comparator
 XMCBT TB NT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
@@ -73,8 +73,8 @@ XMCBL2 CB CB1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XMCBP OKB CB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XMCBN OKB NT VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 * power-down levels, as for the current comparator
-XMCBOFF CB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMOKBOFF OKB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMCBOFF CB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum size, it only holds the node while the tail is off
+XMOKBOFF OKB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum size, it only holds the node while the tail is off
 
 * ready gate
 * BIAS_OK = EN and OKA and OKB, so the flag is low in power-down whatever the comparators do
