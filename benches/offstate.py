@@ -38,6 +38,7 @@ def load_copy(netlist):
 def subckt_lines(netlist, name):
     lines, inside = [], False
     for line in netlist.splitlines():
+        line = line.split(";")[0]
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -107,7 +107,7 @@ def switch_terminals(netlist, subckt="atten"):
     inside = False
     ports = None
     for line in netlist.splitlines():
-        words = line.split()
+        words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()

@@ -119,6 +119,7 @@ XM9 A A B B sg13_lv_nmos w=1u l=0.13u
 * switches
 XMA RFIN GA MID VSS sg13_lv_nmos w=10u l=0.13u ng=4 ; series
 XRGA SER GA VSS rppd w=0.5u l=46u b=0
+XRM MID VSS VSS rppd ;mos arm
 XMB MID GB RFOUT VSS sg13_lv_nmos w=10u l=0.13u ng=4
 .ends atten
 """
