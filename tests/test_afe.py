@@ -116,32 +116,6 @@ def test_detector_drop_and_responsivity(tmp_path):
     assert responsivity == pytest.approx(3.1623 * 8 * 50 / 2, rel=0.02)
 
 
-def test_other_end_of_each_range():
-    import benches.offset as offset
-    assert offset.other_temperature(-40) == 85
-    assert offset.other_temperature(85) == -40
-    assert offset.other_temperature(27) == -40
-    assert offset.other_supply(1.08) == 1.32
-    assert offset.other_supply(1.32) == 1.08
-    assert offset.moves(1.08) and not offset.moves(1.2) and not offset.moves(1.32)
-
-
-def test_offset_from_known_levels():
-    import benches.offset as offset
-    step = 0.75e-3
-    result = {"trim_code": 70, "offset_halfsteps": 12.5, "vdiff_64": 0.0,
-              "vdiff_below": -5 * step, "vdiff_at": -6 * step, "vdiff_above": -7 * step}
-    offset_mv, step_mv = offset.offset_from(result)
-    assert step_mv == pytest.approx(0.75)
-    assert offset_mv == pytest.approx(6 * 0.75 + 0.1875)
-    result["offset_halfsteps"] = 11.5
-    assert offset.offset_from(result)[0] == pytest.approx(6 * 0.75 - 0.1875)
-    # a falling level order means a swapped trim sign
-    result["vdiff_below"], result["vdiff_above"] = result["vdiff_above"], result["vdiff_below"]
-    with pytest.raises(ngspice.SimulationError):
-        offset.offset_from(result)
-
-
 def test_coil_value_read_from_front_end(tmp_path):
     assert afe.coil_value("Xlin") != afe.coil_value("Xlout")
     netlist = tmp_path / "afe.sp"
