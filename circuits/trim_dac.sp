@@ -97,8 +97,8 @@ XMK5 C5 IDAC S5 VSS sg13_lv_nmos w=16u l=1u ng=32
 XMK6 C6 IDAC S6 VSS sg13_lv_nmos w=32u l=1u ng=64
 
 * steering switches
-* Short devices at 0.5 um a unit keep the cascode drains near 0.6 V with the gate at VDD.
-* A bit's current only changes side, so the sink and cascode never see an edge.
+* Short devices, 0.5 um wide a unit, leave the cascode drains near 0.6 V at the low supply end.
+* A bit's current only changes side, so its sink and cascode never see an edge.
 XMP0 OUTP GP0 C0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMN0 OUTN GN0 C0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP1 OUTP GP1 C1 VSS sg13_lv_nmos w=1u l=0.13u ng=2
@@ -121,15 +121,15 @@ XMKF CF IDAC SF VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XMNF OUTN VDD CF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * search unit
-* Off, the unit runs into VDD instead of stopping, so turning it on moves no sink drain
+* runs into VDD while SEARCH is low, like the threshold leg
 XMSS SS DREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
 XMKS CS IDAC SS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XMNS OUTN GS CS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMDS VDD GSD CS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * threshold leg
-* 53 units, 0.66 uA, for 19.9 mV on RL. Off, it runs into VDD. A sink that stopped and restarted
-* at DONE disturbed DREF, which recovers over microseconds.
+* 53 units, 0.66 uA, for 19.9 mV on RL. While TH_EN is low the leg runs into VDD instead of
+* stopping. A leg that stopped and restarted at DONE was still 5.4 mV short 500 ns later.
 XMST ST DREF VSS VSS sg13_lv_nmos w=26.5u l=8u ng=53
 XMKT CT IDAC ST VSS sg13_lv_nmos w=26.5u l=1u ng=53
 XMNT OUTN GT CT VSS sg13_lv_nmos w=26.5u l=0.13u ng=53
