@@ -8,7 +8,7 @@ Diecal supply ramp with EN tied high
 Vsupply vdd 0 pwl(0 0 5u {vdd})
 
 * enable tied to the supply
-Ven en_source vdd 0 0
+Ven en_source vdd 0
 Ren en_source en 50
 
 * supply level for the control code, which sees no parameters

@@ -23,8 +23,8 @@ module diecal_ctrl (
     output logic       BIAS_EN
 );
 
-    // The detector outputs settle within 0.19 mV 2.5 us after BIAS_OK at ss_cold, the
-    // slowest corner, so the synchroniser and this wait give them about three times that.
+    // The detector outputs settle within a quarter step 1.7 us after BIAS_OK at ss_cold, the
+    // slowest corner, and the synchroniser and this wait give them 8 us, over four times that.
     localparam int WAIT_CYCLES = 6;
 
     typedef enum logic [1:0] {

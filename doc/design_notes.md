@@ -63,6 +63,37 @@ the swing, and the DAC unit was scaled to 12.5 nA so the step stays 0.75 mV and 
 20 mV on the larger load. The differential output noise rose from 173 to 202 uV, over the plan's
 180 uV budget (`detector_noise` at tt), while its input-referred value fell.
 
+**The DAC switches took microseconds to turn on.** The switch drivers ran from the IDAC node
+(about 0.38 V at tt), so their PMOS pull-ups had less VSG than their threshold. Every bench then
+started each trial from an operating point, so none saw it. A deck that steps the code once a
+microsecond read 12.4 mV short of the static level 500 ns after 64 to 96, and the threshold leg
+was 19.7 mV short 500 ns after DONE (`trim_settle` at tt, 34.0 mV worst). In a co-simulated
+calibration at tt the differential output was still 1.6 mV off its settled level ten cycles after
+enable, and at ff_cold ALARM rose for the first cycle after DONE. The drivers now run from VDD, a
+cascode biased from IDAC holds each sink drain at the reference level, and short switches steer
+the cascode current (`trim_settle`: 0.020 to 0.034 mV over the corners, limit 0.19 mV).
+
+**A threshold leg that stopped while off settled slowly at DONE.** With the new drives, a leg
+that stopped and restarted was still 5.4 mV short 500 ns after DONE (`trim_settle` at tt). The
+threshold leg and the SEARCH unit now run into VDD through dump switches while they are off. This
+costs 13 nA while monitoring and 0.66 uA during the search.
+
+**BIAS_OK pulsed at enable.** With the comparator tails off after a supply ramp, OKA and OKB
+floated to 1.08 V at ss_cold and 1.28 V at ff_cold. BIAS_OK then rose within 1 ns of EN, fell,
+and rose for real 5.1 us later, which would release the logic's reset before the currents were
+up. CA and CB are now held at VDD and OKA and OKB at VSS while EN is low (`bias_enable`: one
+rise at every corner, after the reference current passes half its value, at the same time as
+before).
+
+**A large sample during the search is partly absorbed.** In the off state the attenuator input
+is a reflective open, and Lin raises the open-circuit swing by about 1.3 times against the off
+capacitance, to -0.82 to +1.15 V at +3 dBm at ss_hot. Below about -0.6 V the drain junctions of
+XMT2A and XMT2R conduct into the substrate, and their channels open because the gates follow only
+half the swing. The `offstate` bench reads -0.42 to -0.93 dB of reflection at +3 dBm over the
+corners, -1.6 to -2.2 dB at +6 dBm and about -3.3 dB at +10 dBm, where half the power is absorbed
+and XMT2R sees 2.4 V from drain to source. The attenuator is unchanged, because the input
+junction at 0 V DC sets this limit. The datasheet allows at most +3 dBm during the search.
+
 ## Comparator and logic
 
 **The comparator showed hysteresis.** A +1 mV decision after a -5 mV one came out wrong, because
