@@ -118,20 +118,55 @@ use `gt`; a vector made with `let` after an analysis lives in that analysis's pl
 it, so the benches make their loop variables first, in the constant plot; parameters such as
 `{vdd}` are not seen by control code, so the decks read a source that carries the supply.
 
-**The whole-circuit runs stop with "timestep too small".** This is still open. The calibration
-and power-down benches (analog blocks with the logic's 1,600 transistors) fail at a different
-time and node from run to run (1.2 to 34.5 us, at `en`, `lvl0`, `clk`, `vref`, `rfin` or the
-attenuator output), mostly within a nanosecond of a logic clock edge and always at a node fed
-through 50 Ohm or a coil that sits near 0 V. Each of these was tried and failed somewhere:
-maximum steps of 50, 10 and 5 ns, `itl4=100`, `rshunt=1e12`, `gmin=1e-10`, KLU, the
-trapezoidal rule, `trtol=50`, 50 fF pads on the bench inputs, a sine clock squared by kit
-inverters, and looser absolute tolerances (`abstol=1e-11`, `vntol=1e-5`). A failure that
-repeated exactly at 1.40 us on the ff_cold supply ramp passed with the looser tolerances, but the
-full runs then failed later. The sine clock also put the squaring inverters' crowbar current on
-the channel's supply (1.8 uA in power-down), so the benches keep the pulse clock, with the pads,
-`rshunt` and `itl4`, which is the version that the sign-off run used. Since the logic alone ran
-40 us without a failure at a 2 ns maximum step, the next step is to find which block or device
-the edge disturbs, starting from the repeatable ff_cold case.
+**The whole-circuit runs stop with "timestep too small".** The calibration and power-down
+benches with the logic's 1,600 transistors in the run stopped at a different time and node from
+run to run, mostly within a nanosecond of a logic clock edge. The node that the message names is
+not the cause. The kit loads PSP103 as a compiled OSDI model with no voltage limiting, so one
+Newton solve in a flip-flop can run away to a NaN, and ngspice 45 then retries smaller steps from
+that NaN instead of from the last accepted solution, down to the minimum step. No option cures
+it (maximum steps, `itl4`, `rshunt`, `gmin`, KLU, trap or gear, tolerances, pads and a settled
+supply were all tried). The calibration bench therefore runs every analog block on transistors
+and the logic as its gate-level netlist in Icarus, through XSPICE d_cosim, with an adc_bridge on
+each input, and a dac_bridge with 100 ps edges and a pair of kit inverters on each output, so the
+analog blocks see transistor edges and every logic input keeps a kit gate as its load. It runs to
+the end at every corner in about 3 CPU-minutes. The transistor run stays as
+`make calibration-transistors`, and `signoff/pending` keeps it as a tool item. Three traps of this
+set-up: Icarus runs once per ngspice process, so the second analysis (the check below) switches
+the logic off with `alterparam` and `reset` behind an `.if`; iverilog must compile without
+`-g2012`, whose `$unit` scope hides the shim's ports; and the shim takes one input and one output
+vector, most significant bit first.
+
+**The logic's share of the monitoring power stopped under gear.** The logic alone on
+transistors, clocked at 10 MHz into monitoring and then at 1 MHz, stopped with "timestep too
+small" under gear at two maximum steps and under gear with ideal input drive, and ran through
+with the trapezoidal rule (6 CPU-minutes at tt, 0.87 uW). The first gear run that finished, with
+a longer wait in the logic, gave 0.88 uW.
+
+**The calibration check guessed when the replica comparator had not decided.** The first check
+found a replica comparator's offset by bisection, read 10 ns after its edge, where a 1 mV decision
+takes 16 ns at ss_hot. At the slow corners the replica never decided, the bisection ran to its
+limit and the bench expected code 71 where the channel rightly found 64. The replica is gone. The
+check now holds the channel's own lines at the final code's neighbours in the search's state,
+fires the channel's own comparator, reads it 40 ns after the edge together with its latch nodes,
+and fails when the latch has not decided. With mismatch on, this is also the only way to check the
+code, because a replica draws its own offset.
+
+**A settle wait from the bias start-up was too long, and then too short.** The wait of 24 cycles
+came from the bias start-up before BIAS_OK waited for the currents, so DONE came 36 cycles after
+EN at tt and 38 at ss_cold. Cut to 6 cycles with the old DAC, the tt run started its search with
+the output 1.6 mV off its settled level, which the calibration bench caught by comparing the level
+at the start of the search with an operating point of the same state. With the new DAC the output
+settles within a quarter step 0.6 us after BIAS_OK at tt and 1.7 us after it at ss_cold, and the
+synchroniser and the 6-cycle wait give it 8 us. DONE comes 18 cycles after EN at tt and 20 at
+ss_cold.
+
+**An offset sample took 0.7 CPU-minutes.** The offset bench ran the whole trim search on the
+front end, with seven clocked transients of every block, and with the drift runs it was 40 % of
+CI. It now takes the front end's levels at code 64 and its neighbours from operating points, then
+switches the front end off and bisects a comparator alone, fed from two sources through copies of
+the detector's load and filter at those levels. A sample takes about 13 CPU-seconds. The
+comparator is then a draw of its own, not the front end's, which leaves the distribution of the
+sum unchanged. The drift runs are `make drift`, recorded in `doc/results`.
 
 **Comparator decisions were read too early.** A read 3 ns after the clock edge returned the SR
 latch's state from the operating point, because a 1 mV decision takes 9 ns at tt and 16 ns at
