@@ -50,8 +50,9 @@ set load_ohm = $&load_ohm
 
 * response at gate amplitudes in mV peak
 * The settled output drop is the rise of the mean RF-side drain current times RL. Averaging
-* the current once the 0.7 ns gate network has settled saves the six 25 ns output time constants.
-foreach vg 10 20 28 32 30 40 60
+* the current once the 0.7 ns gate network has settled saves the six output time constants.
+* Only the two levels that give the responsivity are run, because each costs 35 CPU-seconds.
+foreach vg 28 32
   let amp_v = $vg*1e-3/$gate_gain
   alterparam amp = $&amp_v
   reset

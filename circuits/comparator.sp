@@ -2,7 +2,9 @@
 .subckt comparator INP INN CLK Q VDD VSS
 
 * clocked tail
-* square and 1 um long, to hold the evaluation current down and keep the pair near weak inversion
+* square and 1 um long, to hold the evaluation current down and keep the pair near weak inversion.
+* Kept at this size with the larger integration capacitors, because a 1 mV decision still
+* completes within 21 ns at ss_hot and a stronger tail would shorten the integration again.
 XMT TAIL CLK VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * input pair
@@ -12,10 +14,11 @@ XM1 DP INP TAIL VSS sg13_lv_nmos w=16u l=1u ng=8
 XM2 DN INN TAIL VSS sg13_lv_nmos w=16u l=1u ng=8
 
 * integration capacitors
-* About 600 fF on each drain stretches the integration to 3 to 9.5 ns, so the pair's noise is
-* averaged over that window. The noise estimate falls as the square root of this capacitance.
-XCP DP VSS cap_cmim w=20u l=20u
-XCN DN VSS cap_cmim w=20u l=20u
+* 800 fF on each drain stretches the integration to 4.5 to 15 ns, so the pair's noise is averaged
+* over that window. More would lower the noise further, but each side draws C*VDD^2 a decision,
+* and at 1 pF the comparator took 3.4 uW at tt against its 3.5 uW share of the monitoring power.
+XCP DP VSS cap_cmim w=23.1u l=23.1u
+XCN DN VSS cap_cmim w=23.1u l=23.1u
 
 * cross-coupled nmos
 * 0.6 um2 a device, its offset is divided by the pair gain at the handover
@@ -31,8 +34,10 @@ XM6 XB XA VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 * minimum length, sized to reset every node within the 500 ns low phase with margin
 XM7 XA CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XM8 XB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM9 DP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM10 DN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* The noise estimate holds these two on as the pair's load, and at 1/0.13 um their flicker noise
+* was over half of it. 8/1 um keeps the same strength with 60 times the area.
+XM9 DP CLK VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XM10 DN CLK VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 
 * output inverters
 * The set-reset latch loads its inputs differently in its two states, which showed as more

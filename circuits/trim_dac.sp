@@ -7,67 +7,81 @@ XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * reference
 * 40 unit fingers at IDAC = 0.5 uA give a 12.5 nA unit, so the step is 0.75 mV on 30 kOhm.
-* The upper diode sets IDAC at the switch gate level. Switches on that level hold every sink drain
+* The middle diode sets CASG at the switch gate level. Switches on that level hold every sink drain
 * at the reference VGS, because DIBL moved the unit 25 % between 0.25 and 0.8 V of VDS even at L = 8 um.
-XMCAS IDAC IDAC DREF VSS sg13_lv_nmos w=20u l=1u ng=40
+XMLS IDAC IDAC CASG VSS sg13_lv_nmos w=20u l=1u ng=40
+XMCAS CASG CASG DREF VSS sg13_lv_nmos w=20u l=1u ng=40
 XMREF DREF DREF VSS VSS sg13_lv_nmos w=20u l=8u ng=40
+
+* switch rail
+* The drives charge up to 250 fF of switch gate at every code change. Taken from the reference
+* stack, that charge pulled DREF down by 6 mV, and the output was still 2 mV off 500 ns later.
+* A follower from VDD, matched to the top diode at the same 0.5 uA, now supplies it at CASG level.
+XMFOL VDD IDAC RAIL VSS sg13_lv_nmos w=20u l=1u ng=40
+XMSFOL RAIL DREF VSS VSS sg13_lv_nmos w=20u l=8u ng=40
+* 1 pF holds the rail through the switching edge
+XCCAS RAIL VSS cap_cmim w=25.8u l=25.8u
+
 * power-down clamps
 XMOFFC IDAC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOFFK CASG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFFR DREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 1 pF holds the switch rail while the drive inverters switch
-XCCAS IDAC VSS cap_cmim w=25.8u l=25.8u
+XMOFFD RAIL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * switch drive
-* The second stage runs from IDAC, so an on switch gate sits exactly at the reference cascode gate
+* The second stage passes the rail through an nmos. A pmos from a rail this low sat in weak
+* inversion and took microseconds to charge the bit 6 switch gates. The pass devices of bits 5
+* and 6 are wider, so the new switch is on before the old one is off. Otherwise their sink
+* drains collapsed and took over 1 us to recover at ss_cold.
 XMA0P D0B D0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA0N D0B D0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB0P GP0 D0B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB0U GP0 D0 RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB0N GP0 D0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC0P GN0 D0 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC0U GN0 D0B RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMC0N GN0 D0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA1P D1B D1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA1N D1B D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB1P GP1 D1B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB1U GP1 D1 RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB1N GP1 D1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC1P GN1 D1 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC1U GN1 D1B RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMC1N GN1 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA2P D2B D2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA2N D2B D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB2P GP2 D2B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB2U GP2 D2 RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB2N GP2 D2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC2P GN2 D2 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC2U GN2 D2B RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMC2N GN2 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA3P D3B D3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA3N D3B D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB3P GP3 D3B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB3U GP3 D3 RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB3N GP3 D3B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC3P GN3 D3 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC3U GN3 D3B RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMC3N GN3 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA4P D4B D4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA4N D4B D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB4P GP4 D4B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB4U GP4 D4 RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB4N GP4 D4B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC4P GN4 D4 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC4U GN4 D4B RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMC4N GN4 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA5P D5B D5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA5N D5B D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB5P GP5 D5B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB5U GP5 D5 RAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMB5N GP5 D5B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC5P GN5 D5 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC5U GN5 D5B RAIL VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMC5N GN5 D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMA6P D6B D6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMA6N D6B D6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMB6P GP6 D6B IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMB6U GP6 D6 RAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMB6N GP6 D6B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMC6P GN6 D6 IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMC6U GN6 D6B RAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMC6N GN6 D6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMASP SEARCHB SEARCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMASN SEARCHB SEARCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMBSP GS SEARCHB IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMBSU GS SEARCH RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMBSN GS SEARCHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMATP TH_ENB TH_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMATN TH_ENB TH_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMBTP GT TH_ENB IDAC VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMBTU GT TH_EN RAIL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMBTN GT TH_ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * code sinks
@@ -99,7 +113,7 @@ XMN6 OUTN GN6 S6 VSS sg13_lv_nmos w=32u l=1u ng=64
 
 * fixed unit on OUTN
 XMSF SF DREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
-XMNF OUTN IDAC SF VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMNF OUTN CASG SF VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
 * search unit
 XMSS SS DREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
@@ -112,6 +126,8 @@ XMNT OUTN GT ST VSS sg13_lv_nmos w=26.5u l=1u ng=53
 
 * estimated wire load
 CWIDAC IDAC VSS 5f
+CWCASG CASG VSS 2f
+CWRAIL RAIL VSS 5f
 CWDREF DREF VSS 5f
 CWOUTP OUTP VSS 3f
 CWOUTN OUTN VSS 3f
