@@ -2,7 +2,8 @@
 
 from diecal import afe, ngspice
 
-WINDOW_NS = 75.0
+WINDOW_NS = 45.0
+SPACING_NS = 15.0
 SAMPLES = ("early", "middle", "late")
 
 # state, available power at RFIN in dBm (None: RF off), expected alarm
@@ -23,7 +24,7 @@ def control(vdd):
     text += afe.hold("TH_EN", 1, vdd)
     for name, state, dbm, _ in CASES:
         text += afe.hold_state(state, vdd)
-        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        text += afe.rf_window(dbm, WINDOW_NS, vdd, SPACING_NS)
         text += 'echo "%s_decision = $&decision"\n' % name
         for sample in SAMPLES:
             text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)

@@ -2,10 +2,13 @@
 
 from diecal import afe, ngspice
 
-WINDOW_NS = 75.0
 FULL_DBM = 0.0
 TRIP_DBM = -15.0
-WINDOWS = (("full", FULL_DBM), ("trip", TRIP_DBM))
+
+# name, power, window and sample spacing in ns
+# The full-power drop needs only its 20 mV, which it passes 4 times over in 25 ns. The trip
+# window's samples lie 17.5 ns apart, a quarter of the output time constant at ss.
+WINDOWS = (("full", FULL_DBM, 25.0, 10.0), ("trip", TRIP_DBM, 45.0, 17.5))
 
 
 def control(vdd):
@@ -13,8 +16,8 @@ def control(vdd):
     text += afe.hold("SEARCH", 0, vdd)
     text += afe.differential("vdiff_quiet", "64", vdd)
     text += 'echo "quiet_vdiff = $&vdiff_quiet"\n'
-    for name, dbm in WINDOWS:
-        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+    for name, dbm, window_ns, spacing_ns in WINDOWS:
+        text += afe.rf_window(dbm, window_ns, vdd, spacing_ns, decide=False)
         for sample in ("early", "middle", "late"):
             text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
     return text
@@ -37,12 +40,12 @@ def main():
     settings = ngspice.signoff_environment()
     text = afe.deck("detector output", settings, control(settings["vdd"]))
     output = ngspice.run(text, settings["dir"], "detector")
-    names = ["quiet_vdiff"] + ["%s_%s" % (name, sample) for name, _ in WINDOWS
+    names = ["quiet_vdiff"] + ["%s_%s" % (name, sample) for name, _, _, _ in WINDOWS
                                for sample in ("early", "middle", "late")]
     found = ngspice.require(ngspice.figures(output), names)
     drop, responsivity = figures_from(found)
     print("full-power drop at the end of the %g ns window; trip-level drop extrapolated to its settled value"
-          % WINDOW_NS)
+          % WINDOWS[0][2])
     print("vdiff_mv = %.3f" % drop["full"])
     print("trip_level_vdiff_mv = %.3f" % drop["trip"])
     print("responsivity_mv_per_mw = %.1f" % responsivity)

@@ -4,7 +4,9 @@ import math
 
 from diecal import afe, ngspice
 
-WINDOW_NS = 75.0
+SEARCH_WINDOW_NS = 45.0
+SPACING_NS = 17.5
+CONFIRM_WINDOW_NS = 120.0
 BRACKET_DBM = (-16.5, -13.5)
 CONFIRM_DB = 1.0
 SAMPLES = ("early", "middle", "late")
@@ -21,7 +23,7 @@ def search_control(vdd):
         text += 'echo "%s = $&%s"\n' % (name, name)
     text += monitoring(vdd)
     for index, dbm in enumerate(BRACKET_DBM):
-        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        text += afe.rf_window(dbm, SEARCH_WINDOW_NS, vdd, SPACING_NS, decide=False)
         for sample in SAMPLES:
             text += 'echo "window%d_%s = $&diff_%s"\n' % (index, sample, sample)
     return text
@@ -32,7 +34,7 @@ def confirm_control(vdd, code, trip_dbm):
     text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
     text += monitoring(vdd)
     for name, dbm in (("below", trip_dbm - CONFIRM_DB), ("above", trip_dbm + CONFIRM_DB)):
-        text += afe.rf_window(dbm, WINDOW_NS, vdd)
+        text += afe.rf_window(dbm, CONFIRM_WINDOW_NS, vdd, None)
         text += 'echo "%s_decision = $&decision"\n' % name
     return text
 

@@ -14,6 +14,13 @@ HELD_LINES = (["SER"] + ["REF%d" % i for i in range(4)] + ["ATT%d" % i for i in 
 CARRIER_HZ = 24e9
 SOURCE_OHMS = 50.0
 RF_STEP_PS = 3
+SAMPLE_NS = 5.0
+
+# comparator reads after the clock edge
+# A 1 mV decision takes up to 21 ns (ss_hot). Carrier windows see at least 4 mV, but they read
+# at 25 ns so that no decision the comparator can make is read early.
+SEARCH_READ_NS = 30.0
+CARRIER_READ_NS = 25.0
 VREF_VOLTS = 0.6
 
 
@@ -108,40 +115,46 @@ def hold_code(variable, vdd):
             "end\n" % (variable, vdd))
 
 
-def clocked_run(edge_ns, vdd, step_ps, tail_ns=30.0, samples=False):
+def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, decide=True):
     """One transient from the operating point with the comparator fired at edge_ns.
 
-    The output is read tail_ns after the edge.  A 1 mV decision takes 9 ns at tt and
-    16 ns at ss_hot, and a read 3 ns after the edge returned the latch's state from
-    the operating point instead of the decision.
+    The output is read tail_ns after the edge.  A 1 mV decision takes 11 ns at tt and
+    21 ns at ss_hot, and a read 3 ns after the edge returned the latch's state from
+    the operating point instead of the decision.  Without decide, the comparator stays
+    in reset and the run stops at edge_ns.
 
     Leaves decision (1 when the comparator output is high), and the mean detector
-    outputs over the 5 ns before the edge in outp_mean and outn_mean.  With samples,
-    it also leaves OUTP - OUTN averaged over 5 ns ending 40, 20 and 0 ns before the
-    edge in diff_early, diff_middle and diff_late, for extrapolating the settled level.
+    outputs over the 5 ns before the edge in outp_mean and outn_mean.  With spacing_ns,
+    it also leaves OUTP - OUTN averaged over 5 ns ending 2 spacings, 1 spacing and 0
+    before the edge in diff_early, diff_middle and diff_late, for extrapolating the
+    settled level.
     """
-    stop = edge_ns + tail_ns
-    text = ("alter @vclk[pwl] = [ 0 %.4f %gn %.4f %gn 0 ]\n"
-            "tran %gp %gn 0 %gp\n"
-            % (vdd, edge_ns, vdd, edge_ns + 0.05, step_ps, stop, step_ps))
+    if spacing_ns is not None and (spacing_ns < SAMPLE_NS or 2 * spacing_ns + SAMPLE_NS > edge_ns):
+        raise ValueError("samples %g ns apart do not fit a %g ns window" % (spacing_ns, edge_ns))
+    stop = edge_ns + tail_ns if decide else edge_ns
+    if decide:
+        text = "alter @vclk[pwl] = [ 0 %.4f %gn %.4f %gn 0 ]\n" % (vdd, edge_ns, vdd, edge_ns + 0.05)
+    else:
+        text = "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
+    text += "tran %gp %gn 0 %gp\n" % (step_ps, stop, step_ps)
     text += ("meas tran outp_window avg v(xafe.outp) from=%gn to=%gn\n"
              "meas tran outn_window avg v(xafe.outn) from=%gn to=%gn\n"
              "let outp_mean = outp_window\n"
-             "let outn_mean = outn_window\n" % (edge_ns - 5, edge_ns, edge_ns - 5, edge_ns))
-    if samples:
-        for name, before in (("early", 40), ("middle", 20)):
-            span = (edge_ns - before - 5, edge_ns - before)
+             "let outn_mean = outn_window\n" % (edge_ns - SAMPLE_NS, edge_ns, edge_ns - SAMPLE_NS, edge_ns))
+    if spacing_ns is not None:
+        for name, before in (("early", 2 * spacing_ns), ("middle", spacing_ns)):
+            span = (edge_ns - before - SAMPLE_NS, edge_ns - before)
             text += ("meas tran outp_window avg v(xafe.outp) from=%gn to=%gn\n"
                      "meas tran outn_window avg v(xafe.outn) from=%gn to=%gn\n"
                      "let diff_%s = outp_window - outn_window\n" % (span + span + (name,)))
         text += "let diff_late = outp_mean - outn_mean\n"
-    text += ("let qfinal = v(cmp)[length(v(cmp))-1]\n"
-             "let decision = 0\n"
-             "if qfinal > %.4f\n"
-             "  let decision = 1\n"
-             "end\n"
-             "destroy all\n" % (vdd / 2))
-    return text
+    if decide:
+        text += ("let qfinal = v(cmp)[length(v(cmp))-1]\n"
+                 "let decision = 0\n"
+                 "if qfinal > %.4f\n"
+                 "  let decision = 1\n"
+                 "end\n" % (vdd / 2))
+    return text + "destroy all\n"
 
 
 def prelude():
@@ -162,19 +175,20 @@ def differential(variable, code_expression, vdd):
             + "op\nlet %s = v(xafe.outp) - v(xafe.outn)\ndestroy all\n" % variable)
 
 
-def rf_window(dbm, window_ns, vdd):
+def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True):
     """A carrier window from the operating point, ending on a comparator edge.
 
     The window runs with the trapezoidal rule at a fixed 3 ps step (14 points a
     carrier period).  Gear's damping read the RF device current 13 % low at that
     step, and gear under its own step control took 1.2 ps steps and 2.6 times the
-    CPU for a result within 1 % of the trapezoidal one.
+    CPU for a result within 1 % of the trapezoidal one.  Every nanosecond costs about
+    3 CPU-seconds, so a window that only samples the output stops at the edge.
     """
     amplitude = source_amplitude(dbm) if dbm is not None else 0.0
     text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, CARRIER_HZ)
     text += "option method=trap trtol=1000\n"
     step_ps = RF_STEP_PS if dbm is not None else 100
-    text += clocked_run(window_ns, vdd, step_ps, tail_ns=20.0, samples=True)
+    text += clocked_run(window_ns, vdd, step_ps, tail_ns=CARRIER_READ_NS, spacing_ns=spacing_ns, decide=decide)
     text += "option method=gear trtol=7\n"
     return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % CARRIER_HZ
 
@@ -191,7 +205,8 @@ def settled(early, middle, late):
     first, second = middle - early, late - middle
     if abs(first) < 1e-6 and abs(second) < 1e-6:
         return late
-    if first == 0 or not 0 < second / first < 1:
+    # a ratio of zero is a response that had settled by the middle sample
+    if first == 0 or not 0 <= second / first < 1:
         raise ValueError("samples %g, %g, %g do not settle like one pole" % (early, middle, late))
     return (early * late - middle ** 2) / (early + late - 2 * middle)
 

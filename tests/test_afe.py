@@ -54,11 +54,11 @@ def test_hold_inverts_through_kit_inverter():
         afe.hold("SER", 2, 1.2)
 
 
-def toy_deck(control, offset_mv=0.0):
+def toy_deck(control, offset_mv=0.0, ramp=0.0):
     vdd = 1.2
     return ("bench code on the behavioural front end\n"
             '.include "%s"\n' % (CASES / "toy_afe.sp")
-            + ".param toy_offset=%gm\n" % offset_mv
+            + ".param toy_offset=%gm toy_ramp=%g\n" % (offset_mv, ramp)
             + afe.testbench(vdd) + ".control\n" + afe.prelude() + control + ".endc\n.end\n")
 
 
@@ -89,11 +89,36 @@ def test_settled_level_of_one_pole():
     for start, final in ((0.0, 0.02), (0.05, -0.01)):
         levels = [final + (start - final) * math.exp(-t / 30.0) for t in (35, 55, 75)]
         assert afe.settled(*levels) == pytest.approx(final, abs=1e-9)
+        # the short windows' samples, early in a 73 ns settling
+        levels = [final + (start - final) * math.exp(-t / 73.0) for t in (10, 27.5, 45)]
+        assert afe.settled(*levels) == pytest.approx(final, abs=1e-9)
     assert afe.settled(0.01, 0.01, 0.01) == 0.01
+    assert afe.settled(0.03, 0.02, 0.02) == pytest.approx(0.02, abs=1e-12)
     with pytest.raises(ValueError):
         afe.settled(0.0, 0.02, 0.01)
     with pytest.raises(ValueError):
         afe.settled(0.0, float("nan"), 0.01)
+
+
+def test_samples_placed_before_the_edge(tmp_path):
+    # OUTP falls 1 mV a nanosecond from 1.1 V + 24 mV at code 0, so each 5 ns average
+    # reads the level at the middle of its span
+    control = afe.clocked_run(45.0, 1.2, 100, spacing_ns=17.5, decide=False)
+    control += "".join('echo "%s = $&diff_%s"\n' % (name, name) for name in ("early", "middle", "late"))
+    found = ngspice.figures(ngspice.run(toy_deck(control, ramp=1e6), tmp_path, "samples"))
+    assert found["early"] == pytest.approx(0.048 - 0.0075, abs=1e-4)
+    assert found["middle"] == pytest.approx(0.048 - 0.025, abs=1e-4)
+    assert found["late"] == pytest.approx(0.048 - 0.0425, abs=1e-4)
+
+
+def test_windows_without_a_decision_stop_at_the_edge():
+    text = afe.rf_window(-15.0, 45.0, 1.2, 17.5, decide=False)
+    assert "tran 3p 45n 0 3p" in text and "decision" not in text
+    text = afe.rf_window(-15.0, 45.0, 1.2, 17.5)
+    assert "tran 3p %gn 0 3p" % (45.0 + afe.CARRIER_READ_NS) in text and "let decision" in text
+    for spacing in (25.0, 4.0):
+        with pytest.raises(ValueError):
+            afe.rf_window(-15.0, 45.0, 1.2, spacing)
 
 
 def test_channel_cases_on_known_trip(tmp_path):

@@ -1,6 +1,6 @@
 * Behavioural stand-in for the front end, for testing the benches' search code only
 * The square-law path trips at -15 dBm available power with the threshold leg on.
-.param toy_offset=0 toy_step=0.75m toy_alpha=3.1623 toy_threshold=20m
+.param toy_offset=0 toy_step=0.75m toy_alpha=3.1623 toy_threshold=20m toy_ramp=0
 
 .subckt sg13g2_inv_1 Y A VDD VSS
 B1 Y VSS v = v(VDD,VSS) * (v(A,VSS) < 0.5*v(VDD,VSS) ? 1 : 0)
@@ -15,7 +15,7 @@ Bsquare SQUARE VSS v = toy_alpha * v(RFIN)^2 * 10^(-v(STATE)/10)
 Rfilter SQUARE SQUARE_FILTERED 1k
 Cfilter SQUARE_FILTERED VSS 1p
 Bdiff DIFF VSS v = toy_offset - (v(CODE) - 64)*toy_step + (v(SEARCH)>0.6)*toy_step/2
-Boutp OUTP VSS v = 1.1 + v(DIFF)/2 - v(SQUARE_FILTERED)
+Boutp OUTP VSS v = 1.1 + v(DIFF)/2 - v(SQUARE_FILTERED) - toy_ramp*time
 Boutn OUTN VSS v = 1.1 - v(DIFF)/2 - (v(TH_EN)>0.6)*toy_threshold
 Bcmp CMP VSS v = v(VDD) * ((v(CMP_CLK) > 0.6) && (v(OUTP) < v(OUTN)) ? 1 : 0)
 Rok BIAS_OK VDD 1k
