@@ -6,9 +6,14 @@ FULL_DBM = 0.0
 TRIP_DBM = -15.0
 
 # name, power, window and sample spacing in ns
-# The full-power drop needs only its 20 mV, which it passes 4 times over in 25 ns. The trip
-# window's samples lie 17.5 ns apart, a quarter of the output time constant at ss.
-WINDOWS = (("full", FULL_DBM, 25.0, 10.0), ("trip", TRIP_DBM, 45.0, 17.5))
+# The full-power drop needs only its 20 mV, which it passes 5 times over in 15 ns, so that
+# window takes no samples for extrapolation. The trip window's samples lie 17.5 ns apart, a
+# quarter of the output time constant at ss.
+WINDOWS = (("full", FULL_DBM, 15.0, None), ("trip", TRIP_DBM, 45.0, 17.5))
+
+
+def samples(spacing_ns):
+    return ("early", "middle", "late") if spacing_ns else ("late",)
 
 
 def control(vdd):
@@ -18,7 +23,7 @@ def control(vdd):
     text += 'echo "quiet_vdiff = $&vdiff_quiet"\n'
     for name, dbm, window_ns, spacing_ns in WINDOWS:
         text += afe.rf_window(dbm, window_ns, vdd, spacing_ns, decide=False)
-        for sample in ("early", "middle", "late"):
+        for sample in samples(spacing_ns):
             text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
     return text
 
@@ -40,8 +45,8 @@ def main():
     settings = ngspice.signoff_environment()
     text = afe.deck("detector output", settings, control(settings["vdd"]))
     output = ngspice.run(text, settings["dir"], "detector")
-    names = ["quiet_vdiff"] + ["%s_%s" % (name, sample) for name, _, _, _ in WINDOWS
-                               for sample in ("early", "middle", "late")]
+    names = ["quiet_vdiff"] + ["%s_%s" % (name, sample) for name, _, _, spacing_ns in WINDOWS
+                               for sample in samples(spacing_ns)]
     found = ngspice.require(ngspice.figures(output), names)
     drop, responsivity = figures_from(found)
     print("full-power drop at the end of the %g ns window; trip-level drop extrapolated to its settled value"

@@ -123,11 +123,11 @@ def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, 
     the operating point instead of the decision.  Without decide, the comparator stays
     in reset and the run stops at edge_ns.
 
-    Leaves decision (1 when the comparator output is high), and the mean detector
-    outputs over the 5 ns before the edge in outp_mean and outn_mean.  With spacing_ns,
-    it also leaves OUTP - OUTN averaged over 5 ns ending 2 spacings, 1 spacing and 0
-    before the edge in diff_early, diff_middle and diff_late, for extrapolating the
-    settled level.
+    Leaves decision (1 when the comparator output is high), the mean detector outputs
+    over the 5 ns before the edge in outp_mean and outn_mean, and their difference in
+    diff_late.  With spacing_ns, it also leaves OUTP - OUTN averaged over 5 ns ending
+    2 spacings and 1 spacing before the edge in diff_early and diff_middle, for
+    extrapolating the settled level.
     """
     if spacing_ns is not None and (spacing_ns < SAMPLE_NS or 2 * spacing_ns + SAMPLE_NS > edge_ns):
         raise ValueError("samples %g ns apart do not fit a %g ns window" % (spacing_ns, edge_ns))
@@ -147,7 +147,7 @@ def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, 
             text += ("meas tran outp_window avg v(xafe.outp) from=%gn to=%gn\n"
                      "meas tran outn_window avg v(xafe.outn) from=%gn to=%gn\n"
                      "let diff_%s = outp_window - outn_window\n" % (span + span + (name,)))
-        text += "let diff_late = outp_mean - outn_mean\n"
+    text += "let diff_late = outp_mean - outn_mean\n"
     if decide:
         text += ("let qfinal = v(cmp)[length(v(cmp))-1]\n"
                  "let decision = 0\n"
