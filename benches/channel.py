@@ -2,9 +2,14 @@
 
 from diecal import afe, ngspice
 
-WINDOW_NS = 45.0
-SPACING_NS = 15.0
 SAMPLES = ("early", "middle", "late")
+
+# windows and sample spacings in ns
+# At ss_hot the -9 dBm output crosses the threshold about 40 ns into its window, so the alarm
+# window runs 60 ns. The quiet cases settle 4 times or more below the threshold, and their
+# 40 ns windows would still show an alarm from an output settling at twice the threshold.
+ALARM_WINDOW = (60.0, 20.0)
+QUIET_WINDOW = (40.0, 12.5)
 
 # state, available power at RFIN in dBm (None: RF off), expected alarm
 CASES = [
@@ -22,9 +27,10 @@ def control(vdd):
 
     # monitoring: threshold leg on, one window a case
     text += afe.hold("TH_EN", 1, vdd)
-    for name, state, dbm, _ in CASES:
+    for name, state, dbm, expected in CASES:
         text += afe.hold_state(state, vdd)
-        text += afe.rf_window(dbm, WINDOW_NS, vdd, SPACING_NS)
+        window_ns, spacing_ns = ALARM_WINDOW if expected else QUIET_WINDOW
+        text += afe.rf_window(dbm, window_ns, vdd, spacing_ns)
         text += 'echo "%s_decision = $&decision"\n' % name
         for sample in SAMPLES:
             text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)

@@ -14,9 +14,10 @@ XM1 DP INP TAIL VSS sg13_lv_nmos w=16u l=1u ng=8
 XM2 DN INN TAIL VSS sg13_lv_nmos w=16u l=1u ng=8
 
 * integration capacitors
-* 800 fF on each drain stretches the integration to 4.5 to 15 ns, so the pair's noise is averaged
+* 800 fF on each drain stretches the integration to 4 to 13 ns, so the pair's noise is averaged
 * over that window. More would lower the noise further, but each side draws C*VDD^2 a decision,
-* and at 1 pF the comparator took 3.4 uW at tt against its 3.5 uW share of the monitoring power.
+* and at 1 pF the comparator took 3.4 uW at tt against its 3.5 uW share of the monitoring power
+* (2.9 uW at 800 fF).
 XCP DP VSS cap_cmim w=23.1u l=23.1u
 XCN DN VSS cap_cmim w=23.1u l=23.1u
 
