@@ -6,10 +6,14 @@ from diecal import afe, ngspice
 
 SEARCH_WINDOW_NS = 45.0
 SPACING_NS = 17.5
-CONFIRM_WINDOW_NS = 120.0
 BRACKET_DBM = (-16.5, -13.5)
 CONFIRM_DB = 1.0
 SAMPLES = ("early", "middle", "late")
+
+# confirmation windows
+# The output time constant is 64 ns at tt. After 130 ns the output 1 dB above the trip stands
+# 9 % over the turnover, and the window 1 dB below would alarm on a trip found 1.6 dB high.
+CONFIRM_WINDOW_NS = 130.0
 
 
 def monitoring(vdd):
@@ -47,7 +51,7 @@ def threshold(found):
 def trip_dbm(found, turnover):
     """Power at which the settled difference reaches the turnover, interpolated in mW.
 
-    A 75 ns window is only 2.5 output time constants, so a comparator search over the
+    A 45 ns window is under one output time constant, so a comparator search over the
     power would read the trip high. We interpolate the extrapolated settled levels of two
     windows instead, in milliwatts because the detector is square-law there, and let a
     second run confirm it with comparator decisions 1 dB either side.
