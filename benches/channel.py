@@ -5,10 +5,11 @@ from diecal import afe, ngspice
 SAMPLES = ("early", "middle", "late")
 
 # windows and sample spacings in ns
-# At ss_hot the -9 dBm output crosses the threshold about 40 ns into its window, so the alarm
-# window runs 60 ns. The quiet cases settle 4 times or more below the threshold, and their
-# 40 ns windows would still show an alarm from an output settling at twice the threshold.
-ALARM_WINDOW = (60.0, 20.0)
+# At ss_hot the -9 dBm output settles only twice as far as the threshold with a 77 ns time
+# constant, and crosses the threshold 53 ns into its window. The alarm window runs 75 ns, which
+# leaves it 5 mV past the threshold. The quiet cases settle 4 times or more below the
+# threshold, and their 40 ns windows would still alarm on an output settling at twice it.
+ALARM_WINDOW = (75.0, 25.0)
 QUIET_WINDOW = (40.0, 12.5)
 
 # state, available power at RFIN in dBm (None: RF off), expected alarm
