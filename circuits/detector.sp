@@ -42,8 +42,8 @@ XRLP VDD OUTP VSS rppd w=1u l=115.8u b=0
 XRLN VDD OUTN VSS rppd w=1u l=115.8u b=0
 
 * output filter
-* 2 pF with RL sets tau = 60 ns (73 ns at ss). The output noise falls as the square root of
-* this capacitance, and the largest search move (32 steps, 24 mV) still settles to 0.03 mV
+* 2 pF with RL sets tau = 64 ns (77 ns at ss_hot). The output noise falls as the square root
+* of this capacitance, and the largest search move (32 steps, 24 mV) still settles to 0.04 mV
 * in the 500 ns before the decision, well inside a quarter step.
 XCFP OUTP VSS cap_cmim w=36.5u l=36.5u
 XCFN OUTN VSS cap_cmim w=36.5u l=36.5u
