@@ -6,8 +6,8 @@ FULL_DBM = 0.0
 TRIP_DBM = -15.0
 
 # name, power, window and sample spacing in ns
-# The full-power drop needs only its 20 mV, which it passes 5 times over in 15 ns, so that
-# window takes no samples for extrapolation. The trip window's samples lie 17.5 ns apart, a
+# The full-power drop needs only its 20 mV, which it passes 2.4 times over in 15 ns at ss_hot,
+# so that window takes no samples for extrapolation. The trip window's samples lie 17.5 ns apart, a
 # quarter of the output time constant at ss.
 WINDOWS = (("full", FULL_DBM, 15.0, None), ("trip", TRIP_DBM, 45.0, 17.5))
 
