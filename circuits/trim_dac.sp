@@ -7,25 +7,38 @@ XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * reference
 * 40 unit fingers at IDAC = 0.5 uA give a 12.5 nA unit, so the step is 0.75 mV on 30 kOhm.
-* The middle diode sets CASG at the switch gate level. Switches on that level hold every sink drain
+* The upper diode sets IDAC at the switch gate level. Switches on that level hold every sink drain
 * at the reference VGS, because DIBL moved the unit 25 % between 0.25 and 0.8 V of VDS even at L = 8 um.
-XMLS IDAC IDAC CASG VSS sg13_lv_nmos w=20u l=1u ng=40
-XMCAS CASG CASG DREF VSS sg13_lv_nmos w=20u l=1u ng=40
+XMCAS IDAC IDAC DREF VSS sg13_lv_nmos w=20u l=1u ng=40
 XMREF DREF DREF VSS VSS sg13_lv_nmos w=20u l=8u ng=40
 
 * switch rail
-* The drives charge up to 250 fF of switch gate at every code change. Taken from the reference
-* stack, that charge pulled DREF down by 6 mV, and the output was still 2 mV off 500 ns later.
-* A follower from VDD, matched to the top diode at the same 0.5 uA, now supplies it at CASG level.
-XMFOL VDD IDAC RAIL VSS sg13_lv_nmos w=20u l=1u ng=40
+* The drives charge up to 250 fF of switch gate at every code change. Taken from IDAC, that
+* charge pulled DREF down by 6 mV, and the output was still 2 mV off 500 ns later. A follower
+* from VDD supplies it instead, at the IDAC level.
+* 2 um long with its copy XMLG, so its 0.8 V of VDS lifts the rail only 11 mV at tt
+XMFOL VDD VG RAIL VSS sg13_lv_nmos w=20u l=2u ng=40
 XMSFOL RAIL DREF VSS VSS sg13_lv_nmos w=20u l=8u ng=40
 * 1 pF holds the rail through the switching edge
 XCCAS RAIL VSS cap_cmim w=25.8u l=25.8u
 
+* follower gate
+* A quarter-size copy of the reference stack at the unit density, with one more diode on top,
+* puts VG one follower VGS above the IDAC level. Stacking that diode on IDAC itself left the bias
+* mirror too little headroom at ss_cold, and the step fell 4 %.
+* the cascode holds this sink's drain at the units' level, clear of DIBL
+XMSB SB DREF VSS VSS sg13_lv_nmos w=5u l=8u ng=10
+XMSBC PB IDAC SB VSS sg13_lv_nmos w=5u l=1u ng=10
+XMPB PB PB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+XMPG VG PB VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+XMLG VG VG VC VSS sg13_lv_nmos w=5u l=2u ng=10
+XMCG VC VC VR VSS sg13_lv_nmos w=5u l=1u ng=10
+XMRG VR VR VSS VSS sg13_lv_nmos w=5u l=8u ng=10
+
 * power-down clamps
 XMOFFC IDAC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMOFFK CASG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFFR DREF ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMOFFG VG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMOFFD RAIL ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * switch drive
@@ -113,7 +126,7 @@ XMN6 OUTN GN6 S6 VSS sg13_lv_nmos w=32u l=1u ng=64
 
 * fixed unit on OUTN
 XMSF SF DREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
-XMNF OUTN CASG SF VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XMNF OUTN IDAC SF VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
 * search unit
 XMSS SS DREF VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1
@@ -126,8 +139,10 @@ XMNT OUTN GT ST VSS sg13_lv_nmos w=26.5u l=1u ng=53
 
 * estimated wire load
 CWIDAC IDAC VSS 5f
-CWCASG CASG VSS 2f
 CWRAIL RAIL VSS 5f
+CWVG VG VSS 2f
+CWPB PB VSS 2f
+CWSB SB VSS 1f
 CWDREF DREF VSS 5f
 CWOUTP OUTP VSS 3f
 CWOUTN OUTN VSS 3f
