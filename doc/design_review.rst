@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit. Each finding below is a
-failing case worked through the plan, with its severity, the fix and the run that covers it.
-The first review (R1 to R9) came before any design work. The second (S1 to S5) was done by
-reading the plan and the specification, with no simulation, and its cases were then checked
-against the circuits and logic as built.
+The plan was reviewed twice before and during the first circuit, and the first cut was then
+reviewed as built. Each finding below is a failing case, with its severity, the fix and the run
+that covers it. The first review (R1 to R9) came before any design work. The second (S1 to S5)
+was done by reading the plan and the specification, with no simulation, and its cases were then
+checked against the circuits and logic as built. The third (C1 to C9) read and ran the first cut
+on transistors. Runs named "CI" are the sign-off run of `.ci/run` on a clean clone, on the
+schematic; the README names its commit.
 
 First review
 ------------
@@ -32,26 +34,27 @@ First review
        by gm·RL, and the residual grows to 1.6 to 3.4 mV.
      - high
      - Gate resistors of 2 kOhm from one node decoupled by 3 pF.
-     - ``detector_noise`` prints the differential output noise. It reads 202 uV at tt,
-       over the 180 uV budget, because the detector gain was raised by 1.5 times to place
-       the trip; referred to the input the noise fell.
+     - ``detector_noise`` prints the differential output noise against the 180 uV budget.
+       It read 202 uV at tt with a 1 pF output filter, and reads 144 to 156 uV over the
+       corners with 2 pF (C3).
    * - R3
      - The bias loop's margin falls from 70 to about 54 degrees at ff_cold, and the cure
        slows start-up at ss_cold.
      - medium
      - Phase margin designed at ff_cold, settle wait of 24 cycles.
      - ``bias_loop`` at every corner (row ``bias_stability``); ``calibration`` prints the
-       settle time and the start of the search, but its run stops with "timestep too
-       small" before DONE at every corner (pending); ``bias_start`` prints the bias settle
-       time (5.2 us at ss_cold).
+       time from EN to BIAS_OK, the settle time and DONE at every corner, and the wait was
+       sized from it (C4).
    * - R4
      - With EN high during the supply ramp the flops come up at random and DONE with a
        stray code raises ALARM.
      - medium
      - BIAS_OK holds the logic in reset, unused states return to reset.
-     - ``powerdown`` ramps the supply with EN tied high and counts DONE, ALARM or a code
-       other than 64 before BIAS_OK (row ``ramp_with_enable``: no fault at tt and ff_cold,
-       the slow corners stop with "timestep too small" and are pending).
+     - ``ramp_enable`` ramps the supply with EN tied high and the logic on transistors, and
+       counts DONE, ALARM or a code other than 64 before BIAS_OK (row ``ramp_with_enable``:
+       no fault where ngspice finishes the ramp; the corners that it stops are pending with
+       a tool reason). ``tests/test_logic_reset.py`` runs the logic's netlist in Icarus from
+       unknown registers with BIAS_OK low and finds every output known and at reset.
    * - R5
      - The RF benches were priced at 8 and 15 minutes, and any logic in them or 150 ns
        carrier windows pass the run limit.
@@ -96,14 +99,12 @@ Second review
      - A logic that keeps a trial bit when CMP is high runs the search to code 127 from
        zero offset, yet DONE still rises at cycle 33 and no row sees it.
      - high
-     - The calibration bench gives its cycle count only when the logic's final code lies
-       within one step of the code that cancels the offset measured in the same run (the
-       detector outputs at code 64 and a replica comparator's offset found by bisection),
-       and ALARM stays low with no RF. A wrong keep rule runs to code 0 or 127 and leaves
-       the row unmeasured. The runs are nominal, so the offset is a fraction of a step;
-       a run with a mismatch seed of several steps was not added, to hold the CI time.
-     - ``calibration`` at every corner, whose run stops with "timestep too small" before
-       DONE, so the check is written but not yet shown (pending).
+     - The calibration bench gives its cycle count only when the channel's own comparator,
+       fired at the logic's final code and its neighbours in the same run, turns over within
+       one step of that code, and ALARM stays low with no RF. A wrong keep rule runs to code
+       0 or 127 and leaves the row unmeasured.
+     - ``calibration`` at every corner and ``calibration_mismatch`` (C2, C8), with the logic
+       co-simulated; the check now fires the channel's own comparator.
    * - S2
      - On a 1 V/ms supply ramp BIAS_OK rose at a low supply and the search ran with a
        half-size DAC step, leaving 8 mV of offset.
@@ -132,3 +133,94 @@ Second review
      - The logic accepts a new LVL only after two equal consecutive samples, one cycle of
        extra latency, stated in the datasheet.
      - The logic bench, not built yet (listed in ``signoff/pending``).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The DAC's switch drivers ran from the IDAC node (0.38 V at tt), so a switch took
+       microseconds to turn on. 500 ns after 64 to 96 the output was 12.4 mV short, and
+       the threshold leg 19.7 mV short after DONE. Every bench started its trials from an
+       operating point, so none saw it.
+     - high
+     - Drives from VDD, a cascode on IDAC holds each sink drain at the reference level, and
+       the SEARCH unit and threshold leg run into VDD through dump switches while off.
+     - ``trim_settle`` at every corner: search trial sequences, then SEARCH and TH_EN, from
+       kit inverters at 1 MHz against each state's operating point (row ``trim_settle``,
+       at most 0.19 mV).
+   * - C2
+     - With no offset every trial is cleared, so the nominal calibration run can't show a
+       wrong keep rule or a slow DAC.
+     - high
+     - A calibration run with mismatch on, at three fixed seeds at tt.
+     - ``calibration_mismatch`` (row ``calibration_mismatch``): the seeds give offsets of
+       -4, -13 and +2 steps, and each count is given only when the final code passes the
+       check of S1.
+   * - C3
+     - Counting noise in the last search decision and in use, the residual after trim was
+       1.40 mV at 3 sigma at tt and 1.61 mV at ss_hot before any DAC error.
+     - high
+     - Comparator integration capacitors from 600 to 800 fF and its precharge devices from
+       1/0.13 to 8/1 um (their flicker noise was over half of the estimate), detector output
+       filter from 1 to 2 pF.
+     - ``comp_noise`` and ``detector_noise`` at every corner; the estimate with its terms is
+       in the design notes (1.01 to 1.08 mV against 1.2 mV).
+   * - C4
+     - The row counts from EN, and with a 24-cycle wait DONE came near cycle 36 at tt and
+       38 at ss_cold.
+     - medium
+     - The wait is 6 cycles, sized from the settle time after BIAS_OK at ss_cold (1.7 us)
+       with over four times margin.
+     - ``calibration`` at every corner prints the time from EN to BIAS_OK, the settle time,
+       the start of the search and DONE (row ``calibration``), and fails when the search
+       starts with the output more than a quarter step off its settled level.
+   * - C5
+     - The off state is a reflective open, so a large sample during the search swings the
+       input by the source's open-circuit amplitude. At +10 dBm the input junctions clamp,
+       half the power is absorbed and a switch sees 2.4 V.
+     - medium
+     - The datasheet allows at most +3 dBm during the search, with the device voltages
+       behind it. The attenuator is unchanged.
+     - ``offstate`` at every corner at +3 dBm (rows ``offstate_reflection``, at least -1 dB,
+       and ``offstate_trim_shift``, under a quarter step); a sweep to +10 dBm is in the
+       design notes.
+   * - C6
+     - A clean-clone CI of the first cut used 365 CPU-minutes, with every calibration run
+       stopping early.
+     - medium
+     - The logic is co-simulated, the offset sample bisects a comparator alone, the drift
+       runs are ``make drift``, the carrier windows are sized to each row, the wait is
+       shorter, and the power-down and ramp runs are apart.
+     - The CI run, with each bench's CPU time in the README.
+   * - C7
+     - With EN low after a supply ramp, OKA and OKB floated near the ready gate's threshold,
+       so BIAS_OK pulsed high at enable for 194 ns at ss_cold and 97 ns at ff_cold.
+     - high
+     - CA and CB held at VDD and OKA and OKB at VSS while EN is low.
+     - ``bias_enable`` at every corner (row ``bias_enable``: one rise, after the reference
+       current passes half its value).
+   * - C8
+     - The calibration bench read its replica comparator 10 ns after the edge. At the slow
+       corners the replica never decided, and the bench expected code 71 where the channel
+       rightly found 64.
+     - medium
+     - No replica. The check fires the channel's own comparator from held lines, reads it
+       40 ns after the edge with its latch nodes, and fails when the latch has not decided.
+     - ``calibration`` and ``calibration_mismatch``; ``tests/test_calibration.py`` fails an
+       undecided latch.
+   * - C9
+     - At ff_cold ALARM rose for the first cycle after DONE with no RF, because the threshold
+       leg turned on as slowly as the switches of C1.
+     - medium
+     - The fix of C1.
+     - ``calibration`` at every corner gives no count when ALARM rises after DONE with no RF;
+       ``trim_settle`` covers the leg 500 ns after DONE.

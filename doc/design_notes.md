@@ -104,6 +104,25 @@ between those outputs and a NOR latch removed it.
 only 0.6 ns of integration. A 16/1 um pair in 8 fingers and 600 fF on each drain give 212 uV at
 tt and 281 uV at ss_hot (`comp_noise`, an estimate from .noise).
 
+**The residual after trim was over its budget.** Counting the trim step's quantisation and the
+noise at the comparator input once in the last search decision and once in a decision in use,
+the residual is 3 sqrt(q^2 + 2 (sc^2 + sd^2)) with q = step/sqrt(12), sc the comparator's noise
+and sd the detector's differential output noise. With 600 fF integration capacitors and a 1 pF
+output filter it came to 1.40 mV at tt and 1.61 mV at ss_hot, over the 1.5 mV limit before any
+DAC error. In the comparator estimate, the flicker noise of the 1/0.13 um precharge devices, which
+are the pair's load in the estimate, was over half. They are 8/1 um now, with the same strength,
+the integration capacitors are 800 fF (1 pF would have taken 3.4 uW of the monitoring power at
+tt), and the detector's filter is 2 pF (tau 64 ns, 77 ns at ss_hot), which still settles the
+largest trim move within a quarter step in the 500 ns before a decision. Each term is an
+estimate from `.noise` (comparator at its 150 mV drain operating point) at that corner:
+
+| Corner | sc (uV) | sd (uV) | Step (mV) | q (mV) | Residual, 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 119.6 | 149.0 | 0.759 | 0.219 | 1.04 |
+| ss_cold | 110.2 | 144.7 | 0.749 | 0.216 | 1.01 |
+| ss_hot | 143.4 | 143.6 | 0.757 | 0.218 | 1.08 |
+| ff_cold | 96.2 | 156.4 | 0.759 | 0.219 | 1.02 |
+
 **The balanced latch is no bias point for .noise.** With CLK at VDD the DC solution has the input
 pair in triode with a gain of 0.0075. The bench searches for the clock level that puts the drains
 150 mV below VDD, which holds the pair saturated with the precharge devices as its load.
