@@ -25,6 +25,7 @@ STOP_US = EN_US + 48.0
 CLOCK_US = 1.0
 SETTLE_BAND_V = 0.19e-3
 MONITOR_CYCLES = 4
+MONITOR_US = 6.6
 EDGE_NS = 20.0
 READ_NS = 40.0
 
@@ -156,7 +157,13 @@ def control(vdd, data_file):
             "let probe = 0\nlet trial = 0\nlet rest = 0\nlet k = 0\nlet level = 0\nlet volts = 0\n"
             "let last = 0\nlet q = 0\nlet xa = 0\nlet xb = 0\nlet vdiff = 0\nlet code_final = 0\n"
             "save %s\n" % " ".join(SAVED))
+    # The run stops MONITOR_US after DONE, or at STOP_US when DONE never comes.
+    text += "stop when v(done) > %.4f\n" % (vdd / 2)
     text += "tran 20n %gu 0 50n\n" % STOP_US
+    text += ("let t_end = time[length(time)-1] + %gu\n"
+             "delete all\n"
+             "stop when time > $&t_end\n"
+             "resume\n" % MONITOR_US)
     text += "wrdata %s %s\n" % (data_file, " ".join(SAVED))
     text += "let code_final = 0\n"
     for bit in range(7):

@@ -1,6 +1,7 @@
 """Trip power in the reference state, found on transistors and confirmed by the comparator."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 from diecal import afe, ngspice
 
@@ -25,22 +26,28 @@ def search_control(vdd):
     text += afe.refined_search(vdd)
     for name in ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"):
         text += 'echo "%s = $&%s"\n' % (name, name)
-    text += monitoring(vdd)
-    for index, dbm in enumerate(BRACKET_DBM):
-        text += afe.rf_window(dbm, SEARCH_WINDOW_NS, vdd, SPACING_NS, decide=False)
-        for sample in SAMPLES:
-            text += 'echo "window%d_%s = $&diff_%s"\n' % (index, sample, sample)
     return text
 
 
-def confirm_control(vdd, code, trip_dbm):
+def held_code(vdd, code):
+    """The final code held with SEARCH low and the reference state monitored."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
     text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
-    text += monitoring(vdd)
-    for name, dbm in (("below", trip_dbm - CONFIRM_DB), ("above", trip_dbm + CONFIRM_DB)):
-        text += afe.rf_window(dbm, CONFIRM_WINDOW_NS, vdd, None)
-        text += 'echo "%s_decision = $&decision"\n' % name
+    return text + monitoring(vdd)
+
+
+def window_control(vdd, code, index):
+    text = held_code(vdd, code)
+    text += afe.rf_window(BRACKET_DBM[index], SEARCH_WINDOW_NS, vdd, SPACING_NS, decide=False)
+    for sample in SAMPLES:
+        text += 'echo "window%d_%s = $&diff_%s"\n' % (index, sample, sample)
     return text
+
+
+def confirm_control(vdd, code, name, dbm):
+    text = held_code(vdd, code)
+    text += afe.rf_window(dbm, CONFIRM_WINDOW_NS, vdd, None)
+    return text + 'echo "%s_decision = $&decision"\n' % name
 
 
 def threshold(found):
@@ -70,26 +77,40 @@ def trip_dbm(found, turnover):
     return trip
 
 
+def in_parallel(settings, runs):
+    """Independent carrier windows, each in its own ngspice process, so the bench's time is one window's.
+
+    Every window starts from an operating point with the same held lines, as it would in one run.
+    """
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [pool.submit(ngspice.run, afe.deck(title, settings, control), settings["dir"], name)
+                for name, title, control in runs]
+        return "\n".join(job.result() for job in jobs)
+
+
 def main():
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
-    output = ngspice.run(afe.deck("trip, search and windows", settings, search_control(vdd)),
-                         settings["dir"], "trip_search")
-    names = ["trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"]
-    names += ["window%d_%s" % (index, sample) for index in range(len(BRACKET_DBM)) for sample in SAMPLES]
-    found = ngspice.require(ngspice.figures(output), names)
+    output = ngspice.run(afe.deck("trip, search", settings, search_control(vdd)), settings["dir"], "trip_search")
+    found = ngspice.require(ngspice.figures(output),
+                            ["trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"])
+    code = int(found["trim_code"])
+    output = in_parallel(settings, [("trip_window%d" % index, "trip, window %d" % index,
+                                     window_control(vdd, code, index)) for index in range(len(BRACKET_DBM))])
+    names = ["window%d_%s" % (index, sample) for index in range(len(BRACKET_DBM)) for sample in SAMPLES]
+    found.update(ngspice.require(ngspice.figures(output), names))
     turnover = threshold(found)
     trip = trip_dbm(found, turnover)
 
-    output = ngspice.run(afe.deck("trip, confirmation", settings,
-                                  confirm_control(vdd, int(found["trim_code"]), trip)),
-                         settings["dir"], "trip_confirm")
+    output = in_parallel(settings, [("trip_confirm_%s" % name, "trip, confirmation %s" % name,
+                                     confirm_control(vdd, code, name, dbm))
+                                    for name, dbm in (("below", trip - CONFIRM_DB), ("above", trip + CONFIRM_DB))])
     decisions = ngspice.require(ngspice.figures(output), ["below_decision", "above_decision"])
     print("comparator %d at %.2f dBm and %d at %.2f dBm"
           % (decisions["below_decision"], trip - CONFIRM_DB, decisions["above_decision"], trip + CONFIRM_DB))
     if decisions["below_decision"] != 0 or decisions["above_decision"] != 1:
         raise ngspice.SimulationError("the comparator does not confirm a trip at %.2f dBm" % trip)
-    print("trim_code = %d" % found["trim_code"])
+    print("trim_code = %d" % code)
     print("turnover_mv = %.3f" % (1e3 * turnover))
     print("trip_ref_dbm = %.3f" % trip)
 

@@ -169,9 +169,9 @@ Review of the first cut
      - Counting noise in the last search decision and in use, the residual after trim was
        1.40 mV at 3 sigma at tt and 1.61 mV at ss_hot before any DAC error.
      - high
-     - Comparator integration capacitors from 600 to 800 fF and its precharge devices from
-       1/0.13 to 8/1 um (their flicker noise was over half of the estimate), detector output
-       filter from 1 to 2 pF.
+     - Comparator integration capacitors from 600 to 800 fF, its precharge devices from
+       1/0.13 to 8/1 um (the estimate holds them on as the pair's load, and their flicker
+       noise was over half of it), detector output filter from 1 to 2 pF.
      - ``comp_noise`` and ``detector_noise`` at every corner; the estimate with its terms is
        in the design notes (1.01 to 1.08 mV against 1.2 mV).
    * - C4

@@ -56,11 +56,35 @@ def offset_plot(run):
     figure.savefig(OUT / "offset_pretrim.png")
 
 
+def calibration_plot(run):
+    sys.path.insert(0, str(ROOT))
+    from benches import calibration
+    from diecal import waveforms
+    wave = waveforms.read_wrdata(run / "spec" / "calibration" / "tt" / "calibration.data", calibration.WAVES)
+    time = wave["time"] * 1e6
+    code = sum((wave["trim%d" % bit] > 0.6) * 2 ** bit for bit in range(7))
+    figure, (lines, analog) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for offset, name in enumerate(("en", "bias_ok", "search", "done", "alarm")):
+        lines.plot(time, wave[name] / 1.2 * 0.8 + 1.2 * (4 - offset), linewidth=1)
+        lines.text(time[-1] + 0.3, 1.2 * (4 - offset) + 0.2, name.upper(), fontsize=7)
+    lines.set_yticks([])
+    lines.set_title("calibration at tt, schematic, logic co-simulated")
+    analog.plot(time, 1e3 * (wave["outp"] - wave["outn"]), linewidth=1, label="OUTP - OUTN (mV)")
+    analog.plot(time, (code - 64) * 0.75, linewidth=1, label="(TRIM - 64) x 0.75 mV")
+    analog.set_xlabel("time (us)")
+    analog.set_ylabel("mV")
+    analog.grid(True, linewidth=0.3)
+    analog.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "calibration_tt.png")
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "diecal"
     OUT.mkdir(parents=True, exist_ok=True)
     attenuation_plot(run)
     offset_plot(run)
+    calibration_plot(run)
 
 
 if __name__ == "__main__":

@@ -66,15 +66,21 @@ def test_trip_found_and_confirmed_on_known_trip(tmp_path):
     import benches.trip as trip
     output = ngspice.run(toy_deck(trip.search_control(1.2), offset_mv=3.3), tmp_path, "search")
     found = ngspice.figures(output)
+    code = int(found["trim_code"])
+    for index in range(len(trip.BRACKET_DBM)):
+        output = ngspice.run(toy_deck(trip.window_control(1.2, code, index), offset_mv=3.3), tmp_path,
+                             "window%d" % index)
+        found.update(ngspice.figures(output))
     turnover = trip.threshold(found)
     # the toy comparator turns over where OUTP equals OUTN
     assert abs(turnover) <= 0.75e-3 / 4 + 1e-6
     trip_dbm = trip.trip_dbm(found, turnover)
     assert trip_dbm == pytest.approx(-15.0, abs=0.05)
-    output = ngspice.run(toy_deck(trip.confirm_control(1.2, int(found["trim_code"]), trip_dbm),
-                                  offset_mv=3.3), tmp_path, "confirm")
-    found = ngspice.figures(output)
-    assert found["below_decision"] == 0 and found["above_decision"] == 1
+    decisions = {}
+    for name, dbm in (("below", trip_dbm - trip.CONFIRM_DB), ("above", trip_dbm + trip.CONFIRM_DB)):
+        output = ngspice.run(toy_deck(trip.confirm_control(1.2, code, name, dbm), offset_mv=3.3), tmp_path, name)
+        decisions.update(ngspice.figures(output))
+    assert decisions["below_decision"] == 0 and decisions["above_decision"] == 1
 
 
 def test_trip_interpolation_rejects_a_rising_difference():

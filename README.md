@@ -82,24 +82,31 @@ The channel is `circuits/diecal_channel.sp` (analog front end `diecal_afe` and t
 `diecal_ctrl`). The blocks are one SPICE file each in `circuits/`, the logic is
 `rtl/diecal_ctrl.sv`, and the benches are in `benches/`.
 
-Build the logic netlist and run the tests:
+Build the logic netlist, its Icarus image for co-simulation, and run the tests:
 
     make all
     make test
 
-Sign off the whole specification (a whole run takes about an hour of wall time on eight cores):
+Sign off the whole specification (about 30 minutes of wall time on eight cores):
 
     signoff run signoff/diecal.toml
 
+Two longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
+`make drift` holds each offset sample's draw while temperature and supply move to the far ends
+of their ranges, and `make calibration-transistors` runs the calibration with the logic's
+transistors in place of its co-simulated netlist.
+
 The project needs the `signoff` command, which is installed on the design machines and in CI
-and is not part of this repository, together with ngspice, Yosys with read_slang, the
-ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` and GNU
-make. `.ci/run` installs the packages and runs everything above. Only a run that ends with
-SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every item that is not
-met yet is listed with its reason in `signoff/pending`.
+and is not part of this repository, together with ngspice with its XSPICE Icarus bridge
+(`ivlng`), Icarus Verilog, Yosys with read_slang, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3
+with the packages in `requirements.txt` and GNU make. `.ci/run` installs the packages and runs
+everything above except the two record targets. Only a run that ends with SIGNOFF PASS is signed
+off. Until then the run ends SIGNOFF OPEN, and every item that is not met yet is listed with its
+reason in `signoff/pending`.
 
 ## Documents
 
 - `doc/datasheet.md`: the datasheet, with its curves.
 - `doc/design_review.rst`: the findings of the plan's reviews and the runs that cover them.
 - `doc/design_notes.md`: failures met during the design, with their causes and fixes.
+- `doc/results/`: the recorded outcome of the make targets above.

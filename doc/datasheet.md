@@ -27,25 +27,36 @@ drawn yet, and the model of the channel's errors is not built yet.
 With EN low the bias is off, the logic's clock is gated, the comparator is held in reset and the
 attenuator is off. When EN rises, the bias starts and raises BIAS_OK once its reference current
 is past half its nominal value and VDD is past about 1.0 V. The logic leaves reset two cycles
-later, waits 24 cycles for the bias and the detector outputs to settle, and then runs seven
+later, waits 6 cycles for the bias and the detector outputs to settle, and then runs seven
 search decisions with the attenuator off and the threshold leg disabled. During the search one
 extra DAC unit (half a step) sits on the replica side, so the search rounds to the nearest code.
-DONE rises 33 cycles after the reset is released, the attenuator takes the state given by LVL,
+DONE rises 15 cycles after the reset is released, the attenuator takes the state given by LVL,
 the threshold leg switches into the replica side and the comparator result is registered onto
 ALARM once a cycle.
+
+| Phase | Cycles at 1 MHz | Attenuator | Threshold leg |
+|---|---|---|---|
+| Bias start, until BIAS_OK | 2.2 to 5.2 us | off | off |
+| Reset release | 2 | off | off |
+| Settle wait | 6 | off | off |
+| Search | 7 | off | off |
+| Monitor | every cycle | LVL state | on |
+
+The time from EN to DONE depends on the bias start-up. The `calibration` bench of the CI run
+(schematic, logic co-simulated) gives:
+
+| Corner | EN to BIAS_OK | Outputs settled (after EN) | EN to DONE |
+|---|---|---|---|
+| tt | 3.05 us | 3.6 us | 18 cycles |
+| ss_cold | 5.13 us | 6.4 us | 20 cycles |
+| ss_hot | 4.21 us | 4.9 us | 19 cycles |
+| ff_cold | 2.18 us | 2.7 us | 17 cycles |
 
 A new LVL is taken only after two equal consecutive samples on the falling edges of CLK, so a
 level written from another clock domain takes effect one cycle later than a synchronous one, and
 a word caught while its bits change is not applied unless the same word is seen on two edges in
-a row. A drop of EN at any time returns the channel to
-reset, and nothing is stored across a power cycle.
-
-| Phase | Cycles at 1 MHz | Attenuator | Threshold leg |
-|---|---|---|---|
-| Reset release | 2 | off | off |
-| Settle wait | 24 | off | off |
-| Search | 7 | off | off |
-| Monitor | every cycle | LVL state | on |
+a row. A drop of EN at any time returns the channel to reset, and nothing is stored across a
+power cycle.
 
 ## Programmed level
 
@@ -56,64 +67,83 @@ above the reference-state trip, for example -15 dBm with LVL = 0 and -5 dBm with
 
 ## Characteristics
 
-The figures come from `signoff run signoff/diecal.toml` in the run of `.ci/run` on a clean clone
-of commit 7570d07, on the schematic, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C).
+The figures come from `signoff run signoff/diecal.toml` in the CI run named in the README, on the
+schematic, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and
+ff_cold (1.32 V, -40 C). Noise figures are estimates from `.noise`.
 
 | Parameter | tt | Worst over corners | Limit |
 |---|---|---|---|
-| Trip power, reference state, 24 GHz | -14.73 dBm | tt only | -17 to -13 dBm |
-| Detector responsivity at the trip level (at RFIN) | 597 mV/mW | 307 mV/mW (ss_hot) to 1,072 mV/mW (ff_cold) | |
-| Detector output drop, 0 dBm, reference state | 587 mV | 270 mV (ss_hot) | at least 20 mV |
+| Trip power, reference state, 24 GHz | -14.79 dBm | tt only | -17 to -13 dBm |
+| Detector responsivity at the trip level (at RFIN) | 599 mV/mW | 309 mV/mW (ss_hot) to 1,074 mV/mW (ff_cold) | |
+| Detector output drop, 0 dBm, reference state | 121 mV | 47.6 mV (ss_hot) | at least 20 mV |
 | RMS amplitude error, 16 states, 22 to 26 GHz | 0.14 dB | 0.41 dB (ss_hot) | at most 0.6 dB |
 | Insertion loss, reference state | 6.5 dB | 8.4 dB (ss_hot) | under 6 dB (stretch) |
 | Isolation, off state, 24 GHz | 89.6 dB | 88.4 dB (ss_cold) | at least 30 dB |
-| Input reflection, off state, 24 GHz | -0.16 dB | | |
-| Comparator noise, input-referred (estimate from .noise) | 212 uV | 281 uV (ss_hot) | at most 300 uV |
-| Trim step | 0.760 mV | 0.752 to 0.761 mV | 0.75 mV nominal |
-| Threshold | 19.9 mV | 19.6 to 20.1 mV | 20 mV nominal |
-| Offset before trim, sigma (30 samples) | | 5.7 mV (-40 C) | 3 sigma within +/-35.4 mV |
+| Comparator noise, input-referred | 120 uV | 143 uV (ss_hot) | at most 300 uV |
+| Detector output noise, differential | 149 uV | 156 uV (ff_cold) | |
+| Trim step | 0.759 mV | 0.749 to 0.759 mV | 0.75 mV nominal |
+| Threshold | 20.1 mV | 19.9 to 20.1 mV | 20 mV nominal |
+| Offset before trim, sigma (30 samples) | | 5.4 mV (-40 C) | 3 sigma within +/-35.4 mV |
+| Calibration time from EN | 18 cycles | 20 cycles (ss_cold) | at most 40 cycles |
+| Supply power while monitoring | 26.6 uW | tt only | at most 30 uW |
+| Power-down current at 85 C | 532 nA | 2,215 nA (ff_cold) | under 500 nA (stretch) |
 | Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg |
 | BIAS_OK supply threshold, 1 V/ms ramp | 1.005 V | 1.003 to 1.006 V | |
 | Wrong alarm decisions, four function cases | 0 | 0 | 0 |
 
+The monitoring power is put together from two runs at tt. The `calibration` run, with every
+analog block on transistors and the logic co-simulated behind kit inverter pairs, gives 25.70 uW
+from the channel's supply over four cycles of monitoring. The logic alone on transistors, clocked
+into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 0.87 uW.
+
 The trip moves with the detector's responsivity over the corners, about +2.9 dB at ss_hot and
--2.5 dB at ff_cold from the tt trip, which is the drift that the model is to report.
+-2.5 dB at ff_cold from the tt trip, which is the drift that the model is to report. The residual
+offset after trim is to come from the model. Its noise part, counting the trim step and the noise
+at the comparator input once in the last search decision and once in use, is estimated at 1.01 to
+1.08 mV at 3 sigma over the corners (`doc/design_notes.md`).
+
+## Absolute maximum ratings
+
+| Parameter | Limit | Reason |
+|---|---|---|
+| Sample at RFIN during the search (EN rising to DONE), available power | +3 dBm | Above it the off attenuator absorbs more than 1 dB of the sample and its input switches see more than their rated voltages |
+
+At +3 dBm the off attenuator reflects -0.42 to -0.93 dB of the available power (`offstate`, CI
+run, worst at ss_hot), and the largest voltages on any switch are 1.06 V from drain to source,
+1.39 V from gate to drain and 1.14 V from drain to bulk. The kit's sg13_lv model cards set
+safe-operating limits of 1.6 V on every terminal pair and give 1.5 V as the largest drain-source
+voltage. At +6 dBm the drain-to-bulk voltage reaches 1.69 V, and at +10 dBm half of the sample is
+absorbed and a switch sees 2.4 V from drain to source (a sweep with the `offstate` bench,
+schematic, outside CI).
 
 ## Application notes
 
 ### Sample during the search
 
 The attenuator's off state stands in for a silent transmitter while the comparator is trimmed.
-The `atten_sp` bench gives at least 88 dB of isolation at 24 GHz at every corner (small-signal,
-schematic), and the `detector` bench gives at most 1,070 mV/mW of responsivity at the trip level
-(ff_cold). A sample of +10 dBm during the search therefore moves the trim by less than 0.001 mV,
-and the search needs no gap in the transmission. This rests on small-signal isolation only: the
-off switches at large signal are not simulated yet, so samples above 0 dBm during the search are
-not covered by a run.
+Up to +3 dBm at RFIN, the `offstate` bench moves the settled detector output by at most
+0.00012 mV (CI run, every corner), so the search needs no gap in the transmission as long as the
+coupled sample stays at or below +3 dBm. Above that, the input switches' drain junctions conduct
+on the negative half cycles.
 
 ### Temperature after calibration
 
 The trim is made once, at enable, and holds while the die warms or cools. The detector pair's
 offset scales with its gm·RL, which falls as 1/T at constant current, while the trim step stays
-fixed, so a trim made cold is stale when the die is hot. The `offset` bench holds each mismatch
-sample's code while temperature and supply move from one end of their ranges to the other.
-
-| Calibrated at | Moved to | Drift mean | Drift sigma | Samples |
-|---|---|---|---|---|
-| -40 C, 1.08 V | 85 C, 1.32 V | +1.85 mV | 1.95 mV | 30 |
-| 85 C, 1.08 V | -40 C, 1.32 V | -1.67 mV | 1.84 mV | 30 |
-
-The trim's own residual uses about 0.4 mV of the 1.5 mV allowed after trim, which leaves about
-1.1 mV for drift. Taken as linear in temperature, the mean plus 3 sigma of the drift reaches
-that after about 18 C. EN must therefore be cycled (low for at least one clock cycle, then high)
-whenever the die temperature has moved by more than 15 C since the last enable. The full search
-takes 33 cycles (33 us at 1 MHz), during which ALARM is held low.
+fixed, so a trim made cold is stale when the die is hot. `make drift` holds each mismatch
+sample's draw while temperature and supply move from one end of their ranges to the other, and
+records the change in `doc/results/offset_drift.md`. The residual's noise part already takes
+1.08 mV of the 1.5 mV allowed after trim at 3 sigma, so little is left for drift. EN must
+therefore be cycled (low for at least one clock cycle, then high) whenever the die temperature
+has moved by more than the step given in `doc/results/offset_drift.md`. A calibration takes
+17 to 20 cycles from EN, during which ALARM is held low.
 
 ## Curves
 
-The plots are drawn by `doc/plots.py` from the clean-clone run of commit 7570d07.
+The plots are drawn by `doc/plots.py` from the CI run named in the README.
 
 ![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
 
 ![Offset before trim over 30 mismatch samples at each end of the temperature and supply ranges](plots/offset_pretrim.png)
+
+![Calibration at tt: enable, bias ready, search and DONE, with the detector outputs and the trim code](plots/calibration_tt.png)

@@ -109,12 +109,16 @@ noise at the comparator input once in the last search decision and once in a dec
 the residual is 3 sqrt(q^2 + 2 (sc^2 + sd^2)) with q = step/sqrt(12), sc the comparator's noise
 and sd the detector's differential output noise. With 600 fF integration capacitors and a 1 pF
 output filter it came to 1.40 mV at tt and 1.61 mV at ss_hot, over the 1.5 mV limit before any
-DAC error. In the comparator estimate, the flicker noise of the 1/0.13 um precharge devices, which
-are the pair's load in the estimate, was over half. They are 8/1 um now, with the same strength,
-the integration capacitors are 800 fF (1 pF would have taken 3.4 uW of the monitoring power at
-tt), and the detector's filter is 2 pF (tau 64 ns, 77 ns at ss_hot), which still settles the
-largest trim move within a quarter step in the 500 ns before a decision. Each term is an
-estimate from `.noise` (comparator at its 150 mV drain operating point) at that corner:
+DAC error. In the comparator estimate, the flicker noise of the 1/0.13 um precharge devices was
+168 of the 281 uV at ss_hot. The estimate's bias point holds them on as the pair's load, while in
+a decision they are off during the integration, so most of that part belongs to the estimate and
+not to the comparator. They are 8/1 um now, with the same strength and 60 times the area, which
+removes it from the estimate. The noise that the pair integrates in a decision fell only with the
+integration capacitors, from 600 to 800 fF (1 pF would have taken 3.4 uW of the monitoring power
+at tt, against 2.9 uW), that is by about 13 %. The detector's filter is 2 pF (tau 64 ns, 77 ns at
+ss_hot), which still settles the largest trim move within a quarter step in the 500 ns before a
+decision (`trim_settle`). Each term below is an estimate from `.noise` at that corner (the
+comparator at its 150 mV drain operating point), from the CI run:
 
 | Corner | sc (uV) | sd (uV) | Step (mV) | q (mV) | Residual, 3 sigma (mV) |
 |---|---|---|---|---|---|
