@@ -34,7 +34,8 @@ let above = v(bias_ok) gt half
 let n = length(above)
 let steps = above[1,n-1] - above[0,n-2]
 let rise_flags = steps gt 0.5
-let bias_ok_rises = mean(rise_flags)*length(rise_flags)
+* rounded, because the mean times the length leaves a residue of 1e-16 on some time grids
+let bias_ok_rises = floor(mean(rise_flags)*length(rise_flags) + 0.5)
 
 * reference current against half its settled value, as VR across RREF
 let vr_final = v(xbias.vr)[n-1]

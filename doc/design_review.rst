@@ -192,7 +192,8 @@ Review of the first cut
        behind it. The attenuator is unchanged.
      - ``offstate`` at every corner at +3 dBm (rows ``offstate_reflection``, at least -1 dB,
        and ``offstate_trim_shift``, under a quarter step); a sweep to +10 dBm is in the
-       design notes.
+       design notes. At the crossing of ff, 85 C and 1.08 V the reflection reads -1.33 dB,
+       which stays listed in ``signoff/pending``.
    * - C6
      - A clean-clone CI of the first cut used 365 CPU-minutes, with every calibration run
        stopping early.

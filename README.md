@@ -27,54 +27,51 @@ CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) �
 ## Results
 
 Every figure below is from the schematic, in the run of `.ci/run` on a clean clone of commit
-7570d07 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and
+CICOMMIT (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and
 ff_cold unless a row names fewer). No block is drawn yet, so no figure comes from an extracted
-layout, and the model is not built yet. `signoff/pending` lists every row not yet met.
+layout, and the model is not built yet. Noise figures are estimates from `.noise`. The whole
+channel runs with every analog block on transistors and the logic as its gate-level netlist
+co-simulated in Icarus, because ngspice stops runs with the logic's transistors (see
+`signoff/pending`). That run ended SIGNOFF OPEN: every item not met is in `signoff/pending`.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | RMS amplitude error, 16 states, 22 to 26 GHz | at most 0.6 dB | 0.41 dB | ss_hot |
 | Isolation, off state, 24 GHz | at least 30 dB | 88.4 dB | ss_cold |
 | Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 8.4 dB, missed (5.4 at ff_cold, 6.5 at tt) | ss_hot |
-| Detector output, 0 dBm, reference state | at least 20 mV | 270 mV | ss_hot |
-| Comparator noise, input-referred (estimate from .noise) | at most 300 uV | 281 uV | ss_hot |
-| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -15.8 to 18.3 mV | tt, -40 C, 1.32 V |
-| Offset after trim with noise (model) | within +/-1.5 mV | not built | |
-| Calibration time | at most 40 cycles | not measured: the run stops with "timestep too small" (pending) | every corner |
+| Detector output, 0 dBm, reference state | at least 20 mV | 47.6 mV | ss_hot |
+| Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
+| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -15.2 to 17.3 mV | tt, -40 C, 1.32 V |
+| Offset after trim with noise (model) | within +/-1.5 mV | not built; its noise part is estimated at 1.08 mV | ss_hot |
+| Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
-| Trip power, reference state | -17 to -13 dBm | -14.73 dBm | tt |
-| Supply power while monitoring | at most 30 uW | not measured, as above (pending) | tt |
-| Power-down current at 85 C (stretch) | at most 500 nA | 2,243 nA at ff_cold, missed; 543 nA at tt before that run's ramp part stopped, and the slow corners stop as above | ff_cold |
+| Trip power, reference state | -17 to -13 dBm | -14.79 dBm | tt |
+| Supply power while monitoring | at most 30 uW | 26.6 uW (25.7 from the co-simulated channel, 0.87 from the logic alone on transistors) | tt |
+| Power-down current at 85 C (stretch) | at most 500 nA | 2,215 nA, missed (532 at tt, 141 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
 | Model against transistors, trip | at most 0.5 dB | not built | tt |
 | Logic bench, reset test, flow | | not built | |
 
+The project's own rows, from the same run:
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Calibration with mismatch on, two fixed seeds (offsets of -3 and -13 steps) | at most 40 cycles, final code checked | 18 cycles | tt |
+| DAC settling, 500 ns after a code, SEARCH or TH_EN change | at most 0.19 mV | 0.107 mV | ss_hot |
+| Trim step | 0.675 to 0.825 mV | 0.749 to 0.759 mV | every corner |
+| SEARCH shift | 0.3 to 0.45 mV | 0.375 to 0.380 mV | every corner |
+| Threshold | 19 to 21 mV | 19.9 to 20.1 mV | every corner |
+| Detector output noise (stretch) | at most 180 uV | 156 uV | ff_cold |
+| Wrong comparator decisions at +/-1 and +/-5 mV | 0 | 0 | every corner |
+| Reflection of a +3 dBm sample in the off state | at least -1 dB | -0.93 dB | ss_hot |
+| Trim shift from a +3 dBm sample in the off state | within +/-0.19 mV | 0.00012 mV | ss_cold |
+| BIAS_OK rises other than once, or early, at enable | 0 | 0 | every corner |
+| BIAS_OK supply threshold, 1 V/ms ramp | 0.95 to 1.06 V | 1.003 to 1.006 V | every corner |
+| DONE, ALARM or a code other than 64 before BIAS_OK on a ramp with EN high | 0 | 0 at tt, ss_hot and ff_cold; ss_cold stopped by ngspice (pending) | |
+
 ## Bench run times
 
-Each bench was timed once at the tt corner on this eight-core machine, one ngspice thread a run,
-either alone with `signoff sim signoff/diecal.toml BENCH --corner tt` or, where marked (CI), as
-the CPU time of its tt process in the clean-clone sign-off run. This is a benchmark, not a timed
-test. The figures set each bench's `minutes` in `signoff/diecal.toml` with margin for the slow
-corners.
-
-| Bench | CPU minutes at tt | Plan |
-|---|---|---|
-| atten_sp | 0.1 | 0.5 |
-| detector | 9.6 (CI) | 3 |
-| comp_noise | 0.2 | 0.5 |
-| offset | 0.7 a sample, 1.6 with the drift run (CI) | 0.5 a sample |
-| calibration | 17 until it stopped at 34.5 us of 50 us (CI) | 15 |
-| channel | 14.6 | 20 |
-| trip | 18.9 | 20 |
-| bias_loop | 0.1 | 0.5 |
-| powerdown | 5 to 7 a run (CI) | 3 |
-| trim_levels, bias_start, comparator_tran | under 1 each | |
-| detector_noise | 4.3 | |
-
-The carrier windows set most of this. With about 280 PSP devices, a 75 ns window at 24 GHz
-takes 4 to 5 minutes at a fixed 3 ps step, so `detector` (two windows), `channel` (three) and
-`trip` (four, in two runs) cost what they do. A whole sign-off run took 47 minutes of wall time
-on eight cores.
+BENCHTIMES
 
 ## Using it
 

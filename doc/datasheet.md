@@ -109,7 +109,9 @@ at the comparator input once in the last search decision and once in use, is est
 | Sample at RFIN during the search (EN rising to DONE), available power | +3 dBm | Above it the off attenuator absorbs more than 1 dB of the sample and its input switches see more than their rated voltages |
 
 At +3 dBm the off attenuator reflects -0.42 to -0.93 dB of the available power (`offstate`, CI
-run, worst at ss_hot), and the largest voltages on any switch are 1.06 V from drain to source,
+run, worst at ss_hot). At the crossing of the fast process, 85 C and 1.08 V, which no locked
+corner covers, it reflects only -1.33 dB (-0.96 dB at +2 dBm), a case still open in
+`signoff/pending`. At +3 dBm the largest voltages on any switch are 1.06 V from drain to source,
 1.39 V from gate to drain and 1.14 V from drain to bulk. The kit's sg13_lv model cards set
 safe-operating limits of 1.6 V on every terminal pair and give 1.5 V as the largest drain-source
 voltage. At +6 dBm the drain-to-bulk voltage reaches 1.69 V, and at +10 dBm half of the sample is

@@ -201,3 +201,47 @@ at reltol=1e-4. The windows run with the trapezoidal rule at a fixed 3 ps step, 
 small-step result for the RF device's mean current, where gear at 3 ps read 13 % low. Since a
 window is about 2.5 output time constants, the benches extrapolate the settled detector output
 from three samples in the window, and the comparator decisions stay those of the 75 ns window.
+
+**The first clean-clone CI of these benches took 209 CPU-minutes and 36 minutes.** The trip bench
+ran its four carrier windows one after another in one process (23 minutes), and it could only
+start once the offset samples, the calibration runs and the channel runs had freed a core, so it
+set the wall time. Its two search windows and its two confirmation windows now run as parallel
+ngspice processes after the trim search, which brings it to 13 minutes at the same CPU. The
+calibration runs simulated 49 us whether DONE came at 17 cycles or 40, and now stop 6.6 us after
+DONE with ngspice's `stop when` and `resume` (3 CPU-minutes a corner instead of 6), and the
+mismatch calibration runs two seeds instead of three, whose offsets are 3 and 13 steps.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at four crossings of the ranges that the
+locked corners miss, with `signoff sim` on commit 28860ee (schematic): ss_cold_hv (ss, 1.32 V,
+-40 C, wcs), ff_hot_lv (ff, 1.08 V, 85 C, bcs), ss_passive_bcs (ss, 1.08 V, 85 C, bcs) and
+ff_passive_wcs (ff, 1.32 V, -40 C, wcs). The benches were atten_sp, bias_loop, bias_start,
+bias_enable, offstate, comparator_tran, comp_noise, trim_levels, trim_settle, detector_noise and
+calibration at all four, and detector at ff_hot_lv and ss_passive_bcs. channel, trip, offset,
+powerdown and ramp_enable were not run there.
+
+| Bench | ss_cold_hv | ff_hot_lv | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|
+| atten_sp rms_error (dB) | 0.29 | 0.29 | 0.43 | 0.41 |
+| atten_sp insertion_loss (dB, stretch) | 5.75 | 7.49, missed | 8.45, missed | 5.37 |
+| offstate reflected_db at +3 dBm | -0.43 | **-1.33, missed** | -0.94 | -0.75 |
+| comp_noise (uV) | 91.0 | 148.1 | 154.5 | 89.5 |
+| trim_settle (mV) | 0.095 | 0.049 | 0.030 | 0.098 |
+| detector_noise (uV) | 145.6 | 156.4 | 156.5 | 143.8 |
+| detector vdiff_mv at 0 dBm | | 66.8 | 52.6 | |
+| calibration (cycles, code checked) | 19 | 17 | 18 | 17 |
+
+Every other row of those benches held (isolation, bias_stability, bias_ok_supply, bias_enable,
+offstate_trim_shift, comparator_decisions and the trim levels).
+
+**A +3 dBm sample in the off state is absorbed past 1 dB at ff_hot_lv.** The off switches at
+RFIN, XMT2R and XMT2A, conduct on the negative peaks: A_IN swings from -0.81 to +1.08 V and their
+gates follow about half of it, and the fast process at 85 C has the lowest threshold. They
+dissipate 165 and 129 uW of the 526 uW delivered. The reflection is -0.96 dB at +2 dBm and
+-1.33 dB at +3 dBm, while the trim shift stays at 0.0001 mV. Turning the shunt arms off in the
+off state made it worse (-1.83 dB). No fix is in yet, so the case is listed in `signoff/pending`.
+
+**The enable bench's count of BIAS_OK rises left a residue.** At ss_passive_bcs it read
+1.1e-16 faults, which the sign-off reports as a miss, because the count was a mean times a
+length. It is rounded now.
