@@ -45,7 +45,7 @@ def offset_plot(run):
     if not values:
         raise ValueError("no offset samples under %s" % run)
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    bins = np.linspace(-12, 12, 33)
+    bins = np.linspace(-16, 16, 33)
     for where, samples in sorted(values.items()):
         axis.hist(samples, bins=bins, histtype="step", label=where)
     axis.set_xlabel("offset before trim at the detector outputs (mV)")

@@ -27,7 +27,7 @@ CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) �
 ## Results
 
 Every figure below is from the schematic, in the run of `.ci/run` on a clean clone of commit
-CICOMMIT (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and
+5a634d4 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and
 ff_cold unless a row names fewer). No block is drawn yet, so no figure comes from an extracted
 layout, and the model is not built yet. Noise figures are estimates from `.noise`. The whole
 channel runs with every analog block on transistors and the logic as its gate-level netlist
@@ -71,7 +71,36 @@ The project's own rows, from the same run:
 
 ## Bench run times
 
-BENCHTIMES
+The whole `.ci/run` of commit 5a634d4 on a clean clone took 184.6 CPU-minutes and 28 minutes
+of wall time on this eight-core machine (`/usr/bin/time`), 115 tests passed, and the sign-off run
+ended SIGNOFF OPEN. The table gives each bench's minutes in that run, per corner, taken from the
+file times of its run folders. signoff runs one ngspice thread a run and up to eight runs at once,
+so these are wall minutes of each run, within a few percent of its CPU time except for `trip`,
+whose two search windows and two confirmation windows run as two parallel processes each (about
+20 CPU-minutes from the times of its phases). This is a benchmark, not a timed test. The figures set each bench's `minutes` in
+`signoff/diecal.toml` with margin.
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
+|---|---|---|---|---|---|
+| offset (30 samples at each of 4 conditions, tt) | 36.2 in 120 runs | | | | 36.2 |
+| channel | 15.7 | 15.8 | 15.3 | 15.4 | 62.2 |
+| calibration (tt with the logic's power run) | 10.9 | 3.3 | 3.1 | 3.3 | 20.6 |
+| calibration_mismatch (2 samples, tt) | 6.2 | | | | 6.2 |
+| trip | 13.4 | | | | 13.4 |
+| detector | 4.3 | 4.5 | 4.4 | 4.5 | 17.7 |
+| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 4.0 | 3.0 | 3.7 | 4.4 | 15.2 |
+| detector_noise | 2.2 | 2.3 | 2.1 | 2.2 | 8.8 |
+| powerdown (85 C, logic on transistors) | 1.4 | 1.4 | 1.4 | 1.6 | 5.8 |
+| trim_settle | 1.0 | 1.1 | 1.0 | 1.4 | 4.5 |
+| offstate | 0.9 | 0.9 | 0.9 | 0.9 | 3.6 |
+| bias_start | 0.8 | 0.7 | 0.8 | 0.7 | 3.0 |
+| comparator_tran, trim_levels, comp_noise, bias_enable, bias_loop, atten_sp | 1.1 | 1.0 | 0.9 | 1.0 | 3.9 |
+
+The carrier windows of `channel`, `trip` and `detector` set most of this: with about 280 PSP
+devices a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about 3 CPU-seconds, and the
+detector's 64 ns output time constant sets how long each window must be. The longest run, `trip`,
+starts after the offset samples and the calibration runs, so it sets the wall time. On two cores
+the same CPU time comes to about 95 minutes of wall time, an estimate that was not run.
 
 ## Using it
 
