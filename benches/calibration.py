@@ -4,6 +4,7 @@ import argparse
 import os
 from pathlib import Path
 
+from benches import logic_power as logic_share
 from diecal import ngspice, waveforms
 from diecal.states import control_words
 
@@ -154,7 +155,7 @@ def control(vdd, data_file):
     text = ("set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
             "let check_codes = vector(4)\n"
-            "let probe = 0\nlet trial = 0\nlet rest = 0\nlet k = 0\nlet level = 0\nlet volts = 0\n"
+            "let probe = 0\nlet trial = 0\nlet rest = 0\nlet volts = 0\n"
             "let last = 0\nlet q = 0\nlet xa = 0\nlet xb = 0\nlet vdiff = 0\nlet code_final = 0\n"
             "save %s\n" % " ".join(SAVED))
     # The run stops MONITOR_US after DONE, or at STOP_US when DONE never comes.
@@ -262,10 +263,10 @@ def main():
     print("offset_steps = %d" % (final_code - 64))
 
     # the check's operating point at code 64 must be the state that the search started from
-    drift = probes[0]["vdiff"] - times["start_level"]
+    difference = probes[0]["vdiff"] - times["start_level"]
     print("start_vdiff_mv = %.4f" % (1e3 * times["start_level"]))
     print("check_vdiff_mv = %.4f" % (1e3 * probes[0]["vdiff"]))
-    if abs(drift) > SETTLE_BAND_V:
+    if abs(difference) > SETTLE_BAND_V:
         raise ngspice.SimulationError("OUTP - OUTN at code 64 was %.3f mV when the search started and %.3f mV "
                                       "settled, so the search started unsettled"
                                       % (1e3 * times["start_level"], 1e3 * probes[0]["vdiff"]))
@@ -274,11 +275,11 @@ def main():
     print("check: CMP %d at code %d, %d at code %d, %d at code %d"
           % (below["decision"], below["code"], at["decision"], at["code"], above["decision"], above["code"]))
     alarm_peak = max(level for moment, level in zip(wave["time"], wave["alarm"]) if moment >= times["done"])
-    power, window = monitoring_power(wave, vdd, times["done"])
+    power, _ = monitoring_power(wave, vdd, times["done"])
     print("analog_monitor_power_uw = %.3f" % (power * us))
 
     if arguments.logic_power_at == settings["corner"]:
-        logic_power = logic_monitoring_power(settings)
+        logic_power = logic_share.measure(settings)
         print("logic_monitor_power_uw = %.3f" % (logic_power * us))
         print("monitor_power_uw = %.3f" % ((power + logic_power) * us))
 
@@ -294,10 +295,6 @@ def main():
     else:
         print("cal_cycles = %.3f" % ((times["done"] - times["en"]) / (CLOCK_US / us)))
 
-
-def logic_monitoring_power(settings):
-    from benches import logic_power
-    return logic_power.measure(settings)
 
 
 if __name__ == "__main__":

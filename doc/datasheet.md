@@ -133,12 +133,20 @@ on the negative half cycles.
 The trim is made once, at enable, and holds while the die warms or cools. The detector pair's
 offset scales with its gm·RL, which falls as 1/T at constant current, while the trim step stays
 fixed, so a trim made cold is stale when the die is hot. `make drift` holds each mismatch
-sample's draw while temperature and supply move from one end of their ranges to the other, and
-records the change in `doc/results/offset_drift.md`. The residual's noise part already takes
-1.08 mV of the 1.5 mV allowed after trim at 3 sigma, so little is left for drift. EN must
-therefore be cycled (low for at least one clock cycle, then high) whenever the die temperature
-has moved by more than the step given in `doc/results/offset_drift.md`. A calibration takes
-17 to 20 cycles from EN, during which ALARM is held low.
+sample's draw while temperature and supply move from one end of their ranges to the other
+(`doc/results/offset_drift.md`, schematic, commit 782f299):
+
+| Calibrated at | Moved to | Drift mean | Drift sigma | Samples |
+|---|---|---|---|---|
+| -40 C, 1.08 V | 85 C, 1.32 V | -0.42 mV | 1.79 mV | 30 |
+| 85 C, 1.08 V | -40 C, 1.32 V | +0.44 mV | 1.83 mV | 30 |
+
+The residual's noise part takes 1.09 mV of the 1.5 mV allowed after trim at 3 sigma (0.36 mV
+sigma, at ss_hot). Taking the drift as linear in temperature and adding it to that residual, the
+mean plus 3 sigma of the sum reaches 1.5 mV after a change of about 21 C. EN must therefore be
+cycled (low for at least one clock cycle, then high) whenever the die temperature has moved by
+more than 15 C since the last enable. A calibration takes 17 to 20 cycles from EN, during which
+ALARM is held low.
 
 ## Curves
 

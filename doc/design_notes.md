@@ -209,7 +209,8 @@ set the wall time. Its two search windows and its two confirmation windows now r
 ngspice processes after the trim search, which brings it to 13 minutes at the same CPU. The
 calibration runs simulated 49 us whether DONE came at 17 cycles or 40, and now stop 6.6 us after
 DONE with ngspice's `stop when` and `resume` (3 CPU-minutes a corner instead of 6), and the
-mismatch calibration runs two seeds instead of three, whose offsets are 3 and 13 steps.
+mismatch calibration runs two seeds instead of three, whose offsets are 3 and 13 steps. The next
+clean-clone CI took 184.6 CPU-minutes and 28 minutes.
 
 ## Crossed corners
 
