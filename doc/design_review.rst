@@ -125,7 +125,8 @@ Second review
      - The offset bench holds each sample's trim while temperature and supply move to the
        far ends of their ranges and prints the drift, and the datasheet says when EN must
        be cycled.
-     - ``offset`` (``drift_mv`` beside ``offset_mv``, 30 samples at each end of the ranges).
+     - ``make drift`` (``drift_mv`` beside ``offset_mv``, 30 samples at each end of the
+       ranges), recorded in ``doc/results/offset_drift.md``; it left CI to save its time (C6).
    * - S5
      - LVL changing near the capturing edge can select 0000 for one cycle and raise a
        false alarm.
