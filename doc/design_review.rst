@@ -41,7 +41,8 @@ First review
      - The bias loop's margin falls from 70 to about 54 degrees at ff_cold, and the cure
        slows start-up at ss_cold.
      - medium
-     - Phase margin designed at ff_cold, settle wait of 24 cycles.
+     - Phase margin designed at ff_cold. The settle wait, 24 cycles at first, is 6 cycles
+       since BIAS_OK waits for the currents (C4).
      - ``bias_loop`` at every corner (row ``bias_stability``); ``calibration`` prints the
        time from EN to BIAS_OK, the settle time and DONE at every corner, and the wait was
        sized from it (C4).
@@ -59,7 +60,8 @@ First review
      - The RF benches were priced at 8 and 15 minutes, and any logic in them or 150 ns
        carrier windows pass the run limit.
      - medium
-     - ``channel`` and ``trip`` hold no logic cells and use 75 ns windows.
+     - ``channel`` and ``trip`` hold no logic cells, and each carrier window is sized to its
+       row (15 to 130 ns, see the design notes).
      - One timed tt run of each bench, recorded in the README.
    * - R6
      - The off-state function case can't occur after calibration.

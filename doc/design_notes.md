@@ -194,13 +194,22 @@ sum unchanged. The drift runs are `make drift`, recorded in `doc/results`.
 **Comparator decisions were read too early.** A read 3 ns after the clock edge returned the SR
 latch's state from the operating point, because a 1 mV decision takes 9 ns at tt and 16 ns at
 ss_hot, and an 18 mV input came out as an alarm. The benches now read 30 ns after the edge in the
-search and 20 ns after it in carrier windows.
+search and 25 ns after it in carrier windows, since with 800 fF integration capacitors a 1 mV
+decision takes 20.8 ns at ss_hot.
 
 **A 75 ns carrier window took over 12 minutes.** Gear under its own step control took 1.2 ps steps
 at reltol=1e-4. The windows run with the trapezoidal rule at a fixed 3 ps step, within 1 % of the
 small-step result for the RF device's mean current, where gear at 3 ps read 13 % low. Since a
 window is about 2.5 output time constants, the benches extrapolate the settled detector output
 from three samples in the window, and the comparator decisions stay those of the 75 ns window.
+
+**The 2 pF output filter set the window lengths again.** With a 64 ns output time constant (77 ns
+at ss_hot) each window is sized to its row. The 0 dBm detector window runs 15 ns and reads the
+drop reached (47.7 mV at ss_hot against 20 mV). The trip level and the trip search windows run
+45 ns with samples 17.5 ns apart, and the extrapolation at tt gave 18.935 mV against 18.949 mV
+from a 150 ns window. The channel's alarm case runs 75 ns, which ends 4.5 mV past the threshold
+at ss_hot, and its quiet cases 40 ns. The trip's confirmation windows 1 dB either side run
+130 ns, after which the output 1 dB above the trip stands 9 % over the turnover.
 
 **The first clean-clone CI of these benches took 209 CPU-minutes and 36 minutes.** The trip bench
 ran its four carrier windows one after another in one process (23 minutes), and it could only
