@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 from benches import logic_power as logic_share
-from diecal import ngspice, waveforms
+from diecal import afe, ngspice, waveforms
 from diecal.states import control_words
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,10 +128,10 @@ def check_control(vdd):
              "let probe = 0\n"
              "while probe < 4\n"
              "  if probe eq 1\n"
-             "    alter @v.xchan.xctrl.vhold_search[pwl] = [ 0 %.4f 1 %.4f ]\n"
+             "    " + hold("SEARCH", 1, vdd) +
              "  end\n"
              "  let trial = check_codes[probe]\n"
-             "  let rest = trial\n" % (vdd, vdd))
+             "  let rest = trial\n")
     for bit in range(7):
         text += ("  let volts = %.4f*(rest - 2*floor(rest/2))\n"
                  "  alter @v.xchan.xctrl.vhold_trim%d[pwl] = [ 0 $&volts 1 $&volts ]\n"
@@ -208,7 +208,7 @@ def checks(text, vdd):
     if len(found) != 4:
         raise ngspice.SimulationError("the check printed %d decisions, not 4" % len(found))
     for values in found:
-        if min(values["xa"], values["xb"]) > vdd / 2 or max(values["xa"], values["xb"]) < vdd / 2:
+        if not afe.latch_decided(values["xa"], values["xb"], vdd):
             raise ngspice.SimulationError("the comparator had not decided at code %d (XA %.3f V, XB %.3f V)"
                                           % (values["code"], values["xa"], values["xb"]))
         values["decision"] = int(values["q"] > vdd / 2)
@@ -294,7 +294,6 @@ def main():
         print("ALARM rose after DONE with no RF, so no cycle count is given")
     else:
         print("cal_cycles = %.3f" % ((times["done"] - times["en"]) / (CLOCK_US / us)))
-
 
 
 if __name__ == "__main__":

@@ -159,7 +159,7 @@ def decisions(text, vdd, prefix=""):
                 middle, q, xa, xb = (float(word) for word in words[1:])
             except ValueError:
                 raise ngspice.SimulationError("garbled decision line: %s" % line)
-            if min(xa, xb) > vdd / 2 or max(xa, xb) < vdd / 2:
+            if not afe.latch_decided(xa, xb, vdd):
                 raise ngspice.SimulationError("the comparator had not decided at %.3f mV (XA %.3f V, XB %.3f V)"
                                               % (1e3 * middle, xa, xb))
             found.append((middle, int(q > vdd / 2)))

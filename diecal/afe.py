@@ -276,3 +276,8 @@ def turnover(found, prefix=""):
 
 def _indent(text):
     return "".join("  " + line + "\n" for line in text.splitlines())
+
+
+def latch_decided(xa, xb, vdd):
+    """Whether the comparator's latch nodes XA and XB have split, one below half the supply and one above."""
+    return not (min(xa, xb) > vdd / 2 or max(xa, xb) < vdd / 2)
