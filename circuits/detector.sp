@@ -23,13 +23,15 @@ XRGP VGB GP VSS rppd w=0.5u l=3.62u b=0
 XRGN VGB GN VSS rppd w=0.5u l=3.62u b=0
 
 * coupling capacitor
-* 1 pF, so the divider with the 35 fF gate keeps 97 % of the swing at the gate
-XCC RFIN GP cap_cmim w=25.8u l=25.8u
+* 1 pF, so the divider with the 35 fF gate keeps 97 % of the swing at the gate.
+* The top plate is on the gate, so the bottom plate's load to the substrate sits on RFIN.
+XCC GP RFIN cap_cmim w=25.8u l=25.8u
 
 * detector and replica
-* W/L 100 puts 5 uA near IC 0.05, so the response stays close to the exponential law
-XM1 DP GP VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5
-XM2 DN GN VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5
+* W/L 100 puts 5 uA near IC 0.05, so the response stays close to the exponential law.
+* Ten 5 um fingers each, drawn ABBA between dummies.
+XM1 DP GP VSS VSS sg13_lv_nmos w=50u l=0.5u ng=10
+XM2 DN GN VSS VSS sg13_lv_nmos w=50u l=0.5u ng=10
 
 * cascodes
 * same density as the stacked diode, so the pair VDS equals the reference VDS
@@ -37,7 +39,8 @@ XMCP OUTP IDET DP VSS sg13_lv_nmos w=50u l=0.5u ng=5
 XMCN OUTN IDET DN VSS sg13_lv_nmos w=50u l=0.5u ng=5
 
 * loads
-* 30 kOhm gives ID*RL = 150 mV at 5 uA, which places the tt trip near -15 dBm behind 6.5 dB of attenuator loss
+* 30 kOhm gives ID*RL = 150 mV at 5 uA, which places the tt trip near -15 dBm behind 6.5 dB of attenuator loss.
+* Each is drawn as two 57.9 um bars in series, the four bars in ABBA order.
 XRLP VDD OUTP VSS rppd w=1u l=115.8u b=0
 XRLN VDD OUTN VSS rppd w=1u l=115.8u b=0
 
@@ -47,15 +50,4 @@ XRLN VDD OUTN VSS rppd w=1u l=115.8u b=0
 * in the 500 ns before the decision, well inside a quarter step.
 XCFP OUTP VSS cap_cmim w=36.5u l=36.5u
 XCFN OUTN VSS cap_cmim w=36.5u l=36.5u
-
-* estimated wire load
-CWRF RFIN VSS 5f
-CWGP GP VSS 1f
-CWGN GN VSS 1f
-CWIDET IDET VSS 2f
-CWVGB VGB VSS 2f
-CWDP DP VSS 1f
-CWDN DN VSS 1f
-CWOUTP OUTP VSS 3f
-CWOUTN OUTN VSS 3f
 .ends detector

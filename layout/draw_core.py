@@ -36,8 +36,9 @@ def pcell(cell, name, params, x, y, rot=0, mirror=False):
     for lname, (l, d) in LAYERS.items():
         idx = ly.find_layer(l, d)
         if idx is not None:
-            boxes[lname] = sorted((t * s.dbbox() for s in sub.shapes(idx).each()),
-                                  key=lambda b: (b.left, b.bottom))
+            # some PCells draw a shape twice
+            unique = {(b.left, b.bottom, b.right, b.top): b for b in (t * s.dbbox() for s in sub.shapes(idx).each())}
+            boxes[lname] = [unique[k] for k in sorted(unique)]
     return boxes
 
 
@@ -46,8 +47,17 @@ def via_array(cell, lower, upper, x1, y1, x2, y2):
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     for k in range(METALS.index(lower), METALS.index(upper)):
         v = VIAS[k]
-        rect(cell, METALS[k], x1, y1, x2, y2)
-        rect(cell, METALS[k + 1], x1, y1, x2, y2)
+        for metal in (METALS[k], METALS[k + 1]):
+            # Metal2 to Metal5 need 0.144 um2
+            ax1, ay1, ax2, ay2 = x1, y1, x2, y2
+            if metal not in ("Metal1", "TopMetal1") and (x2 - x1) * (y2 - y1) < 0.15:
+                if x2 - x1 >= y2 - y1:
+                    grow = (0.15 / (y2 - y1) - (x2 - x1)) / 2
+                    ax1, ax2 = x1 - grow, x2 + grow
+                else:
+                    grow = (0.15 / (x2 - x1) - (y2 - y1)) / 2
+                    ay1, ay2 = y1 - grow, y2 + grow
+            rect(cell, metal, ax1, ay1, ax2, ay2)
         if v == "TopVia1":
             size, space, enc = 0.42, 0.42, 0.42
         else:
@@ -82,9 +92,14 @@ class Mos:
     join on a poly bar above the active, contacted to a Metal1 bar that can leave sideways.
     """
 
-    def __init__(self, cell, x, y, w, l, ng, kind="nmos", gate_reach=(0.0, 0.0), even_bus=0.4, odd_bus=0.4):
-        self.box = pcell(cell, kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": "%d" % ng}, x, y)
+    def __init__(self, cell, x, y, w, l, ng, kind="nmos", gate_reach=(0.0, 0.0), even_bus=0.4, odd_bus=0.4,
+                 mirror=False):
+        # mirrored about the vertical line through x, with the strip roles mirrored too
+        self.box = pcell(cell, kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": "%d" % ng}, x, y,
+                         rot=180 if mirror else 0, mirror=mirror)
         strips = self.box["Metal1"]
+        if mirror and len(strips) % 2 == 0:
+            strips = strips[1:] + strips[:1]
         gates = self.box["GatPoly"]
         active = max(self.box["Activ"], key=lambda b: b.width() * b.height())
         self.active = active
@@ -93,6 +108,8 @@ class Mos:
         self.centres = [(b.left + b.right) / 2 for b in strips]
         # gate bar: poly over every finger's end, contacts 0.26 um above the active, Metal1 over them
         gl, gr = gates[0].left, gates[-1].right
+        if gr - gl < 0.30:
+            gl, gr = (gl + gr) / 2 - 0.15, (gl + gr) / 2 + 0.15
         rect(cell, "GatPoly", gl, y1 + 0.18, gr, y1 + 0.50)
         n = max(1, int((gr - gl - 0.14 + 0.18) / 0.34))
         for i in range(n):
@@ -112,7 +129,8 @@ class Mos:
         self.odd = (min(b.left for b in od) - 0.025, top, max(b.right for b in od) + 0.025, top + odd_bus)
         for b in od:
             c = (b.left + b.right) / 2
-            rect(cell, "Metal1", c - 0.105, y0, c + 0.105, y1)
+            # short fingers: the widened strip reaches down for Metal1's 0.09 um2
+            rect(cell, "Metal1", c - 0.105, min(y0, y1 - 0.45), c + 0.105, y1)
             via_array(cell, "Metal1", "Metal2", c - 0.105, y0, c + 0.105, y1)
             rect(cell, "Metal2", c - 0.105, y0, c + 0.105, top)
         rect(cell, "Metal2", *self.odd)
@@ -121,8 +139,218 @@ class Mos:
 # Detector pair
 
 
+def finger_gate_pad(cell, mos):
+    """Via1 pad on a finger's gate bar, over its source strip, so the gate leaves on Metal2."""
+    c = mos.strips[0]
+    cx = (c.left + c.right) / 2
+    cy = (mos.gate[1] + mos.gate[3]) / 2
+    via_array(cell, "Metal1", "Metal2", cx - 0.145, cy - 0.145, cx + 0.145, cy + 0.145)
+    return cx
+
+
+def dummy(cell, x, w, l, mirror=False):
+    """A finger with gate, source and drain on the source bus."""
+    box = pcell(cell, "nmos", {"w": "%gu" % w, "l": "%gu" % l, "ng": "1"}, x, 0,
+                rot=180 if mirror else 0, mirror=mirror)
+    gate = box["GatPoly"][0]
+    rect(cell, "GatPoly", gate.left, w + 0.18, gate.right, w + 0.50)
+    cx = (gate.left + gate.right) / 2
+    rect(cell, "Cont", cx - 0.08, w + 0.26, cx + 0.08, w + 0.42)
+    strips = box["Metal1"]
+    rect(cell, "Metal1", min(strips[0].left, gate.left), w + 0.23, max(strips[-1].right, gate.right), w + 0.45)
+    for b in strips:
+        rect(cell, "Metal1", b.left, -0.45, b.right, w + 0.23)
+
+
 def draw_detector():
-    pass
+    cell = ly.create_cell("detector")
+
+    # pair: ten 5 um fingers each, ABBA common centroid between dummies
+    finger_w, finger_l, pitch = 5.0, 0.5, 1.6
+    pattern = "ABBA" * 5
+    lines = {"GP": 7.0, "GN": 8.0, "DP": 9.0, "DN": 10.0}
+    left_end, right_end = -19.5, 19.5
+    for name, y in lines.items():
+        rect(cell, "Metal3", left_end, y, right_end, y + 0.6)
+    count = len(pattern) + 2
+    for i in range(count):
+        centre = (i - (count - 1) / 2) * pitch
+        mirror = centre > 0
+        x = centre + 0.59 if mirror else centre - 0.59
+        if i == 0 or i == count - 1:
+            dummy(cell, x, finger_w, finger_l, mirror)
+            continue
+        side = pattern[i - 1]
+        mos = Mos(cell, x, 0, finger_w, finger_l, 1, gate_reach=(0.335, 0) if not mirror else (0, 0.335),
+                  mirror=mirror)
+        gx = finger_gate_pad(cell, mos)
+        gy = lines["GP" if side == "A" else "GN"]
+        rect(cell, "Metal2", gx - 0.145, mos.gate[1], gx + 0.145, gy + 0.6)
+        via_array(cell, "Metal2", "Metal3", gx - 0.145, gy, gx + 0.145, gy + 0.6)
+        dx = (mos.odd[0] + mos.odd[2]) / 2
+        dy = lines["DP" if side == "A" else "DN"]
+        rect(cell, "Metal2", mos.odd[0], mos.odd[1], mos.odd[2], dy + 0.6)
+        via_array(cell, "Metal2", "Metal3", dx - 0.145, dy, dx + 0.145, dy + 0.6)
+    row = count / 2 * pitch - (pitch - 1.18) / 2
+    rect(cell, "Metal1", -row, -0.85, row, -0.45)
+    pcell(cell, "ptap1", {"w": "%gu" % snap(2 * row), "l": "1u"}, -row, -2.0)
+    rect(cell, "Metal1", -row, -1.97, row, -0.85)
+
+    # cascodes, mirrored, sources down to the drain lines at the line ends
+    base = 12.0
+    cascode_p = Mos(cell, -6.0, base, 50, 0.5, 5, gate_reach=(0, 6.0 - 4.7 + 0.01))
+    cascode_n = Mos(cell, 6.0, base, 50, 0.5, 5, gate_reach=(6.0 - 4.7 + 0.01, 0), mirror=True)
+    rect(cell, "Metal1", cascode_p.gate[2], cascode_p.gate[1], cascode_n.gate[0], cascode_p.gate[3])
+    for mos, end, name in ((cascode_p, left_end, "DP"), (cascode_n, right_end, "DN")):
+        bus = mos.even
+        x0, x1 = (end, end + 0.29) if end < 0 else (end - 0.29, end)
+        rect(cell, "Metal1", min(x0, bus[0]), bus[1], max(x1, bus[2]), bus[3])
+        rect(cell, "Metal1", x0, lines[name], x1, bus[3])
+        via_array(cell, "Metal1", "Metal3", x0, lines[name], x1, lines[name] + 0.6)
+
+    # loads: two 57.9 um segments each, ABBA, joined at the top
+    load_base, load_l = 25.0, 57.9
+    bars = []
+    for k, centre in enumerate((-3.75, -1.25, 1.25, 3.75)):
+        box = pcell(cell, "rppd", {"w": "1u", "l": "%gu" % load_l, "b": "0"}, centre - 0.5, load_base)
+        bars.append(box["Metal1"])
+    bottom = [b[0] for b in bars]
+    top = [b[1] for b in bars]
+    for k in (0, 3):
+        via_array(cell, "Metal1", "Metal2", top[k].left, top[k].bottom, top[k].right, top[k].top)
+    rect(cell, "Metal2", top[0].left, top[0].bottom, top[3].right, top[0].top)
+    rect(cell, "Metal1", top[1].left, top[1].bottom, top[2].right, top[1].top)
+
+    # supply to the loads on Metal3
+    for k in (1, 3):
+        via_array(cell, "Metal1", "Metal3", bottom[k].left, bottom[k].bottom, bottom[k].right, bottom[k].top)
+    vdd_y = (bottom[1].bottom, bottom[1].top)
+    rect(cell, "Metal3", bottom[1].left, vdd_y[0], 48.0, vdd_y[1])
+
+    # outputs: load, cascode drain and filter capacitor top plate
+    cap = 36.5
+    outputs = []
+    for sign, mos, k in ((-1, cascode_p, 0), (1, cascode_n, 2)):
+        b = bottom[k]
+        via_array(cell, "Metal1", "Metal2", b.left, b.bottom, b.right, b.top)
+        drain = mos.odd
+        stack = (-6.6, 40.0, -4.96, 41.64) if sign < 0 else (4.96, 40.0, 6.6, 41.64)
+        rect(cell, "Metal2", min(b.left, drain[0]), drain[1], max(b.right, drain[2]), drain[3])
+        rect(cell, "Metal2", b.left, drain[1], b.right, b.top)
+        rect(cell, "Metal2", stack[0], drain[1], stack[2], stack[3])
+        via_array(cell, "Metal2", "TopMetal1", *stack)
+        x = -7.5 - cap if sign < 0 else 7.5
+        pcell(cell, "cmim", {"w": "%gu" % cap, "l": "%gu" % cap}, x, 26.0)
+        edge = -7.5 - 0.35 if sign < 0 else 7.5 + 0.35
+        rect(cell, "TopMetal1", edge, stack[1], stack[0] if sign < 0 else stack[2], stack[3])
+        # bottom plate to ground below the plate
+        rect(cell, "Metal5", x - 0.6, 23.6, x + cap + 0.6, 26.0)
+        outputs.append(drain)
+
+    # coupling capacitor: gate side on the top plate, so the bottom plate's load sits on RFIN
+    cc = 25.8
+    pcell(cell, "cmim", {"w": "%gu" % cc, "l": "%gu" % cc}, -cc / 2, -5.2 - cc)
+    rect(cell, "TopMetal1", -0.82, -5.2 - 0.35 - 1.0, 0.82, -2.51)
+    via_array(cell, "Metal3", "TopMetal1", -0.82, -4.15, 0.82, -2.51)
+    rect(cell, "Metal3", -0.3, -4.15, 0.3, lines["GP"] + 0.6)
+    rect(cell, "Metal5", -3.0, -5.2 - cc - 2.5, 3.0, -5.2 - cc)
+
+    # gate resistors at the line ends, mirrored
+    vgb_y = (-3.6, -3.0)
+    for sign, name in ((-1, "GP"), (1, "GN")):
+        x = sign * 21.25 - 0.25
+        box = pcell(cell, "rppd", {"w": "0.5u", "l": "3.62u", "b": "0"}, x, 3.4)
+        low, high = box["Metal1"]
+        y = lines[name]
+        if name == "GP":
+            via_array(cell, "Metal1", "Metal3", high.left, high.bottom, high.right, high.top)
+        else:
+            via_array(cell, "Metal1", "Metal2", high.left, high.bottom, high.right, high.top)
+            rect(cell, "Metal2", high.left, high.bottom, high.right, y + 0.6)
+            via_array(cell, "Metal2", "Metal3", high.left, y, high.right, y + 0.6)
+        via_array(cell, "Metal1", "Metal2", low.left, low.bottom, low.right, low.top)
+        rect(cell, "Metal2", low.left, vgb_y[0], low.right, low.top)
+    for y in lines.values():
+        rect(cell, "Metal3", -21.5, y, 21.5, y + 0.6)
+    rect(cell, "Metal2", -21.5, vgb_y[0], 22.8, vgb_y[1])
+
+    # gate reference: diode stack, power-down clamp, enable inverter
+    reference = Mos(cell, 20.0, -30.0, 10, 0.5, 1, gate_reach=(0.335, 0))
+    mirror_in = Mos(cell, 20.0, -17.0, 10, 0.5, 1, gate_reach=(0.335, 0))
+    for mos in (reference, mirror_in):
+        gx = finger_gate_pad(cell, mos)
+        rect(cell, "Metal2", gx - 0.145, mos.gate[1] - 0.035, gx + 0.145, mos.odd[3])
+        rect(cell, "Metal2", gx - 0.145, mos.odd[1], mos.odd[2], mos.odd[3])
+    clamp = Mos(cell, 24.0, -30.0, 1, 0.13, 1, gate_reach=(0, 1.4))
+    pull_down = Mos(cell, 27.0, -30.0, 0.3, 0.13, 1, gate_reach=(1.0, 0))
+    pull_up = Mos(cell, 27.0, -25.0, 0.3, 0.13, 1, kind="pmos", gate_reach=(1.0, 0))
+    pcell(cell, "ntap1", {"w": "1u", "l": "1u"}, 28.2, -25.35)
+
+    # VGB riser to the gate line
+    riser = (22.5, 22.8)
+    rect(cell, "Metal2", riser[0], clamp.odd[1], riser[1], vgb_y[1])
+    rect(cell, "Metal2", clamp.odd[0], clamp.odd[1], riser[1], clamp.odd[3])
+    rect(cell, "Metal2", reference.odd[2], reference.odd[1], riser[1], reference.odd[3])
+    rect(cell, "Metal1", mirror_in.even[0], mirror_in.even[1], riser[1], mirror_in.even[3])
+    via_array(cell, "Metal1", "Metal2", riser[0] - 0.05, mirror_in.even[1], riser[1] + 0.05, mirror_in.even[3])
+
+    # inverter: EN on Metal1 at the left, ENB on Metal2 at the right
+    en = (pull_down.gate[0], pull_down.gate[1], pull_down.gate[0] + 0.3, pull_up.gate[3])
+    rect(cell, "Metal1", *en)
+    enb_x = (pull_down.odd[0], pull_down.odd[2])
+    rect(cell, "Metal2", enb_x[0], pull_down.odd[1], enb_x[1], pull_up.odd[3])
+    via_array(cell, "Metal1", "Metal2", clamp.gate[2] - 0.29, clamp.gate[1] - 0.035, clamp.gate[2], clamp.gate[3] + 0.035)
+    rect(cell, "Metal2", clamp.gate[2] - 0.29, clamp.gate[1] - 0.035, enb_x[1], clamp.gate[3] + 0.035)
+
+    # supply: down the right side to the pull-up and its well tie
+    vdd_x = (47.4, 48.0)
+    rect(cell, "Metal3", vdd_x[0], -26.6, vdd_x[1], vdd_y[1])
+    rect(cell, "Metal3", 27.0, -26.6, vdd_x[1], -26.0)
+    rect(cell, "Metal1", pull_up.even[0], -26.6, pull_up.even[2], pull_up.even[3])
+    via_array(cell, "Metal1", "Metal3", 27.0, -26.6, 27.3, -26.0)
+    via_array(cell, "Metal1", "Metal3", 28.28, -25.27, 29.12, -24.43)
+    rect(cell, "Metal3", 28.28, -26.6, 29.12, -24.43)
+
+    # IDET: mirror input up the right side to the cascode gates
+    idet_x = (45.5, 46.1)
+    idet_y = (cascode_p.gate[1] - 0.035, cascode_p.gate[3] + 0.035)
+    via_array(cell, "Metal2", "Metal3", mirror_in.odd[0] - 0.9, mirror_in.odd[1], mirror_in.odd[2], mirror_in.odd[3])
+    rect(cell, "Metal3", mirror_in.odd[0] - 0.9, mirror_in.odd[1], idet_x[1], mirror_in.odd[3])
+    rect(cell, "Metal3", idet_x[0], mirror_in.odd[1], idet_x[1], idet_y[1])
+    rect(cell, "Metal3", -0.145, idet_y[0], idet_x[1], idet_y[1])
+    via_array(cell, "Metal1", "Metal3", -0.145, idet_y[0], 0.145, idet_y[1])
+
+    # gate decoupling capacitor, bottom plate to ground
+    cg = 45.0
+    pcell(cell, "cmim", {"w": "%gu" % cg, "l": "%gu" % cg}, -15.0 - cg, -5.0 - cg)
+    rect(cell, "TopMetal1", -17.0, -5.0 - 0.35 - 1.0, -15.36, -2.51)
+    via_array(cell, "Metal2", "TopMetal1", -17.0, -4.15, -15.36, -2.51)
+    rect(cell, "Metal2", -21.5, vgb_y[0], -15.36, vgb_y[1])
+
+    # ground: pair and bias ties, plate straps at both sides
+    left, right = (-62.0, -61.0), (49.0, 50.0)
+    rect(cell, "Metal1", left[0], -1.97, right[1], -0.85)
+    pcell(cell, "ptap1", {"w": "11u", "l": "1u"}, 19.0, -33.0)
+    rect(cell, "Metal1", 19.0, -32.97, right[1], -31.0)
+    for mos in (reference, clamp, pull_down):
+        rect(cell, "Metal1", mos.even[0], -31.0, mos.even[2], mos.even[3])
+    rect(cell, "Metal1", left[0], -51.0, left[1], 26.0)
+    rect(cell, "Metal1", right[0], -32.97, right[1], 26.0)
+    for x0, x1 in (left, right):
+        via_array(cell, "Metal1", "Metal5", x0, 23.6, x1, 26.0)
+    rect(cell, "Metal5", left[0], 23.6, -44.0, 26.0)
+    rect(cell, "Metal5", 44.0, 23.6, right[1], 26.0)
+    via_array(cell, "Metal1", "Metal5", left[0], -51.0, left[1], -48.0)
+    rect(cell, "Metal5", left[0], -51.0, -60.0, -48.0)
+
+    # ports, in the schematic's order
+    label(cell, "Metal5", "RFIN", -3.0, -33.5, 3.0, -32.0)
+    label(cell, "TopMetal1", "OUTP", -6.6, 40.0, -4.96, 41.64)
+    label(cell, "TopMetal1", "OUTN", 4.96, 40.0, 6.6, 41.64)
+    label(cell, "Metal3", "IDET", idet_x[0], 0.0, idet_x[1], 1.0)
+    label(cell, "Metal1", *(["EN"] + list(en)))
+    label(cell, "Metal3", "VDD", vdd_x[0], 0.0, vdd_x[1], 1.0)
+    label(cell, "Metal1", "VSS", left[0], -20.0, left[1], -19.0)
 
 
 # Attenuator
@@ -145,3 +373,20 @@ for name in ("atten", "detector"):
     save = pya.SaveLayoutOptions()
     save.add_cell(top.cell_index())
     ly.write(os.path.join(out, name + ".gds"), save)
+
+# Pictures
+png = globals().get("png")
+if png:
+    os.makedirs(png, exist_ok=True)
+    props = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
+    for name in ("atten", "detector"):
+        path = os.path.join(out, name + ".gds")
+        if not os.path.exists(path):
+            continue
+        view = pya.LayoutView()
+        view.load_layout(path, True)
+        if os.path.exists(props):
+            view.load_layer_props(props)
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(os.path.join(png, "layout_%s.png" % name), int(globals().get("size", 800)), int(globals().get("size", 800)))
