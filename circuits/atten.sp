@@ -11,71 +11,55 @@
 * Bodies are tied to VSS. On-resistances below are typical, for 660 Ohm um.
 
 * T 2 dB
-XMT2A RFIN GT2A T2M VSS sg13_lv_nmos w=28.6u l=0.13u ng=12 ; 23 Ohm series arm, opens RFIN in the off state
+XMT2A RFIN GT2A T2M VSS sg13_lv_nmos w=28.56u l=0.13u ng=12 ; 23 Ohm series arm, opens RFIN in the off state
 XRGT2A SER GT2A VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-XMT2B T2M GT2B N1 VSS sg13_lv_nmos w=28.6u l=0.13u ng=12 ; 23 Ohm series arm
+XMT2B T2M GT2B N1 VSS sg13_lv_nmos w=28.56u l=0.13u ng=12 ; 23 Ohm series arm
 XRGT2B SER GT2B VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
 XRT2P T2M T2C VSS rppd w=0.5u l=3.58u b=0 ; 2000 Ohm, shunt arm, trims the step
 XMT2P T2C GT2P VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 ; 110 Ohm shunt switch
 XRGT2P ATT1 GT2P VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-XMT2R RFIN GT2R N1 VSS sg13_lv_nmos w=31.3u l=0.13u ng=12 ; 21 Ohm bypass
+XMT2R RFIN GT2R N1 VSS sg13_lv_nmos w=31.26u l=0.13u ng=12 ; 21 Ohm bypass
 XRGT2R REF1 GT2R VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CT2M T2M VSS 1f ; estimated wire load
-CT2C T2C VSS 1f ; estimated wire load
 
 * Pi 8 dB
 XRP8A N1 P8CA VSS rppd w=8u l=0.60u b=0 ; 28 Ohm, shunt arm with the switch below
 XMP8A P8CA GP8A VSS VSS sg13_lv_nmos w=4.1u l=0.13u ng=2 ; 160 Ohm, most of the shunt arm
 XRGP8A ATT3 GP8A VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CP8CA P8CA VSS 1f ; estimated wire load
 XRP8B N2 P8CB VSS rppd w=8u l=0.60u b=0 ; 28 Ohm, shunt arm with the switch below
 XMP8B P8CB GP8B VSS VSS sg13_lv_nmos w=4.1u l=0.13u ng=2 ; 160 Ohm, most of the shunt arm
 XRGP8B ATT3 GP8B VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CP8CB P8CB VSS 1f ; estimated wire load
 XMP8S N1 GP8S P8X VSS sg13_lv_nmos w=7.4u l=0.13u ng=2 ; 89 Ohm, most of the series arm
 XRGP8S SER GP8S VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
 XRP8S P8X N2 VSS rppd w=8u l=0.82u b=0 ; 35 Ohm, rest of the series arm
-XMP8R N1 GP8R N2 VSS sg13_lv_nmos w=30.4u l=0.13u ng=12 ; 22 Ohm bypass
+XMP8R N1 GP8R N2 VSS sg13_lv_nmos w=30.36u l=0.13u ng=12 ; 22 Ohm bypass
 XRGP8R REF3 GP8R VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CP8X P8X VSS 1f ; estimated wire load
 
 * Pi 4 dB
 XRP4A N2 P4CA VSS rppd w=8u l=0.72u b=0 ; 32 Ohm, shunt arm with the switch below
 XMP4A P4CA GP4A VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ; 207 Ohm, most of the shunt arm
 XRGP4A ATT2 GP4A VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CP4CA P4CA VSS 1f ; estimated wire load
 XRP4B N3 P4CB VSS rppd w=8u l=0.72u b=0 ; 32 Ohm, shunt arm with the switch below
 XMP4B P4CB GP4B VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ; 207 Ohm, most of the shunt arm
 XRGP4B ATT2 GP4B VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CP4CB P4CB VSS 1f ; estimated wire load
-XMP4S N2 GP4S P4X VSS sg13_lv_nmos w=14.3u l=0.13u ng=6 ; 46 Ohm, most of the series arm
+XMP4S N2 GP4S P4X VSS sg13_lv_nmos w=14.28u l=0.13u ng=6 ; 46 Ohm, most of the series arm
 XRGP4S SER GP4S VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
 XRP4S P4X N3 VSS rsil w=8u l=2.16u b=0 ; 3 Ohm, rest of the series arm
-XMP4R N2 GP4R N3 VSS sg13_lv_nmos w=19.7u l=0.13u ng=8 ; 33 Ohm bypass
+XMP4R N2 GP4R N3 VSS sg13_lv_nmos w=19.68u l=0.13u ng=8 ; 33 Ohm bypass
 XRGP4R REF2 GP4R VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CP4X P4X VSS 1f ; estimated wire load
 
 * T 1 dB
-XMT1A N3 GT1A T1M VSS sg13_lv_nmos w=41.4u l=0.13u ng=16 ; 16 Ohm series arm, opens the line in the off state
+XMT1A N3 GT1A T1M VSS sg13_lv_nmos w=41.36u l=0.13u ng=16 ; 16 Ohm series arm, opens the line in the off state
 XRGT1A SER GT1A VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-XMT1B T1M GT1B RFOUT VSS sg13_lv_nmos w=41.4u l=0.13u ng=16 ; 16 Ohm series arm
+XMT1B T1M GT1B RFOUT VSS sg13_lv_nmos w=41.36u l=0.13u ng=16 ; 16 Ohm series arm
 XRGT1B SER GT1B VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
 XRT1P T1M T1C VSS rppd w=0.5u l=5.50u b=0 ; 3000 Ohm, shunt arm, trims the step
 XMT1P T1C GT1P VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 ; 110 Ohm shunt switch
 XRGT1P ATT0 GT1P VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-XMT1R N3 GT1R RFOUT VSS sg13_lv_nmos w=18.3u l=0.13u ng=8 ; 36 Ohm bypass
+XMT1R N3 GT1R RFOUT VSS sg13_lv_nmos w=18.28u l=0.13u ng=8 ; 36 Ohm bypass
 XRGT1R REF0 GT1R VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
-CT1M T1M VSS 1f ; estimated wire load
-CT1C T1C VSS 1f ; estimated wire load
 
 * isolation
 XMOFF RFOUT GOFF VSS VSS sg13_lv_nmos w=8.8u l=0.13u ng=4 ; 75 Ohm, shunts RFOUT in the off state
 XRGOFF OFF GOFF VSS rppd w=0.5u l=46u b=0 ; 24 kOhm gate feed, over 20 kOhm at bcs
 
-* estimated wire loads on the line
-CWRFIN RFIN VSS 3f ; estimated wire load
-CWN1 N1 VSS 3f ; estimated wire load
-CWN2 N2 VSS 3f ; estimated wire load
-CWN3 N3 VSS 3f ; estimated wire load
-CWRFOUT RFOUT VSS 3f ; estimated wire load
 .ends atten
