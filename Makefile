@@ -4,14 +4,15 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 CELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 BUILD := build/rtl
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # abc hangs when TMPDIR is long or TERM is unset
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all rtl test drift calibration-transistors clean
+.PHONY: all rtl layout layout-plots test drift calibration-transistors clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(BUILD)/diecal_ctrl.spice $(BUILD)/diecal_ctrl_cosim.vvp
 
@@ -40,6 +41,19 @@ $(BUILD)/diecal_ctrl.spice: $(BUILD)/diecal_ctrl.json rtl/netlist_to_spice.py
 $(BUILD)/diecal_ctrl_cosim.vvp: benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl.v
 	iverilog -o $@ -s diecal_ctrl_cosim benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl.v \
 	  $(CELL_VERILOG) 2> $(BUILD)/iverilog.log || { cat $(BUILD)/iverilog.log; exit 1; }
+
+# the drawn core: attenuator and detector pair from the kit's PCells
+layout: build/layout/stamp
+
+build/layout/stamp: layout/draw_core.py
+	mkdir -p build/layout
+	$(KLAYOUT) -rd out=build/layout -r layout/draw_core.py > build/layout/draw.log 2>&1 || { cat build/layout/draw.log; exit 1; }
+	test -s build/layout/atten.gds && test -s build/layout/detector.gds
+	touch $@
+
+# the pictures in doc/plots, committed with this target as their generator
+layout-plots: layout
+	$(KLAYOUT) -rd out=build/layout -rd png=doc/plots -rd size=600 -r layout/draw_core.py > build/layout/plots.log 2>&1 || { cat build/layout/plots.log; exit 1; }
 
 test:
 	python3 -m pytest -q tests

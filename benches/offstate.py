@@ -13,42 +13,29 @@ STEP = PERIOD / 16
 SETTLE_NS = 3.0
 WINDOW_NS = 3.0
 
-DETECTOR_CURRENT = "@n.xafe.xdet.xm1.nsg13_lv_nmos[ids]"
-REPLICA_CURRENT = "@n.xafe.xdet.xm2.nsg13_lv_nmos[ids]"
+DETECTOR_PROBE = "@n.xafe.xdet.%s.nsg13_lv_nmos[ids]"
 
 # attenuator ports as the front end and the testbench connect them
 PORT_NETS = {"rfin": "xafe.a_in", "rfout": "xafe.a_out", "vss": "0"}
 
 
 def load_copy(netlist):
-    """A bench copy of the detector's load resistor, with an ammeter across the output drop.
+    """A bench copy of the detector's load, segment by segment, with an ammeter across the output drop.
 
     The copy gives RL at the corner for the trim shift.
     """
-    for line in subckt_lines(netlist, "detector"):
-        words = line.split()
-        if words[0].lower() == "xrlp":
-            geometry = " ".join(words[4:])
-            return ("* copy of the detector load, for RL at this corner\n"
-                    "Xload_copy vdd load_copy 0 %s\n"
-                    "Vload_copy load_copy 0 dc {vdd - 0.15}\n" % geometry)
-    raise ngspice.SimulationError("the detector has no load resistor XRLP")
+    text = "* copy of the detector load, for RL at this corner\n"
+    chain = offstate.resistor_chain(netlist, "vdd", "outp")
+    nodes = ["vdd"] + ["load_copy_%d" % k for k in range(1, len(chain))] + ["load_copy"]
+    for k, (_, _, model, params) in enumerate(chain):
+        text += "Xload_copy%d %s %s 0 %s %s\n" % (k, nodes[k], nodes[k + 1], model, params)
+    return text + "Vload_copy load_copy 0 dc {vdd - 0.15}\n"
 
 
-def subckt_lines(netlist, name):
-    lines, inside = [], False
-    for line in netlist.splitlines():
-        line = line.split(";")[0]
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-        elif words[0].lower() == ".ends" and inside:
-            return lines
-        elif inside and not words[0].startswith("+"):
-            lines.append(line)
-    raise ngspice.SimulationError("no subcircuit %s in the netlist" % name)
+def pair_probes(netlist):
+    """Current probes of the detector and replica fingers, each with the sign that reads it from the drain side."""
+    return {side: [(DETECTOR_PROBE % name, sign) for name, sign in offstate.side_fingers(netlist, gate, drain)]
+            for side, gate, drain in (("detector", "gp", "dp"), ("replica", "gn", "dn"))}
 
 
 def node_vectors(ports, terminals):
@@ -65,9 +52,10 @@ def node_vectors(ports, terminals):
     return vectors
 
 
-def control(vdd, amplitude, vectors):
+def control(vdd, amplitude, vectors, probes):
     stop_ns = SETTLE_NS + WINDOW_NS
-    saved = ["rf_source", "rfin", "vload_copy#branch", DETECTOR_CURRENT, REPLICA_CURRENT]
+    saved = ["rf_source", "rfin", "vload_copy#branch"]
+    saved += [probe for side in probes.values() for probe, _ in side]
     saved += sorted(set(vector for vector in vectors.values() if vector != "0"))
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.hold("SEARCH", 1, vdd)
@@ -92,13 +80,14 @@ def main():
     netlist = Path(settings["netlist"]).read_text()
     ports, terminals = offstate.switch_terminals(netlist, "atten")
     vectors = node_vectors(ports, terminals)
+    probes = pair_probes(netlist)
 
     cells = os.path.expandvars(afe.CELL_FILE)
     deck = ("offstate: large sample on the off attenuator\n"
             + ngspice.include_lines(settings, afe.AFE_FILE, cells)
             + ".options method=gear reltol=1e-4\n"
             + afe.testbench(vdd) + load_copy(netlist)
-            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors) + ".endc\n.end\n")
+            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors, probes) + ".endc\n.end\n")
     for name in ("quiet", "sample"):
         (folder / (name + ".txt")).unlink(missing_ok=True)
     output = ngspice.run(deck, folder, "offstate")
@@ -119,8 +108,9 @@ def main():
     # output and its change over the window is the change that the output settles to.
     currents = {}
     for name, waves in (("quiet", quiet), ("sample", sample)):
-        currents[name] = tuple(offstate.period_mean(waves["time"], waves[vector.lower()], PERIOD, start)
-                               for vector in (DETECTOR_CURRENT, REPLICA_CURRENT))
+        currents[name] = tuple(sum(sign * offstate.period_mean(waves["time"], waves[probe.lower()], PERIOD, start)
+                                   for probe, sign in probes[side])
+                               for side in ("detector", "replica"))
     load_current = offstate.period_mean(quiet["time"], quiet["vload_copy#branch"], PERIOD, start)
     if not load_current > 0:
         raise ngspice.SimulationError("the load copy carries %g A" % load_current)

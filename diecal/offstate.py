@@ -159,3 +159,77 @@ def device_stress(waves, terminals, start=0.0):
     if not worst:
         raise ValueError("no device to check")
     return worst
+
+
+def subckt_devices(netlist, subckt):
+    """Instance lines of one subcircuit as (name, nodes, model, parameter text), in order."""
+    devices = []
+    inside = found = False
+    for line in netlist.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            inside = found = True
+        elif head == ".ends" and inside:
+            inside = False
+        elif inside and head.startswith("x"):
+            at = next((i for i, word in enumerate(words) if "=" in word), len(words))
+            if at < 3:
+                raise ValueError("instance %s has no model" % words[0])
+            nodes = tuple(word.lower() for word in words[1:at - 1])
+            devices.append((head, nodes, words[at - 1].lower(), " ".join(words[at:])))
+    if not found:
+        raise ValueError("no subcircuit %s in the netlist" % subckt)
+    return devices
+
+
+def side_fingers(netlist, gate, drain, subckt="detector"):
+    """MOS fingers with the given gate net whose drain or source is the given net.
+
+    Returns (instance, sign): the sign turns the finger's drain current into the current
+    that flows from that net into the finger, whichever way the finger was extracted.
+    """
+    fingers = []
+    for name, nodes, model, _ in subckt_devices(netlist, subckt):
+        if "mos" not in model or len(nodes) != 4 or nodes[1] != gate.lower():
+            continue
+        if nodes[0] == drain.lower():
+            fingers.append((name, 1))
+        elif nodes[2] == drain.lower():
+            fingers.append((name, -1))
+    if not fingers:
+        raise ValueError("no finger of %s with gate %s on %s" % (subckt, gate, drain))
+    return fingers
+
+
+def resistor_chain(netlist, start, end, subckt="detector"):
+    """The resistors in series from net start to net end, as (instance, nodes, model, parameters).
+
+    Each inner net of the chain must join exactly two of its resistors and nothing else,
+    as in a load drawn in segments.
+    """
+    devices = subckt_devices(netlist, subckt)
+    resistors = [device for device in devices if device[2].startswith("r")]
+    used = {}
+    for name, nodes, _, _ in devices:
+        for node in nodes[:2] if name in {r[0] for r in resistors} else nodes:
+            used[node] = used.get(node, 0) + 1
+    paths = []
+
+    def walk(here, chain):
+        if here == end.lower():
+            paths.append(chain)
+            return
+        if chain and used.get(here, 0) != 2:
+            return
+        for device in resistors:
+            if device in chain or here not in device[1][:2]:
+                continue
+            walk(device[1][1] if device[1][0] == here else device[1][0], chain + [device])
+
+    walk(start.lower(), [])
+    if len(paths) != 1:
+        raise ValueError("%d resistor paths from %s to %s in %s, not one" % (len(paths), start, end, subckt))
+    return paths[0]

@@ -93,7 +93,7 @@ class Mos:
     """
 
     def __init__(self, cell, x, y, w, l, ng, kind="nmos", gate_reach=(0.0, 0.0), even_bus=0.4, odd_bus=0.4,
-                 mirror=False):
+                 mirror=False, sparse=False):
         # mirrored about the vertical line through x, with the strip roles mirrored too
         self.box = pcell(cell, kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": "%d" % ng}, x, y,
                          rot=180 if mirror else 0, mirror=mirror)
@@ -129,6 +129,13 @@ class Mos:
         self.odd = (min(b.left for b in od) - 0.025, top, max(b.right for b in od) + 0.025, top + odd_bus)
         for b in od:
             c = (b.left + b.right) / 2
+            if sparse:
+                # RF switches: one via at the strip's top end keeps Metal2 off the fingers,
+                # which halves the coupling across the open switch
+                rect(cell, "Metal1", c - 0.105, y1 - 0.34, c + 0.105, y1)
+                via_array(cell, "Metal1", "Metal2", c - 0.105, y1 - 0.34, c + 0.105, y1 - 0.05)
+                rect(cell, "Metal2", c - 0.105, y1 - 0.34, c + 0.105, top)
+                continue
             # short fingers: the widened strip reaches down for Metal1's 0.09 um2
             rect(cell, "Metal1", c - 0.105, min(y0, y1 - 0.45), c + 0.105, y1)
             via_array(cell, "Metal1", "Metal2", c - 0.105, y0, c + 0.105, y1)

@@ -138,13 +138,12 @@ def test_channel_cases_on_known_trip(tmp_path):
     assert channel.wrong_decisions(found) == 1
 
 
-def test_detector_drop_and_responsivity(tmp_path):
+def test_detector_drop(tmp_path):
     import benches.detector as detector
     output = ngspice.run(toy_deck(detector.control(1.2)), tmp_path, "detector")
-    drop, responsivity = detector.figures_from(ngspice.figures(output))
+    drop = detector.drop_mv(ngspice.figures(output))
     # toy: drop = alpha * A^2 / 2 with A^2 = 8 * 50 * P
-    assert drop["full"] == pytest.approx(3.1623 * 8 * 50 * 1e-3 / 2 * 1e3, rel=0.02)
-    assert responsivity == pytest.approx(3.1623 * 8 * 50 / 2, rel=0.02)
+    assert drop == pytest.approx(3.1623 * 8 * 50 * 1e-3 / 2 * 1e3, rel=0.02)
 
 
 def test_coil_value_read_from_front_end(tmp_path):

@@ -178,3 +178,45 @@ def test_read_waves(tmp_path):
         offstate.read_waves(path)
     with pytest.raises(FileNotFoundError):
         offstate.read_waves(tmp_path / "none.txt")
+
+
+EXTRACTED = """.subckt detector RFIN OUTP OUTN IDET EN VDD VSS
+X0 VSS gn dn VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.5u
+X2 dp gp VSS VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.5u
+X3 VSS gp dp VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=5u l=0.5u
+X9 OUTP IDET dp VSS sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=0.5u
+X14 net_a VDD VSS rppd l=57.9u w=1u b=0
+X35 net_a OUTP VSS rppd l=57.9u w=1u b=0
+X42 net_b VDD VSS rppd l=57.9u w=1u b=0
+X27 net_b OUTN VSS rppd l=57.9u w=1u b=0
+X13 OUTP VSS cap_cmim l=36.5u w=36.5u
+Cw0 OUTP VSS 1e-15
+.ends detector
+"""
+
+
+def test_side_fingers_carry_the_sign_of_their_orientation():
+    assert offstate.side_fingers(EXTRACTED, "gp", "dp") == [("x2", 1), ("x3", -1)]
+    assert offstate.side_fingers(EXTRACTED, "gn", "dn") == [("x0", -1)]
+    with pytest.raises(ValueError):
+        offstate.side_fingers(EXTRACTED, "gp", "dn")
+    with pytest.raises(ValueError):
+        offstate.side_fingers(EXTRACTED, "gp", "dp", subckt="atten")
+
+
+def test_resistor_chain_follows_the_segments_in_order():
+    chain = offstate.resistor_chain(EXTRACTED, "vdd", "outp")
+    assert [device[0] for device in chain] == ["x14", "x35"]
+    assert chain[0][2] == "rppd" and chain[0][3] == "l=57.9u w=1u b=0"
+    assert [device[0] for device in offstate.resistor_chain(EXTRACTED, "vdd", "outn")] == ["x42", "x27"]
+    # the schematic's single load
+    schematic = ".subckt detector OUTP VDD VSS\nXRLP VDD OUTP VSS rppd w=1u l=115.8u b=0\n.ends detector\n"
+    assert [device[0] for device in offstate.resistor_chain(schematic, "vdd", "outp")] == ["xrlp"]
+
+
+def test_resistor_chain_refuses_a_tapped_or_missing_path():
+    tapped = EXTRACTED.replace("X13 OUTP VSS", "X13 net_a VSS")
+    with pytest.raises(ValueError):
+        offstate.resistor_chain(tapped, "vdd", "outp")
+    with pytest.raises(ValueError):
+        offstate.resistor_chain(EXTRACTED, "vdd", "idet")
