@@ -384,9 +384,10 @@ def switch(cell, slot_x, y, w, ng, slot_left=True, rising=True, odd_bus=0.4):
     """An nmos with its gate-feed slot on one side; returns the Mos and the feed's far terminal."""
     reach = 0.34 + (SLOT - 0.5) / 2 + 0.48
     if slot_left:
-        mos = Mos(cell, slot_x + SLOT, y, w, 0.13, ng, gate_reach=(reach, 0.0), odd_bus=odd_bus)
+        mos = Mos(cell, slot_x + SLOT, y, w, 0.13, ng, gate_reach=(reach, 0.0), odd_bus=odd_bus, sparse=True)
     else:
-        mos = Mos(cell, slot_x - fingers_width(ng), y, w, 0.13, ng, gate_reach=(0.0, reach), odd_bus=odd_bus)
+        mos = Mos(cell, slot_x - fingers_width(ng), y, w, 0.13, ng, gate_reach=(0.0, reach), odd_bus=odd_bus,
+                  sparse=True)
     return mos, gate_feed(cell, mos, slot_x, rising)
 
 
@@ -544,9 +545,10 @@ def draw_atten():
     for y1, y2 in ((0.0, 1.6), north):
         rect(top, "Metal1", west, y1, east, y2)
     via_array(top, "Metal1", "Metal2", west, 0.0, east, 1.3)
-    for x1 in (west, east - 1.4):
-        rect(top, "Metal1", x1, 0.0, x1 + 1.4, north[1])
-        pcell(top, "ptap1", {"w": "0.78u", "l": "%gu" % (north[1] - 0.8)}, x1 + 0.31, 0.4)
+    # one strap only, at the far end, so that no ground runs under the RFIN pad
+    x1 = east - 1.4
+    rect(top, "Metal1", x1, 0.0, x1 + 1.4, north[1])
+    pcell(top, "ptap1", {"w": "0.78u", "l": "%gu" % (north[1] - 0.8)}, x1 + 0.31, 0.4)
 
     def ties(slots, y):
         # ties between the feed slots that cross the rail
