@@ -45,10 +45,14 @@ $(BUILD)/diecal_ctrl_cosim.vvp: benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl
 # the drawn core: attenuator and detector pair from the kit's PCells
 layout: build/layout/stamp
 
-build/layout/stamp: layout/draw_core.py
+# Magic's netlist holds each finger as a device; the kit's models take a multi-finger device
+# as one instance with ng and its total junctions, so the fingers are joined before simulation.
+build/layout/stamp: layout/draw_core.py layout/extract.toml circuits/atten.sp circuits/detector.sp diecal/fingers.py
 	mkdir -p build/layout
 	$(KLAYOUT) -rd out=build/layout -r layout/draw_core.py > build/layout/draw.log 2>&1 || { cat build/layout/draw.log; exit 1; }
 	test -s build/layout/atten.gds && test -s build/layout/detector.gds
+	signoff extract layout/extract.toml atten detector > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	for cell in atten detector; do python3 -m diecal.fingers build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
 	touch $@
 
 # the pictures in doc/plots, committed with this target as their generator

@@ -7,11 +7,12 @@ XMEP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * gate reference
-* One 10 um finger of the pair geometry, so IDET of 1 uA gives 5 uA in each side.
+* Two 5 um fingers of the pair geometry, so IDET of 1 uA gives 5 uA in each side. A 10 um
+* finger against the pair's 5 um fingers set the pair 16 % low through the narrow-width shift.
 * The stacked diode biases the cascodes, which hold the pair drains at the reference VGS.
 * At L = 0.5 um DIBL doubled the pair current when its drains sat 0.8 V above the diode's.
 XMCR IDET IDET VGB VSS sg13_lv_nmos w=10u l=0.5u ng=1
-XMREF VGB VGB VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1
+XMREF VGB VGB VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * power-down clamp, holds the pair off while the bias is off
 XMOFF VGB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * 3 pF shunts the diode and IDET noise, which is common to both gates anyway

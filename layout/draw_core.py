@@ -282,7 +282,7 @@ def draw_detector():
     rect(cell, "Metal2", -21.5, vgb_y[0], 22.8, vgb_y[1])
 
     # gate reference: diode stack, power-down clamp, enable inverter
-    reference = Mos(cell, 20.0, -30.0, 10, 0.5, 1, gate_reach=(0.335, 0))
+    reference = Mos(cell, 20.0, -30.0, 10, 0.5, 2, gate_reach=(0.335, 0))
     mirror_in = Mos(cell, 20.0, -17.0, 10, 0.5, 1, gate_reach=(0.335, 0))
     for mos in (reference, mirror_in):
         gx = finger_gate_pad(cell, mos)
