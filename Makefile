@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all rtl layout layout-plots test drift calibration-transistors clean
+.PHONY: all rtl layout layout-gds layout-plots test drift calibration-transistors clean
 
 all: rtl layout
 
@@ -42,15 +42,20 @@ $(BUILD)/diecal_ctrl_cosim.vvp: benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl
 	iverilog -o $@ -s diecal_ctrl_cosim benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl.v \
 	  $(CELL_VERILOG) 2> $(BUILD)/iverilog.log || { cat $(BUILD)/iverilog.log; exit 1; }
 
-# the drawn core: attenuator and detector pair from the kit's PCells
+# the drawn core: attenuator and detector pair from the kit's PCells, then their extraction
 layout: build/layout/stamp
 
-# Magic's netlist holds each finger as a device; the kit's models take a multi-finger device
-# as one instance with ng and its total junctions, so the fingers are joined before simulation.
-build/layout/stamp: layout/draw_core.py layout/extract.toml circuits/atten.sp circuits/detector.sp diecal/fingers.py
+layout-gds: build/layout/gds.stamp
+
+build/layout/gds.stamp: layout/draw_core.py
 	mkdir -p build/layout
 	$(KLAYOUT) -rd out=build/layout -r layout/draw_core.py > build/layout/draw.log 2>&1 || { cat build/layout/draw.log; exit 1; }
 	test -s build/layout/atten.gds && test -s build/layout/detector.gds
+	touch $@
+
+# Magic's netlist holds each finger as a device; the kit's models take a multi-finger device
+# as one instance with ng and its total junctions, so the fingers are joined before simulation.
+build/layout/stamp: build/layout/gds.stamp layout/extract.toml circuits/atten.sp circuits/detector.sp diecal/fingers.py
 	signoff extract layout/extract.toml atten detector > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	for cell in atten detector; do python3 -m diecal.fingers build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
 	touch $@
