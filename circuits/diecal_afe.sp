@@ -3,7 +3,10 @@
 + D0 D1 D2 D3 D4 D5 D6 TH_EN SEARCH EN CMP BIAS_OK VDD VSS
 
 * matching coils, lumped, outside the drawn core
-Xlin RFIN A_IN coil l=240p
+* Lin was 240 pH on the schematic. The drawn input adds about 10 fF at A_IN, and in the off state
+* Lin then lifts the input swing until the input switches' junctions conduct at +3 dBm, so it is
+* 200 pH, which costs 0.03 dB of insertion loss.
+Xlin RFIN A_IN coil l=200p
 Xlout A_OUT TERM coil l=360p
 
 * attenuator
