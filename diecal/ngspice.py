@@ -15,6 +15,33 @@ class SimulationError(RuntimeError):
     pass
 
 
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
+
+
+def fixture_files(netlist, argv, circuits=CIRCUITS):
+    """Schematics of the blocks named after --fixtures, which a bench holds around the cells it is given.
+
+    A configuration that lists only drawn blocks, as the drawn core's does, names the rest of the
+    channel this way. A block that the netlist already holds can't be a fixture too.
+    """
+    if "--fixtures" not in argv:
+        return []
+    at = argv.index("--fixtures")
+    if at + 1 >= len(argv):
+        raise SimulationError("--fixtures needs a list of blocks")
+    names = argv[at + 1].split(",")
+    defined = re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)
+    files = []
+    for name in names:
+        path = Path(circuits) / (name + ".sp")
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", name) or not path.is_file():
+            raise SimulationError("no fixture %r in %s" % (name, circuits))
+        if name.lower() in (cell.lower() for cell in defined):
+            raise SimulationError("%s is in the netlist already, so it can't be a fixture" % name)
+        files.append(str(path))
+    return files
+
+
 def signoff_environment():
     """The corner and file settings that signoff gives a command bench."""
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
@@ -27,12 +54,13 @@ def signoff_environment():
     for name in ("header", "netlist"):
         if not Path(settings[name]).is_file():
             raise SimulationError("%s file %s is missing" % (name, settings[name]))
+    settings["fixtures"] = fixture_files(settings["netlist"], sys.argv[1:])
     return settings
 
 
 def include_lines(settings, *extra):
     """Header, cells and extra files, each as an .include line."""
-    files = [settings["header"], settings["netlist"]] + [str(path) for path in extra]
+    files = [settings["header"], settings["netlist"]] + settings.get("fixtures", []) + [str(path) for path in extra]
     for path in files:
         if not Path(path).is_file():
             raise SimulationError("include file %s is missing" % path)

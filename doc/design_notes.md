@@ -221,6 +221,50 @@ DONE with ngspice's `stop when` and `resume` (3 CPU-minutes a corner instead of 
 mismatch calibration runs two seeds instead of three, whose offsets are 3 and 13 steps. The next
 clean-clone CI took 184.6 CPU-minutes and 28 minutes.
 
+## Drawn core
+
+The attenuator and the detector pair are drawn by `layout/draw_core.py` from the kit's PCells and
+simulated from Magic's capacitance extraction, as `make layout` builds it. The other blocks stay
+schematics.
+
+**The pair's current fell by a third once the pair was drawn in 5 um fingers.** The common
+centroid needs ten fingers a side, so the pair went from five 10 um fingers to ten 5 um fingers,
+while the reference diode XMREF stayed one 10 um finger. The mirror then carried the narrow-width
+shift of the pair's fingers, the trip-level responsivity at tt fell from 680 to 472 mV/mW on the
+schematic, and the first trip search on the drawn views read -12.38 dBm against -17 to -13 dBm.
+XMREF is now two 5 um fingers, the pair's own geometry, and the responsivity is back at
+675 mV/mW (the detector bench's earlier trip-level window, `signoff sim` at tt, outside CI). The
+trip on the extracted views is -14.10 dBm (`trip` at tt, commit 98ed666, outside CI).
+
+**A +3 dBm sample in the off state was absorbed past 1 dB after extraction.** The first
+extraction read -1.154 dB at ss_hot, against -0.904 dB on the schematic (`offstate`). Taking
+capacitors out of the extracted netlist one group at a time showed where it came from: RFIN to N1
+and RFIN to T2M (3.9 fF each, across the interdigitated strips of XMT2R and XMT2A) gave 0.13 dB,
+RFIN to ground (3.4 fF) 0.07 dB and the gate nets 0.03 dB. The extra capacitance at the input
+lets Lin lift the off-state swing further, and the input junctions conduct longer. Three attempts
+were recorded at ss_hot. Opening the T 2 dB shunt arm in the off state made it worse (-1.22 dB).
+One via per drain strip instead of a column, and no ground strap under the RFIN pad, gave
+-1.13 dB. Lin from 240 to 200 pH gave -0.93 dB, and -0.99 dB on the finger-by-finger netlist
+below, for 0.03 dB more insertion loss and an RMS error at ss_hot of 0.50 instead of 0.47 dB.
+The first two changes stay in and Lin is 200 pH.
+
+**Magic's finger-by-finger netlist and the kit's multi-finger device disagree.** Magic extracts
+each finger as a device of its own. The kit's model card expects a multi-finger device as one
+instance with ng and total junction areas, which the extractor must supply. The two forms are not
+equal in PSP. In a bare test at tt, four 2.38 um fingers with gate fed through 24 kOhm pass
+0.30 mS at 24 GHz when off, and the same switch as one device with ng = 4 passes 0.40 mS, while
+their on-state admittance agrees within 0.1 %. In the attenuator bench at tt the finger-by-finger
+netlist gives 7.02 dB of insertion loss and 71.4 dB of isolation, the joined one 6.93 dB and
+80.6 dB. `make layout` joins the fingers (`diecal/fingers.py`), because that is the form the
+model was fitted for, and it halves the run time of the RF benches (the detector bench at tt
+took 103 CPU-seconds finger by finger and 48 joined). The off-state reflection, the closest row,
+was also run on the finger-by-finger netlist and holds there (-0.99 dB at ss_hot).
+
+**The schematic stated devices that were not drawn.** Widths such as 28.6 um with 12 fingers
+can't be drawn on the 5 nm grid, so the schematic now carries the drawn widths (28.56 um), and the
+estimated wire loads are gone, because the extraction supplies the wiring and LVS refuses ideal
+capacitors. On the schematic this moved the RMS error at ff_cold from 0.37 to 0.49 dB.
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at four crossings of the ranges that the
