@@ -103,23 +103,8 @@ def trim_shift_mv(quiet, sample, load_ohms):
 
 def switch_terminals(netlist, subckt="atten"):
     """Drain, gate, source and bulk nodes of every MOS instance in one subcircuit."""
-    terminals = {}
-    inside = False
-    ports = None
-    for line in netlist.splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
-            inside = True
-            ports = [word.lower() for word in words[2:]]
-        elif head == ".ends" and inside:
-            break
-        elif inside and head.startswith("x") and len(words) >= 6 and "mos" in words[5].lower():
-            terminals[head] = tuple(word.lower() for word in words[1:5])
-    if ports is None:
-        raise ValueError("no subcircuit %s in the netlist" % subckt)
+    ports, devices = subckt_devices(netlist, subckt)
+    terminals = {name: nodes for name, nodes, model, _ in devices if "mos" in model and len(nodes) == 4}
     if not terminals:
         raise ValueError("subcircuit %s holds no MOS device" % subckt)
     return ports, terminals
@@ -162,16 +147,18 @@ def device_stress(waves, terminals, start=0.0):
 
 
 def subckt_devices(netlist, subckt):
-    """Instance lines of one subcircuit as (name, nodes, model, parameter text), in order."""
+    """Ports of one subcircuit and its instances as (name, nodes, model, parameter text), in order."""
     devices = []
-    inside = found = False
+    ports = None
+    inside = False
     for line in netlist.splitlines():
         words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
-            inside = found = True
+            inside = True
+            ports = [word.lower() for word in words[2:]]
         elif head == ".ends" and inside:
             inside = False
         elif inside and head.startswith("x"):
@@ -180,9 +167,9 @@ def subckt_devices(netlist, subckt):
                 raise ValueError("instance %s has no model" % words[0])
             nodes = tuple(word.lower() for word in words[1:at - 1])
             devices.append((head, nodes, words[at - 1].lower(), " ".join(words[at:])))
-    if not found:
+    if ports is None:
         raise ValueError("no subcircuit %s in the netlist" % subckt)
-    return devices
+    return ports, devices
 
 
 def side_fingers(netlist, gate, drain, subckt="detector"):
@@ -192,7 +179,7 @@ def side_fingers(netlist, gate, drain, subckt="detector"):
     that flows from that net into the finger, whichever way the finger was extracted.
     """
     fingers = []
-    for name, nodes, model, _ in subckt_devices(netlist, subckt):
+    for name, nodes, model, _ in subckt_devices(netlist, subckt)[1]:
         if "mos" not in model or len(nodes) != 4 or nodes[1] != gate.lower():
             continue
         if nodes[0] == drain.lower():
@@ -210,7 +197,7 @@ def resistor_chain(netlist, start, end, subckt="detector"):
     Each inner net of the chain must join exactly two of its resistors and nothing else,
     as in a load drawn in segments.
     """
-    devices = subckt_devices(netlist, subckt)
+    devices = subckt_devices(netlist, subckt)[1]
     resistors = [device for device in devices if device[2].startswith("r")]
     used = {}
     for name, nodes, _, _ in devices:

@@ -442,17 +442,21 @@ def draw_atten():
         rect(top, "Metal1", high.right, high.bottom, cols[right] + COLUMN, high.top)
         join(right, high.bottom, high.top)
 
+    def t_arms(names, x, w, ng, nets):
+        # two series switches with the T node's column between them
+        first = series(names[0], x, w, ng, nets[0])
+        cols[nets[1]] = first.active.right + GAP
+        odd_to(first, nets[1])
+        slot = cols[nets[1]] + COLUMN + GAP + fingers_width(ng)
+        second = series(names[1], slot, w, ng, nets[1], slot_left=False)
+        cols[nets[2]] = slot + SLOT
+        odd_to(second, nets[2])
+
     # Line row: series arms in schematic order
     cols["RFIN"] = 0.0
 
     # T 2 dB
-    mt2a = series("MT2A", COLUMN, 28.56, 12, "RFIN")
-    cols["T2M"] = mt2a.active.right + GAP
-    odd_to(mt2a, "T2M")
-    slot = cols["T2M"] + COLUMN + GAP + fingers_width(12)
-    mt2b = series("MT2B", slot, 28.56, 12, "T2M", slot_left=False)
-    cols["N1"] = slot + SLOT
-    odd_to(mt2b, "N1")
+    t_arms(("MT2A", "MT2B"), COLUMN, 28.56, 12, ("RFIN", "T2M", "N1"))
 
     # Pi 8 dB
     mp8s = series("MP8S", cols["N1"] + COLUMN, 7.4, 2, "N1")
@@ -463,13 +467,7 @@ def draw_atten():
     series_resistor(mp4s, {"w": "8u", "l": "2.16u", "b": "0"}, "rsil", "N3")
 
     # T 1 dB
-    mt1a = series("MT1A", cols["N3"] + COLUMN, 41.36, 16, "N3")
-    cols["T1M"] = mt1a.active.right + GAP
-    odd_to(mt1a, "T1M")
-    slot = cols["T1M"] + COLUMN + GAP + fingers_width(16)
-    mt1b = series("MT1B", slot, 41.36, 16, "T1M", slot_left=False)
-    cols["RFOUT"] = slot + SLOT
-    odd_to(mt1b, "RFOUT")
+    t_arms(("MT1A", "MT1B"), cols["N3"] + COLUMN, 41.36, 16, ("N3", "T1M", "RFOUT"))
 
     # Bypass row
     def bypass(name, left, right, w, ng, after):
