@@ -26,28 +26,34 @@ CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) �
 
 ## Results
 
-Every figure below is from the schematic, in the run of `.ci/run` on a clean clone of commit
-5a634d4 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and
-ff_cold unless a row names fewer). No block is drawn yet, so no figure comes from an extracted
-layout, and the model is not built yet. Noise figures are estimates from `.noise`. The whole
+Every figure below is from the run of `.ci/run` on a clean clone of commit 8dd8687
+(`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and ff_cold unless a
+row names fewer). The attenuator and the detector pair are simulated from their extracted layout
+(Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per device);
+the coils, the trim DAC, the comparator, the bias and the logic are schematics. signoff's own
+table marks every row of `signoff/diecal.toml` as met on the schematic, because each bench also
+holds blocks that are not drawn; its run folder holds the extracted `atten.spice` and
+`detector.spice` that were simulated. Noise figures are estimates from `.noise`. The whole
 channel runs with every analog block on transistors and the logic as its gate-level netlist
 co-simulated in Icarus, because ngspice stops runs with the logic's transistors (see
-`signoff/pending`). That run ended SIGNOFF OPEN: every item not met is in `signoff/pending`.
+`signoff/pending`). The model is not built yet. The run ended SIGNOFF OPEN, with every item not
+met in `signoff/pending`, and `signoff run signoff/core.toml` (DRC, LVS, extraction and the two
+rows of the drawn blocks) ended SIGNOFF PASS.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| RMS amplitude error, 16 states, 22 to 26 GHz | at most 0.6 dB | 0.41 dB | ss_hot |
-| Isolation, off state, 24 GHz | at least 30 dB | 88.4 dB | ss_cold |
-| Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 8.4 dB, missed (5.4 at ff_cold, 6.5 at tt) | ss_hot |
-| Detector output, 0 dBm, reference state | at least 20 mV | 47.6 mV | ss_hot |
+| RMS amplitude error, 16 states, 22 to 26 GHz | at most 0.6 dB | 0.50 dB | ss_hot |
+| Isolation, off state, 24 GHz | at least 30 dB | 79.7 dB | ss_hot |
+| Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 8.9 dB, missed (5.8 at ff_cold, 6.9 at tt) | ss_hot |
+| Detector output, 0 dBm, reference state | at least 20 mV | 38.2 mV | ss_hot |
 | Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
-| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -15.2 to 17.3 mV | tt, -40 C, 1.32 V |
-| Offset after trim with noise (model) | within +/-1.5 mV | not built; its noise part is estimated at 1.08 mV | ss_hot |
+| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -23.6 to 22.2 mV | tt, -40 C, 1.32 V |
+| Offset after trim with noise (model) | within +/-1.5 mV | not built | |
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
-| Trip power, reference state | -17 to -13 dBm | -14.79 dBm | tt |
+| Trip power, reference state | -17 to -13 dBm | -14.10 dBm | tt |
 | Supply power while monitoring | at most 30 uW | 26.6 uW (25.7 from the co-simulated channel, 0.87 from the logic alone on transistors) | tt |
-| Power-down current at 85 C (stretch) | at most 500 nA | 2,215 nA, missed (532 at tt, 141 at ss) | ff_cold |
+| Power-down current at 85 C (stretch) | at most 500 nA | 2,042 nA, missed (478 at tt, 127 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
 | Model against transistors, trip | at most 0.5 dB | not built | tt |
 | Logic bench, reset test, flow | | not built | |
@@ -56,67 +62,84 @@ The project's own rows, from the same run:
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Calibration with mismatch on, two fixed seeds (offsets of -3 and -13 steps) | at most 40 cycles, final code checked | 18 cycles | tt |
-| DAC settling, 500 ns after a code, SEARCH or TH_EN change | at most 0.19 mV | 0.107 mV | ss_hot |
-| Trim step | 0.675 to 0.825 mV | 0.749 to 0.759 mV | every corner |
-| SEARCH shift | 0.3 to 0.45 mV | 0.375 to 0.380 mV | every corner |
-| Threshold | 19 to 21 mV | 19.9 to 20.1 mV | every corner |
+| Calibration with mismatch on, two fixed seeds | at most 40 cycles, final code checked | 18 cycles | tt |
+| DAC settling, 500 ns after a code, SEARCH or TH_EN change | at most 0.19 mV | 0.111 mV | ss_hot |
+| Trim step | 0.675 to 0.825 mV | 0.751 to 0.761 mV | every corner |
+| SEARCH shift | 0.3 to 0.45 mV | 0.375 to 0.381 mV | every corner |
+| Threshold | 19 to 21 mV | 19.9 to 20.2 mV | every corner |
 | Detector output noise (stretch) | at most 180 uV | 156 uV | ff_cold |
 | Wrong comparator decisions at +/-1 and +/-5 mV | 0 | 0 | every corner |
 | Reflection of a +3 dBm sample in the off state | at least -1 dB | -0.93 dB | ss_hot |
-| Trim shift from a +3 dBm sample in the off state | within +/-0.19 mV | 0.00012 mV | ss_cold |
+| Trim shift from a +3 dBm sample in the off state | within +/-0.19 mV | 0.0001 mV | ss_cold |
 | BIAS_OK rises other than once, or early, at enable | 0 | 0 | every corner |
 | BIAS_OK supply threshold, 1 V/ms ramp | 0.95 to 1.06 V | 1.003 to 1.006 V | every corner |
 | DONE, ALARM or a code other than 64 before BIAS_OK on a ramp with EN high | 0 | 0 at tt, ss_hot and ff_cold; ss_cold stopped by ngspice (pending) | |
 
+Against the last run on the schematic (commit 5a634d4), the drawn core moved these rows: RMS
+error from 0.41 to 0.50 dB, isolation from 88.4 to 79.7 dB, insertion loss from 8.4 to 8.9 dB,
+detector output from 47.6 to 38.2 mV, the trip from -14.79 to -14.10 dBm, and the off-state
+reflection stayed at -0.93 dB after the input coil went from 240 to 200 pH
+(`doc/design_notes.md`, section Drawn core). The offset spread before trim grew from
+-15.2 to 17.3 mV to -23.6 to 22.2 mV at -40 C. Most of that is already on the schematic with the
+pair in 5 um fingers (-21.8 to 18.7 mV, `signoff sim ... offset --schematic`, outside CI), and
+each figure is one set of 30 draws, whose sigma carries about 13 % of sampling error. The row
+keeps 12 mV of margin and its 4 sigma stays inside the trim range.
+
 ## Bench run times
 
-The whole `.ci/run` of commit 5a634d4 on a clean clone took 184.6 CPU-minutes and 28 minutes
-of wall time on this eight-core machine (`/usr/bin/time`), 115 tests passed, and the sign-off run
-ended SIGNOFF OPEN. The table gives each bench's minutes in that run, per corner, taken from the
-file times of its run folders. signoff runs one ngspice thread a run and up to eight runs at once,
-so these are wall minutes of each run, within a few percent of its CPU time except for `trip`,
-whose two search windows and two confirmation windows run as two parallel processes each (about
-20 CPU-minutes from the times of its phases). This is a benchmark, not a timed test. The figures set each bench's `minutes` in
-`signoff/diecal.toml` with margin. A later clean-clone run of commit ef6e2ef gave the same
-figures in 176.3 CPU-minutes and 25 minutes of wall time.
+The whole `.ci/run` of commit 8dd8687 on a clean clone took 166 CPU-minutes and 24 minutes of
+wall time on this eight-core machine (`/usr/bin/time`), 125 tests passed, and the two sign-off
+runs ended SIGNOFF PASS (core) and SIGNOFF OPEN (diecal). The table gives each bench's minutes in
+that run, per corner, taken from the file times of its run folders. signoff runs one ngspice
+thread a run and up to eight runs at once, so these are wall minutes of each run, within a few
+percent of its CPU time except for `trip`, whose two search windows and two confirmation windows
+run as two parallel processes each. This is a benchmark, not a timed test. The figures set each
+bench's `minutes` in `signoff/diecal.toml` with margin.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| offset (30 samples at each of 4 conditions, tt) | 36.2 in 120 runs | | | | 36.2 |
-| channel | 15.7 | 15.8 | 15.3 | 15.4 | 62.2 |
-| calibration (tt with the logic's power run) | 10.9 | 3.3 | 3.1 | 3.3 | 20.6 |
-| calibration_mismatch (2 samples, tt) | 6.2 | | | | 6.2 |
-| trip | 13.4 | | | | 13.4 |
-| detector | 4.3 | 4.5 | 4.4 | 4.5 | 17.7 |
-| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 4.0 | 3.0 | 3.7 | 4.4 | 15.2 |
-| detector_noise | 2.2 | 2.3 | 2.1 | 2.2 | 8.8 |
-| powerdown (85 C, logic on transistors) | 1.4 | 1.4 | 1.4 | 1.6 | 5.8 |
-| trim_settle | 1.0 | 1.1 | 1.0 | 1.4 | 4.5 |
-| offstate | 0.9 | 0.9 | 0.9 | 0.9 | 3.6 |
-| bias_start | 0.8 | 0.7 | 0.8 | 0.7 | 3.0 |
-| comparator_tran, trim_levels, comp_noise, bias_enable, bias_loop, atten_sp | 1.1 | 1.0 | 0.9 | 1.0 | 3.9 |
+| channel | 14.5 | 15.6 | 14.7 | 14.7 | 59.5 |
+| offset (30 samples at each of 4 conditions, tt) | 26.8 in 120 runs | | | | 26.8 |
+| calibration (tt with the logic's power run) | 9.6 | 2.9 | 2.6 | 2.8 | 18.0 |
+| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 3.7 | 3.0 | 3.4 | 3.9 | 14.0 |
+| trip | 12.9 | | | | 12.9 |
+| calibration_mismatch (2 samples, tt) | 6.3 | | | | 6.3 |
+| powerdown (85 C, logic on transistors) | 1.4 | 1.3 | 1.2 | 1.6 | 5.4 |
+| trim_settle | 0.9 | 1.0 | 1.0 | 1.2 | 4.2 |
+| detector | 1.0 | 1.1 | 0.9 | 1.0 | 4.0 |
+| offstate | 0.9 | 1.0 | 1.0 | 0.9 | 3.8 |
+| bias_start | 0.7 | 0.7 | 0.7 | 0.7 | 2.8 |
+| comparator_tran, trim_levels, comp_noise, bias_enable, bias_loop, detector_noise, atten_sp | 1.0 | 1.0 | 0.8 | 1.0 | 3.7 |
 
-The carrier windows of `channel`, `trip` and `detector` set most of this: with about 280 PSP
-devices a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about 3 CPU-seconds, and the
-detector's 64 ns output time constant sets how long each window must be. The longest run, `trip`,
-starts after the offset samples and the calibration runs, so it sets the wall time. On two cores
-the same CPU time comes to about 95 minutes of wall time, an estimate that was not run.
+`signoff run signoff/core.toml` took about 1.5 minutes of wall time (DRC 13 s, the `atten_sp` and
+`detector` rows 61 s, the planted layout fault 6 s). The carrier windows of `channel`, `trip` and
+`detector` set most of the time: a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about
+3 CPU-seconds, and the detector's 64 ns output time constant sets how long each window must be.
+Joining the extracted fingers into one device each keeps the drawn core as cheap to simulate as
+the schematic. On two cores the same CPU time comes to about 85 minutes of wall time, an
+estimate that was not run.
 
 ## Using it
 
 The channel is `circuits/diecal_channel.sp` (analog front end `diecal_afe` and the logic
 `diecal_ctrl`). The blocks are one SPICE file each in `circuits/`, the logic is
-`rtl/diecal_ctrl.sv`, and the benches are in `benches/`.
+`rtl/diecal_ctrl.sv`, and the benches are in `benches/`. The attenuator and the detector pair are
+drawn by `layout/draw_core.py` from the kit's PCells.
 
-Build the logic netlist, its Icarus image for co-simulation, and run the tests:
+Build the logic netlist, its Icarus image for co-simulation, the layouts of the drawn core with
+their extraction, and run the tests:
 
     make all
     make test
 
-Sign off the whole specification (about 30 minutes of wall time on eight cores):
+Sign off the drawn core (DRC, LVS, extraction and its two rows, a few minutes) and the whole
+specification (about 30 minutes of wall time on eight cores):
 
+    signoff run signoff/core.toml
     signoff run signoff/diecal.toml
+
+`make layout` writes the GDS files and the extracted netlists to `build/layout/`, and `make
+layout-plots` redraws the layout pictures in `doc/plots/`.
 
 Two longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
 `make drift` holds each offset sample's draw while temperature and supply move to the far ends
@@ -125,8 +148,8 @@ transistors in place of its co-simulated netlist.
 
 The project needs the `signoff` command, which is installed on the design machines and in CI
 and is not part of this repository, together with ngspice with its XSPICE Icarus bridge
-(`ivlng`), Icarus Verilog, Yosys with read_slang, the ihp-sg13g2 PDK under `$PDK_ROOT`, Python 3
-with the packages in `requirements.txt` and GNU make. `.ci/run` installs the packages and runs
+(`ivlng`), Icarus Verilog, Yosys with read_slang, KLayout, the ihp-sg13g2 PDK under `$PDK_ROOT`
+(with its KLayout PCell library), Python 3 with the packages in `requirements.txt` and GNU make. `.ci/run` installs the packages and runs
 everything above except the two record targets. Only a run that ends with SIGNOFF PASS is signed
 off. Until then the run ends SIGNOFF OPEN, and every item that is not met yet is listed with its
 reason in `signoff/pending`.

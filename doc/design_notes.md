@@ -234,7 +234,7 @@ shift of the pair's fingers, the trip-level responsivity at tt fell from 680 to 
 schematic, and the first trip search on the drawn views read -12.38 dBm against -17 to -13 dBm.
 XMREF is now two 5 um fingers, the pair's own geometry, and the responsivity is back at
 675 mV/mW (the detector bench's earlier trip-level window, `signoff sim` at tt, outside CI). The
-trip on the extracted views is -14.10 dBm (`trip` at tt, commit 98ed666, outside CI).
+trip on the extracted views is -14.10 dBm (`trip` at tt, commit 98ed666, and the same in the CI run of commit 8dd8687).
 
 **A +3 dBm sample in the off state was absorbed past 1 dB after extraction.** The first
 extraction read -1.154 dB at ss_hot, against -0.904 dB on the schematic (`offstate`). Taking
