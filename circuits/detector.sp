@@ -8,7 +8,7 @@ XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * gate reference
 * Two 5 um fingers of the pair geometry, so IDET of 1 uA gives 5 uA in each side. A 10 um
-* finger against the pair's 5 um fingers set the pair 16 % low through the narrow-width shift.
+* finger against the pair's 5 um fingers left the pair at 3.3 uA through the narrow-width shift.
 * The stacked diode biases the cascodes, which hold the pair drains at the reference VGS.
 * At L = 0.5 um DIBL doubled the pair current when its drains sat 0.8 V above the diode's.
 XMCR IDET IDET VGB VSS sg13_lv_nmos w=10u l=0.5u ng=1

@@ -94,7 +94,9 @@ that run, per corner, taken from the file times of its run folders. signoff runs
 thread a run and up to eight runs at once, so these are wall minutes of each run, within a few
 percent of its CPU time except for `trip`, whose two search windows and two confirmation windows
 run as two parallel processes each. This is a benchmark, not a timed test. The figures set each
-bench's `minutes` in `signoff/diecal.toml` with margin.
+bench's `minutes` in `signoff/diecal.toml` with margin. A later clean-clone run of commit 074c0d7,
+with all code as submitted, gave the same figures in 183 CPU-minutes and 27 minutes 41 seconds
+of wall time, so the run time varies by about 10 % between runs of the same code here.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|

@@ -230,8 +230,8 @@ schematics.
 **The pair's current fell by a third once the pair was drawn in 5 um fingers.** The common
 centroid needs ten fingers a side, so the pair went from five 10 um fingers to ten 5 um fingers,
 while the reference diode XMREF stayed one 10 um finger. The mirror then carried the narrow-width
-shift of the pair's fingers, the trip-level responsivity at tt fell from 680 to 472 mV/mW on the
-schematic, and the first trip search on the drawn views read -12.38 dBm against -17 to -13 dBm.
+shift of the pair's fingers, each side carried 3.3 uA instead of 5.2 uA (operating point at tt),
+the trip-level responsivity at tt fell from 680 to 472 mV/mW on the schematic, and the first trip search on the drawn views read -12.38 dBm against -17 to -13 dBm.
 XMREF is now two 5 um fingers, the pair's own geometry, and the responsivity is back at
 675 mV/mW (the detector bench's earlier trip-level window, `signoff sim` at tt, outside CI). The
 trip on the extracted views is -14.10 dBm (`trip` at tt, commit 98ed666, and the same in the CI run of commit 8dd8687).
