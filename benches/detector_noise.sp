@@ -5,9 +5,8 @@ rref vrefs vref 50
 ven ens 0 {vdd}
 ren ens en 50
 
-* 24 GHz sample through 50 ohm into the 50 ohm termination
-.param amp=0
-vrf rfs 0 dc 0 ac 1 sin(0 {amp} 24g)
+* RF port through 50 ohm into the 50 ohm termination, the noise's input
+vrf rfs 0 dc 0 ac 1
 rsrc rfs rfin 50
 rterm rfin 0 50
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from diecal import fingers
+
 STRESSES = ("vds", "vgs", "vgd", "vdb", "vsb")
 GROUND = "0"
 
@@ -151,7 +153,7 @@ def subckt_devices(netlist, subckt):
     devices = []
     ports = None
     inside = False
-    for line in netlist.splitlines():
+    for line in fingers.logical_lines(netlist):
         words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
@@ -199,9 +201,10 @@ def resistor_chain(netlist, start, end, subckt="detector"):
     """
     devices = subckt_devices(netlist, subckt)[1]
     resistors = [device for device in devices if device[2].startswith("r")]
+    resistor_names = {device[0] for device in resistors}
     used = {}
     for name, nodes, _, _ in devices:
-        for node in nodes[:2] if name in {r[0] for r in resistors} else nodes:
+        for node in nodes[:2] if name in resistor_names else nodes:
             used[node] = used.get(node, 0) + 1
     paths = []
 

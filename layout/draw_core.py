@@ -105,7 +105,6 @@ class Mos:
         self.active = active
         y0, y1 = active.bottom, active.top
         self.strips = strips
-        self.centres = [(b.left + b.right) / 2 for b in strips]
         # gate bar: poly over every finger's end, contacts 0.26 um above the active, Metal1 over them
         gl, gr = gates[0].left, gates[-1].right
         if gr - gl < 0.30:
@@ -177,8 +176,6 @@ def draw_detector():
     pattern = "ABBA" * 5
     lines = {"GP": 7.0, "GN": 8.0, "DP": 9.0, "DN": 10.0}
     left_end, right_end = -19.5, 19.5
-    for name, y in lines.items():
-        rect(cell, "Metal3", left_end, y, right_end, y + 0.6)
     count = len(pattern) + 2
     for i in range(count):
         centre = (i - (count - 1) / 2) * pitch
@@ -218,7 +215,7 @@ def draw_detector():
     # loads: two 57.9 um segments each, ABBA, joined at the top
     load_base, load_l = 25.0, 57.9
     bars = []
-    for k, centre in enumerate((-3.75, -1.25, 1.25, 3.75)):
+    for centre in (-3.75, -1.25, 1.25, 3.75):
         box = pcell(cell, "rppd", {"w": "1u", "l": "%gu" % load_l, "b": "0"}, centre - 0.5, load_base)
         bars.append(box["Metal1"])
     bottom = [b[0] for b in bars]

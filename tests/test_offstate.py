@@ -220,3 +220,8 @@ def test_resistor_chain_refuses_a_tapped_or_missing_path():
         offstate.resistor_chain(tapped, "vdd", "outp")
     with pytest.raises(ValueError):
         offstate.resistor_chain(EXTRACTED, "vdd", "idet")
+
+
+def test_continued_instance_lines_are_read_whole():
+    continued = EXTRACTED.replace("X3 VSS gp dp VSS sg13_lv_nmos ad=1p", "X3 VSS gp dp VSS sg13_lv_nmos\n+ ad=1p")
+    assert offstate.side_fingers(continued, "gp", "dp") == [("x2", 1), ("x3", -1)]
