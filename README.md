@@ -81,7 +81,7 @@ detector output from 47.6 to 38.2 mV, the trip from -14.79 to -14.10 dBm, and th
 reflection stayed at -0.93 dB after the input coil went from 240 to 200 pH
 (`doc/design_notes.md`, section Drawn core). The offset spread before trim grew from
 -15.2 to 17.3 mV to -23.6 to 22.2 mV at -40 C. Most of that is already on the schematic with the
-pair in 5 um fingers (-21.8 to 18.7 mV, `signoff sim ... offset --schematic`, outside CI), and
+pair in 5 um fingers (-21.8 to 18.7 mV, `signoff sim ... offset --schematic` on commit 45fcbcd, outside CI), and
 each figure is one set of 30 draws, whose sigma carries about 13 % of sampling error. The row
 keeps 12 mV of margin and its 4 sigma stays inside the trim range.
 
