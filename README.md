@@ -94,9 +94,10 @@ that run, per corner, taken from the file times of its run folders. signoff runs
 thread a run and up to eight runs at once, so these are wall minutes of each run, within a few
 percent of its CPU time except for `trip`, whose two search windows and two confirmation windows
 run as two parallel processes each. This is a benchmark, not a timed test. The figures set each
-bench's `minutes` in `signoff/diecal.toml` with margin. A later clean-clone run of commit 074c0d7,
-with all code as submitted, gave the same figures in 183 CPU-minutes and 27 minutes 41 seconds
-of wall time, so the run time varies by about 10 % between runs of the same code here.
+bench's `minutes` in `signoff/diecal.toml` with margin. Later clean-clone runs gave the same figures: commit 074c0d7 in
+183 CPU-minutes and 27 minutes 41 seconds, and commit 5f27d6b, with all code as submitted, in
+174 CPU-minutes and 25 minutes 43 seconds (126 tests), so the run time varies by about 10 %
+between runs here.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
