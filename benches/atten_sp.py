@@ -43,10 +43,10 @@ def control_sources(word, vdd):
     return "\n".join("V%s %s 0 dc %g" % (line.lower(), line.lower(), vdd * word[line]) for line in LINES)
 
 
-def state_run(state, word, vdd):
+def state_run(state, word, vdd, sweep=(POINTS, START_HZ, STOP_HZ), pattern="sp_{state}.txt"):
     lines = ["alter v%s dc = %g" % (line.lower(), vdd * word[line]) for line in LINES]
-    lines.append("sp lin %d %g %g" % (POINTS, START_HZ, STOP_HZ))
-    lines.append("wrdata sp_%s.txt S_1_1 S_2_1 S_1_2 S_2_2" % state)
+    lines.append("sp lin %d %g %g" % sweep)
+    lines.append("wrdata %s S_1_1 S_2_1 S_1_2 S_2_2" % pattern.format(state=state))
     lines.append("echo state %s done" % state)
     return "\n".join(lines)
 

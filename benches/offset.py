@@ -5,7 +5,9 @@ import os
 import re
 from pathlib import Path
 
-from diecal import afe, ngspice
+from benches.model import comparator_bench
+from diecal import afe, ngspice, noise
+from model import diecal_model as model
 
 ROOT = Path(__file__).resolve().parent.parent
 DETECTOR_FILE = ROOT / "circuits" / "detector.sp"
@@ -50,8 +52,11 @@ def conditions(vdd, temperature, drift):
 
 
 def probe_circuit(impedance):
-    """A comparator fed from two sources through copies of the detector's load and filter."""
+    """A comparator fed from two sources through copies of the detector's load and filter, then
+    one from plain sources for the noise."""
     return """
+.if (phase == 3)
+""" + comparator_bench("0") + """.endif
 .if (phase == 2)
 Vprobe_supply probe_vdd 0 {vdd}
 Vprobe_p probe_p_source 0 0
@@ -106,6 +111,7 @@ def bisection(vdd, prefix):
             "  let q = v(probe_q)[last]\n"
             "  let xa = v(xprobe.xa)[last]\n"
             "  let xb = v(xprobe.xb)[last]\n"
+            "%(integration)s"
             "  destroy all\n"
             '  echo "%(prefix)sdecision $&middle $&q $&xa $&xb"\n'
             "  if q gt %(half).4f\n"
@@ -118,7 +124,25 @@ def bisection(vdd, prefix):
             "let turnover = (low + high)/2\n"
             'echo "%(prefix)sturnover = $&turnover"\n'
             % {"span": SPAN_V / 2, "prefix": prefix, "probes": PROBES, "vdd": vdd, "edge": EDGE_NS,
-               "edge_top": EDGE_NS + 0.05, "stop": EDGE_NS + READ_NS, "half": vdd / 2})
+               "edge_top": EDGE_NS + 0.05, "stop": EDGE_NS + READ_NS, "half": vdd / 2,
+               "integration": "".join("  " + line + "\n" for line in
+                                      noise.integration_time("xprobe", "probe_clk", vdd, "tint").splitlines())})
+
+
+def own_levels(vdd):
+    """With SEARCH high at code 64 for the search unit, and the detector's output noise."""
+    text = afe.hold("SEARCH", 1, vdd) + "let trial = 64\n" + afe.hold_code("trial", vdd) + "op\n"
+    text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
+    text += 'echo "search_64 = $&vdiff_at"\ndestroy all\n' + afe.hold("SEARCH", 0, vdd)
+    # devices are silent in transient, so the decision noise comes from .noise
+    text += ("save all\n"
+             "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
+             "setplot noise2\n"
+             "let detector_noise = onoise_total*1e6\n"
+             'echo "detector_noise_uv = $&detector_noise"\n'
+             "destroy all\n"
+             "save xafe.outp xafe.outn\n")
+    return text
 
 
 def control(vdd, temperature, drift):
@@ -126,16 +150,25 @@ def control(vdd, temperature, drift):
     names = ["trial", "rest", "k", "level", "volts", "vdiff_at", "low", "high", "common", "middle",
              "probe", "last", "q", "xa", "xb", "turnover"]
     names += [prefix + side for prefix, _, _ in runs for side in ("outp_keep", "outn_keep")]
+    names += ["detector_noise", "comparator_noise_uv"] + noise.NAMES
     text = "set num_threads=1\nsave xafe.outp xafe.outn\n" + "".join("let %s = 0\n" % name for name in names)
     for prefix, run_temperature, supply in runs:
         text += "option temp=%g\nalter vsupply dc = %g\n" % (run_temperature, supply)
         text += front_end_levels(supply, prefix)
+        if not prefix:
+            text += own_levels(supply)
 
     # the comparator alone, at the levels that the front end gave
-    text += "alterparam phase = 2\nreset\nsave probe_q xprobe.xa xprobe.xb\n"
-    for prefix, run_temperature, supply in runs:
+    text += "alterparam phase = 2\nreset\nsave probe_q probe_clk xprobe.xa xprobe.xb xprobe.dp\n"
+    # the run's own condition last, so that the noise below starts from its last decision
+    for prefix, run_temperature, supply in reversed(runs):
         text += "option temp=%g\nalter vprobe_supply dc = %g\n" % (run_temperature, supply)
         text += bisection(supply, prefix)
+
+    # decision noise at the run's own condition, with the probe's last integration time
+    # A separate phase keeps the noise comparator out of the probe's transients.
+    text += "alterparam phase = 3\nreset\nsave all\noption temp=%g\nalter vnoise_supply dc = %g\n" % (temperature, vdd)
+    text += noise.input_noise("xdut", "vinp", "vclkdc", vdd, "tint", "comparator_noise_uv")
     return text
 
 
@@ -184,6 +217,14 @@ def offset_from(result, prefix=""):
     return 1e3 * (result[prefix + "vdiff_64"] - turnover), 1e3 * step
 
 
+def seed():
+    """The sample's own seed, which also draws its decision noise."""
+    text = os.environ.get("SIGNOFF_SEED", "")
+    if not text.isdigit():
+        raise ngspice.SimulationError("SIGNOFF_SEED is %r, not a seed" % text)
+    return int(text)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--drift", action="store_true",
@@ -199,11 +240,22 @@ def main():
     for prefix, _, supply in runs:
         decisions(output, supply, prefix)
     offset_mv, step_mv = offset_from(result)
+    own = ngspice.require(ngspice.figures(output), ["search_64", "detector_noise_uv", "comparator_noise_uv"])
+    search_unit_mv = 1e3 * (own["search_64"] - result["vdiff_64"])
+    noise_mv = model.decision_noise_mv(own["comparator_noise_uv"], own["detector_noise_uv"])
+    trim = model.noisy_trim(offset_mv, step_mv, search_unit_mv, noise_mv, seed())
     print("comparator_offset_mv = %.4f" % (-1e3 * result["turnover"]))
     print("detector_offset_mv = %.4f" % (1e3 * result["vdiff_64"]))
     print("step_mv = %.4f" % step_mv)
     print("midscale_step_mv = %.4f" % (1e3 * (result["vdiff_63"] - result["vdiff_64"])))
     print("offset_mv = %.4f" % offset_mv)
+    print("search_unit_mv = %.4f" % search_unit_mv)
+    print("comparator_noise_uv = %.1f" % own["comparator_noise_uv"])
+    print("detector_noise_uv = %.1f" % own["detector_noise_uv"])
+    print("the model's trim of this offset, with noise in every decision drawn from seed %d" % seed())
+    print("trim_code = %d" % trim.code)
+    print("static_residual_mv = %.4f" % trim.residual_mv)
+    print("residual_mv = %.4f" % trim.in_use_mv)
     if arguments.drift:
         moved_mv, _ = offset_from(result, "moved_")
         print("offset at %g C and %g V, then at %g C and %g V with the draw held"

@@ -3,11 +3,12 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
 
+from benches.model import model_trip_dbm
 from diecal import afe, ngspice
 
 SEARCH_WINDOW_NS = 45.0
 SPACING_NS = 17.5
-BRACKET_DBM = (-16.5, -13.5)
+BRACKET_DB = (-1.5, 1.5)
 CONFIRM_DB = 1.0
 SAMPLES = ("early", "middle", "late")
 
@@ -36,9 +37,9 @@ def held_code(vdd, code):
     return text + monitoring(vdd)
 
 
-def window_control(vdd, code, index):
+def window_control(vdd, code, index, dbm):
     text = held_code(vdd, code)
-    text += afe.rf_window(BRACKET_DBM[index], SEARCH_WINDOW_NS, vdd, SPACING_NS, decide=False)
+    text += afe.rf_window(dbm, SEARCH_WINDOW_NS, vdd, SPACING_NS, decide=False)
     for sample in SAMPLES:
         text += 'echo "window%d_%s = $&diff_%s"\n' % (index, sample, sample)
     return text
@@ -55,7 +56,7 @@ def threshold(found):
     return afe.turnover(found)[0]
 
 
-def trip_dbm(found, turnover):
+def trip_dbm(found, turnover, bracket_dbm):
     """Power at which the settled difference reaches the turnover, interpolated in mW.
 
     A 45 ns window is under one output time constant, so a comparator search over the
@@ -64,15 +65,15 @@ def trip_dbm(found, turnover):
     second run confirm it with comparator decisions 1 dB either side.
     """
     levels = [afe.settled(*(found["window%d_%s" % (index, sample)] for sample in SAMPLES))
-              for index in range(len(BRACKET_DBM))]
-    powers = [10 ** (dbm / 10) for dbm in BRACKET_DBM]
+              for index in range(len(bracket_dbm))]
+    powers = [10 ** (dbm / 10) for dbm in bracket_dbm]
     if not levels[0] > levels[1]:
         raise ValueError("the detector difference does not fall with power (%g, %g V)" % tuple(levels))
     milliwatts = powers[0] + (levels[0] - turnover) * (powers[1] - powers[0]) / (levels[0] - levels[1])
     if milliwatts <= 0:
         raise ValueError("the interpolated trip is not a positive power")
     trip = 10 * math.log10(milliwatts)
-    if not BRACKET_DBM[0] - 3 <= trip <= BRACKET_DBM[1] + 3:
+    if not bracket_dbm[0] - 3 <= trip <= bracket_dbm[1] + 3:
         raise ValueError("the trip at %.2f dBm lies too far outside the windows" % trip)
     return trip
 
@@ -91,16 +92,20 @@ def in_parallel(settings, runs):
 def main():
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
+
+    # the windows bracket the model's trip
+    model_dbm = model_trip_dbm(settings)
+    bracket = [model_dbm + offset for offset in BRACKET_DB]
     output = ngspice.run(afe.deck("trip, search", settings, search_control(vdd)), settings["dir"], "trip_search")
     found = ngspice.require(ngspice.figures(output),
                             ["trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"])
     code = int(found["trim_code"])
     output = in_parallel(settings, [("trip_window%d" % index, "trip, window %d" % index,
-                                     window_control(vdd, code, index)) for index in range(len(BRACKET_DBM))])
-    names = ["window%d_%s" % (index, sample) for index in range(len(BRACKET_DBM)) for sample in SAMPLES]
+                                     window_control(vdd, code, index, dbm)) for index, dbm in enumerate(bracket)])
+    names = ["window%d_%s" % (index, sample) for index in range(len(bracket)) for sample in SAMPLES]
     found.update(ngspice.require(ngspice.figures(output), names))
     turnover = threshold(found)
-    trip = trip_dbm(found, turnover)
+    trip = trip_dbm(found, turnover, bracket)
 
     output = in_parallel(settings, [("trip_confirm_%s" % name, "trip, confirmation %s" % name,
                                      confirm_control(vdd, code, name, dbm))
@@ -113,6 +118,8 @@ def main():
     print("trim_code = %d" % code)
     print("turnover_mv = %.3f" % (1e3 * turnover))
     print("trip_ref_dbm = %.3f" % trip)
+    print("model_trip_dbm = %.3f" % model_dbm)
+    print("model_error_db = %.3f" % abs(model_dbm - trip))
 
 
 if __name__ == "__main__":

@@ -32,15 +32,29 @@ def source_amplitude(dbm):
     return math.sqrt(8 * SOURCE_OHMS * watts)
 
 
-def coil_value(instance, path=AFE_FILE):
-    """Inductance of a matching coil instance in the front end, as written there."""
+def instance_words(instance, path=AFE_FILE):
+    """The words of an instance line in the front end, as written there."""
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == instance.lower():
-            if not words[-1].lower().startswith("l="):
-                raise ValueError("%s in %s has no l= value" % (instance, path))
-            return words[-1][2:]
-    raise ValueError("no coil instance %s in %s" % (instance, path))
+            return words
+    raise ValueError("no instance %s in %s" % (instance, path))
+
+
+def coil_value(instance, path=AFE_FILE):
+    """Inductance of a matching coil instance in the front end, as written there."""
+    words = instance_words(instance, path)
+    if not words[-1].lower().startswith("l="):
+        raise ValueError("%s in %s has no l= value" % (instance, path))
+    return words[-1][2:]
+
+
+def termination_parameters(path=AFE_FILE):
+    """Model and instance parameters of the on-chip termination resistor."""
+    words = instance_words("XRterm", path)
+    if len(words) < 6 or words[4].lower() != "rppd" or not any(word.startswith("l=") for word in words):
+        raise ValueError("XRterm in %s is not an rppd resistor with its sizes" % path)
+    return " ".join(words[4:])
 
 
 def testbench(vdd):
@@ -56,7 +70,7 @@ def testbench(vdd):
         "Rvref vref_source vref 50",
         "",
         "* RF sample, off until a window sets its amplitude",
-        "Vrf rf_source 0 sin(0 0 %g)" % CARRIER_HZ,
+        "Vrf rf_source 0 sin(0 0 %g) ac 1" % CARRIER_HZ,
         "Rrf rf_source rfin 50",
         "",
         "* comparator clock: held low until the edge that a run sets",
@@ -82,12 +96,12 @@ def testbench(vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, settings, control, options=".options method=gear reltol=1e-4"):
-    """A whole deck: signoff's header and cells, the front end, the testbench and control code."""
+def deck(title, settings, control, options=".options method=gear reltol=1e-4", extra=""):
+    """A whole deck: signoff's header and cells, the front end, the testbench, extra lines and control code."""
     from diecal.ngspice import include_lines
     cells = os.path.expandvars(CELL_FILE)
     return (title + "\n" + include_lines(settings, AFE_FILE, cells) + options + "\n"
-            + testbench(settings["vdd"]) + ".control\n" + prelude() + control + ".endc\n.end\n")
+            + testbench(settings["vdd"]) + extra + ".control\n" + prelude() + control + ".endc\n.end\n")
 
 
 def hold(name, level, vdd):

@@ -67,14 +67,15 @@ def test_trip_found_and_confirmed_on_known_trip(tmp_path):
     output = ngspice.run(toy_deck(trip.search_control(1.2), offset_mv=3.3), tmp_path, "search")
     found = ngspice.figures(output)
     code = int(found["trim_code"])
-    for index in range(len(trip.BRACKET_DBM)):
-        output = ngspice.run(toy_deck(trip.window_control(1.2, code, index), offset_mv=3.3), tmp_path,
+    bracket = [-15.4 + offset for offset in trip.BRACKET_DB]
+    for index, dbm in enumerate(bracket):
+        output = ngspice.run(toy_deck(trip.window_control(1.2, code, index, dbm), offset_mv=3.3), tmp_path,
                              "window%d" % index)
         found.update(ngspice.figures(output))
     turnover = trip.threshold(found)
     # the toy comparator turns over where OUTP equals OUTN
     assert abs(turnover) <= 0.75e-3 / 4 + 1e-6
-    trip_dbm = trip.trip_dbm(found, turnover)
+    trip_dbm = trip.trip_dbm(found, turnover, bracket)
     assert trip_dbm == pytest.approx(-15.0, abs=0.05)
     decisions = {}
     for name, dbm in (("below", trip_dbm - trip.CONFIRM_DB), ("above", trip_dbm + trip.CONFIRM_DB)):
@@ -88,7 +89,7 @@ def test_trip_interpolation_rejects_a_rising_difference():
     found = {"window0_early": 0.010, "window0_middle": 0.010, "window0_late": 0.010,
              "window1_early": 0.020, "window1_middle": 0.020, "window1_late": 0.020}
     with pytest.raises(ValueError):
-        trip.trip_dbm(found, 0.0)
+        trip.trip_dbm(found, 0.0, (-16.5, -13.5))
 
 
 def test_settled_level_of_one_pole():
