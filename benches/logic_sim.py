@@ -18,7 +18,7 @@ RTL_TESTS = ["test_reset", "test_random_offsets", "test_levels", "test_level_cap
 VIEWS = {
     "rtl": (RTL, RTL_TESTS),
     # the unused state is deposited into a named register, which the netlist no longer has
-    "gates": (NETLIST, ["test_reset", "test_random_offsets"]),
+    "gates": (NETLIST, [test for test in RTL_TESTS if test != "test_unused_state"]),
 }
 FIELDS = {"test": str, "view": str, "checks": int, "failures": int, "unknown_outputs": int, "messages": list}
 
