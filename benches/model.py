@@ -217,7 +217,7 @@ def main():
     print("residual_mean_mv = %.4f" % model.residual_mean_mv(step_mv, search_unit_mv))
     print("residual_sigma_mv = %.4f" % model.residual_sigma_mv(step_mv, noise_mv))
     print("state_trip_error_db = %.3f" % model.worst_magnitude(errors))
-    print("leak_trim_error_mv = %.3g" % leak_mv)
+    print("leak_trim_error_uv = %.4f" % (1e3 * leak_mv))
 
 
 if __name__ == "__main__":

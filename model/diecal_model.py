@@ -235,5 +235,9 @@ def residual_mean_mv(step_mv, search_unit_mv, points=4000):
 
 
 def residual_sigma_mv(step_mv, noise_mv):
-    """Spread of the residual in use: uniform quantisation over one step and the decision noise."""
-    return math.sqrt(_positive("trim step", step_mv) ** 2 / 12 + _finite("noise", noise_mv) ** 2)
+    """Spread of the residual in use, sqrt(step^2 / 12 + 2 sigma^2).
+
+    The search quantises the offset plus the noise of its last decisions, uniformly over one
+    step, and a decision in use adds its own noise again.
+    """
+    return math.sqrt(_positive("trim step", step_mv) ** 2 / 12 + 2 * _finite("noise", noise_mv) ** 2)
