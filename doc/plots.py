@@ -35,25 +35,78 @@ def attenuation_plot(run):
     figure.savefig(OUT / "attenuation_states.png")
 
 
-def offset_plot(run):
+def figure_of(log, name):
+    """The last value that a bench's log prints under name."""
+    found = None
+    for line in Path(log).read_text().splitlines():
+        if line.startswith(name + " = "):
+            found = float(line.split("=")[1])
+    if found is None:
+        raise ValueError("%s prints no %s" % (log, name))
+    return found
+
+
+def samples(run, name):
+    """One figure of every offset sample, by condition."""
     values = {}
     for log in sorted((run / "spec" / "offset").glob("*_sample_*/command.log")):
         condition = log.parent.name.split("_sample_")[0].replace("_", " ")
-        for line in log.read_text().splitlines():
-            if line.startswith("offset_mv = "):
-                values.setdefault(condition, []).append(float(line.split("=")[1]))
+        values.setdefault(condition, []).append(figure_of(log, name))
     if not values:
         raise ValueError("no offset samples under %s" % run)
+    return values
+
+
+def histogram_plot(values, bins, label, title, name, limit=None):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    bins = np.linspace(-16, 16, 33)
-    for where, samples in sorted(values.items()):
-        axis.hist(samples, bins=bins, histtype="step", label=where)
-    axis.set_xlabel("offset before trim at the detector outputs (mV)")
+    for where, found in sorted(values.items()):
+        axis.hist(found, bins=bins, histtype="step", label=where)
+    if limit is not None:
+        for edge in (-limit, limit):
+            axis.axvline(edge, color="0.4", linestyle="--", linewidth=1)
+    axis.set_xlabel(label)
     axis.set_ylabel("samples")
-    axis.set_title("offset bench, 30 mismatch samples a condition, extracted detector")
+    axis.set_title(title)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(OUT / "offset_pretrim.png")
+    figure.savefig(OUT / name)
+
+
+def offset_plot(run):
+    histogram_plot(samples(run, "offset_mv"), np.linspace(-16, 16, 33),
+                   "offset before trim at the detector outputs (mV)",
+                   "offset bench, 30 mismatch samples a condition, extracted detector", "offset_pretrim.png")
+
+
+def residual_plot(run):
+    histogram_plot(samples(run, "residual_mv"), np.linspace(-1.6, 1.6, 33),
+                   "residual after trim with decision noise (mV)",
+                   "model fed by the offset bench's transistor samples", "residual_trimmed.png", limit=1.5)
+
+
+def trip_plot(run):
+    """The model's trip against temperature at tt, its other corners, and the transistor trip at tt."""
+    folder = run / "spec" / "model"
+    typical = sorted((float(log.parent.name.split("_temp_")[1]), figure_of(log, "trip_dbm"))
+                     for log in folder.glob("tt_temp_*/command.log"))
+    if len(typical) < 2:
+        raise ValueError("the model ran at fewer than two temperatures at tt under %s" % folder)
+    corners = {"ss_cold": (-40, "v"), "ss_hot": (85, "v"), "ff_cold": (-40, "^")}
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    axis.plot(*zip(*typical), marker="o", label="model, tt (1.20 V)")
+    for corner, (temperature, marker) in corners.items():
+        axis.plot(temperature, figure_of(folder / corner / "command.log", "trip_dbm"), marker=marker,
+                  linestyle="none", label="model, %s" % corner)
+    axis.plot(27, figure_of(run / "spec" / "trip" / "tt" / "command.log", "trip_ref_dbm"), marker="x",
+              color="k", linestyle="none", label="transistor trip search, tt")
+    axis.axhspan(-17, -13, color="0.92", zorder=0)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("trip power, reference state (dBm)")
+    axis.set_title("trip against temperature, extracted core")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "trip_temperature.png")
 
 
 def calibration_plot(run):
@@ -84,6 +137,8 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     attenuation_plot(run)
     offset_plot(run)
+    residual_plot(run)
+    trip_plot(run)
     calibration_plot(run)
 
 

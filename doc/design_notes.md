@@ -299,3 +299,31 @@ off state made it worse (-1.83 dB). No fix is in yet, so the case is listed in `
 **The enable bench's count of BIAS_OK rises left a residue.** At ss_passive_bcs it read
 1.1e-16 faults, which the sign-off reports as a miss, because the count was a mean times a
 length. It is rounded now.
+
+## Model
+
+**The comparator's noise referred through the offset probe read 17 mV.** The offset bench first
+took the decision noise from its own probe comparator, referred to the source behind the probe's
+copy of the detector load and filter. Above the 2.6 MHz pole of that copy the gain from the source
+falls, so the comparator's own noise referred to it grows without bound, and the window's weighting
+does not stop it (17.2 mV in a two-sample `offset` run at tt, 85 C and 1.08 V while the bench was written; that version was not committed).
+A second comparator from plain sources now gives the noise, as `comp_noise` does. In the probe's
+phase it slowed the bisection by a third, so it sits in a third phase of the same run (12.6 s a
+sample against 17.1 s).
+
+**The gate sweep took 2.5 minutes.** Each operating point of the front end needs gmin stepping,
+because the first Newton step finds the node between the two bars of each extracted load
+singular, so 41 separate points took about 3 s each. One DC sweep of a single current source from
+one detector gate to the other takes under a second, and it also leaves the shared bias node
+still, since no net current flows into it.
+
+**A noise analysis printed zero.** ngspice's `noise` returned an output noise of 0 with no error
+when its input source had no AC value, and the RF source of the front-end testbench had none. It
+has `ac 1` now, which no transient sees. A `save` list also empties the noise plots, so the
+noise runs save everything.
+
+**The model's trip is 0.30 dB above the transistor trip at tt** (-13.80 against -14.10 dBm,
+`trip` at tt on the extracted core). The model takes the detector as quasi-static, from the DC
+curve of OUTP against its gate, and ignores the comparator's residual turnover after trim (about
+0.2 mV, 0.04 dB). What is left is within the 0.5 dB of the specification, so the model was not
+tuned.
