@@ -73,10 +73,11 @@ def run(deck_text, folder, name, timeout_s=3600):
     deck = folder / (name + ".sp")
     deck.write_text(deck_text)
     log = folder / (name + ".log")
-    # the log is written as the run goes, so a long run can be followed
+    # the log is written as the run goes, so a long run can be followed; line buffering keeps
+    # ngspice's notes on stderr from splitting a printed line
     with open(log, "w") as stream:
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                     stderr=subprocess.STDOUT, timeout=timeout_s)
         except subprocess.TimeoutExpired:
             raise SimulationError("ngspice on %s ran past %d s" % (deck, timeout_s))
