@@ -28,7 +28,9 @@ First review
      - SEARCH adds one DAC unit on OUTN during the search, so the search rounds.
      - ``trim_levels`` prints the levels at codes 63 to 65 with SEARCH off and on;
        ``tests/test_search.py`` and ``tests/test_afe.py`` check a centred residual for
-       offsets of both signs.
+       offsets of both signs; the ``model`` bench prints the mean residual from the measured
+       step and search unit at every corner (row ``residual_mean``), and the planted fault
+       ``search_unit_doubled`` moves it to minus half a step.
    * - R2
      - Large gate-bias resistors put kT/C of the gate on each detector input, multiplied
        by gm·RL, and the residual grows to 1.6 to 3.4 mV.
@@ -55,7 +57,9 @@ First review
        counts DONE, ALARM or a code other than 64 before BIAS_OK (row ``ramp_with_enable``:
        no fault where ngspice finishes the ramp; the corners that it stops are pending with
        a tool reason). ``tests/test_logic_reset.py`` runs the logic's netlist in Icarus from
-       unknown registers with BIAS_OK low and finds every output known and at reset.
+       unknown registers with BIAS_OK low and finds every output known and at reset, and
+       the ``logic_sim`` bench's reset case does the same on the RTL and the netlist (row
+       ``logic_reset``) and deposits the unused state (row ``logic_bench``).
    * - R5
      - The RF benches were priced at 8 and 15 minutes, and any logic in them or 150 ns
        carrier windows pass the run limit.
@@ -72,7 +76,9 @@ First review
      - At 30 dB of isolation a 0 dBm sample moves the trim by 1.6 mV during the search.
      - medium
      - Isolation planned at 50 dB with OFF closed.
-     - ``atten_sp`` prints the isolation; the trim error from it waits for the model.
+     - ``atten_sp`` prints the isolation, and the ``model`` bench the trim error that a
+       +3 dBm sample, the largest that the datasheet allows during the search, leaks through
+       the off state (row ``leak_trim_error``).
    * - R8
      - The level plan used the exponential limit, and at IC 0.2 the tt trip lands near
        -12.7 dBm.
@@ -135,7 +141,8 @@ Second review
      - medium
      - The logic accepts a new LVL only after two equal consecutive samples, one cycle of
        extra latency, stated in the datasheet.
-     - The logic bench, not built yet (listed in ``signoff/pending``).
+     - The ``logic_sim`` bench: a one-sample glitch never reaches REF and ATT, a word held
+       for two samples does, and random words change 5 ns around the capturing edge.
 
 Review of the first cut
 -----------------------
