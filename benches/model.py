@@ -191,7 +191,9 @@ def main():
     settings = ngspice.signoff_environment()
     temperature = settings["temp"]
     blocks = Blocks(settings, temperature, "run")
-    nominal = blocks if temperature == NOMINAL_TEMP else Blocks(settings, NOMINAL_TEMP, "nominal")
+    # the drift is printed against 27 C at typical, where the responsivity row sweeps temperature
+    drift = settings["corner"] == "tt"
+    nominal = blocks if temperature == NOMINAL_TEMP or not drift else Blocks(settings, NOMINAL_TEMP, "nominal")
     comparator_uv = blocks.comparator_noise_uv(settings, temperature, "run")
 
     step_mv = 1e3 * blocks.step_v
@@ -205,8 +207,9 @@ def main():
           % (blocks.z_termination.real, blocks.z_termination.imag, blocks.detector.gate_transfer, blocks.gains["0"]))
     print("state trip errors (dB): " + " ".join("%.3f" % error for error in errors))
     print("trip_dbm = %.3f" % blocks.trip_dbm)
-    print("trip_nominal_dbm = %.3f" % nominal.trip_dbm)
-    print("trip_drift_db = %.3f" % model.drift_db(blocks.trip_dbm, nominal.trip_dbm))
+    if drift:
+        print("trip_nominal_dbm = %.3f" % nominal.trip_dbm)
+        print("trip_drift_db = %.3f" % model.drift_db(blocks.trip_dbm, nominal.trip_dbm))
     print("responsivity_mv_per_mw = %.3f" % model.responsivity_mv_per_mw(blocks.threshold_v, blocks.trip_dbm))
     print("threshold_mv = %.3f" % (1e3 * blocks.threshold_v))
     print("step_mv = %.4f" % step_mv)

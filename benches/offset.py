@@ -129,20 +129,15 @@ def bisection(vdd, prefix):
                                       noise.integration_time("xprobe", "probe_clk", vdd, "tint").splitlines())})
 
 
-def own_levels(vdd):
-    """With SEARCH high at code 64 for the search unit, and the detector's output noise."""
-    text = afe.hold("SEARCH", 1, vdd) + "let trial = 64\n" + afe.hold_code("trial", vdd) + "op\n"
-    text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
-    text += 'echo "search_64 = $&vdiff_at"\ndestroy all\n' + afe.hold("SEARCH", 0, vdd)
-    # devices are silent in transient, so the decision noise comes from .noise
-    text += ("save all\n"
-             "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
-             "setplot noise2\n"
-             "let detector_noise = onoise_total*1e6\n"
-             'echo "detector_noise_uv = $&detector_noise"\n'
-             "destroy all\n"
-             "save xafe.outp xafe.outn\n")
-    return text
+def detector_noise():
+    """The detector's differential output noise at the last trial code, an estimate from .noise."""
+    return ("save all\n"
+            "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
+            "setplot noise2\n"
+            "let detector_noise = onoise_total*1e6\n"
+            'echo "detector_noise_uv = $&detector_noise"\n'
+            "destroy all\n"
+            "save xafe.outp xafe.outn\n")
 
 
 def control(vdd, temperature, drift):
@@ -156,7 +151,7 @@ def control(vdd, temperature, drift):
         text += "option temp=%g\nalter vsupply dc = %g\n" % (run_temperature, supply)
         text += front_end_levels(supply, prefix)
         if not prefix:
-            text += own_levels(supply)
+            text += detector_noise()
 
     # the comparator alone, at the levels that the front end gave
     text += "alterparam phase = 2\nreset\nsave probe_q probe_clk xprobe.xa xprobe.xb xprobe.dp\n"
@@ -240,16 +235,16 @@ def main():
     for prefix, _, supply in runs:
         decisions(output, supply, prefix)
     offset_mv, step_mv = offset_from(result)
-    own = ngspice.require(ngspice.figures(output), ["search_64", "detector_noise_uv", "comparator_noise_uv"])
-    search_unit_mv = 1e3 * (own["search_64"] - result["vdiff_64"])
+    own = ngspice.require(ngspice.figures(output), ["detector_noise_uv", "comparator_noise_uv"])
     noise_mv = model.decision_noise_mv(own["comparator_noise_uv"], own["detector_noise_uv"])
-    trim = model.noisy_trim(offset_mv, step_mv, search_unit_mv, noise_mv, seed())
+    # the search unit is one DAC unit, half the sample's step (trim_levels and the model
+    # bench measure it, 0.375 to 0.381 mV over the corners)
+    trim = model.noisy_trim(offset_mv, step_mv, step_mv / 2, noise_mv, seed())
     print("comparator_offset_mv = %.4f" % (-1e3 * result["turnover"]))
     print("detector_offset_mv = %.4f" % (1e3 * result["vdiff_64"]))
     print("step_mv = %.4f" % step_mv)
     print("midscale_step_mv = %.4f" % (1e3 * (result["vdiff_63"] - result["vdiff_64"])))
     print("offset_mv = %.4f" % offset_mv)
-    print("search_unit_mv = %.4f" % search_unit_mv)
     print("comparator_noise_uv = %.1f" % own["comparator_noise_uv"])
     print("detector_noise_uv = %.1f" % own["detector_noise_uv"])
     print("the model's trim of this offset, with noise in every decision drawn from seed %d" % seed())

@@ -1,7 +1,7 @@
 """Control code for the comparator's input-referred noise, an estimate from .noise."""
 
-NAMES = ["tclk", "tend", "tint", "xcm_level", "clock_level", "drain_target", "drain_miss", "noise_corner",
-         "noise_count"]
+NAMES = ["tclk", "tend", "tint", "xcm_level", "clock_level", "clock_from", "clock_to", "drain_target",
+         "drain_miss", "noise_corner", "noise_count"]
 
 
 def integration_time(dut, clock_node, vdd, result):
@@ -22,7 +22,8 @@ def input_noise(dut, source, clock_source, vdd, tint, result):
     """Input-referred noise in uV rms, weighted by the integration window, printed as result.
 
     We hold the clock, through the DC source clock_source in series with it, at the level that
-    puts the pair's drains 150 mV below VDD. The pair is then saturated with the precharge pMOS as its load and the latch
+    puts the pair's drains 150 mV below VDD, found by a coarse and then a fine DC sweep because
+    the drains fall steeply with the clock level at -40 C. The pair is then saturated with the precharge pMOS as its load and the latch
     still off. The load adds noise that the real integration does not have, so the estimate
     errs high.
 
@@ -31,6 +32,11 @@ def input_noise(dut, source, clock_source, vdd, tint, result):
     """
     return ("let drain_target = %(vdd).4f - 0.15\n"
             "dc %(clock)s 0 %(vdd).4f 0.005\n"
+            "meas dc clock_level when v(%(dut)s.dp)=drain_target fall=1\n"
+            "let clock_from = clock_level - 0.005\n"
+            "let clock_to = clock_level + 0.005\n"
+            "destroy all\n"
+            "dc %(clock)s $&clock_from $&clock_to 0.0001\n"
             "meas dc clock_level when v(%(dut)s.dp)=drain_target fall=1\n"
             "destroy all\n"
             "alter %(clock)s dc = $&clock_level\n"
