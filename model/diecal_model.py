@@ -58,8 +58,8 @@ def termination_gain(network, z_load, frequency_hz=CARRIER_HZ):
     """Peak voltage at the termination node per square root of available source power, V/sqrt(W).
 
     network is the two-port from the 50 ohm source to the termination node, measured with a
-    50 ohm port in place of the termination. With the termination's own impedance Z_L on port 2
-    (Pozar, Microwave Engineering, section 4.3, power waves and the terminated two-port),
+    50 ohm port in place of the termination. With the termination's own impedance Z_L on
+    port 2, the waves of the terminated two-port give
         b2 = S21 a1 / (1 - S22 Gamma_L),   V2 = sqrt(Z0) (1 + Gamma_L) b2,
     and a source of available power P launches a1 = sqrt(2 P) in peak units.
     """
