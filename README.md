@@ -26,7 +26,7 @@ CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) �
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit 8dd8687
+Every figure below is from the run of `.ci/run` on a clean clone of commit ea1d804
 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and ff_cold unless a
 row names fewer). The attenuator and the detector pair are simulated from their extracted layout
 (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per device);
@@ -36,9 +36,10 @@ holds blocks that are not drawn; its run folder holds the extracted `atten.spice
 `detector.spice` that were simulated. Noise figures are estimates from `.noise`. The whole
 channel runs with every analog block on transistors and the logic as its gate-level netlist
 co-simulated in Icarus, because ngspice stops runs with the logic's transistors (see
-`signoff/pending`). The model is not built yet. The run ended SIGNOFF OPEN, with every item not
-met in `signoff/pending`, and `signoff run signoff/core.toml` (DRC, LVS, extraction and the two
-rows of the drawn blocks) ended SIGNOFF PASS.
+`signoff/pending`). Rows marked model come from `model/diecal_model.py`, fed by block runs at the
+same corner. The run ended SIGNOFF OPEN, with the one item not met listed in `signoff/pending` as
+a tool item, and `signoff run signoff/core.toml` (DRC, LVS, extraction and the two rows of the
+drawn blocks) ended SIGNOFF PASS. All four planted faults were caught.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -47,16 +48,19 @@ rows of the drawn blocks) ended SIGNOFF PASS.
 | Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 8.9 dB, missed (5.8 at ff_cold, 6.9 at tt) | ss_hot |
 | Detector output, 0 dBm, reference state | at least 20 mV | 38.2 mV | ss_hot |
 | Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
-| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -23.6 to 22.2 mV | tt, -40 C, 1.32 V |
-| Offset after trim with noise (model) | within +/-1.5 mV | not built | |
+| Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -23.2 to 21.9 mV | tt, -40 C, 1.32 V |
+| Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples) | within +/-1.5 mV | -1.25 to 1.27 mV | tt, 85 C, 1.08 V |
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
 | Trip power, reference state | -17 to -13 dBm | -14.10 dBm | tt |
 | Supply power while monitoring | at most 30 uW | 26.6 uW (25.7 from the co-simulated channel, 0.87 from the logic alone on transistors) | tt |
 | Power-down current at 85 C (stretch) | at most 500 nA | 2,042 nA, missed (478 at tt, 127 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
-| Model against transistors, trip | at most 0.5 dB | not built | tt |
-| Logic bench, reset test, flow | | not built | |
+| Model trip against the transistor trip | at most 0.5 dB | 0.30 dB (model -13.80 dBm) | tt |
+| Detector responsivity at the trip (model, stretch) | printed | 860, 484 and 292 mV/mW at -40, 27 and 85 C | tt |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus, RTL and netlist |
+| Logic setup and hold slack, slow and fast corners, 5 % derate | at least 0 | 18.1 ns, 0.119 ns | routed logic |
+| Logic routing violations | 0 | 0 | routed logic |
 
 The project's own rows, from the same run:
 
@@ -74,60 +78,67 @@ The project's own rows, from the same run:
 | BIAS_OK rises other than once, or early, at enable | 0 | 0 | every corner |
 | BIAS_OK supply threshold, 1 V/ms ramp | 0.95 to 1.06 V | 1.003 to 1.006 V | every corner |
 | DONE, ALARM or a code other than 64 before BIAS_OK on a ramp with EN high | 0 | 0 at tt, ss_hot and ff_cold; ss_cold stopped by ngspice (pending) | |
+| Mean trim residual from the measured step and search unit (model) | within +/-0.19 mV | 0.000 mV | every corner |
+| Trim error from a +3 dBm sample leaking through the off state (model) | at most 190 uV | 0.09 uV | ss_cold |
+| Worst trip error over the 16 states, 24 GHz (model, stretch) | within +/-0.5 dB | 1.24 dB, missed (0.31 at tt) | ss_hot |
 
-Against the last run on the schematic (commit 5a634d4), the drawn core moved these rows: RMS
-error from 0.41 to 0.50 dB, isolation from 88.4 to 79.7 dB, insertion loss from 8.4 to 8.9 dB,
-detector output from 47.6 to 38.2 mV, the trip from -14.79 to -14.10 dBm, and the off-state
-reflection stayed at -0.93 dB after the input coil went from 240 to 200 pH
-(`doc/design_notes.md`, section Drawn core). The offset spread before trim grew from
--15.2 to 17.3 mV to -23.6 to 22.2 mV at -40 C. Most of that is already on the schematic with the
-pair in 5 um fingers (-21.8 to 18.7 mV, `signoff sim ... offset --schematic` on commit 45fcbcd, outside CI), and
-each figure is one set of 30 draws, whose sigma carries about 13 % of sampling error. The row
-keeps 12 mV of margin and its 4 sigma stays inside the trim range.
+The model puts the tt trip at -16.32 dBm at -40 C and -11.59 dBm at 85 C, 2.5 dB below and 2.2 dB
+above its 27 C trip, as the weak-inversion pair's responsivity falls with temperature. The
+datasheet gives the model's figures at every corner.
+
+Outside CI, `signoff/pending` also keeps the crossed corner of fast process, 85 C and 1.08 V,
+where the off attenuator reflects -1.27 dB of a +3 dBm sample on the drawn core, with the two
+attempts made so far.
 
 ## Bench run times
 
-The whole `.ci/run` of commit 8dd8687 on a clean clone took 166 CPU-minutes and 24 minutes of
-wall time on this eight-core machine (`/usr/bin/time`), 125 tests passed, and the two sign-off
-runs ended SIGNOFF PASS (core) and SIGNOFF OPEN (diecal). The table gives each bench's minutes in
-that run, per corner, taken from the file times of its run folders. signoff runs one ngspice
-thread a run and up to eight runs at once, so these are wall minutes of each run, within a few
-percent of its CPU time except for `trip`, whose two search windows and two confirmation windows
-run as two parallel processes each. This is a benchmark, not a timed test. The figures set each
-bench's `minutes` in `signoff/diecal.toml` with margin. Later clean-clone runs gave the same figures: commit 074c0d7 in
-183 CPU-minutes and 27 minutes 41 seconds, and commit 5f27d6b, with all code as submitted, in
-174 CPU-minutes and 25 minutes 43 seconds (126 tests), so the run time varies by about 10 %
-between runs here.
+The whole `.ci/run` of commit ea1d804 on a clean clone took 172 CPU-minutes (user plus system)
+and 25 minutes 24 seconds of wall time on this eight-core machine (`/usr/bin/time`), 218 tests
+passed, and the two sign-off runs ended SIGNOFF PASS (core) and SIGNOFF OPEN (diecal). The table
+gives each bench's minutes in that run, per corner, taken from the file times of its run folders.
+signoff runs one ngspice thread a run and up to eight runs at once, so these are wall minutes of
+each run, within a few percent of its CPU time except for `trip`, whose two search windows and
+two confirmation windows run as two parallel processes each, and `logic_flow`, which gives the
+OpenROAD flow two threads. This is a benchmark, not a timed test. The figures set each bench's
+`minutes` in `signoff/diecal.toml` with margin. The clean-clone run before the fixes of commit
+ea1d804 (commit b851066) took 193 CPU-minutes and 28 minutes 26 seconds and ended SIGNOFF FAIL,
+because 21 offset samples at -40 C lost their noise bias point, which the fix now finds with a
+finer sweep; run time varies by about 10 % between runs here.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| channel | 14.5 | 15.6 | 14.7 | 14.7 | 59.5 |
-| offset (30 samples at each of 4 conditions, tt) | 26.8 in 120 runs | | | | 26.8 |
-| calibration (tt with the logic's power run) | 9.6 | 2.9 | 2.6 | 2.8 | 18.0 |
-| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 3.7 | 3.0 | 3.4 | 3.9 | 14.0 |
-| trip | 12.9 | | | | 12.9 |
-| calibration_mismatch (2 samples, tt) | 6.3 | | | | 6.3 |
-| powerdown (85 C, logic on transistors) | 1.4 | 1.3 | 1.2 | 1.6 | 5.4 |
-| trim_settle | 0.9 | 1.0 | 1.0 | 1.2 | 4.2 |
-| detector | 1.0 | 1.1 | 0.9 | 1.0 | 4.0 |
-| offstate | 0.9 | 1.0 | 1.0 | 0.9 | 3.8 |
-| bias_start | 0.7 | 0.7 | 0.7 | 0.7 | 2.8 |
-| comparator_tran, trim_levels, comp_noise, bias_enable, bias_loop, detector_noise, atten_sp | 1.0 | 1.0 | 0.8 | 1.0 | 3.7 |
+| channel | 12.8 | 14.2 | 13.2 | 13.3 | 53.6 |
+| offset (30 samples at each of 4 conditions, tt) | 33.5 in 120 runs | | | | 33.5 |
+| calibration (tt with the logic's power run) | 8.9 | 2.9 | 2.7 | 2.9 | 17.3 |
+| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 3.6 | 2.9 | 3.1 | 3.9 | 13.5 |
+| trip (with the model's block runs) | 11.7 | | | | 11.7 |
+| calibration_mismatch (2 samples, tt) | 5.9 | | | | 5.9 |
+| powerdown (85 C, logic on transistors) | 1.3 | 1.2 | 1.1 | 1.3 | 4.9 |
+| detector | 1.1 | 1.3 | 1.0 | 1.2 | 4.6 |
+| offstate | 0.9 | 1.0 | 0.9 | 0.9 | 3.7 |
+| trim_settle | 0.7 | 0.9 | 0.8 | 1.1 | 3.6 |
+| model (tt at -40, 27 and 85 C as well) | 2.0 | 0.4 | 0.3 | 0.5 | 3.1 |
+| logic_flow (no corner, two threads) | 2.8 | | | | 2.8 |
+| bias_start | 0.6 | 0.5 | 0.6 | 0.5 | 2.2 |
+| comparator_tran, trim_levels, comp_noise, bias_enable, bias_loop, detector_noise, atten_sp, logic_sim | 1.0 | 0.9 | 0.6 | 0.8 | 3.3 |
 
-`signoff run signoff/core.toml` took about 1.5 minutes of wall time (DRC 13 s, the `atten_sp` and
-`detector` rows 61 s, the planted layout fault 6 s). The carrier windows of `channel`, `trip` and
-`detector` set most of the time: a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about
-3 CPU-seconds, and the detector's 64 ns output time constant sets how long each window must be.
-Joining the extracted fingers into one device each keeps the drawn core as cheap to simulate as
-the schematic. On two cores the same CPU time comes to about 85 minutes of wall time, an
-estimate that was not run.
+`signoff run signoff/core.toml` took about 2 minutes of wall time (DRC 19 s, the `atten_sp` and
+`detector` rows 81 s, the planted layout fault 8 s), and the three planted faults of
+`signoff/diecal.toml` 40 s. The carrier windows of `channel`, `trip` and `detector` set most of
+the time: a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about 3 CPU-seconds, and the
+detector's 64 ns output time constant sets how long each window must be. On two cores the same
+CPU time comes to about 90 minutes of wall time, an estimate that was not run.
 
 ## Using it
 
 The channel is `circuits/diecal_channel.sp` (analog front end `diecal_afe` and the logic
 `diecal_ctrl`). The blocks are one SPICE file each in `circuits/`, the logic is
 `rtl/diecal_ctrl.sv`, and the benches are in `benches/`. The attenuator and the detector pair are
-drawn by `layout/draw_core.py` from the kit's PCells.
+drawn by `layout/draw_core.py` from the kit's PCells. The model of the channel is
+`model/diecal_model.py`; the `model` bench feeds it from block runs, and the `offset` and `trip`
+benches use it beside their transistor runs. The logic's self-checking cocotb testbench is
+`benches/logic_tests.py` (run by the `logic_sim` bench), and `flow/` holds the set-up of the
+kit's stock OpenROAD flow that the `logic_flow` bench runs.
 
 Build the logic netlist, its Icarus image for co-simulation, the layouts of the drawn core with
 their extraction, and run the tests:
@@ -151,8 +162,10 @@ transistors in place of its co-simulated netlist.
 
 The project needs the `signoff` command, which is installed on the design machines and in CI
 and is not part of this repository, together with ngspice with its XSPICE Icarus bridge
-(`ivlng`), Icarus Verilog, Yosys with read_slang, KLayout, the ihp-sg13g2 PDK under `$PDK_ROOT`
-(with its KLayout PCell library), Python 3 with the packages in `requirements.txt` and GNU make. `.ci/run` installs the packages and runs
+(`ivlng`), Icarus Verilog, Yosys with read_slang, KLayout, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` (`/opt/orfs/flow` when unset), the ihp-sg13g2 PDK under `$PDK_ROOT` (with its
+KLayout PCell library), Python 3 with the packages in `requirements.txt` (cocotb among them) and
+GNU make. `.ci/run` installs the packages and runs
 everything above except the two record targets. Only a run that ends with SIGNOFF PASS is signed
 off. Until then the run ends SIGNOFF OPEN, and every item that is not met yet is listed with its
 reason in `signoff/pending`.

@@ -8,8 +8,9 @@ the detector from the transmitter, and trims the comparator offset by a rounded 
 The same off state makes the attenuator a reflective open to the coupler while the channel is
 idle. Every figure here names the run that made it. The attenuator and the detector pair are
 drawn, and every figure that involves them comes from their extracted layout, while the coils,
-the trim DAC, the comparator, the bias and the logic are schematics. The model of the channel's
-errors is not built yet.
+the trim DAC, the comparator, the bias and the logic are schematics. A model of the channel,
+fed by block simulations at each corner, gives the trip over temperature and the residual
+offset after trim.
 
 ## Pins
 
@@ -45,7 +46,7 @@ ALARM once a cycle.
 | Monitor | every cycle | LVL state | on |
 
 The time from EN to DONE depends on the bias start-up. The `calibration` bench of the CI run of
-commit 8dd8687 (extracted core, logic co-simulated) gives:
+commit ea1d804 (extracted core, logic co-simulated) gives:
 
 | Corner | EN to BIAS_OK | Outputs settled (after EN) | EN to DONE |
 |---|---|---|---|
@@ -63,49 +64,148 @@ power cycle.
 ## Programmed level
 
 Bit i of LVL selects the 2^i dB section of the attenuator (bit 0 the T 1 dB section, bit 3 the
-Pi 8 dB section). The control words of every state are in `circuits/atten_states.csv`, which the
-logic's decode follows and the attenuator and channel benches read. For LVL = k the trip lies k dB
-above the reference-state trip, for example -15 dBm with LVL = 0 and -5 dBm with LVL = 10.
+Pi 8 dB section). For LVL = k the trip lies k dB above the reference-state trip, for example
+-15 dBm with LVL = 0 and -5 dBm with LVL = 10. The control words are kept in
+`circuits/atten_states.csv`, which the logic's decode follows and the attenuator, channel and
+logic benches read:
+
+| State | SER | REF[3:0] | ATT[3:0] | OFF |
+|---|---|---|---|---|
+| LVL = k, while monitoring | 1 | not k | k | 0 |
+| off (power-down, reset, wait and search) | 0 | 0000 | 1111 | 1 |
+
+For example LVL = 5 gives REF = 1010 and ATT = 0101, so the 1 dB and 4 dB sections attenuate
+and the 2 dB and 8 dB sections take their reference paths.
 
 ## Characteristics
 
-The figures come from `signoff run signoff/diecal.toml` in the CI run of commit 8dd8687 named in
-the README, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
-and ff_cold (1.32 V, -40 C). The attenuator and the detector pair are simulated from their
-extracted layout, every other block from its schematic. Noise figures are estimates from `.noise`.
+Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
+on a clean clone of commit ea1d804, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer. The source column
+says what was simulated: the extracted attenuator and detector pair with every other block from
+its schematic ("extracted"), blocks on their schematics alone ("schematic"), the model fed by
+block runs at the same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are
+estimates from `.noise`.
 
-| Parameter | tt | Worst over corners | Limit |
+| Parameter | tt | Worst over corners | Limit | Source |
+|---|---|---|---|---|
+| Trip power, reference state, 24 GHz | -14.10 dBm | tt only | -17 to -13 dBm | extracted, trip search |
+| Model trip against the transistor trip | 0.30 dB (-13.80 against -14.10 dBm) | tt only | at most 0.5 dB | model and extracted |
+| Detector output drop, 0 dBm, reference state | 100 mV | 38.2 mV (ss_hot) | at least 20 mV | extracted |
+| RMS amplitude error, 16 states, 22 to 26 GHz | 0.17 dB | 0.50 dB (ss_hot) | at most 0.6 dB | extracted |
+| Insertion loss, reference state, 24 GHz | 6.9 dB | 8.9 dB (ss_hot) | under 6 dB (stretch, missed) | extracted |
+| Isolation, off state, 24 GHz | 81.0 dB | 79.7 dB (ss_hot) | at least 30 dB | extracted |
+| Comparator noise, input-referred | 120 uV | 143 uV (ss_hot) | at most 300 uV | schematic |
+| Offset before trim, mean +/- 3 sigma, 30 samples | | -23.2 to 21.9 mV (-40 C, 1.32 V) | within +/-35.4 mV | extracted, mismatch |
+| Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.25 to 1.27 mV (85 C, 1.08 V) | within +/-1.5 mV | model fed by the transistor samples |
+| Calibration time from EN | 18 cycles | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
+| Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted |
+| Supply power while monitoring | 26.6 uW | tt only | at most 30 uW | extracted, logic co-simulated |
+| Power-down current at 85 C | 478 nA | 2,042 nA (ff_cold) | under 500 nA (stretch, missed) | extracted, logic on transistors |
+| Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg | schematic |
+| Detector responsivity at the trip level | 484 mV/mW | 860 mV/mW at -40 C, 292 mV/mW at 85 C (tt) | printed (stretch) | model |
+| Logic bench, failed checks | 0 | | 0 | RTL and netlist in Icarus |
+| Logic outputs unknown after reset | 0 | | 0 | RTL and netlist in Icarus |
+| Logic setup slack, slow and fast corners, 5 % derate | | 18.1 ns | at least 0 | routed logic, OpenROAD |
+| Logic hold slack, slow and fast corners, 5 % derate | | 0.119 ns | at least 0 | routed logic, OpenROAD |
+| Logic routing and DRC violations | 0 | | 0 | routed logic, OpenROAD |
+
+The project's own rows, from the same run:
+
+| Parameter | Worst over corners | Limit | Source |
 |---|---|---|---|
-| Trip power, reference state, 24 GHz | -14.10 dBm | tt only | -17 to -13 dBm |
-| Detector output drop, 0 dBm, reference state | 100 mV | 38.2 mV (ss_hot) | at least 20 mV |
-| RMS amplitude error, 16 states, 22 to 26 GHz | 0.17 dB | 0.50 dB (ss_hot) | at most 0.6 dB |
-| Insertion loss, reference state | 6.9 dB | 8.9 dB (ss_hot) | under 6 dB (stretch) |
-| Isolation, off state, 24 GHz | 81.0 dB | 79.7 dB (ss_hot) | at least 30 dB |
-| Comparator noise, input-referred | 120 uV | 143 uV (ss_hot) | at most 300 uV |
-| Detector output noise, differential | 148 uV | 156 uV (ff_cold) | |
-| Trim step | 0.760 mV | 0.751 to 0.761 mV | 0.75 mV nominal |
-| Threshold | 20.1 mV | 19.9 to 20.2 mV | 20 mV nominal |
-| Offset before trim, mean +/- 3 sigma (30 samples) | | -23.6 to 22.2 mV (-40 C, 1.32 V) | within +/-35.4 mV |
-| Calibration time from EN | 18 cycles | 20 cycles (ss_cold) | at most 40 cycles |
-| Supply power while monitoring | 26.6 uW | tt only | at most 30 uW |
-| Power-down current at 85 C | 478 nA | 2,042 nA (ff_cold) | under 500 nA (stretch) |
-| Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg |
-| BIAS_OK supply threshold, 1 V/ms ramp | 1.004 V | 1.003 to 1.006 V | |
-| Wrong alarm decisions, four function cases | 0 | 0 | 0 |
+| Trim step, codes 63 to 65 | 0.751 to 0.761 mV | 0.675 to 0.825 mV | schematic |
+| SEARCH shift | 0.375 to 0.381 mV | 0.3 to 0.45 mV | schematic |
+| Threshold | 19.9 to 20.2 mV | 19 to 21 mV | schematic |
+| Detector output noise, differential | 156 uV (ff_cold) | at most 180 uV (stretch) | schematic |
+| Wrong comparator decisions at +/-1 and +/-5 mV | 0 | 0 | schematic |
+| Calibration with mismatch on, two fixed seeds at tt | 18 cycles, final code checked | at most 40 cycles | extracted, logic co-simulated |
+| DAC settling, 500 ns after a code, SEARCH or TH_EN change | 0.111 mV (ss_hot) | at most 0.19 mV | schematic |
+| Reflection of a +3 dBm sample in the off state | -0.93 dB (ss_hot) | at least -1 dB | extracted |
+| Trim shift from a +3 dBm sample in the off state | 0.0001 mV | within +/-0.19 mV | extracted |
+| BIAS_OK rises other than once, or early, at enable | 0 | 0 | schematic |
+| BIAS_OK supply threshold, 1 V/ms ramp | 1.003 to 1.006 V | 0.95 to 1.06 V | schematic |
+| DONE, ALARM or a code other than 64 before BIAS_OK, ramp with EN high | 0 at tt, ss_hot and ff_cold | 0 | logic on transistors; ngspice stops ss_cold (listed in `signoff/pending`) |
+| Mean trim residual from the measured step and search unit | 0.000 mV | within +/-0.19 mV | model |
+| Trim error from a +3 dBm sample leaking through the off state | 0.09 uV (ss_cold) | at most 190 uV | model |
+| Worst trip error over the 16 states, 24 GHz | 0.31 dB at tt, 1.24 dB (ss_hot) | within +/-0.5 dB (stretch, missed) | model |
 
 The monitoring power is put together from two runs at tt. The `calibration` run, with every
 analog block on transistors and the logic co-simulated behind kit inverter pairs, gives 25.70 uW
 from the channel's supply over four cycles of monitoring. The logic alone on transistors, clocked
-into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 0.87 uW.
+into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 0.87 uW. OpenSTA's estimate
+for the routed logic, with its clock tree and port buffers, is about 2.0 uW at typical (from the
+`logic_flow` bench while it was written, not part of the CI run), which would bring the total to
+about 27.7 uW.
 
-The trip moves with the detector's responsivity over the corners. In the CI run of commit
-5a634d4, on the schematic before the core was drawn, the trip-level responsivity ran from
-309 mV/mW at ss_hot to 1,074 mV/mW at ff_cold (599 mV/mW at tt), which moves the trip about
-+2.9 dB at ss_hot and -2.5 dB at ff_cold from the tt trip. The model is to report this drift on
-the drawn core. The residual offset after trim is to come from the model. Its noise part,
-counting the trim step and the noise at the comparator input once in the last search decision and
-once in use, was estimated at 1.01 to 1.08 mV at 3 sigma over the corners on the schematic
-(`doc/design_notes.md`).
+## Model
+
+The model (`model/diecal_model.py`, run by the `model` bench) takes its parameters from block
+simulations at the corner that it runs at: the attenuator's S-parameters in all 17 states near
+24 GHz, reduced with scikit-rf and terminated in the on-chip termination's own impedance, the
+share of the termination voltage that reaches the detector gate, the detector's output against
+its gate voltage from a DC sweep, the trim levels and threshold, and the comparator and detector
+noise from `.noise`. The detector is taken as quasi-static, so its output drop for a gate
+amplitude A is the average of the DC curve over a sine of amplitude A. The trip is the source
+power whose drop equals the threshold.
+
+| Corner, temperature | Trip, reference state | Responsivity at the trip | Drift against 27 C |
+|---|---|---|---|
+| tt, -40 C | -16.32 dBm | 860 mV/mW | -2.52 dB |
+| tt, 27 C | -13.80 dBm | 484 mV/mW | 0 |
+| tt, 85 C | -11.59 dBm | 292 mV/mW | +2.22 dB |
+| ss_cold | -15.59 dBm | 721 mV/mW | |
+| ss_hot | -10.79 dBm | 241 mV/mW | |
+| ff_cold | -16.44 dBm | 889 mV/mW | |
+
+The pair runs near weak inversion, so its responsivity falls with temperature, and the trip rises
+by about 4.7 dB from -40 to 85 C at a fixed LVL. The nominal trip of -15 dBm is held at typical
+only, as the specification sets it. A system that needs a fixed trip over temperature can step
+LVL with the die temperature, 1 dB for about 27 C.
+
+The residual offset after trim comes from the model fed by each of the 30 transistor samples of
+the `offset` bench at each end of the temperature and supply ranges. For each sample the model
+takes the sample's offset before trim and its trim step, runs the rounded search with a noise
+draw in every decision (sized from the sample's own `.noise` runs, one seed a sample), and adds
+the noise of one decision in use. The noise of a decision is 0.18 to 0.20 mV rms (comparator
+92 to 141 uV, detector 148 uV).
+
+| Condition | Residual mean | Residual sigma | Mean +/- 3 sigma |
+|---|---|---|---|
+| -40 C, 1.08 V | -0.02 mV | 0.33 mV | -1.01 to 0.97 mV |
+| -40 C, 1.32 V | -0.07 mV | 0.33 mV | -1.07 to 0.93 mV |
+| 85 C, 1.08 V | 0.01 mV | 0.42 mV | -1.25 to 1.27 mV |
+| 85 C, 1.32 V | 0.02 mV | 0.41 mV | -1.21 to 1.25 mV |
+
+The trip of each state moves with the attenuator's step errors at 24 GHz, terminated in the
+real termination. The worst state is within 0.31 dB of its nominal place at tt, and 0.57, 0.74
+and 1.24 dB at ff_cold, ss_cold and ss_hot, always in the 3 dB state or in a neighbour of it.
+At ss_hot the 3 dB and 4 dB states then trip within 0.5 dB of each other.
+
+A +3 dBm sample leaking through the off attenuator during the search moves the settled detector
+output by at most 0.09 uV in the model (ss_cold), far below the 0.19 mV allowed, so the search
+needs no gap in the transmission at or below that power.
+
+## Logic
+
+`rtl/diecal_ctrl.sv` is synthesised onto sg13g2_stdcell. The self-checking `logic_sim` bench runs
+it in Icarus through cocotb, as RTL and as its gate-level netlist, against a model of the search
+built on the same code as the residual model. It checks 200 random offsets of both signs and
+offsets at half-step boundaries and beyond the trim range (final code and cycle count), the
+control words for LVL 0 to 15 against `circuits/atten_states.csv`, LVL words that change 5 ns
+around the capturing edge and one-sample glitches, EN and BIAS_OK dropped in every state, the
+unused state deposited into the state register (RTL only), ALARM over 60 cycles, and every output
+known after reset. It found no failure and no unknown output in the CI run.
+
+The `logic_flow` bench takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`)
+and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, one at
+a time, with a 5 % derate on cells and nets. The core holds 3,377 um2 of cells at 40 % utilisation.
+
+| Figure | Result |
+|---|---|
+| Worst setup slack | 18.1 ns (slow corner, outputs due 20 ns after the falling edge) |
+| Worst hold slack | 0.119 ns (fast corner, the synchroniser) |
+| Routing and antenna violations | 0 |
 
 ## Layout
 
@@ -132,7 +232,7 @@ The pictures are drawn by `make layout-plots`.
 | Sample at RFIN during the search (EN rising to DONE), available power | +3 dBm | Above it the off attenuator absorbs more than 1 dB of the sample and its input switches see more than their rated voltages |
 
 At +3 dBm the off attenuator reflects -0.43 to -0.93 dB of the available power (`offstate`, CI
-run of commit 8dd8687, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
+run of commit ea1d804, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
 85 C and 1.08 V, which no locked corner covers, it reflects only -1.27 dB (`signoff sim` on commit
 45fcbcd, extracted), a case still open in `signoff/pending`. At +3 dBm the largest voltages on
 any switch in that CI run are 1.00 V from drain to source, 1.40 V from gate to drain or source
@@ -148,9 +248,10 @@ schematic, outside CI).
 
 The attenuator's off state stands in for a silent transmitter while the comparator is trimmed.
 Up to +3 dBm at RFIN, the `offstate` bench moves the settled detector output by at most
-0.0001 mV (CI run of commit 8dd8687, every corner), so the search needs no gap in the transmission as long as the
-coupled sample stays at or below +3 dBm. Above that, the input switches' drain junctions conduct
-on the negative half cycles.
+0.0001 mV on transistors (CI run of commit ea1d804, every corner), and the model puts the part
+that leaks through the off state at 0.09 uV or less. The search therefore needs no gap in the
+transmission as long as the coupled sample stays at or below +3 dBm. Above that, the input
+switches' drain junctions conduct on the negative half cycles.
 
 ### Temperature after calibration
 
@@ -165,19 +266,25 @@ sample's draw while temperature and supply move from one end of their ranges to 
 | -40 C, 1.08 V | 85 C, 1.32 V | -0.42 mV | 1.79 mV | 30 |
 | 85 C, 1.08 V | -40 C, 1.32 V | +0.44 mV | 1.83 mV | 30 |
 
-The residual's noise part takes 1.09 mV of the 1.5 mV allowed after trim at 3 sigma (0.36 mV
-sigma, at ss_hot). Taking the drift as linear in temperature and adding it to that residual, the
-mean plus 3 sigma of the sum reaches 1.5 mV after a change of about 21 C. EN must therefore be
-cycled (low for at least one clock cycle, then high) whenever the die temperature has moved by
-more than 15 C since the last enable. A calibration takes 17 to 20 cycles from EN, during which
+The residual after trim is widest at 85 C and 1.08 V in the model fed by the transistor samples
+(0.01 mV mean, 0.42 mV sigma, CI run of commit ea1d804). Taking the drift as linear in
+temperature, 1.83 mV sigma and 0.44 mV mean over 125 C, and adding it to that residual, the mean
+plus 3 sigma of the sum reaches 1.5 mV after a change of 16 C, and after 21 C from the -40 C
+residual. EN must therefore be cycled (low for at least one clock cycle, then high) whenever the
+die temperature has moved by more than 15 C since the last enable. A calibration takes 17 to 20 cycles from EN, during which
 ALARM is held low.
 
 ## Curves
 
-The plots are drawn by `doc/plots.py` from the CI run named in the README.
+The plots are drawn by `doc/plots.py` from the run folder of the CI run of commit ea1d804
+(`python3 doc/plots.py build/signoff/diecal`).
 
 ![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
 
+![Trip power in the reference state against temperature, from the model at each corner, with the transistor trip at tt](plots/trip_temperature.png)
+
 ![Offset before trim over 30 mismatch samples at each end of the temperature and supply ranges](plots/offset_pretrim.png)
+
+![Residual after trim with decision noise, from the model fed by the same samples, against the +/-1.5 mV limit](plots/residual_trimmed.png)
 
 ![Calibration at tt: enable, bias ready, search and DONE, with the detector outputs and the trim code](plots/calibration_tt.png)
