@@ -179,8 +179,10 @@ the noise of one decision in use. The noise of a decision is 0.18 to 0.20 mV rms
 
 The trip of each state moves with the attenuator's step errors at 24 GHz, terminated in the
 real termination. The worst state is within 0.31 dB of its nominal place at tt, and 0.57, 0.74
-and 1.24 dB at ff_cold, ss_cold and ss_hot, always in the 3 dB state or in a neighbour of it.
-At ss_hot the 3 dB and 4 dB states then trip within 0.5 dB of each other.
+and 1.24 dB at ff_cold, ss_cold and ss_hot, in the 3 dB state at the slow corners and the
+12 dB state at ff_cold. At ss_hot the two T sections attenuate 0.5 and 0.7 dB too much, so
+LVL = 3 trips 0.5 dB above LVL = 4 and the levels are not monotonic there (the stretch row
+`state_trip_error`).
 
 A +3 dBm sample leaking through the off attenuator during the search moves the settled detector
 output by at most 0.09 uV in the model (ss_cold), far below the 0.19 mV allowed, so the search

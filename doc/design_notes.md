@@ -327,3 +327,27 @@ noise runs save everything.
 curve of OUTP against its gate, and ignores the comparator's residual turnover after trim (about
 0.2 mV, 0.04 dB). What is left is within the 0.5 dB of the specification, so the model was not
 tuned.
+
+**The noise bias point was lost at -40 C.** The first clean-clone run with the model (commit
+b851066) lost 21 of the 30 offset samples at -40 C and 1.08 V, and ended SIGNOFF FAIL. The
+comparator's drains fall so steeply with the clock level when cold that a 5 mV DC sweep of the
+clock, read by linear interpolation, missed the 150 mV drain target by over 10 mV, and the bench
+stopped as it must. A second sweep of 0.1 mV steps over the 10 mV around the first reading finds
+it at every condition (commit ea1d804).
+
+**LVL = 3 trips above LVL = 4 at ss_hot.** The model's trip of each state, from the attenuator's
+step errors, has the 3 dB state 1.24 dB high at ss_hot, because the 1 dB and 2 dB T sections
+attenuate 0.50 and 0.69 dB too much there (`atten_sp` at ss_hot, CI run of commit ea1d804). The
+RMS error over the states stays at 0.50 dB, inside its 0.6 dB row, but the levels are not
+monotonic at that corner. The stretch row `state_trip_error` (0.5 dB) shows it, and no fix was
+tried.
+
+**The routed logic clocks each register from its own inverter.** `rtl/diecal_ctrl.sv` clocks every
+register from one sg13g2_inv_4 behind the clock gate, and the netlist of `make rtl` keeps it. The
+stock OpenROAD flow rebuilds the clock tree with one inverter a register (28 copies), and
+keeping the shared one with `set_dont_touch` stopped clock tree synthesis with ODB-0370. The
+routed logic still meets setup and hold at both corners. OpenSTA puts its power near 2.0 uW at
+typical, against 0.87 uW simulated on the `make rtl` netlist, which has neither a clock tree nor
+port buffers, so the monitoring power would be about 27.7 uW rather than 26.6 uW if the routed
+logic were used.
+
