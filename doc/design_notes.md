@@ -294,7 +294,13 @@ RFIN, XMT2R and XMT2A, conduct on the negative peaks: A_IN swings from -0.81 to 
 gates follow about half of it, and the fast process at 85 C has the lowest threshold. They
 dissipate 165 and 129 uW of the 526 uW delivered. The reflection is -0.96 dB at +2 dBm and
 -1.33 dB at +3 dBm, while the trim shift stays at 0.0001 mV. Turning the shunt arms off in the
-off state made it worse (-1.83 dB). No fix is in yet, so the case is listed in `signoff/pending`.
+off state made it worse (-1.83 dB). The smaller input coil of the drawn core gives -1.27 dB
+(section Drawn core). A 40 fF capacitor from each of the two gates to RFIN, so that the gates
+follow RFIN and the channels stay off on the negative peaks, left it at -1.34 dB (`offstate` at
+that corner with `--schematic`, on commit 7f1b0f6 with the two capacitors added, not committed),
+so the loss is in the drain junctions to the substrate rather than in the channels. After these
+three attempts the case stays listed in `signoff/pending` with its best figure. A cure needs
+another input stage, such as a series capacitor and a DC bias on RFIN, which is not made.
 
 **The enable bench's count of BIAS_OK rises left a residue.** At ss_passive_bcs it read
 1.1e-16 faults, which the sign-off reports as a miss, because the count was a mean times a
