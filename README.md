@@ -87,8 +87,9 @@ above its 27 C trip, as the weak-inversion pair's responsivity falls with temper
 datasheet gives the model's figures at every corner.
 
 Outside CI, `signoff/pending` also keeps the crossed corner of fast process, 85 C and 1.08 V,
-where the off attenuator reflects -1.27 dB of a +3 dBm sample on the drawn core, with the two
-attempts made so far.
+where the off attenuator reflects -1.27 dB of a +3 dBm sample on the drawn core against the
+-1 dB of its row, with the three attempts that did not reach it (`doc/design_notes.md`, section
+Crossed corners).
 
 ## Bench run times
 
