@@ -1,7 +1,5 @@
 """Channel model at the run's corner, fed by block runs: trip power, responsivity and trim figures."""
 
-import os
-import re
 from pathlib import Path
 
 from benches import atten_sp
@@ -17,6 +15,7 @@ RF_SWEEP = (3, 23.5e9, 24.5e9)
 # over half again the gate amplitude at the trip, and leaves the shared bias node still.
 SWEEP_POINTS = 41
 INJECTION_A = 20e-6
+
 
 def comparator_bench(clock="pulse(0 {vdd} 20n 1n 1n 499n 1u)"):
     """A comparator fed from plain sources at the detector output level, so that the detector's own
@@ -90,14 +89,8 @@ def levels_control(vdd, temperature):
              % {"low": -INJECTION_A, "high": INJECTION_A, "step": 2 * INJECTION_A / (SWEEP_POINTS - 1),
                 "points": SWEEP_POINTS})
 
-    # differential output noise, with the comparator's loading; devices are silent in transient
-    text += ("save all\n"
-             "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
-             "setplot noise2\n"
-             "let detector_noise = onoise_total*1e6\n"
-             'echo "detector_noise_uv = $&detector_noise"\n'
-             "destroy all\n")
-    return text
+    # devices are silent in transient, so the detector's noise comes from .noise
+    return text + noise.detector_output_noise()
 
 
 INJECTION = """
@@ -177,9 +170,10 @@ class Blocks:
         self.detector_noise_uv = found["detector_noise_uv"]
         self.trip_dbm = model.trip_power_dbm(self.detector, self.gains["0"], self.threshold_v)
 
-    def comparator_noise_uv(self, settings, temperature, tag):
-        output = ngspice.run(comparator_deck(settings, temperature), Path(settings["dir"]), "model_comparator_%s" % tag)
-        return ngspice.require(ngspice.figures(output), ["comparator_noise_uv"])["comparator_noise_uv"]
+
+def comparator_noise_uv(settings, temperature):
+    output = ngspice.run(comparator_deck(settings, temperature), Path(settings["dir"]), "model_comparator")
+    return ngspice.require(ngspice.figures(output), ["comparator_noise_uv"])["comparator_noise_uv"]
 
 
 def model_trip_dbm(settings):
@@ -191,10 +185,7 @@ def main():
     settings = ngspice.signoff_environment()
     temperature = settings["temp"]
     blocks = Blocks(settings, temperature, "run")
-    # the drift is printed against 27 C at typical, where the responsivity row sweeps temperature
-    drift = settings["corner"] == "tt"
-    nominal = blocks if temperature == NOMINAL_TEMP or not drift else Blocks(settings, NOMINAL_TEMP, "nominal")
-    comparator_uv = blocks.comparator_noise_uv(settings, temperature, "run")
+    comparator_uv = comparator_noise_uv(settings, temperature)
 
     step_mv = 1e3 * blocks.step_v
     search_unit_mv = 1e3 * blocks.search_unit_v
@@ -207,7 +198,9 @@ def main():
           % (blocks.z_termination.real, blocks.z_termination.imag, blocks.detector.gate_transfer, blocks.gains["0"]))
     print("state trip errors (dB): " + " ".join("%.3f" % error for error in errors))
     print("trip_dbm = %.3f" % blocks.trip_dbm)
-    if drift:
+    # the drift against 27 C at typical, where the responsivity row sweeps temperature
+    if settings["corner"] == "tt":
+        nominal = blocks if temperature == NOMINAL_TEMP else Blocks(settings, NOMINAL_TEMP, "nominal")
         print("trip_nominal_dbm = %.3f" % nominal.trip_dbm)
         print("trip_drift_db = %.3f" % model.drift_db(blocks.trip_dbm, nominal.trip_dbm))
     print("responsivity_mv_per_mw = %.3f" % model.responsivity_mv_per_mw(blocks.threshold_v, blocks.trip_dbm))

@@ -129,17 +129,6 @@ def bisection(vdd, prefix):
                                       noise.integration_time("xprobe", "probe_clk", vdd, "tint").splitlines())})
 
 
-def detector_noise():
-    """The detector's differential output noise at the last trial code, an estimate from .noise."""
-    return ("save all\n"
-            "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
-            "setplot noise2\n"
-            "let detector_noise = onoise_total*1e6\n"
-            'echo "detector_noise_uv = $&detector_noise"\n'
-            "destroy all\n"
-            "save xafe.outp xafe.outn\n")
-
-
 def control(vdd, temperature, drift):
     runs = conditions(vdd, temperature, drift)
     names = ["trial", "rest", "k", "level", "volts", "vdiff_at", "low", "high", "common", "middle",
@@ -151,7 +140,7 @@ def control(vdd, temperature, drift):
         text += "option temp=%g\nalter vsupply dc = %g\n" % (run_temperature, supply)
         text += front_end_levels(supply, prefix)
         if not prefix:
-            text += detector_noise()
+            text += noise.detector_output_noise() + "save xafe.outp xafe.outn\n"
 
     # the comparator alone, at the levels that the front end gave
     text += "alterparam phase = 2\nreset\nsave probe_q probe_clk xprobe.xa xprobe.xb xprobe.dp\n"

@@ -57,3 +57,16 @@ def input_noise(dut, source, clock_source, vdd, tint, result):
             'echo "%(result)s = $&%(result)s"\n'
             "destroy all\n"
             % {"vdd": vdd, "clock": clock_source, "dut": dut, "source": source, "tint": tint, "result": result})
+
+
+def detector_output_noise():
+    """The front end's differential output noise in uV rms, printed as detector_noise_uv.
+
+    The runs save every vector for it, because a save list empties the noise plots.
+    """
+    return ("save all\n"
+            "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
+            "setplot noise2\n"
+            "let detector_noise = onoise_total*1e6\n"
+            'echo "detector_noise_uv = $&detector_noise"\n'
+            "destroy all\n")
