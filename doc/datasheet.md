@@ -46,7 +46,7 @@ ALARM once a cycle.
 | Monitor | every cycle | LVL state | on |
 
 The time from EN to DONE depends on the bias start-up. The `calibration` bench of the CI run of
-commit ea1d804 (extracted core, logic co-simulated) gives:
+commit fe7db55 (extracted core, logic co-simulated) gives:
 
 | Corner | EN to BIAS_OK | Outputs settled (after EN) | EN to DONE |
 |---|---|---|---|
@@ -80,7 +80,7 @@ and the 2 dB and 8 dB sections take their reference paths.
 ## Characteristics
 
 Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
-on a clean clone of commit ea1d804, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+on a clean clone of commit fe7db55, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer. The source column
 says what was simulated: the extracted attenuator and detector pair with every other block from
 its schematic ("extracted"), blocks on their schematics alone ("schematic"), the model fed by
@@ -234,7 +234,7 @@ The pictures are drawn by `make layout-plots`.
 | Sample at RFIN during the search (EN rising to DONE), available power | +3 dBm | Above it the off attenuator absorbs more than 1 dB of the sample and its input switches see more than their rated voltages |
 
 At +3 dBm the off attenuator reflects -0.43 to -0.93 dB of the available power (`offstate`, CI
-run of commit ea1d804, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
+run of commit fe7db55, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
 85 C and 1.08 V, which no locked corner covers, it reflects only -1.27 dB (`signoff sim` on commit
 45fcbcd, extracted), a case still open in `signoff/pending`. At +3 dBm the largest voltages on
 any switch in that CI run are 1.00 V from drain to source, 1.40 V from gate to drain or source
@@ -250,7 +250,7 @@ schematic, outside CI).
 
 The attenuator's off state stands in for a silent transmitter while the comparator is trimmed.
 Up to +3 dBm at RFIN, the `offstate` bench moves the settled detector output by at most
-0.0001 mV on transistors (CI run of commit ea1d804, every corner), and the model puts the part
+0.0001 mV on transistors (CI run of commit fe7db55, every corner), and the model puts the part
 that leaks through the off state at 0.09 uV or less. The search therefore needs no gap in the
 transmission as long as the coupled sample stays at or below +3 dBm. Above that, the input
 switches' drain junctions conduct on the negative half cycles.
@@ -269,7 +269,7 @@ sample's draw while temperature and supply move from one end of their ranges to 
 | 85 C, 1.08 V | -40 C, 1.32 V | +0.44 mV | 1.83 mV | 30 |
 
 The residual after trim is widest at 85 C and 1.08 V in the model fed by the transistor samples
-(0.01 mV mean, 0.42 mV sigma, CI run of commit ea1d804). Taking the drift as linear in
+(0.01 mV mean, 0.42 mV sigma, CI run of commit fe7db55). Taking the drift as linear in
 temperature, 1.83 mV sigma and 0.44 mV mean over 125 C, and adding it to that residual, the mean
 plus 3 sigma of the sum reaches 1.5 mV after a change of 16 C, and after 21 C from the -40 C
 residual. EN must therefore be cycled (low for at least one clock cycle, then high) whenever the
@@ -278,7 +278,7 @@ ALARM is held low.
 
 ## Curves
 
-The plots are drawn by `doc/plots.py` from the run folder of the CI run of commit ea1d804
+The plots are drawn by `doc/plots.py` from the run folder of the CI run of commit fe7db55
 (`python3 doc/plots.py build/signoff/diecal`).
 
 ![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
