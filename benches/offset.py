@@ -17,7 +17,8 @@ SUPPLIES = (1.08, 1.32)
 # Eight decisions resolve the turnover to 0.06 mV, under half the comparator's own noise.
 PROBES = 8
 SPAN_V = 16e-3
-EDGE_NS = 20.0
+# The probe is static until its clock edge, so the edge comes early.
+EDGE_NS = 5.0
 READ_NS = 40.0
 CODES = (64, 63, 65)
 
@@ -94,9 +95,9 @@ def bisection(vdd, prefix):
     """OUTP - OUTN at which the comparator turns over, from PROBES decisions.
 
     The probe's INP is the OUTN side. CMP high means OUTN is above OUTP by more than the
-    comparator's own offset, so a decision high moves the turnover above the trial. Eight
-    decisions with steps of up to 1 ns found the offset within 0.07 mV of ten decisions with
-    100 ps steps, in eight samples at 85 C and 1.08 V, at two thirds of the CPU time.
+    comparator's own offset, so a decision high moves the turnover above the trial. The steps
+    stay at 100 ps, because with steps of up to 1 ns the latch stayed balanced on its unstable
+    point after a 1.6 mV decision in three samples of 120.
     """
     return ("let low = -%(span)g\n"
             "let high = %(span)g\n"
@@ -109,7 +110,7 @@ def bisection(vdd, prefix):
             "  let volts = common - middle/2\n"
             "  alter vprobe_n dc = $&volts\n"
             "  alter @vprobe_clk[pwl] = [ 0 %(vdd).4f %(edge)gn %(vdd).4f %(edge_top)gn 0 ]\n"
-            "  tran 100p %(stop)gn 0 1n\n"
+            "  tran 100p %(stop)gn 0 100p\n"
             "  let last = length(v(probe_q)) - 1\n"
             "  let q = v(probe_q)[last]\n"
             "  let xa = v(xprobe.xa)[last]\n"
