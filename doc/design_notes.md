@@ -357,3 +357,12 @@ typical, against 0.87 uW simulated on the `make rtl` netlist, which has neither 
 port buffers, so the monitoring power would be about 27.7 uW rather than 26.6 uW if the routed
 logic were used.
 
+**A coarser step left the probe's latch balanced.** To save CPU time, the offset bisection's
+transients were allowed steps of up to 1 ns instead of 100 ps. In the clean-clone run of commit
+35bcf6f three samples of 120 stopped because the latch's two nodes sat at 0.667 V each 40 ns after
+a 1.6 mV decision: with large steps the solver stayed on the latch's unstable balance point, which
+no physical latch holds. The steps are back at 100 ps. The saving comes instead from the clock edge
+at 5 ns rather than 20 ns, since the probe is static until then, and from eight decisions rather
+than ten (0.06 mV of resolution, under half the comparator's noise). Over 20 samples at 85 C and
+1.32 V the offsets moved by 0.03 mV at most.
+
