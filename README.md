@@ -26,7 +26,7 @@ CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) �
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit ea1d804
+Every figure below is from the run of `.ci/run` on a clean clone of commit d917658
 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and ff_cold unless a
 row names fewer). The attenuator and the detector pair are simulated from their extracted layout
 (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per device);
@@ -49,7 +49,7 @@ drawn blocks) ended SIGNOFF PASS. All four planted faults were caught.
 | Detector output, 0 dBm, reference state | at least 20 mV | 38.2 mV | ss_hot |
 | Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
 | Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -23.2 to 21.9 mV | tt, -40 C, 1.32 V |
-| Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples) | within +/-1.5 mV | -1.25 to 1.27 mV | tt, 85 C, 1.08 V |
+| Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples) | within +/-1.5 mV | -1.20 to 1.22 mV | tt, 85 C |
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
 | Trip power, reference state | -17 to -13 dBm | -14.10 dBm | tt |
@@ -93,42 +93,49 @@ Crossed corners).
 
 ## Bench run times
 
-The whole `.ci/run` of commit ea1d804 on a clean clone took 172 CPU-minutes (user plus system)
-and 25 minutes 24 seconds of wall time on this eight-core machine (`/usr/bin/time`), 218 tests
-passed, and the two sign-off runs ended SIGNOFF PASS (core) and SIGNOFF OPEN (diecal). The table
-gives each bench's minutes in that run, per corner, taken from the file times of its run folders.
-signoff runs one ngspice thread a run and up to eight runs at once, so these are wall minutes of
-each run, within a few percent of its CPU time except for `trip`, whose two search windows and
-two confirmation windows run as two parallel processes each, and `logic_flow`, which gives the
-OpenROAD flow two threads. This is a benchmark, not a timed test. The figures set each bench's
-`minutes` in `signoff/diecal.toml` with margin. The clean-clone run before the fixes of commit
-ea1d804 (commit b851066) took 193 CPU-minutes and 28 minutes 26 seconds and ended SIGNOFF FAIL,
-because 21 offset samples at -40 C lost their noise bias point, which the fix now finds with a
-finer sweep; run time varies by about 10 % between runs here.
+The whole `.ci/run` of commit d917658 on a clean clone took 184 CPU-minutes (user plus system)
+and 26 minutes 22 seconds of wall time on this eight-core machine (`/usr/bin/time`), 218 tests
+passed, and the two sign-off runs, which `.ci/run` starts side by side, ended SIGNOFF PASS (core)
+and SIGNOFF OPEN (diecal). The table gives each bench's minutes in that run, per corner, taken
+from the file times of its run folders. signoff runs one ngspice thread a run and up to eight
+runs at once, so these are wall minutes of each run, within a few percent of its CPU time except
+for `trip`, whose two search windows and two confirmation windows run as two parallel processes
+each, and `logic_flow`, which gives the OpenROAD flow two threads. This is a benchmark, not a
+timed test. The figures set each bench's `minutes` in `signoff/diecal.toml` with margin.
+
+The same machine runs the same code at different speeds. Commit ea1d804 took 172 CPU-minutes and
+25 minutes 24 seconds, and two runs of commit fe7db55, with the same benches and figures, took
+198 and 201 CPU-minutes and 29 minutes 29 seconds and 29 minutes 51 seconds, every bench about
+15 % slower. The offset bisection was then cut to eight decisions with an earlier clock edge and
+the two sign-off runs were put side by side, which gives the figures above with the host still
+at its slower speed (the channel bench took 62 minutes here against 54 in the run of ea1d804). A
+run of commit 35bcf6f in between, with coarser steps in the bisection, lost three offset samples
+and ended SIGNOFF FAIL (`doc/design_notes.md`, section Model).
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
-| channel | 12.8 | 14.2 | 13.2 | 13.3 | 53.6 |
-| offset (30 samples at each of 4 conditions, tt) | 33.5 in 120 runs | | | | 33.5 |
-| calibration (tt with the logic's power run) | 8.9 | 2.9 | 2.7 | 2.9 | 17.3 |
-| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 3.6 | 2.9 | 3.1 | 3.9 | 13.5 |
-| trip (with the model's block runs) | 11.7 | | | | 11.7 |
-| calibration_mismatch (2 samples, tt) | 5.9 | | | | 5.9 |
-| powerdown (85 C, logic on transistors) | 1.3 | 1.2 | 1.1 | 1.3 | 4.9 |
-| detector | 1.1 | 1.3 | 1.0 | 1.2 | 4.6 |
-| offstate | 0.9 | 1.0 | 0.9 | 0.9 | 3.7 |
-| trim_settle | 0.7 | 0.9 | 0.8 | 1.1 | 3.6 |
-| model (tt at -40, 27 and 85 C as well) | 2.0 | 0.4 | 0.3 | 0.5 | 3.1 |
-| logic_flow (no corner, two threads) | 2.8 | | | | 2.8 |
-| bias_start | 0.6 | 0.5 | 0.6 | 0.5 | 2.2 |
-| comparator_tran, trim_levels, comp_noise, bias_enable, bias_loop, detector_noise, atten_sp, logic_sim | 1.0 | 0.9 | 0.6 | 0.8 | 3.3 |
+| channel | 14.6 | 16.3 | 15.3 | 15.4 | 61.7 |
+| offset (30 samples at each of 4 conditions, tt) | 30.7 in 120 runs | | | | 30.7 |
+| calibration (tt with the logic's power run) | 9.8 | 3.2 | 2.9 | 3.4 | 19.3 |
+| ramp_enable (logic on transistors; ss_cold stops at 9.56 us) | 3.8 | 3.0 | 3.5 | 4.2 | 14.6 |
+| trip (with the model's block runs) | 13.5 | | | | 13.5 |
+| detector | 1.5 | 1.9 | 1.6 | 1.9 | 6.9 |
+| calibration_mismatch (2 samples, tt) | 6.7 | | | | 6.7 |
+| powerdown (85 C, logic on transistors) | 1.2 | 1.1 | 1.1 | 1.3 | 4.7 |
+| trim_settle | 1.0 | 1.2 | 0.9 | 1.4 | 4.5 |
+| offstate | 1.0 | 1.1 | 1.0 | 1.0 | 4.2 |
+| logic_flow (no corner, two threads) | 3.8 | | | | 3.8 |
+| model (tt at -40, 27 and 85 C as well) | 2.3 | 0.4 | 0.3 | 0.3 | 3.3 |
+| bias_start | 0.7 | 0.8 | 0.7 | 0.6 | 2.8 |
+| trim_levels, comparator_tran, comp_noise, bias_enable, atten_sp, detector_noise, bias_loop, logic_sim | 1.2 | 1.1 | 1.0 | 1.0 | 4.3 |
 
-`signoff run signoff/core.toml` took about 2 minutes of wall time (DRC 19 s, the `atten_sp` and
-`detector` rows 81 s, the planted layout fault 8 s), and the three planted faults of
-`signoff/diecal.toml` 40 s. The carrier windows of `channel`, `trip` and `detector` set most of
-the time: a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about 3 CPU-seconds, and the
-detector's 64 ns output time constant sets how long each window must be. On two cores the same
-CPU time comes to about 90 minutes of wall time, an estimate that was not run.
+`signoff run signoff/core.toml` took about 3 minutes of wall time beside the channel's run (DRC
+33 s, the `atten_sp` and `detector` rows 116 s, the planted layout fault 10 s), and the three
+planted faults of `signoff/diecal.toml` 57 s. The carrier windows of `channel`, `trip` and
+`detector` set most of the time: a nanosecond of 24 GHz carrier at a fixed 3 ps step costs about
+3 CPU-seconds, and the detector's 64 ns output time constant sets how long each window must be.
+On two cores the same CPU time comes to about 95 minutes of wall time, an estimate that was not
+run.
 
 ## Using it
 

@@ -46,7 +46,7 @@ ALARM once a cycle.
 | Monitor | every cycle | LVL state | on |
 
 The time from EN to DONE depends on the bias start-up. The `calibration` bench of the CI run of
-commit fe7db55 (extracted core, logic co-simulated) gives:
+commit d917658 (extracted core, logic co-simulated) gives:
 
 | Corner | EN to BIAS_OK | Outputs settled (after EN) | EN to DONE |
 |---|---|---|---|
@@ -80,7 +80,7 @@ and the 2 dB and 8 dB sections take their reference paths.
 ## Characteristics
 
 Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
-on a clean clone of commit fe7db55, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+on a clean clone of commit d917658, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer. The source column
 says what was simulated: the extracted attenuator and detector pair with every other block from
 its schematic ("extracted"), blocks on their schematics alone ("schematic"), the model fed by
@@ -97,7 +97,7 @@ estimates from `.noise`.
 | Isolation, off state, 24 GHz | 81.0 dB | 79.7 dB (ss_hot) | at least 30 dB | extracted |
 | Comparator noise, input-referred | 120 uV | 143 uV (ss_hot) | at most 300 uV | schematic |
 | Offset before trim, mean +/- 3 sigma, 30 samples | | -23.2 to 21.9 mV (-40 C, 1.32 V) | within +/-35.4 mV | extracted, mismatch |
-| Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.25 to 1.27 mV (85 C, 1.08 V) | within +/-1.5 mV | model fed by the transistor samples |
+| Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.20 to 1.22 mV (85 C) | within +/-1.5 mV | model fed by the transistor samples |
 | Calibration time from EN | 18 cycles | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
 | Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted |
 | Supply power while monitoring | 26.6 uW | tt only | at most 30 uW | extracted, logic co-simulated |
@@ -172,10 +172,10 @@ the noise of one decision in use. The noise of a decision is 0.18 to 0.20 mV rms
 
 | Condition | Residual mean | Residual sigma | Mean +/- 3 sigma |
 |---|---|---|---|
-| -40 C, 1.08 V | -0.02 mV | 0.33 mV | -1.01 to 0.97 mV |
-| -40 C, 1.32 V | -0.07 mV | 0.33 mV | -1.07 to 0.93 mV |
-| 85 C, 1.08 V | 0.01 mV | 0.42 mV | -1.25 to 1.27 mV |
-| 85 C, 1.32 V | 0.02 mV | 0.41 mV | -1.21 to 1.25 mV |
+| -40 C, 1.08 V | -0.02 mV | 0.34 mV | -1.03 to 0.99 mV |
+| -40 C, 1.32 V | -0.07 mV | 0.34 mV | -1.10 to 0.95 mV |
+| 85 C, 1.08 V | 0.04 mV | 0.40 mV | -1.14 to 1.22 mV |
+| 85 C, 1.32 V | 0.00 mV | 0.40 mV | -1.20 to 1.20 mV |
 
 The trip of each state moves with the attenuator's step errors at 24 GHz, terminated in the
 real termination. The worst state is within 0.31 dB of its nominal place at tt, and 0.57, 0.74
@@ -234,7 +234,7 @@ The pictures are drawn by `make layout-plots`.
 | Sample at RFIN during the search (EN rising to DONE), available power | +3 dBm | Above it the off attenuator absorbs more than 1 dB of the sample and its input switches see more than their rated voltages |
 
 At +3 dBm the off attenuator reflects -0.43 to -0.93 dB of the available power (`offstate`, CI
-run of commit fe7db55, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
+run of commit d917658, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
 85 C and 1.08 V, which no locked corner covers, it reflects only -1.27 dB (`signoff sim` on commit
 45fcbcd, extracted), a case still open in `signoff/pending`. At +3 dBm the largest voltages on
 any switch in that CI run are 1.00 V from drain to source, 1.40 V from gate to drain or source
@@ -250,7 +250,7 @@ schematic, outside CI).
 
 The attenuator's off state stands in for a silent transmitter while the comparator is trimmed.
 Up to +3 dBm at RFIN, the `offstate` bench moves the settled detector output by at most
-0.0001 mV on transistors (CI run of commit fe7db55, every corner), and the model puts the part
+0.0001 mV on transistors (CI run of commit d917658, every corner), and the model puts the part
 that leaks through the off state at 0.09 uV or less. The search therefore needs no gap in the
 transmission as long as the coupled sample stays at or below +3 dBm. Above that, the input
 switches' drain junctions conduct on the negative half cycles.
@@ -269,16 +269,16 @@ sample's draw while temperature and supply move from one end of their ranges to 
 | 85 C, 1.08 V | -40 C, 1.32 V | +0.44 mV | 1.83 mV | 30 |
 
 The residual after trim is widest at 85 C and 1.08 V in the model fed by the transistor samples
-(0.01 mV mean, 0.42 mV sigma, CI run of commit fe7db55). Taking the drift as linear in
+(0.04 mV mean, 0.40 mV sigma, CI run of commit d917658). Taking the drift as linear in
 temperature, 1.83 mV sigma and 0.44 mV mean over 125 C, and adding it to that residual, the mean
-plus 3 sigma of the sum reaches 1.5 mV after a change of 16 C, and after 21 C from the -40 C
+plus 3 sigma of the sum reaches 1.5 mV after a change of 18 C, and after 21 C from the -40 C
 residual. EN must therefore be cycled (low for at least one clock cycle, then high) whenever the
 die temperature has moved by more than 15 C since the last enable. A calibration takes 17 to 20 cycles from EN, during which
 ALARM is held low.
 
 ## Curves
 
-The plots are drawn by `doc/plots.py` from the run folder of the CI run of commit fe7db55
+The plots are drawn by `doc/plots.py` from the run folder of the CI run of commit d917658
 (`python3 doc/plots.py build/signoff/diecal`).
 
 ![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
