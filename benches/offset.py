@@ -232,7 +232,8 @@ def main():
     noise_mv = model.decision_noise_mv(own["comparator_noise_uv"], own["detector_noise_uv"])
     # the search unit is one DAC unit, half the sample's step (trim_levels and the model
     # bench measure it, 0.375 to 0.381 mV over the corners)
-    trim = model.noisy_trim(offset_mv, step_mv, step_mv / 2, noise_mv, seed())
+    sample_seed = seed()
+    trim = model.noisy_trim(offset_mv, step_mv, step_mv / 2, noise_mv, sample_seed)
     print("comparator_offset_mv = %.4f" % (-1e3 * result["turnover"]))
     print("detector_offset_mv = %.4f" % (1e3 * result["vdiff_64"]))
     print("step_mv = %.4f" % step_mv)
@@ -240,7 +241,7 @@ def main():
     print("offset_mv = %.4f" % offset_mv)
     print("comparator_noise_uv = %.1f" % own["comparator_noise_uv"])
     print("detector_noise_uv = %.1f" % own["detector_noise_uv"])
-    print("the model's trim of this offset, with noise in every decision drawn from seed %d" % seed())
+    print("the model's trim of this offset, with noise in every decision drawn from seed %d" % sample_seed)
     print("trim_code = %d" % trim.code)
     print("static_residual_mv = %.4f" % trim.residual_mv)
     print("residual_mv = %.4f" % trim.in_use_mv)

@@ -23,9 +23,9 @@ def input_noise(dut, source, clock_source, vdd, tint, result):
 
     We hold the clock, through the DC source clock_source in series with it, at the level that
     puts the pair's drains 150 mV below VDD, found by a coarse and then a fine DC sweep because
-    the drains fall steeply with the clock level at -40 C. The pair is then saturated with the precharge pMOS as its load and the latch
-    still off. The load adds noise that the real integration does not have, so the estimate
-    errs high.
+    the drains fall steeply with the clock level at -40 C. The pair is then saturated with the
+    precharge pMOS as its load and the latch still off. The load adds noise that the real
+    integration does not have, so the estimate errs high.
 
     The window of length tint is a sinc filter with a noise bandwidth of 1/(2 tint). A single pole
     at 1/(pi tint) has the same noise bandwidth and does not alias the sinc's lobes on a log grid.

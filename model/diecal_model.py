@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 import skrf
 
-from diecal import search
+from diecal import search, sparams
 
 Z0_OHMS = 50.0
 CARRIER_HZ = 24e9
@@ -20,14 +20,8 @@ SEARCH_SAMPLE_MAX_DBM = 3.0
 PHASES = 256
 
 
-def _finite(name, value):
-    if value is None:
-        raise ValueError("%s is missing" % name)
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
-        raise TypeError("%s must be a number, not %r" % (name, value))
-    if not math.isfinite(value):
-        raise ValueError("%s must be finite, not %r" % (name, value))
-    return float(value)
+# the search model's check of a number: missing, not a number or not finite fails
+_finite = search._number
 
 
 def _positive(name, value):
@@ -54,6 +48,11 @@ def load_reflection(z_load):
     return (z_load - Z0_OHMS) / (z_load + Z0_OHMS)
 
 
+def _complex_at(network, values, frequency_hz):
+    return complex(sparams.at_frequency(network, values.real, frequency_hz),
+                   sparams.at_frequency(network, values.imag, frequency_hz))
+
+
 def termination_gain(network, z_load, frequency_hz=CARRIER_HZ):
     """Peak voltage at the termination node per square root of available source power, V/sqrt(W).
 
@@ -65,12 +64,8 @@ def termination_gain(network, z_load, frequency_hz=CARRIER_HZ):
     """
     if not isinstance(network, skrf.Network) or network.nports != 2:
         raise TypeError("a two-port skrf.Network is needed, not %r" % (network,))
-    if not network.f[0] <= frequency_hz <= network.f[-1]:
-        raise ValueError("%s: %.4g Hz lies outside its sweep" % (network.name, frequency_hz))
-    s21 = complex(np.interp(frequency_hz, network.f, network.s[:, 1, 0].real)
-                  + 1j * np.interp(frequency_hz, network.f, network.s[:, 1, 0].imag))
-    s22 = complex(np.interp(frequency_hz, network.f, network.s[:, 1, 1].real)
-                  + 1j * np.interp(frequency_hz, network.f, network.s[:, 1, 1].imag))
+    s21 = _complex_at(network, network.s[:, 1, 0], frequency_hz)
+    s22 = _complex_at(network, network.s[:, 1, 1], frequency_hz)
     gamma = load_reflection(z_load)
     return abs(math.sqrt(Z0_OHMS) * (1 + gamma) * s21 / (1 - s22 * gamma)) * math.sqrt(2)
 
