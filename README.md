@@ -82,13 +82,13 @@ The project's own rows, from the same run:
 | Trim error from a +3 dBm sample leaking through the off state (model) | at most 190 uV | 0.09 uV | ss_cold |
 | Worst trip error over the 16 states, 24 GHz (model, stretch) | within +/-0.5 dB | 1.24 dB, missed (0.31 at tt) | ss_hot |
 
-The model puts the tt trip at -16.32 dBm at -40 C and -11.59 dBm at 85 C, 2.5 dB below and 2.2 dB
-above its 27 C trip, as the weak-inversion pair's responsivity falls with temperature. The
+In the same run the model puts the tt trip at -16.32 dBm at -40 C and -11.59 dBm at 85 C, 2.5 dB
+below and 2.2 dB above its 27 C trip, as the weak-inversion pair's responsivity falls with temperature. The
 datasheet gives the model's figures at every corner.
 
 Outside CI, `signoff/pending` also keeps the crossed corner of fast process, 85 C and 1.08 V,
 where the off attenuator reflects -1.27 dB of a +3 dBm sample on the drawn core against the
--1 dB of its row, with the three attempts that did not reach it (`doc/design_notes.md`, section
+-1 dB of its row (`signoff sim` at that corner on commit 45fcbcd, extracted, outside CI), with the three attempts that did not reach it (`doc/design_notes.md`, section
 Crossed corners).
 
 ## Bench run times
@@ -110,7 +110,10 @@ The same machine runs the same code at different speeds. Commit ea1d804 took 172
 the two sign-off runs were put side by side, which gives the figures above with the host still
 at its slower speed (the channel bench took 62 minutes here against 54 in the run of ea1d804). A
 run of commit 35bcf6f in between, with coarser steps in the bisection, lost three offset samples
-and ended SIGNOFF FAIL (`doc/design_notes.md`, section Model).
+and ended SIGNOFF FAIL (`doc/design_notes.md`, section Model). The last clean-clone run, of commit
+d5e29a5 (a tidy of the model's code after d917658), gave every figure of the run of d917658 again
+in 188 CPU-minutes and 27 minutes 9 seconds, and ended SIGNOFF PASS (core) and SIGNOFF OPEN
+(diecal).
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | Sum |
 |---|---|---|---|---|---|
