@@ -11,10 +11,10 @@ NOMINAL_TEMP = 27.0
 RF_SWEEP = (3, 23.5e9, 24.5e9)
 
 # gate sweep
-# 20 uA from one gate to the other through their 2 kOhm resistors moves each gate by 40 mV,
+# 40 uA from one gate to the other through their 1 kOhm resistors moves each gate by 40 mV,
 # over half again the gate amplitude at the trip, and leaves the shared bias node still.
 SWEEP_POINTS = 41
-INJECTION_A = 20e-6
+INJECTION_A = 40e-6
 
 
 def comparator_bench(clock="pulse(0 {vdd} 20n 1n 1n 499n 1u)"):

@@ -19,9 +19,10 @@ XMOFF VGB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XCG VGB VSS cap_cmim w=45u l=45u
 
 * gate resistors
-* 2 kOhm keeps their noise and the gate kT/C well under the output budget
-XRGP VGB GP VSS rppd w=0.5u l=3.62u b=0
-XRGN VGB GN VSS rppd w=0.5u l=3.62u b=0
+* 1 kOhm, half the first cut's, because the pair current rises as T^3.2 and at 85 C the
+* output noise would take the residual past its budget. Same length, so the drawn ends stay put.
+XRGP VGB GP VSS rppd w=1u l=3.62u b=0
+XRGN VGB GN VSS rppd w=1u l=3.62u b=0
 
 * coupling capacitor
 * 1 pF, so the divider with the 35 fF gate keeps 97 % of the swing at the gate.

@@ -263,7 +263,7 @@ def draw_detector():
     vgb_y = (-3.6, -3.0)
     for sign, name in ((-1, "GP"), (1, "GN")):
         x = sign * 21.25 - 0.25
-        box = pcell(cell, "rppd", {"w": "0.5u", "l": "3.62u", "b": "0"}, x, 3.4)
+        box = pcell(cell, "rppd", {"w": "1u", "l": "3.62u", "b": "0"}, x, 3.4)
         low, high = box["Metal1"]
         y = lines[name]
         if name == "GP":
