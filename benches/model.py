@@ -8,7 +8,9 @@ from diecal.states import STATES, control_words
 from model import diecal_model as model
 
 NOMINAL_TEMP = 27.0
-RF_SWEEP = (3, 23.5e9, 24.5e9)
+BAND_HZ = (22e9, 23e9, 24e9, 25e9, 26e9)
+RF_SWEEP = (len(BAND_HZ), BAND_HZ[0], BAND_HZ[-1])
+TRIP_BAND_HZ = (22e9, 24e9, 26e9)
 
 # gate sweep
 # 40 uA from one gate to the other through their 1 kOhm resistors moves each gate by 40 mV,
@@ -37,21 +39,21 @@ def sp_pattern(tag):
 
 def rf_deck(settings, temperature, tag):
     """S-parameters of every state, the gate's share of the termination voltage and the
-    termination's own impedance, near 24 GHz."""
+    termination's own impedance, at each point from 22 to 26 GHz."""
     words = control_words()
     vdd = settings["vdd"]
     circuit = atten_sp.control_sources(words["0"], vdd)
     circuit += "\n\n* the termination alone\nVzterm zterm 0 dc 0 ac 1\nXzterm zterm 0 0 %s\n" % afe.termination_parameters()
     runs = ["option temp=%g" % temperature]
     runs += [atten_sp.state_run(state, words[state], vdd, RF_SWEEP, sp_pattern(tag)) for state in STATES]
-    # the middle point of the sweep is 24 GHz
     runs += ["ac lin %d %g %g" % RF_SWEEP,
-             "let gate_transfer = mag(v(xdet.gp)/v(term))[1]",
-             "let zterm_real = re(-v(zterm)/i(vzterm))[1]",
-             "let zterm_imag = im(-v(zterm)/i(vzterm))[1]",
-             'echo "gate_transfer = $&gate_transfer"',
-             'echo "zterm_real = $&zterm_real"',
-             'echo "zterm_imag = $&zterm_imag"']
+             "let gate_transfer = mag(v(xdet.gp)/v(term))",
+             "let zterm_real = re(-v(zterm)/i(vzterm))",
+             "let zterm_imag = im(-v(zterm)/i(vzterm))"]
+    for index in range(len(BAND_HZ)):
+        for name in ("gate_transfer", "zterm_real", "zterm_imag"):
+            runs += ["let %s_%d = %s[%d]" % (name, index, name, index),
+                     'echo "%s_%d = $&%s_%d"' % (name, index, name, index)]
     return atten_sp.DECK.format(includes=ngspice.include_lines(settings), lin=atten_sp.LIN, lout=atten_sp.LOUT,
                                 vdd=vdd, controls=circuit, runs="\n".join(runs))
 
@@ -154,21 +156,33 @@ class Blocks:
         for state in STATES:
             (folder / sp_pattern(tag).format(state=state)).unlink(missing_ok=True)
         output = ngspice.run(rf_deck(settings, temperature, tag), folder, "model_rf_%s" % tag)
-        found = ngspice.require(ngspice.figures(output), ["gate_transfer", "zterm_real", "zterm_imag"])
+        names = ["%s_%d" % (name, index) for index in range(len(BAND_HZ))
+                 for name in ("gate_transfer", "zterm_real", "zterm_imag")]
+        found = ngspice.require(ngspice.figures(output), names)
         self.networks = sparams.read_states(folder, sp_pattern(tag))
-        self.z_termination = complex(found["zterm_real"], found["zterm_imag"])
+        self.gate_transfers = {}
+        self.z_terminations = {}
+        for index, frequency in enumerate(BAND_HZ):
+            self.gate_transfers[frequency] = found["gate_transfer_%d" % index]
+            self.z_terminations[frequency] = complex(found["zterm_real_%d" % index], found["zterm_imag_%d" % index])
+        self.z_termination = self.z_terminations[model.CARRIER_HZ]
         self.gains = {state: model.termination_gain(network, self.z_termination)
                       for state, network in self.networks.items()}
 
         output = ngspice.run(levels_deck(settings, temperature), folder, "model_levels_%s" % tag)
         found.update(ngspice.require(ngspice.figures(output), ["code_63", "code_64", "code_65", "search_64",
                                                                 "threshold_64", "detector_noise_uv"]))
-        self.detector = detector_from(sweep_lines(output), found["gate_transfer"])
+        self.detector = detector_from(sweep_lines(output), self.gate_transfers[model.CARRIER_HZ])
         self.step_v = (found["code_63"] - found["code_65"]) / 2
         self.search_unit_v = found["search_64"] - found["code_64"]
         self.threshold_v = found["threshold_64"] - found["code_64"]
         self.detector_noise_uv = found["detector_noise_uv"]
         self.trip_dbm = model.trip_power_dbm(self.detector, self.gains["0"], self.threshold_v)
+
+    def trip_at(self, frequency_hz):
+        """The reference state's trip at another carrier frequency of the band."""
+        return model.trip_at_frequency_dbm(self.detector, self.networks["0"], self.z_terminations[frequency_hz],
+                                           self.gate_transfers[frequency_hz], self.threshold_v, frequency_hz)
 
 
 def comparator_noise_uv(settings, temperature):
@@ -198,6 +212,10 @@ def main():
           % (blocks.z_termination.real, blocks.z_termination.imag, blocks.detector.gate_transfer, blocks.gains["0"]))
     print("state trip errors (dB): " + " ".join("%.3f" % error for error in errors))
     print("trip_dbm = %.3f" % blocks.trip_dbm)
+    band = [blocks.trip_at(frequency) for frequency in TRIP_BAND_HZ]
+    for frequency, trip in zip(TRIP_BAND_HZ, band):
+        print("trip_%dghz_dbm = %.3f" % (round(frequency / 1e9), trip))
+    print("trip_band_db = %.3f" % model.spread(band))
     # the drift against 27 C at typical, where the responsivity row sweeps temperature
     if settings["corner"] == "tt":
         nominal = blocks if temperature == NOMINAL_TEMP else Blocks(settings, NOMINAL_TEMP, "nominal")
@@ -212,6 +230,7 @@ def main():
     print("decision_noise_mv = %.4f" % noise_mv)
     print("residual_mean_mv = %.4f" % model.residual_mean_mv(step_mv, search_unit_mv))
     print("residual_sigma_mv = %.4f" % model.residual_sigma_mv(step_mv, noise_mv))
+    print("residual_noise_mv = %.4f" % model.residual_noise_mv(step_mv, noise_mv))
     print("state_trip_error_db = %.3f" % model.worst_magnitude(errors))
     print("leak_trim_error_uv = %.4f" % (1e3 * leak_mv))
 

@@ -2,7 +2,7 @@
 
 import math
 import random
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import skrf
@@ -143,6 +143,20 @@ def trip_power_dbm(detector, gain_v_per_root_w, threshold_v):
     return dbm(1e3 * watts)
 
 
+def trip_at_frequency_dbm(detector, network, z_load, gate_transfer, threshold_v, frequency_hz):
+    """Trip power at one carrier frequency, with that frequency's termination gain and gate share."""
+    gain = termination_gain(network, z_load, frequency_hz)
+    return trip_power_dbm(replace(detector, gate_transfer=gate_transfer), gain, threshold_v)
+
+
+def spread(values):
+    """Largest less smallest value."""
+    values = [_finite("value", value) for value in values]
+    if len(values) < 2:
+        raise ValueError("a spread needs two values or more, not %d" % len(values))
+    return max(values) - min(values)
+
+
 def responsivity_mv_per_mw(threshold_v, trip_dbm):
     """Output drop per milliwatt at the source at the trip level."""
     return 1e3 * _positive("threshold", threshold_v) / milliwatts(trip_dbm)
@@ -236,3 +250,8 @@ def residual_sigma_mv(step_mv, noise_mv):
     step, and a decision in use adds its own noise again.
     """
     return math.sqrt(_positive("trim step", step_mv) ** 2 / 12 + 2 * _finite("noise", noise_mv) ** 2)
+
+
+def residual_noise_mv(step_mv, noise_mv):
+    """The residual in use at 3 sigma, against its budget."""
+    return 3 * residual_sigma_mv(step_mv, noise_mv)

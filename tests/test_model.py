@@ -116,6 +116,32 @@ def test_trip_fails_when_the_sweep_never_reaches_the_threshold():
         model.trip_power_dbm(square_law(), 2.0, -0.02)
 
 
+def test_trip_across_the_band_follows_the_gain_and_gate_share_at_each_frequency():
+    s = np.zeros((len(FREQUENCIES), 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = [1.0, 0.8, 0.5]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCIES, unit="hz"), s=s, z0=50)
+    detector = square_law(k=10.0, span=0.5, transfer=0.9)
+    low = model.trip_at_frequency_dbm(detector, network, 50.0, 0.9, 0.02, FREQUENCIES[0])
+    high = model.trip_at_frequency_dbm(detector, network, 50.0, 0.9, 0.02, FREQUENCIES[-1])
+    assert low == pytest.approx(model.trip_power_dbm(detector, 10.0, 0.02), abs=1e-6)
+    # half the voltage gain at the top of the band: 6 dB more power to trip
+    assert high - low == pytest.approx(20 * math.log10(2), abs=1e-6)
+    # half the gate share on top of it: 6 dB more again
+    halved = model.trip_at_frequency_dbm(detector, network, 50.0, 0.45, 0.02, FREQUENCIES[-1])
+    assert halved - high == pytest.approx(20 * math.log10(2), abs=1e-6)
+    with pytest.raises(ValueError):
+        model.trip_at_frequency_dbm(detector, network, 50.0, 0.9, 0.02, 30e9)
+
+
+def test_spread_in_both_orders():
+    assert model.spread([-14.0, -13.2, -13.5]) == pytest.approx(0.8)
+    assert model.spread([-13.5, -13.2, -14.0]) == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        model.spread([-14.0])
+    with pytest.raises(ValueError):
+        model.spread([-14.0, float("nan")])
+
+
 def test_responsivity_and_drift():
     assert model.responsivity_mv_per_mw(0.020, -15.0) == pytest.approx(20.0 / 10 ** -1.5, rel=1e-9)
     assert model.drift_db(-16.0, -14.0) == pytest.approx(-2.0)
@@ -187,6 +213,14 @@ def test_residual_mean_of_the_search_unit():
     assert model.residual_mean_mv(0.75, 0.375) == pytest.approx(0.0, abs=0.005)
     assert model.residual_mean_mv(0.75, 0.0) == pytest.approx(0.375, abs=0.005)
     assert model.residual_mean_mv(0.75, 0.75) == pytest.approx(-0.375, abs=0.005)
+
+
+def test_residual_noise_is_three_sigma_of_quantisation_and_two_draws():
+    # sqrt(0.75^2 / 12 + 2 0.2^2) = 0.3562 mV
+    assert model.residual_noise_mv(0.75, 0.2) == pytest.approx(3 * 0.35620, rel=1e-4)
+    assert model.residual_noise_mv(0.75, 0.0) == pytest.approx(3 * 0.75 / math.sqrt(12), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.residual_noise_mv(0.75, float("nan"))
 
 
 def test_decision_noise_adds_in_quadrature():
