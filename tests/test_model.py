@@ -46,6 +46,17 @@ def test_output_mismatch_is_taken_into_account():
     assert model.termination_gain(two_port(1.0, s22=0.2), z_load) == pytest.approx(10 * 1.2 / 0.96, rel=1e-9)
 
 
+def test_termination_gain_takes_s21_and_s22_not_their_twins():
+    s = np.zeros((len(FREQUENCIES), 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.6
+    s[:, 1, 0] = 1.0
+    s[:, 0, 1] = 0.1
+    s[:, 1, 1] = 0.2
+    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCIES, unit="hz"), s=s, z0=50)
+    z_load = 50 * 1.2 / 0.8
+    assert model.termination_gain(network, z_load) == pytest.approx(10 * 1.2 / 0.96, rel=1e-9)
+
+
 def test_termination_gain_rejects_bad_inputs():
     with pytest.raises(TypeError):
         model.termination_gain("network", 50.0)

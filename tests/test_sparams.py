@@ -68,6 +68,40 @@ def test_isolation_loss_and_reflection():
     assert table[5][2] == pytest.approx(5.0, abs=1e-9)
 
 
+def asymmetric(name="state"):
+    """A one-way two-port: S21 of 6 dB loss, S12 of 40 dB, S11 of 0.3 and S22 of 0.7."""
+    s = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.3
+    s[:, 1, 0] = 10 ** (-6 / 20) * np.exp(-0.5j)
+    s[:, 0, 1] = 10 ** (-40 / 20) * np.exp(0.25j)
+    s[:, 1, 1] = 0.7j
+    return sparams.network_from_arrays(FREQUENCY, s, name)
+
+
+def test_forward_and_reverse_are_not_swapped(tmp_path):
+    write_wrdata(tmp_path / "sp_one_way.txt", asymmetric())
+    read = sparams.read_wrdata(tmp_path / "sp_one_way.txt")
+    assert np.allclose(read.s, asymmetric().s)
+    networks = channel()
+    networks["0"] = read
+    networks["off"] = read
+    assert sparams.insertion_loss_db(networks) == pytest.approx(6.0, abs=1e-9)
+    assert sparams.isolation_db(networks) == pytest.approx(6.0, abs=1e-9)
+    assert sparams.input_reflection_db(read) == pytest.approx(20 * math.log10(0.3), abs=1e-9)
+
+
+def test_wrdata_columns_in_their_order(tmp_path):
+    # frequency, then S11, S21, S12, S22, each as real and imaginary
+    row = np.array([[24e9, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8],
+                    [25e9, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]])
+    np.savetxt(tmp_path / "sp_row.txt", row)
+    s = sparams.read_wrdata(tmp_path / "sp_row.txt").s[0]
+    assert s[0, 0] == pytest.approx(0.1 + 0.2j)
+    assert s[1, 0] == pytest.approx(0.3 + 0.4j)
+    assert s[0, 1] == pytest.approx(0.5 + 0.6j)
+    assert s[1, 1] == pytest.approx(0.7 + 0.8j)
+
+
 # worst over the band
 
 def test_worst_picked_at_either_band_edge():
