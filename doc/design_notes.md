@@ -366,3 +366,30 @@ at 5 ns rather than 20 ns, since the probe is static until then, and from eight 
 than ten (0.06 mV of resolution, under half the comparator's noise). Over 20 samples at 85 C and
 1.32 V the offsets moved by 0.03 mV at most.
 
+
+## Trip over temperature
+
+**A power law of the detector current cannot centre both ends.** With an ideal detector current
+of 1 uA·(T/300 K)^m in place of the bias output, the model at tt (`signoff sim ... model --corner tt
+--at temp=-40,85` on the extracted core, before the shaped bias was built) gave a trip drift of
+-0.31 and +0.74 dB at m = 2.5, +0.06 and +0.53 dB at m = 2.9, +0.33 and +0.37 dB at m = 3.2 and
++0.61 and +0.21 dB at m = 3.5, at -40 and 85 C. The square law's m = 2.5 leaves the 85 C end
+out, because the pair's inversion coefficient doubles over the range and the response falls
+short of the exponential law at the hot end. Both ends sit above 27 C at the best exponent, so
+the trip's curve over temperature is bowed and m = 3.2 only balances the two ends.
+
+**The detector noise at 85 C took the residual past its budget.** With m = 3.2 the pair carries
+about 8.5 uA a side at 85 C, and the detector output noise at ss_hot rose to 201 uV (estimate
+from .noise, model bench, extracted detector with 2 kOhm gate resistors), which put the residual
+in use at 3 sigma to 1.23 mV against 1.2 mV. The gate resistors' share of that noise is about
+half, so they were halved to 1 kOhm, drawn at twice the width with the same length so that the
+drawn ends stay where they were. On the schematic this gave 186 uV and 1.19 mV at ss_hot. The
+model's gate sweep then injects 40 uA to keep its 40 mV span at the gates.
+
+**Gating the trim DAC's switches in power-down saved little.** At ff and 85 C each detector load
+carried about 0.31 uA with EN low. Every steering and dump switch drive is now a NOR with ENB,
+which took the power-down current from 2,042 to 1,970 nA (`powerdown` at ff_cold, 85 C, schematic
+DAC, extracted detector). The loads still carry 0.28 uA each (OUTP and OUTN sit 8.4 mV below VDD
+in the same run), so most of it is the subthreshold leakage of the 50 um pair and cascode
+devices with their gates at 0 V, not the DAC. A header switch between VDD and the loads would
+remove it, at the cost of a series device in the drawn detector.
