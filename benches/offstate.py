@@ -1,6 +1,7 @@
 """Large sample on the off attenuator during the search: reflection, trim shift and switch voltages."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from diecal import afe, ngspice, offstate
@@ -52,7 +53,7 @@ def node_vectors(ports, terminals):
     return vectors
 
 
-def control(vdd, amplitude, vectors, probes):
+def control(vdd, amplitude, vectors, probes, prefix=""):
     stop_ns = SETTLE_NS + WINDOW_NS
     saved = ["rf_source", "rfin", "vload_copy#branch"]
     saved += [probe for side in probes.values() for probe, _ in side]
@@ -65,44 +66,58 @@ def control(vdd, amplitude, vectors, probes):
     for name, volts in (("quiet", 0.0), ("sample", amplitude)):
         text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (volts, afe.CARRIER_HZ)
         text += "tran %.6gp %gn 0 %.6gp\n" % (STEP * 1e12, stop_ns, STEP * 1e12)
-        text += "wrdata %s.txt %s\n" % (name, " ".join(saved))
+        text += "wrdata %s%s.txt %s\n" % (prefix, name, " ".join(saved))
         text += "echo %s run done\ndestroy all\n" % name
     return text
 
 
-def main():
-    settings = ngspice.signoff_environment()
+FINGER_FILE = Path(__file__).resolve().parent.parent / "build" / "extracted" / "atten.spice"
+FORMS = ("joined", "fingers")
+
+
+def finger_netlist(netlist_path, folder, finger_file=FINGER_FILE):
+    """The bench's cells with the attenuator finger by finger, as Magic extracted it before joining."""
+    finger_file = Path(finger_file)
+    if not finger_file.is_file():
+        raise ngspice.SimulationError("the finger-by-finger attenuator %s is missing; make layout writes it"
+                                      % finger_file)
+    text = offstate.replace_subckt(Path(netlist_path).read_text(), finger_file.read_text(), "atten")
+    path = Path(folder) / "cells_fingers.spice"
+    path.write_text(text)
+    return path
+
+
+def measure(settings, netlist_path, form, amplitude):
+    """Reflection, trim shift and switch stress of one netlist form."""
     folder = Path(settings["dir"])
     vdd = settings["vdd"]
-    sample_dbm = float(os.environ.get("SIGNOFF_SAMPLE_DBM", MAX_SAMPLE_DBM))
-    amplitude = afe.source_amplitude(sample_dbm)
-
-    netlist = Path(settings["netlist"]).read_text()
+    netlist = Path(netlist_path).read_text()
     ports, terminals = offstate.switch_terminals(netlist, "atten")
     vectors = node_vectors(ports, terminals)
     probes = pair_probes(netlist)
 
     cells = os.path.expandvars(afe.CELL_FILE)
-    deck = ("offstate: large sample on the off attenuator\n"
-            + ngspice.include_lines(settings, afe.AFE_FILE, cells)
+    form_settings = dict(settings, netlist=str(netlist_path))
+    deck = ("offstate: large sample on the off attenuator, %s\n" % form
+            + ngspice.include_lines(form_settings, afe.AFE_FILE, cells)
             + ".options method=gear reltol=1e-4\n"
             + afe.testbench(vdd) + load_copy(netlist)
-            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors, probes) + ".endc\n.end\n")
+            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors, probes, form + "_")
+            + ".endc\n.end\n")
     for name in ("quiet", "sample"):
-        (folder / (name + ".txt")).unlink(missing_ok=True)
-    output = ngspice.run(deck, folder, "offstate")
+        (folder / ("%s_%s.txt" % (form, name))).unlink(missing_ok=True)
+    output = ngspice.run(deck, folder, "offstate_" + form)
     for name in ("quiet", "sample"):
         if "%s run done" % name not in output:
-            raise ngspice.SimulationError("the %s run did not finish" % name)
+            raise ngspice.SimulationError("the %s run of the %s form did not finish" % (name, form))
 
-    quiet = offstate.read_waves(folder / "quiet.txt")
-    sample = offstate.read_waves(folder / "sample.txt")
+    quiet = offstate.read_waves(folder / ("%s_quiet.txt" % form))
+    sample = offstate.read_waves(folder / ("%s_sample.txt" % form))
     start = SETTLE_NS * 1e-9
 
     delivered = offstate.delivered_power(sample["time"], sample["rf_source"], sample["rfin"],
                                          afe.SOURCE_OHMS, PERIOD, start)
     available = offstate.available_power(amplitude, afe.SOURCE_OHMS)
-    reflected = offstate.reflected_db(available, delivered)
 
     # The cascodes hold the pair's drains, so the pair current does not follow the
     # output and its change over the window is the change that the output settles to.
@@ -115,23 +130,49 @@ def main():
     if not load_current > 0:
         raise ngspice.SimulationError("the load copy carries %g A" % load_current)
     load_ohms = 0.15 / load_current
-    shift = offstate.trim_shift_mv(currents["quiet"], currents["sample"], load_ohms)
 
     nets = {device: tuple(vectors[node] for node in nodes) for device, nodes in terminals.items()}
-    stress = offstate.device_stress(sample, nets, start)
+    return {"available": available, "delivered": delivered,
+            "reflected_db": offstate.reflected_db(available, delivered),
+            "currents": currents, "load_ohms": load_ohms,
+            "trim_shift_mv": offstate.trim_shift_mv(currents["quiet"], currents["sample"], load_ohms),
+            "stress": offstate.device_stress(sample, nets, start)}
+
+
+def main():
+    settings = ngspice.signoff_environment()
+    sample_dbm = float(os.environ.get("SIGNOFF_SAMPLE_DBM", MAX_SAMPLE_DBM))
+    amplitude = afe.source_amplitude(sample_dbm)
+    netlists = {"joined": Path(settings["netlist"]),
+                "fingers": finger_netlist(settings["netlist"], settings["dir"])}
+
+    # the two forms run side by side, each in its own ngspice process
+    with ThreadPoolExecutor(max_workers=len(FORMS)) as pool:
+        jobs = {form: pool.submit(measure, settings, netlists[form], form, amplitude) for form in FORMS}
+        results = {form: jobs[form].result() for form in FORMS}
 
     print("sample of %.1f dBm at 24 GHz on the off attenuator, corner %s" % (sample_dbm, settings["corner"]))
-    print("available %.3f mW, delivered %.4f mW" % (available * 1e3, delivered * 1e3))
-    print("detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
-          % (currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
-             currents["quiet"][1] * 1e6, currents["sample"][1] * 1e6, load_ohms))
-    for name in offstate.STRESSES:
-        print("largest |%s| %.3f V on %s" % (name.upper(), stress[name][0], stress[name][1]))
+    for form in FORMS:
+        found = results[form]
+        currents = found["currents"]
+        print("%s fingers: available %.3f mW, delivered %.4f mW" % (form, found["available"] * 1e3,
+                                                                    found["delivered"] * 1e3))
+        print("%s fingers: detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
+              % (form, currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
+                 currents["quiet"][1] * 1e6, currents["sample"][1] * 1e6, found["load_ohms"]))
+        for name in offstate.STRESSES:
+            print("%s fingers: largest |%s| %.3f V on %s" % (form, name.upper(), found["stress"][name][0],
+                                                           found["stress"][name][1]))
+    worst = offstate.worse_forms({form: results[form] for form in FORMS})
     print("sample_dbm = %.2f" % sample_dbm)
-    print("reflected_db = %.4f" % reflected)
-    print("trim_shift_mv = %.5f" % shift)
+    for form in FORMS:
+        print("%s_reflected_db = %.4f" % (form, results[form]["reflected_db"]))
+        print("%s_trim_shift_mv = %.5f" % (form, results[form]["trim_shift_mv"]))
+    print("the rows take the worse form of each figure")
+    print("reflected_db = %.4f" % worst["reflected_db"])
+    print("trim_shift_mv = %.5f" % worst["trim_shift_mv"])
     for name in offstate.STRESSES:
-        print("max_%s_v = %.4f" % (name, stress[name][0]))
+        print("max_%s_v = %.4f" % (name, worst["stress"][name]))
 
 
 if __name__ == "__main__":

@@ -223,3 +223,67 @@ def resistor_chain(netlist, start, end, subckt="detector"):
     if len(paths) != 1:
         raise ValueError("%d resistor paths from %s to %s in %s, not one" % (len(paths), start, end, subckt))
     return paths[0]
+
+
+def replace_subckt(netlist, replacement, subckt="atten"):
+    """The netlist with one subcircuit's definition taken from another netlist.
+
+    Both must define the subcircuit once and with the same ports, so that every instance of it
+    keeps its connections.
+    """
+    ports = subckt_devices(netlist, subckt)[0]
+    new_ports = subckt_devices(replacement, subckt)[0]
+    if new_ports != ports:
+        raise ValueError("subcircuit %s has ports %s, its replacement %s" % (subckt, ports, new_ports))
+    return _without_subckt(netlist, subckt) + "\n" + _only_subckt(replacement, subckt) + "\n"
+
+
+def _subckt_spans(lines, subckt):
+    spans = []
+    start = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            start = number
+        elif head == ".ends" and start is not None:
+            spans.append((start, number))
+            start = None
+    if len(spans) != 1 or start is not None:
+        raise ValueError("subcircuit %s is defined %d times, or left open" % (subckt, len(spans)))
+    return spans[0]
+
+
+def _without_subckt(netlist, subckt):
+    lines = fingers.logical_lines(netlist)
+    first, last = _subckt_spans(lines, subckt)
+    return "\n".join(lines[:first] + lines[last + 1:])
+
+
+def _only_subckt(netlist, subckt):
+    lines = fingers.logical_lines(netlist)
+    first, last = _subckt_spans(lines, subckt)
+    return "\n".join(lines[first:last + 1])
+
+
+def worse_forms(results):
+    """The worse of each figure over the netlist forms of one bench.
+
+    results maps each form to its reflected_db, trim_shift_mv and stress. The least reflection
+    is the worse one, the trim shift of largest magnitude keeps its sign, and each stress takes
+    the largest voltage.
+    """
+    if len(results) < 2:
+        raise ValueError("%d forms to compare, not two or more" % len(results))
+    for form, found in results.items():
+        for name in ("reflected_db", "trim_shift_mv"):
+            value = found.get(name)
+            if not isinstance(value, (int, float)) or math.isnan(value):
+                raise ValueError("the %s form has no %s" % (form, name))
+        missing = [name for name in STRESSES if name not in found.get("stress", {})]
+        if missing:
+            raise ValueError("the %s form has no %s" % (form, ", ".join(missing)))
+    values = list(results.values())
+    return {"reflected_db": min(found["reflected_db"] for found in values),
+            "trim_shift_mv": max((found["trim_shift_mv"] for found in values), key=abs),
+            "stress": {name: max(found["stress"][name][0] for found in values) for name in STRESSES}}

@@ -225,3 +225,74 @@ def test_resistor_chain_refuses_a_tapped_or_missing_path():
 def test_continued_instance_lines_are_read_whole():
     continued = EXTRACTED.replace("X3 VSS gp dp VSS sg13_lv_nmos ad=1p", "X3 VSS gp dp VSS sg13_lv_nmos\n+ ad=1p")
     assert offstate.side_fingers(continued, "gp", "dp") == [("x2", 1), ("x3", -1)]
+
+
+FINGERS = """* atten, finger by finger
+.subckt atten RFIN RFOUT SER VSS
+XMA0 RFIN GA MID VSS sg13_lv_nmos w=5u l=0.13u
+XMA1 MID GA RFIN VSS sg13_lv_nmos w=5u l=0.13u
+XRGA SER GA VSS rppd w=0.5u l=46u b=0
+XMB MID GB RFOUT VSS sg13_lv_nmos
++ w=10u l=0.13u ng=4
+.ends atten
+"""
+
+
+def test_the_finger_form_replaces_only_the_attenuator():
+    cells = NETLIST + EXTRACTED
+    swapped = offstate.replace_subckt(cells, FINGERS, "atten")
+    ports, terminals = offstate.switch_terminals(swapped, "atten")
+    assert ports == ["rfin", "rfout", "ser", "vss"]
+    assert sorted(terminals) == ["xma0", "xma1", "xmb"]
+    assert terminals["xmb"] == ("mid", "gb", "rfout", "vss")
+    assert swapped.lower().count(".subckt atten") == 1
+    assert offstate.side_fingers(swapped, "gp", "dp") == [("x2", 1), ("x3", -1)]
+
+
+def test_a_finger_form_with_other_ports_or_none_fails():
+    with pytest.raises(ValueError):
+        offstate.replace_subckt(NETLIST, FINGERS.replace("RFOUT SER VSS", "RFOUT VSS SER"), "atten")
+    with pytest.raises(ValueError):
+        offstate.replace_subckt(NETLIST, EXTRACTED, "atten")
+    with pytest.raises(ValueError):
+        offstate.replace_subckt(NETLIST + NETLIST, FINGERS, "atten")
+    with pytest.raises(ValueError):
+        offstate.replace_subckt(NETLIST, FINGERS.replace(".ends atten\n", ""), "atten")
+
+
+def form(reflected_db, shift_mv, vds):
+    return {"reflected_db": reflected_db, "trim_shift_mv": shift_mv,
+            "stress": {name: (vds if name == "vds" else 0.5, "x0") for name in offstate.STRESSES}}
+
+
+@pytest.mark.parametrize("order", [("joined", "fingers"), ("fingers", "joined")])
+def test_the_worse_form_sets_each_figure_in_either_order(order):
+    results = {"joined": form(-0.93, 0.0001, 0.99), "fingers": form(-0.99, -0.0003, 1.02)}
+    worst = offstate.worse_forms({name: results[name] for name in order})
+    assert worst["reflected_db"] == -0.99
+    assert worst["trim_shift_mv"] == -0.0003
+    assert worst["stress"]["vds"] == 1.02
+
+
+def test_a_form_without_its_figures_fails():
+    with pytest.raises(ValueError):
+        offstate.worse_forms({"joined": form(-0.93, 0.0001, 0.99)})
+    with pytest.raises(ValueError):
+        offstate.worse_forms({"joined": form(-0.93, 0.0001, 0.99), "fingers": form(math.nan, 0.0, 1.0)})
+    broken = form(-0.99, 0.0, 1.0)
+    del broken["stress"]["vgs"]
+    with pytest.raises(ValueError):
+        offstate.worse_forms({"joined": form(-0.93, 0.0001, 0.99), "fingers": broken})
+
+
+def test_a_missing_finger_netlist_fails_with_its_path(tmp_path):
+    from benches import offstate as bench
+    from diecal import ngspice
+    cells = tmp_path / "cells.spice"
+    cells.write_text(NETLIST)
+    with pytest.raises(ngspice.SimulationError, match="make layout"):
+        bench.finger_netlist(cells, tmp_path, tmp_path / "missing" / "atten.spice")
+    finger_file = tmp_path / "atten.spice"
+    finger_file.write_text(FINGERS)
+    path = bench.finger_netlist(cells, tmp_path, finger_file)
+    assert "xma1" in offstate.switch_terminals(path.read_text(), "atten")[1]
