@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from benches.model import comparator_bench
-from diecal import afe, ngspice, noise
+from diecal import afe, ngspice, noise, search
 from model import diecal_model as model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,12 @@ SPAN_V = 16e-3
 EDGE_NS = 5.0
 READ_NS = 40.0
 CODES = (64, 63, 65)
+# Each of bits 0 to 5 is set alone on top of code 64, and bit 6 is cleared from 127 to 63,
+# so the weights are measured about midscale where the search works.
+BIT_CODES = tuple(64 + 2 ** bit for bit in range(1, 6)) + (127,)
+# Bits 0 to 5 set one at a time on top of 64 must add up to 127's own shift from 64 this
+# closely, so that seven weights describe the array.
+SUPERPOSITION_UV = 0.5
 
 
 def source_impedance(path=DETECTOR_FILE):
@@ -76,14 +82,18 @@ Xprobe_load probe_load probe_q probe_vdd 0 sg13g2_inv_1
 """ % impedance
 
 
-def front_end_levels(vdd, prefix):
-    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low."""
+def front_end_levels(vdd, prefix, bits=False):
+    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low, and with
+    bits at the codes that give the bit weights."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.hold("SEARCH", 0, vdd)
-    for code in CODES:
+    text += "set numdgt=10\n"
+    # the bit codes first, so that the noise below runs at 65 as before
+    for code in (BIT_CODES if bits else ()) + CODES:
         text += "let trial = %d\n" % code + afe.hold_code("trial", vdd) + "op\n"
         text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
-        text += 'echo "%svdiff_%d = $&vdiff_at"\n' % (prefix, code)
+        # print keeps ten digits where echo keeps six, which the superposition check needs
+        text += "let %svdiff_%d = vdiff_at\nprint %svdiff_%d\n" % (prefix, code, prefix, code)
         if code == 64:
             text += "let %soutp_keep = v(xafe.outp)\nlet %soutn_keep = v(xafe.outn)\n" % (prefix, prefix)
             text += 'echo "%soutp_64 = $&%soutp_keep"\necho "%soutn_64 = $&%soutn_keep"\n' % ((prefix,) * 4)
@@ -142,7 +152,7 @@ def control(vdd, temperature, drift):
     text = "set num_threads=1\nsave xafe.outp xafe.outn\n" + "".join("let %s = 0\n" % name for name in names)
     for prefix, run_temperature, supply in runs:
         text += "option temp=%g\nalter vsupply dc = %g\n" % (run_temperature, supply)
-        text += front_end_levels(supply, prefix)
+        text += front_end_levels(supply, prefix, bits=not prefix)
         if not prefix:
             text += noise.detector_output_noise() + "save xafe.outp xafe.outn\n"
 
@@ -205,6 +215,25 @@ def offset_from(result, prefix=""):
     return 1e3 * (result[prefix + "vdiff_64"] - turnover), 1e3 * step
 
 
+def dac_from(result):
+    """The sample's DAC from its bit weights about midscale, and its superposition error in uV.
+
+    A set bit lowers OUTP - OUTN. Bits 0 to 5 weigh the level at code 64 less that with the bit
+    added, bit 6 the level at 63 less that at 127. The error is the sum of the weights of bits
+    0 to 5 less the shift from 64 to 127.
+    """
+    weights = [1e3 * (result["vdiff_64"] - result["vdiff_%d" % (64 + 2 ** bit)]) for bit in range(6)]
+    weights.append(1e3 * (result["vdiff_63"] - result["vdiff_127"]))
+    for bit, weight in enumerate(weights):
+        if not weight > 0:
+            raise ngspice.SimulationError("bit %d shifts OUTP - OUTN by %g mV, not down" % (bit, -weight))
+    error_uv = 1e3 * (sum(weights[:6]) - 1e3 * (result["vdiff_64"] - result["vdiff_127"]))
+    if abs(error_uv) > SUPERPOSITION_UV:
+        raise ngspice.SimulationError("the weights of bits 0 to 5 add up %.3f uV away from the shift from 64 "
+                                      "to 127, more than %g uV" % (error_uv, SUPERPOSITION_UV))
+    return search.Dac(weights), error_uv
+
+
 def seed():
     """The sample's own seed, which also draws its decision noise."""
     text = os.environ.get("SIGNOFF_SEED", "")
@@ -224,6 +253,7 @@ def main():
     runs = conditions(vdd, temperature, arguments.drift)
     names = [prefix + name for prefix, _, _ in runs
              for name in ("vdiff_64", "vdiff_63", "vdiff_65", "outp_64", "outn_64", "turnover")]
+    names += ["vdiff_%d" % code for code in BIT_CODES]
     result = ngspice.require(ngspice.figures(output), names)
     for prefix, _, supply in runs:
         decisions(output, supply, prefix)
@@ -233,15 +263,23 @@ def main():
     # the search unit is one DAC unit, half the sample's step (trim_levels and the model
     # bench measure it, 0.375 to 0.381 mV over the corners)
     sample_seed = seed()
-    trim = model.noisy_trim(offset_mv, step_mv, step_mv / 2, noise_mv, sample_seed)
+    dac, superposition_uv = dac_from(result)
+    trim = model.noisy_trim(offset_mv, dac, step_mv / 2, noise_mv, sample_seed)
+    linear = model.noisy_trim(offset_mv, step_mv, step_mv / 2, noise_mv, sample_seed)
     print("comparator_offset_mv = %.4f" % (-1e3 * result["turnover"]))
     print("detector_offset_mv = %.4f" % (1e3 * result["vdiff_64"]))
     print("step_mv = %.4f" % step_mv)
     print("midscale_step_mv = %.4f" % (1e3 * (result["vdiff_63"] - result["vdiff_64"])))
     print("offset_mv = %.4f" % offset_mv)
+    print("bit weights %s mV, mean step %.4f mV, bits 0 to 5 %.3f uV off the shift from 64 to 127"
+          % (", ".join("%.4f" % weight for weight in dac.weights_mv), dac, superposition_uv))
+    print("superposition_uv = %.3f" % superposition_uv)
+    print("carry_step_error_lsb = %.4f" % search.carry_step_error_lsb(dac))
     print("comparator_noise_uv = %.1f" % own["comparator_noise_uv"])
     print("detector_noise_uv = %.1f" % own["detector_noise_uv"])
-    print("the model's trim of this offset, with noise in every decision drawn from seed %d" % sample_seed)
+    print("the model's trim of this offset with the sample's own DAC, with noise in every decision drawn "
+          "from seed %d" % sample_seed)
+    print("with a linear DAC of the 64 to 65 step: code %d, residual in use %.4f mV" % (linear.code, linear.in_use_mv))
     print("trim_code = %d" % trim.code)
     print("static_residual_mv = %.4f" % trim.residual_mv)
     print("residual_mv = %.4f" % trim.in_use_mv)

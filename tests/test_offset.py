@@ -58,3 +58,48 @@ def test_source_impedance_comes_from_the_detector(tmp_path):
     broken.write_text(offset.DETECTOR_FILE.read_text().replace("XCFP", "XCFQ"))
     with pytest.raises(ValueError):
         offset.source_impedance(broken)
+
+
+def levels(extra_uv=0.0, heavy_mv=0.0):
+    """Front-end levels of a DAC with 0.75 mV steps and its top bit heavy_mv heavy, with code 127
+    extra_uv below its bit sum."""
+    weights = [0.75e-3 * 2 ** bit + (heavy_mv * 1e-3 if bit == 6 else 0.0) for bit in range(7)]
+    found = {}
+    for code in (63, 64, 65, 66, 68, 72, 80, 96, 127):
+        found["vdiff_%d" % code] = 48e-3 - sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+    found["vdiff_127"] -= extra_uv * 1e-6
+    return found
+
+
+def test_bit_weights_come_from_the_levels_about_midscale():
+    dac, error_uv = offset.dac_from(levels(heavy_mv=0.3))
+    assert dac.weights_mv[0] == pytest.approx(0.75)
+    assert dac.weights_mv[5] == pytest.approx(24.0)
+    assert dac.weights_mv[6] == pytest.approx(48.3)
+    assert dac.step_mv(64) == pytest.approx(1.05)
+    assert error_uv == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("extra_uv, fails", [(0.3, False), (-0.3, False), (0.7, True), (-0.7, True)])
+def test_superposition_is_held_to_half_a_microvolt(extra_uv, fails):
+    if fails:
+        with pytest.raises(ngspice.SimulationError):
+            offset.dac_from(levels(extra_uv))
+    else:
+        # a lower 127 is a larger shift than the bits add up to
+        assert offset.dac_from(levels(extra_uv))[1] == pytest.approx(-extra_uv)
+
+
+def test_a_bit_that_raises_the_level_or_a_missing_level_fails():
+    found = levels()
+    found["vdiff_72"] = found["vdiff_64"] + 1e-3
+    with pytest.raises(ngspice.SimulationError):
+        offset.dac_from(found)
+    found = levels()
+    del found["vdiff_80"]
+    with pytest.raises(KeyError):
+        offset.dac_from(found)
+
+
+def test_the_bench_reads_every_code_the_weights_need():
+    assert set(offset.BIT_CODES + offset.CODES) == {63, 127} | {64 + 2 ** bit for bit in range(6)} | {64}
