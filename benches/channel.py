@@ -1,16 +1,31 @@
 """Alarm decisions of the analog channel after the bench's own trim search."""
 
+from pathlib import Path
+
+from benches.offstate import pair_probes
 from diecal import afe, ngspice
 
-SAMPLES = ("early", "middle", "late")
+SAMPLES = ("start", "late")
+SIDES = ("detector", "replica")
 
-# windows and sample spacings in ns
-# At ss_hot the -9 dBm output settles only twice as far as the threshold with a 77 ns time
-# constant, and crosses the threshold 53 ns into its window. The alarm window runs 75 ns, which
-# leaves it 5 mV past the threshold. The quiet cases settle 4 times or more below the
-# threshold, and their 40 ns windows would still alarm on an output settling at twice it.
-ALARM_WINDOW = (75.0, 25.0)
-QUIET_WINDOW = (40.0, 12.5)
+# carrier windows in ns
+# The pair's mean current steps up within a nanosecond of the carrier, while the output
+# filter settles with 64 to 77 ns. A short window gives that current from 2 to 5 ns, 72
+# whole periods. The check window then starts from an operating point with the same
+# current drawn from OUTP and OUTN, which is where the output settles with the carrier
+# on, and the forcing sinks drop to zero 1 ps into the window.
+PREDICT_NS = 5.0
+PREDICT_FROM_NS = 2.0
+CHECK_NS = 10.0
+
+# comparator read after the edge
+# Even 20 mV takes 19 ns to reach CMP at ss_hot, most of it integration on the 800 fF
+# drains, so the read stays at the carrier windows' 25 ns. A latch that has not split by
+# the read fails the bench rather than being read as a decision.
+READ_NS = afe.CARRIER_READ_NS
+
+# the output may move this much from the first to the last 5 ns of the check window
+DRIFT_LIMIT_MV = 0.2
 
 # state, available power at RFIN in dBm (None: RF off), expected alarm
 CASES = [
@@ -19,27 +34,98 @@ CASES = [
     ("ref_below", "0", -21.0, 0),
     ("att15", "15", -9.0, 0),
 ]
+SEARCH_NAMES = ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above")
+
+FORCING = "Iforce_p xafe.outp 0 pwl(0 0 1p 0)\nIforce_n xafe.outn 0 pwl(0 0 1p 0)\n"
 
 
-def control(vdd):
+def carried_cases():
+    return [case for case in CASES if case[2] is not None]
+
+
+def search_control(vdd, probes):
+    """The trim search, then a short carrier window a case for the pair's mean currents."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
-    text += afe.trim_search(vdd)
-    text += 'echo "trim_code = $&trim_code"\n'
+    text += afe.refined_search(vdd)
+    for name in SEARCH_NAMES:
+        text += 'echo "%s = $&%s"\n' % (name, name)
 
-    # monitoring: threshold leg on, one window a case
+    # monitoring: threshold leg on, the pair's currents under each carrier
     text += afe.hold("TH_EN", 1, vdd)
-    for name, state, dbm, expected in CASES:
+    text += "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
+    text += "save %s\n" % " ".join(probe for side in SIDES for probe, _ in probes[side])
+    for name, state, dbm, _ in carried_cases():
         text += afe.hold_state(state, vdd)
-        window_ns, spacing_ns = ALARM_WINDOW if expected else QUIET_WINDOW
-        text += afe.rf_window(dbm, window_ns, vdd, spacing_ns)
-        text += 'echo "%s_decision = $&decision"\n' % name
-        for sample in SAMPLES:
-            text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
+        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), afe.CARRIER_HZ)
+        text += "option method=trap trtol=1000\n"
+        text += "tran %gp %gn 0 %gp\n" % (afe.RF_STEP_PS, PREDICT_NS, afe.RF_STEP_PS)
+        for side in SIDES:
+            for index, (probe, _) in enumerate(probes[side]):
+                label = "%s_%s%d" % (name, side, index)
+                text += "let current_mean = %s[0]\n" % probe
+                text += 'echo "%s_start = $&current_mean"\n' % label
+                text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, PREDICT_FROM_NS, PREDICT_NS)
+                text += "let current_mean = current_window\n"
+                text += 'echo "%s_mean = $&current_mean"\n' % label
+        text += "destroy all\noption method=gear trtol=7\n"
+        text += "alter @vrf[sin] = [ 0 0 %g ]\n" % afe.CARRIER_HZ
     return text
 
 
-def settled_difference(found, name):
-    return afe.settled(*(found["%s_%s" % (name, sample)] for sample in SAMPLES))
+def current_steps(found, probes, name):
+    """Rise of the detector and replica mean currents that the carrier of one case brings, in A.
+
+    The pair's drains sit well above ground on the cascodes, so each finger's current flows one
+    way only. We read its magnitude, because the kit's compiled model reports a finger's current
+    as positive whichever of its terminals the extraction named the drain.
+    """
+    steps = []
+    for side in SIDES:
+        total = 0.0
+        for index in range(len(probes[side])):
+            label = "%s_%s%d" % (name, side, index)
+            total += abs(found[label + "_mean"]) - abs(found[label + "_start"])
+        steps.append(total)
+    if not steps[0] > 0:
+        raise ngspice.SimulationError("the carrier of case %s draws %g A less from the detector, not more"
+                                      % (name, -steps[0]))
+    return tuple(steps)
+
+
+def check_control(vdd, code, forcing):
+    """Each case from its predicted settled output, with the comparator fired at the end."""
+    text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
+    text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
+    text += afe.hold("TH_EN", 1, vdd)
+    text += "save xafe.xcmp.xa xafe.xcmp.xb\n"
+    for name, state, dbm, _ in CASES:
+        text += afe.hold_state(state, vdd)
+        detector, replica = forcing.get(name, (0.0, 0.0))
+        text += "alter @iforce_p[pwl] = [ 0 %.6g 1p 0 ]\n" % detector
+        text += "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica
+        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True)
+        text += 'echo "%s_decision = $&decision"\n' % name
+        for sample in SAMPLES:
+            text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
+        text += 'echo "%s_xa = $&xa_final"\necho "%s_xb = $&xb_final"\n' % (name, name)
+    return text
+
+
+def margin_mv(expected, level, turnover):
+    """Distance in mV of OUTP - OUTN at the decision past the comparator's turnover, on the side
+    of the expected decision.
+
+    An alarm needs OUTP - OUTN below the turnover, a quiet case above it.
+    """
+    if expected not in (0, 1):
+        raise ValueError("expected decision %r is not 0 or 1" % (expected,))
+    distance = 1e3 * (level - turnover)
+    return -distance if expected else distance
+
+
+def drift_mv(found, name):
+    """Move of OUTP - OUTN from the first to the last 5 ns of the check window."""
+    return 1e3 * (found[name + "_late"] - found[name + "_start"])
 
 
 def wrong_decisions(found):
@@ -52,20 +138,58 @@ def wrong_decisions(found):
     return wrong
 
 
+def checked(found, vdd):
+    """Fails on a latch that had not split at the read, or an output that drifted past its limit."""
+    for name, _, _, _ in CASES:
+        if not afe.latch_decided(found[name + "_xa"], found[name + "_xb"], vdd):
+            raise ngspice.SimulationError("the comparator had not decided case %s at the read (XA %.3f V, XB %.3f V)"
+                                          % (name, found[name + "_xa"], found[name + "_xb"]))
+        drift = drift_mv(found, name)
+        if abs(drift) > DRIFT_LIMIT_MV:
+            raise ngspice.SimulationError("the output of case %s moved %.3f mV in the check window, more than %g mV"
+                                          % (name, drift, DRIFT_LIMIT_MV))
+
+
+def smallest_margin(margins):
+    if not margins:
+        raise ValueError("no margins")
+    return min(margins.values())
+
+
 def main():
     settings = ngspice.signoff_environment()
-    text = afe.deck("channel decisions", settings, control(settings["vdd"]))
-    output = ngspice.run(text, settings["dir"], "channel")
-    names = ["trim_code"] + ["%s_%s" % (name, suffix) for name, _, _, _ in CASES
-                             for suffix in ("decision",) + SAMPLES]
-    found = ngspice.require(ngspice.figures(output), names)
-    print("trim_code = %d" % found["trim_code"])
+    vdd = settings["vdd"]
+    probes = pair_probes(Path(settings["netlist"]).read_text())
+
+    output = ngspice.run(afe.deck("channel, search and predicting windows", settings, search_control(vdd, probes)),
+                         settings["dir"], "channel_search")
+    labels = ["%s_%s%d_%s" % (name, side, index, kind) for name, _, _, _ in carried_cases() for side in SIDES
+              for index in range(len(probes[side])) for kind in ("start", "mean")]
+    found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)
+    code = int(found["trim_code"])
+    turnover, step = afe.turnover(found)
+    forcing = {name: current_steps(found, probes, name) for name, _, _, _ in carried_cases()}
+
+    output = ngspice.run(afe.deck("channel decisions", settings, check_control(vdd, code, forcing), extra=FORCING),
+                         settings["dir"], "channel")
+    names = ["%s_%s" % (name, suffix) for name, _, _, _ in CASES for suffix in ("decision", "xa", "xb") + SAMPLES]
+    found.update(ngspice.require(ngspice.figures(output), names))
+    checked(found, vdd)
+
+    print("trim_code = %d" % code)
+    print("turnover_mv = %.3f" % (1e3 * turnover))
+    margins = {}
     for name, state, dbm, expected in CASES:
         power = "RF off" if dbm is None else "%g dBm" % dbm
-        print("case %s: state %s, %s, alarm %d (expected %d), OUTP - OUTN %.2f mV at the decision, "
-              "%.2f mV settled" % (name, state, power, found[name + "_decision"], expected,
-                                   1e3 * found[name + "_late"], 1e3 * settled_difference(found, name)))
+        detector, replica = forcing.get(name, (0.0, 0.0))
+        margins[name] = margin_mv(expected, found[name + "_late"], turnover)
+        print("case %s: state %s, %s, alarm %d (expected %d), pair currents up %.4f and %.4f uA, "
+              "OUTP - OUTN %.2f mV at the decision, moved %.3f mV in the window, %.2f mV past the turnover"
+              % (name, state, power, found[name + "_decision"], expected, 1e6 * detector, 1e6 * replica,
+                 1e3 * found[name + "_late"], drift_mv(found, name), margins[name]))
         print("%s_vdiff_mv = %.3f" % (name, 1e3 * found[name + "_late"]))
+        print("%s_margin_mv = %.3f" % (name, margins[name]))
+    print("decision_margin_mv = %.3f" % smallest_margin(margins))
     print("wrong_decisions = %d" % wrong_decisions(found))
 
 

@@ -129,7 +129,8 @@ def hold_code(variable, vdd):
             "end\n" % (variable, vdd))
 
 
-def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, decide=True):
+def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, decide=True, latch=False,
+                start_sample=False):
     """One transient from the operating point with the comparator fired at edge_ns.
 
     The output is read tail_ns after the edge.  A 1 mV decision takes 11 ns at tt and
@@ -141,10 +142,14 @@ def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, 
     over the 5 ns before the edge in outp_mean and outn_mean, and their difference in
     diff_late.  With spacing_ns, it also leaves OUTP - OUTN averaged over 5 ns ending
     2 spacings and 1 spacing before the edge in diff_early and diff_middle, for
-    extrapolating the settled level.
+    extrapolating the settled level. With start_sample, it leaves OUTP - OUTN averaged over
+    the first 5 ns in diff_start. With latch, it leaves the comparator's latch nodes at the
+    read in xa_final and xb_final.
     """
     if spacing_ns is not None and (spacing_ns < SAMPLE_NS or 2 * spacing_ns + SAMPLE_NS > edge_ns):
         raise ValueError("samples %g ns apart do not fit a %g ns window" % (spacing_ns, edge_ns))
+    if start_sample and edge_ns < 2 * SAMPLE_NS:
+        raise ValueError("a %g ns window has no first 5 ns apart from its last" % edge_ns)
     stop = edge_ns + tail_ns if decide else edge_ns
     if decide:
         text = "alter @vclk[pwl] = [ 0 %.4f %gn %.4f %gn 0 ]\n" % (vdd, edge_ns, vdd, edge_ns + 0.05)
@@ -161,7 +166,14 @@ def clocked_run(edge_ns, vdd, step_ps, tail_ns=SEARCH_READ_NS, spacing_ns=None, 
             text += ("meas tran outp_window avg v(xafe.outp) from=%gn to=%gn\n"
                      "meas tran outn_window avg v(xafe.outn) from=%gn to=%gn\n"
                      "let diff_%s = outp_window - outn_window\n" % (span + span + (name,)))
+    if start_sample:
+        text += ("meas tran outp_window avg v(xafe.outp) from=0 to=%gn\n"
+                 "meas tran outn_window avg v(xafe.outn) from=0 to=%gn\n"
+                 "let diff_start = outp_window - outn_window\n" % (SAMPLE_NS, SAMPLE_NS))
     text += "let diff_late = outp_mean - outn_mean\n"
+    if decide and latch:
+        text += ("let xa_final = v(xafe.xcmp.xa)[length(v(cmp))-1]\n"
+                 "let xb_final = v(xafe.xcmp.xb)[length(v(cmp))-1]\n")
     if decide:
         text += ("let qfinal = v(cmp)[length(v(cmp))-1]\n"
                  "let decision = 0\n"
@@ -176,7 +188,7 @@ def prelude():
     names = ["trim_code", "bit", "trial", "rest", "k", "level", "volts", "decision", "qfinal",
              "outp_mean", "outn_mean", "offset_halfsteps", "vdiff_64", "vdiff_below", "vdiff_at",
              "vdiff_above", "vdiff_quiet", "diff_early", "diff_middle", "diff_late", "step", "low_dbm", "high_dbm",
-             "middle_dbm", "amplitude", "vdiff_at"]
+             "middle_dbm", "amplitude", "vdiff_at", "xa_final", "xb_final", "current_mean", "diff_start"]
     return ("set num_threads=1\nsave xafe.outp xafe.outn cmp\n"
             + "".join("let %s = 0\n" % name for name in names))
 
@@ -189,7 +201,8 @@ def differential(variable, code_expression, vdd):
             + "op\nlet %s = v(xafe.outp) - v(xafe.outn)\ndestroy all\n" % variable)
 
 
-def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True):
+def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True, read_ns=CARRIER_READ_NS, latch=False,
+              start_sample=False):
     """A carrier window from the operating point, ending on a comparator edge.
 
     The window runs with the trapezoidal rule at a fixed 3 ps step (14 points a
@@ -202,7 +215,8 @@ def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True):
     text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, CARRIER_HZ)
     text += "option method=trap trtol=1000\n"
     step_ps = RF_STEP_PS if dbm is not None else 100
-    text += clocked_run(window_ns, vdd, step_ps, tail_ns=CARRIER_READ_NS, spacing_ns=spacing_ns, decide=decide)
+    text += clocked_run(window_ns, vdd, step_ps, tail_ns=read_ns, spacing_ns=spacing_ns, decide=decide,
+                        latch=latch, start_sample=start_sample)
     text += "option method=gear trtol=7\n"
     return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % CARRIER_HZ
 

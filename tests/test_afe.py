@@ -130,10 +130,19 @@ def test_windows_without_a_decision_stop_at_the_edge():
 
 def test_channel_cases_on_known_trip(tmp_path):
     import benches.channel as channel
-    output = ngspice.run(toy_deck(channel.control(1.2), offset_mv=-4.1), tmp_path, "channel")
-    found = ngspice.figures(output)
+    # the toy's outputs are ideal sources that can't be forced, so its 1 ns filter shows as drift
+    forcing = {name: (0.0, 0.0) for name, _, _, _ in channel.carried_cases()}
+    deck = toy_deck(channel.check_control(1.2, 58, forcing), offset_mv=-4.1)
+    deck = deck.replace(".control\n", channel.FORCING + ".control\n")
+    found = ngspice.figures(ngspice.run(deck, tmp_path, "channel"))
+    with pytest.raises(ngspice.SimulationError, match="ref_above moved"):
+        channel.checked(found, 1.2)
+    assert abs(channel.drift_mv(found, "rf_off")) < 1e-6
     assert channel.wrong_decisions(found) == 0
     assert found["ref_above_decision"] == 1 and found["att15_decision"] == 0
+    # trim at 58 leaves +0.4 mV, the threshold leg 20 mV, -9 dBm drops 20 mV * 10^0.6
+    assert channel.margin_mv(0, found["rf_off_late"], 0.0) == pytest.approx(20.4, abs=0.05)
+    assert channel.margin_mv(1, found["ref_above_late"], 0.0) == pytest.approx(20 * 10 ** 0.6 - 20.4, abs=0.3)
     # a wrong expectation is counted
     found["ref_below_decision"] = 1.0
     assert channel.wrong_decisions(found) == 1

@@ -6,6 +6,13 @@
 B1 Y VSS v = v(VDD,VSS) * (v(A,VSS) < 0.5*v(VDD,VSS) ? 1 : 0)
 .ends
 
+* latch nodes as the comparator names them, XA falling on an alarm
+.subckt toy_comparator INP INN CLK Q VDD VSS
+BQ Q VSS v = v(VDD) * ((v(CLK) > 0.6) && (v(INN) < v(INP)) ? 1 : 0)
+BXA XA VSS v = v(VDD) * ((v(CLK) > 0.6) && (v(INN) < v(INP)) ? 0 : 1)
+BXB XB VSS v = v(VDD) * ((v(CLK) > 0.6) && (v(INN) >= v(INP)) ? 0 : 1)
+.ends
+
 .subckt diecal_afe RFIN VREF CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF
 + D0 D1 D2 D3 D4 D5 D6 TH_EN SEARCH EN CMP BIAS_OK VDD VSS
 Bcode CODE VSS v = (v(D0)>0.6) + 2*(v(D1)>0.6) + 4*(v(D2)>0.6) + 8*(v(D3)>0.6)
@@ -17,6 +24,6 @@ Cfilter SQUARE_FILTERED VSS 1p
 Bdiff DIFF VSS v = toy_offset - (v(CODE) - 64)*toy_step + (v(SEARCH)>0.6)*toy_step/2
 Boutp OUTP VSS v = 1.1 + v(DIFF)/2 - v(SQUARE_FILTERED) - toy_ramp*time
 Boutn OUTN VSS v = 1.1 - v(DIFF)/2 - (v(TH_EN)>0.6)*toy_threshold
-Bcmp CMP VSS v = v(VDD) * ((v(CMP_CLK) > 0.6) && (v(OUTP) < v(OUTN)) ? 1 : 0)
+Xcmp OUTN OUTP CMP_CLK CMP VDD VSS toy_comparator
 Rok BIAS_OK VDD 1k
 .ends
