@@ -115,7 +115,8 @@ def margin_mv(expected, level, turnover):
     """Distance in mV of OUTP - OUTN at the decision past the comparator's turnover, on the side
     of the expected decision.
 
-    An alarm needs OUTP - OUTN below the turnover, a quiet case above it.
+    An alarm needs OUTP - OUTN below the turnover, a quiet case above it. The refined search
+    places the turnover within a quarter step.
     """
     if expected not in (0, 1):
         raise ValueError("expected decision %r is not 0 or 1" % (expected,))
@@ -167,14 +168,13 @@ def main():
               for index in range(len(probes[side])) for kind in ("start", "mean")]
     found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)
     code = int(found["trim_code"])
-    turnover, step = afe.turnover(found)
+    turnover = afe.turnover(found)[0]
     forcing = {name: current_steps(found, probes, name) for name, _, _, _ in carried_cases()}
 
     output = ngspice.run(afe.deck("channel decisions", settings, check_control(vdd, code, forcing), extra=FORCING),
                          settings["dir"], "channel")
     names = ["%s_%s" % (name, suffix) for name, _, _, _ in CASES for suffix in ("decision", "xa", "xb") + SAMPLES]
     found.update(ngspice.require(ngspice.figures(output), names))
-    checked(found, vdd)
 
     print("trim_code = %d" % code)
     print("turnover_mv = %.3f" % (1e3 * turnover))
@@ -189,6 +189,7 @@ def main():
                  1e3 * found[name + "_late"], drift_mv(found, name), margins[name]))
         print("%s_vdiff_mv = %.3f" % (name, 1e3 * found[name + "_late"]))
         print("%s_margin_mv = %.3f" % (name, margins[name]))
+    checked(found, vdd)
     print("decision_margin_mv = %.3f" % smallest_margin(margins))
     print("wrong_decisions = %d" % wrong_decisions(found))
 
