@@ -14,6 +14,11 @@ SIDES = ("detector", "replica")
 # whole periods. The check window then starts from an operating point with the same
 # current drawn from OUTP and OUTN, which is where the output settles with the carrier
 # on, and the forcing sinks drop to zero 1 ps into the window.
+# After those first nanoseconds the mean current still creeps up by about 3 % over a
+# hundred, as the gate reference node follows the rectified gate charge. From the forced
+# start at ss_hot, -9 dBm moved from -11.71 to -12.47 mV in 150 ns, towards about -12.7 mV.
+# An alarm is therefore decided short of its settled level, and a quiet case's drop of a
+# few mV grows by under 0.1 mV after its decision.
 PREDICT_NS = 5.0
 PREDICT_FROM_NS = 2.0
 CHECK_NS = 10.0
