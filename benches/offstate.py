@@ -73,6 +73,7 @@ def control(vdd, amplitude, vectors, probes, prefix=""):
 
 FINGER_FILE = Path(__file__).resolve().parent.parent / "build" / "extracted" / "atten.spice"
 FORMS = ("joined", "fingers")
+FORM_NAMES = {"joined": "fingers joined", "fingers": "finger by finger"}
 
 
 def finger_netlist(netlist_path, folder, finger_file=FINGER_FILE):
@@ -121,10 +122,12 @@ def measure(settings, netlist_path, form, amplitude):
 
     # The cascodes hold the pair's drains, so the pair current does not follow the
     # output and its change over the window is the change that the output settles to.
+    # Each finger's current flows one way only, and the kit's compiled model reports it as
+    # positive whichever terminal the extraction named the drain, so we add magnitudes.
     currents = {}
     for name, waves in (("quiet", quiet), ("sample", sample)):
-        currents[name] = tuple(sum(sign * offstate.period_mean(waves["time"], waves[probe.lower()], PERIOD, start)
-                                   for probe, sign in probes[side])
+        currents[name] = tuple(sum(abs(offstate.period_mean(waves["time"], waves[probe.lower()], PERIOD, start))
+                                   for probe, _ in probes[side])
                                for side in ("detector", "replica"))
     load_current = offstate.period_mean(quiet["time"], quiet["vload_copy#branch"], PERIOD, start)
     if not load_current > 0:
@@ -155,14 +158,15 @@ def main():
     for form in FORMS:
         found = results[form]
         currents = found["currents"]
-        print("%s fingers: available %.3f mW, delivered %.4f mW" % (form, found["available"] * 1e3,
-                                                                    found["delivered"] * 1e3))
-        print("%s fingers: detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
-              % (form, currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
+        label = FORM_NAMES[form]
+        print("%s: available %.3f mW, delivered %.4f mW" % (label, found["available"] * 1e3,
+                                                            found["delivered"] * 1e3))
+        print("%s: detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
+              % (label, currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
                  currents["quiet"][1] * 1e6, currents["sample"][1] * 1e6, found["load_ohms"]))
         for name in offstate.STRESSES:
-            print("%s fingers: largest |%s| %.3f V on %s" % (form, name.upper(), found["stress"][name][0],
-                                                           found["stress"][name][1]))
+            print("%s: largest |%s| %.3f V on %s" % (label, name.upper(), found["stress"][name][0],
+                                                   found["stress"][name][1]))
     worst = offstate.worse_forms({form: results[form] for form in FORMS})
     print("sample_dbm = %.2f" % sample_dbm)
     for form in FORMS:
