@@ -12,7 +12,8 @@ cpad_en en 0 50f
 vhi hi 0 {vdd}
 rhi hi dhi 50
 
-xbias vref en idet idac bias_ok vdd 0 bias
+xbias vref en iref idac ref_ok vdd 0 bias
+xdbias iref ref_ok en idet bias_ok vdd 0 detector_bias
 xdet rfin outp outn idet en vdd 0 detector
 rterm rfin 0 50
 xdac 0 0 0 0 0 0 dhi 0 0 outp outn idac en vdd 0 trim_dac

@@ -12,25 +12,27 @@ ren ens en 50
 vhi hi 0 {vdd}
 rhi hi dhi 50
 
-xbias vref en idet idac bias_ok vdd 0 bias
-xdet rfin outp outn idet en vdd 0 detector
+xbias vref en iref idac ref_ok vdd 0 bias
+xdbias iref ref_ok en idet bias_ok vdd 0 detector_bias
+videt idet idet_in 0
+xdet rfin outp outn idet_in en vdd 0 detector
 rterm rfin 0 50
 xdac 0 0 0 0 0 0 dhi 0 0 outp outn idac en vdd 0 trim_dac
 * next stages, comparator held in reset and a standard-cell input on BIAS_OK
 rclk clk 0 50
-* own supply, so the figures below hold the bias, detector and DAC alone
+* own supply, so the figures below hold the two bias blocks, detector and DAC alone
 vsupc vddc 0 {vdd}
 xcmp outn outp clk cmp vddc 0 comparator
 cok bias_ok 0 3f
 
 .options method=gear reltol=1e-4
-.save i(vsup) i(vsupc) v(vdd) v(bias_ok) v(outp) v(outn) v(xbias.vr) v(xbias.pg) @n.xbias.xmpdet.nsg13_lv_pmos[ids]
+.save i(vsup) i(vsupc) v(vdd) v(bias_ok) v(outp) v(outn) v(xbias.vr) v(xbias.pg) i(videt)
 .control
 set num_threads=1
 tran 5n 31u
 let vsup = v(vdd)[0]
 let okhalf = vsup/2
-let idet = abs(@n.xbias.xmpdet.nsg13_lv_pmos[ids])
+let idet = abs(i(videt))
 let idet_final = idet[length(idet)-1]
 let err = abs(idet/idet_final - 1)
 meas tran t_idet when err=0.01 cross=last

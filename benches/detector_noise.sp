@@ -14,7 +14,8 @@ rterm rfin 0 50
 vhi hi 0 {vdd}
 rhi hi dhi 50
 rlo lo 0 50
-xbias vref en idet idac bias_ok vdd 0 bias
+xbias vref en iref idac ref_ok vdd 0 bias
+xdbias iref ref_ok en idet bias_ok vdd 0 detector_bias
 xdet rfin outp outn idet en vdd 0 detector
 xdac lo lo lo lo lo lo dhi lo lo outp outn idac en vdd 0 trim_dac
 xcmp outn outp lo cmp vdd 0 comparator

@@ -26,7 +26,8 @@ rth ths th 50
 vsrch srchs 0 {vdd*b_srch}
 rsrch srchs srch 50
 
-xbias vref en idet idac bias_ok vdd 0 bias
+xbias vref en iref idac ref_ok vdd 0 bias
+xdbias iref ref_ok en idet bias_ok vdd 0 detector_bias
 xdet rfin outp outn idet en vdd 0 detector
 rterm rfin 0 50
 xdac d0 d1 d2 d3 d4 d5 d6 th srch outp outn idac en vdd 0 trim_dac

@@ -91,7 +91,8 @@ ren en_source en_drive 50
 xen en en_drive vdd 0 sg13g2_inv_1
 
 * blocks, DAC currents through 0 V ammeters
-xbias vref en idet idac_bias bias_ok vdd 0 bias
+xbias vref en iref idac_bias ref_ok vdd 0 bias
+xdbias iref ref_ok en idet bias_ok vdd 0 detector_bias
 xdet rfin outp outn idet en vdd 0 detector
 xdac d0 d1 d2 d3 d4 d5 d6 th search outp_dac outn_dac idac_dac en vdd_dac 0 trim_dac
 vip outp outp_dac 0

@@ -1,4 +1,4 @@
-* Diecal analog front end: RF path, detector pair, trim DAC, comparator and bias
+* Diecal analog front end: RF path, detector pair, trim DAC, comparator and the two bias blocks
 .subckt diecal_afe RFIN VREF CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF
 + D0 D1 D2 D3 D4 D5 D6 TH_EN SEARCH EN CMP BIAS_OK VDD VSS
 
@@ -25,11 +25,15 @@ Xdac D0 D1 D2 D3 D4 D5 D6 TH_EN SEARCH OUTP OUTN IDAC EN VDD VSS trim_dac
 Xcmp OUTN OUTP CMP_CLK CMP VDD VSS comparator
 
 * reference currents
-Xbias VREF EN IDET IDAC BIAS_OK VDD VSS bias
+Xbias VREF EN IREF IDAC REF_OK VDD VSS bias
+
+* detector bias, rising with temperature, and the ready flag that waits for its core
+Xdbias IREF REF_OK EN IDET BIAS_OK VDD VSS detector_bias
 
 * estimated wire loads
 Cw_outp OUTP VSS 5f
 Cw_outn OUTN VSS 5f
 Cw_idet IDET VSS 3f
 Cw_idac IDAC VSS 3f
+Cw_iref IREF VSS 3f
 .ends diecal_afe
