@@ -6,16 +6,18 @@ XMEP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * PTAT core
-* IP = UT ln(8)/R1 = 0.1 uA at 27 C. Eight 8/4 um fingers against one, IC near 0.1 in the single one.
-* The stacked diode XMK1 cascodes XMN2 through XMK2, so both sit at nearly the same VDS.
-* Without it the NMOS pair's drain-voltage shift (39 % over 0.6 V at L = 4 um) added 17 mV to the PTAT voltage.
-XMN1 NG NG VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+* IP = UT ln(8)/R1, about 0.11 uA at 27 C, eight fingers against one. The stacked diode XMK1
+* biases the cascode XMK2, and XMK2 is five times wider so that it holds XMN2's VDS at XMN1's.
+* Without it the pair's drain-voltage shift (39 % over 0.6 V at L = 4 um) added 17 mV to the PTAT
+* voltage, and at 85 C XMN2 fell into triode.
+XMN1 NG NG VSS VSS sg13_lv_nmos w=16u l=4u ng=1 ; 16 x 4 um for 0.5 mV of offset in the PTAT voltage
 XMK1 NGK NGK NG VSS sg13_lv_nmos w=8u l=4u ng=1
-XMN2 N2D NG NS VSS sg13_lv_nmos w=64u l=4u ng=8
+XMN2 N2D NG NS VSS sg13_lv_nmos w=128u l=4u ng=8
 XMK2 NC NGK N2D VSS sg13_lv_nmos w=40u l=4u ng=5
-XR1 NS VSS VSS rppd w=0.5u l=1066u b=0
-XMP1 NC NC VDD VDD sg13_lv_pmos w=4u l=4u ng=1
-XMP2 NGK NC VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XR1 NS VSS VSS rppd w=0.5u l=1016u b=0
+* long PMOS mirrors, for less mismatch than in weak inversion at the same area
+XMP1 NC NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMP2 NGK NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 * power-down clamps
 XMNGOFF NGK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNCOFF NC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -25,48 +27,57 @@ XMNCOFF NC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * copy then pulls SN to VDD, which turns the injector off, so nothing flows once started.
 XMSE NI ENB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMSI NGK SN NI VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMSA SN NC VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XMSA SN NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XCS SN VSS cap_cmim w=5u l=5u
 XMSNOFF SN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * squaring loop
 * Pairs sharing a gate obey I1/I2 = (S1/S2) exp((VS2 - VS1)/UT) in weak inversion with a common
 * bulk, so the loop gives IOUT = IP^2/IREF exp(-IREF R2/UT) whatever n and VT are.
-* XMA carries IREF, XMB and XMD carry IP, XMC the output.
-XMA IREF IREF GS VSS sg13_lv_nmos w=30u l=2u ng=6
+* XMA carries IREF, XMB and XMD carry IP, XMC the output. X sits about 50 mV up.
+XMA IREF IREF GS VSS sg13_lv_nmos w=30u l=2u ng=6 ; IC near 0.1 at 1 uA, its VDS still 110 mV at 85 C
 XMB Y IREF X VSS sg13_lv_nmos w=5u l=2u ng=1
-XMD H H VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-XMC CD H X VSS sg13_lv_nmos w=40u l=4u ng=5
+XMD H H VSS VSS sg13_lv_nmos w=16u l=4u ng=1
+XMC CD H X VSS sg13_lv_nmos w=160u l=4u ng=10
 * stacked diode and cascode, as in the core, holding XMC's drain near H + X
-XMKD HK HK H VSS sg13_lv_nmos w=8u l=4u ng=1
-XMKC PO HK CD VSS sg13_lv_nmos w=24u l=4u ng=3
+* At 85 C H is only 46 mV, so XMC and XMD both work near triode, at the same VDS.
+XMKD HK HK H VSS sg13_lv_nmos w=16u l=4u ng=1
+XMKC PO HK CD VSS sg13_lv_nmos w=96u l=4u ng=6
 * XMX closes the loop on X, which settles near IREF R2
-XMX X Y VSS VSS sg13_lv_nmos w=2u l=1u ng=1
-XCY Y VSS cap_cmim w=14u l=14u ; 0.3 pF, dominant pole of the X loop
-XMP3 Y NC VDD VDD sg13_lv_pmos w=4u l=4u ng=1
-XMP4 HK NC VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XMX X Y VSS VSS sg13_lv_nmos w=2u l=1u ng=1 ; puts Y near IREF - R2 IREF + X, so XMB's VDS matches XMA's
+XCY Y VSS cap_cmim w=10u l=10u ; 0.15 pF, dominant pole of the X loop
+XMP3 Y NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMP4 HK NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 * power-down clamps
 XMYOFF Y ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMHOFF HK ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * temperature knob
-* IREF R2 = 28.4 mV at 27 C adds exp(-1.1 T0/T), about T^1.1, on top of the T^1.95 of the square.
-* The rsil share of R2 takes it back by 0.88 power per unit, since rsil rises 3100 ppm/K against
-* rppd's 170. At a fixed 28.4 kOhm total m is about 3.05 - 0.97 share: 0.36 gives m = 2.7, 0.77 gives 2.3.
-XR2P GS R2M VSS rppd w=0.5u l=44.5u b=0
-XR2S R2M VSS VSS rsil w=0.5u l=927u b=0
+* IREF R2 = 36 mV at 27 C adds exp(-1.4 T0/T), about T^1.3, to the T^1.9 of the square, and the
+* rsil share of R2 takes part of it back, since rsil rises 3100 ppm/K against rppd's 170.
+* Hold R2 at 35.2 kOhm (at 27 C) and move its rsil share: m falls by 0.11 for each 0.1 of share.
+* Share 0.15 gives m = 3.03, 0.43 (19.9 kOhm rppd, 15.3 kOhm rsil) gives 2.71, 0.75 gives 2.36.
+* IDET at 27 C stays within 0.1 % of 1 uA over that range.
+XR2P GS R2M VSS rppd w=0.5u l=41.4u b=0
+XR2S R2M VSS VSS rsil w=0.5u l=1041u b=0
 
 * output mirror
-* ten fingers against one, 1 uA into the detector's IDET
-XMPO1 PO PO VDD VDD sg13_lv_pmos w=2u l=4u ng=1
-XMPO2 IDET PO VDD VDD sg13_lv_pmos w=20u l=4u ng=10
-XMPOOFF PO EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* five fingers against one, 1 uA into the detector's IDET at 27 C
+* 0.2 uA in the diode keeps the PO node's time constant near 0.3 us. At 0.1 uA with ten fingers
+* the output took 7 us to settle to 0.5 % at ss_cold.
+XMPO1 PO PO VDD VDD sg13_lv_pmos w=2u l=8u ng=1
+XMPO2 IDET PO VDD VDD sg13_lv_pmos w=10u l=8u ng=5
+* output held off until REF_OK
+* While IREF is still rising the squaring loop runs at its limit, and the detector saw five times
+* its current for 3 us, whose recovery took most of the settling after BIAS_OK. REF_OK is low in
+* power-down too, so this is also the power-down clamp.
+XMPOOFF PO REF_OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * core started
 * A copy of the output stage sources into Z against IREF/25. The threshold device carries 25
-* times XR2P and XR2S in its source, all rppd, so both sides see the same exp(-IREF R2/UT) and
-* STARTED rises near a fifth of the 27 C current at every temperature.
-XMSO Z PO VDD VDD sg13_lv_pmos w=4u l=4u ng=2
+* times R2 in its source, all rppd, so both sides see nearly the same exp(-IREF R2/UT) and
+* STARTED rises near a fifth of the 27 C current (0.2 to 0.24 uA at tt from -40 to 85 C).
+XMSO Z PO VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XMTH Z IREF TS VSS sg13_lv_nmos w=1.2u l=2u ng=1
 XRTH TS VSS VSS rppd w=0.5u l=1740u b=0
 XMZOFF Z ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
