@@ -3,11 +3,14 @@
 
 * enable inverter and footer
 * The long NMOS here have a low threshold and leaked 120 nA at VGS = 0 at ff and 85 C, so their
-* sources return through a footer that opens in power-down. The footer drops about 2 mV, common
-* to every source, which the pairs below don't see.
+* sources return through a footer that opens in power-down. The footer drops about 5 mV, common
+* to every source, which the pairs below don't see. In power-down FT and every NMOS gate are
+* pulled to VDD, which leaves no voltage across the stacks. With those gates held low instead,
+* the nodes between the stacks floated and the channel's operating point failed at ss_cold.
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMFT FT EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMFTUP FT EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * PTAT core
 * IP = UT ln(8)/R1, about 0.11 uA at 27 C, eight fingers against one. The stacked diode XMK1
@@ -23,7 +26,7 @@ XR1 NS FT VSS rppd w=0.5u l=1016u b=0
 XMP1 NC NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XMP2 NGK NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 * power-down clamps
-XMNGOFF NGK ENB FT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNGOFF NGK EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNCOFF NC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * start-up
@@ -53,8 +56,9 @@ XCY Y VSS cap_cmim w=10u l=10u ; 0.15 pF, dominant pole of the X loop
 XMP3 Y NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XMP4 HK NC VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 * power-down clamps
-XMYOFF Y ENB FT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMHOFF HK ENB FT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMYOFF Y EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMHOFF HK EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMIOFF IREF EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * temperature knob
 * IREF R2 = 36 mV at 27 C adds exp(-1.4 T0/T), about T^1.3, to the T^1.9 of the square, and the
@@ -82,8 +86,10 @@ XMPOOFF PO REF_OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * times R2 in its source, all rppd, so both sides see nearly the same exp(-IREF R2/UT) and
 * STARTED rises near a fifth of the 27 C current (0.2 to 0.24 uA at tt from -40 to 85 C).
 XMSO Z PO VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMTH Z IREF TS VSS sg13_lv_nmos w=1u l=2u ng=1
-XRTH TS VSS VSS rppd w=0.5u l=1740u b=0
+XMTH ZD IREF TS VSS sg13_lv_nmos w=1.2u l=2u ng=1
+* switch open in power-down, where IREF and TS sit at VDD and Z at VSS
+XMZSW Z EN ZD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XRTH TS FT VSS rppd w=0.5u l=1740u b=0
 XMZOFF Z ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMZP ZB Z VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMZN ZB Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
