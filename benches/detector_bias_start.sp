@@ -69,9 +69,11 @@ while run_index le 3
   let ok_steps = ok_high[1,n-1] - ok_high[0,n-2]
   let ok_flags = ok_steps gt 0.5
   let ok_rises = floor(mean(ok_flags)*length(ok_flags) + 0.5)
+  * STARTED is held high while EN is low, so only its rises after EN count
   let st_high = v(xdbias.started) gt half
   let st_steps = st_high[1,n-1] - st_high[0,n-2]
-  let st_flags = st_steps gt 0.5
+  let after_en = time[1,n-1] gt t_enable
+  let st_flags = (st_steps gt 0.5)*after_en
   let started_rises = floor(mean(st_flags)*length(st_flags) + 0.5)
 
   * core started: the output current reaches a tenth of its final value before BIAS_OK

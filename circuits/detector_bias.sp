@@ -86,11 +86,12 @@ XMPOOFF PO REF_OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * times R2 in its source, all rppd, so both sides see nearly the same exp(-IREF R2/UT) and
 * STARTED rises near a fifth of the 27 C current (0.2 to 0.24 uA at tt from -40 to 85 C).
 XMSO Z PO VDD VDD sg13_lv_pmos w=2u l=8u ng=1
-XMTH ZD IREF TS VSS sg13_lv_nmos w=1.2u l=2u ng=1
-* switch open in power-down, where IREF and TS sit at VDD and Z at VSS
-XMZSW Z EN ZD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMTH Z IREF TS VSS sg13_lv_nmos w=1.2u l=2u ng=1
 XRTH TS FT VSS rppd w=0.5u l=1740u b=0
-XMZOFF Z ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Z is held at VDD in power-down, as IREF and TS are, so that XMTH sees no gate voltage (its
+* gate tunnelling drew 5 nA with Z low). STARTED is then high while EN is low, and REF_OK, low
+* for microseconds after EN, keeps BIAS_OK low until Z has fallen.
+XMZOFF Z EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMZP ZB Z VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMZN ZB Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSTP STARTED ZB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
