@@ -75,11 +75,10 @@ XR2S R2M FT VSS rsil w=0.5u l=1041u b=0
 * the output took 7 us to settle to 0.5 % at ss_cold.
 XMPO1 PO PO VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XMPO2 IDET PO VDD VDD sg13_lv_pmos w=10u l=8u ng=5
-* output held off until REF_OK
-* While IREF is still rising the squaring loop runs at its limit, and the detector saw five times
-* its current for 3 us, whose recovery took most of the settling after BIAS_OK. REF_OK is low in
-* power-down too, so this is also the power-down clamp.
-XMPOOFF PO REF_OK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* While IREF is still rising after EN the squaring loop runs at its limit, and the detector sees
+* up to five times its current for a few microseconds. Holding PO off until REF_OK avoided that,
+* but the channel's operating point with EN high then failed at ss_cold, so only EN holds it.
+XMPOOFF PO EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * core started
 * A copy of the output stage sources into Z against IREF/25. The threshold device carries 25
