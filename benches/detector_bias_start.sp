@@ -1,9 +1,8 @@
 Detector bias start-up: supply ramp then EN, EN on a settled supply, and a ramp with EN tied high
-* run 1: supply ramp in 5 us with EN low, EN at 15 us
-* run 2: settled supply from the operating point with EN low, EN at 2 us
-* run 3: supply ramp in 20 us with EN following the supply
+* first run: supply ramp in 5 us with EN low, EN at 15 us
 .param ramp=1 tramp=5u ten=15u tied=0
 vsup vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+* the detector bias on its own supply, so its current reads apart
 vsupd vddd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 vlevel vdd_level 0 {vdd}
 vref vrefs 0 0.6
@@ -42,6 +41,7 @@ let t_enable = 15e-6
 
 * one run per case, each counting its own faults
 while run_index le 3
+  * settled supply from the operating point, EN at 2 us
   if run_index eq 2
     alterparam ramp=0
     alterparam ten=2u
@@ -49,6 +49,7 @@ while run_index le 3
     let t_end = 32e-6
     let t_enable = 2e-6
   end
+  * supply ramp in 20 us with EN tied to it
   if run_index eq 3
     alterparam ramp=1
     alterparam tramp=20u

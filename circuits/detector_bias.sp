@@ -30,7 +30,7 @@ XMNGOFF NGK EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNCOFF NC EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * start-up
-* SN starts low from CS or the power-down clamp and lets the injector lift NG. The core's own
+* SN starts low from CS or the power-down clamp and lets the injector lift NGK. The core's own
 * copy then pulls SN to VDD, which turns the injector off, so nothing flows once started.
 XMSE NI ENB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
 XMSI NGK SN NI VDD sg13_lv_pmos w=0.3u l=4u ng=1 ; weak, a few uA, so the kick at EN stays gentle
@@ -64,8 +64,8 @@ XMIOFF IREF EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * IREF R2 = 36 mV at 27 C adds exp(-1.4 T0/T), about T^1.3, to the T^1.9 of the square, and the
 * rsil share of R2 takes part of it back, since rsil rises 3100 ppm/K against rppd's 170.
 * Hold R2 at 35.2 kOhm (at 27 C) and move its rsil share: m falls by 0.11 for each 0.1 of share.
-* Share 0.15 gives m = 3.03, 0.43 (19.9 kOhm rppd, 15.3 kOhm rsil) gives 2.71, 0.75 gives 2.36.
-* IDET at 27 C stays within 0.1 % of 1 uA over that range.
+* Share 0.15 gives m = 2.98, 0.40 (21.2 kOhm rppd, 14.0 kOhm rsil) gives 2.70, 0.75 gives 2.32,
+* taking m from the tt currents at -40 and 85 C. IDET at 27 C stays within 0.1 % of 1 uA.
 XR2P GS R2M VSS rppd w=0.5u l=41.4u b=0
 XR2S R2M FT VSS rsil w=0.5u l=1041u b=0
 
@@ -83,7 +83,7 @@ XMPOOFF PO EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * core started
 * A copy of the output stage sources into Z against IREF/25. The threshold device carries 25
 * times R2 in its source, all rppd, so both sides see nearly the same exp(-IREF R2/UT) and
-* STARTED rises near a fifth of the 27 C current (0.2 to 0.24 uA at tt from -40 to 85 C).
+* STARTED rises near a fifth of the 27 C current (0.18 to 0.22 uA at tt from -40 to 85 C).
 XMSO Z PO VDD VDD sg13_lv_pmos w=2u l=8u ng=1
 XMTH Z IREF TS VSS sg13_lv_nmos w=1.2u l=2u ng=1
 XRTH TS FT VSS rppd w=0.5u l=1740u b=0
