@@ -61,13 +61,11 @@ XMHOFF HK EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMIOFF IREF EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * temperature knob
-* IREF R2 = 36 mV at 27 C adds exp(-1.4 T0/T), about T^1.3, to the T^1.9 of the square, and the
-* rsil share of R2 takes part of it back, since rsil rises 3100 ppm/K against rppd's 170.
-* Hold R2 at 35.2 kOhm (at 27 C) and move its rsil share: m falls by 0.11 for each 0.1 of share.
-* Share 0.15 gives m = 2.98, 0.40 (21.2 kOhm rppd, 14.0 kOhm rsil) gives 2.70, 0.75 gives 2.32,
-* taking m from the tt currents at -40 and 85 C. IDET at 27 C stays within 0.1 % of 1 uA.
-XR2P GS R2M VSS rppd w=0.5u l=41.4u b=0
-XR2S R2M FT VSS rsil w=0.5u l=1041u b=0
+* IREF R2 = 36 mV at 27 C adds exp(-1.4 T0/T), about T^1.3, to the T^1.9 of the square.
+* R2 is all rppd, which gives m near 3.1, where the model's trip at tt comes closest to its 27 C
+* value at both -40 and 85 C. An rsil share of R2 takes m back, because rsil rises 3100 ppm/K
+* against rppd's 170. With R2 held at 35.2 kOhm, m falls by 0.11 for each 0.1 of share.
+XR2 GS FT VSS rppd w=0.5u l=68.7u b=0
 
 * output mirror
 * five fingers against one, 1 uA into the detector's IDET at 27 C
