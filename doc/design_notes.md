@@ -378,6 +378,44 @@ out, because the pair's inversion coefficient doubles over the range and the res
 short of the exponential law at the hot end. Both ends sit above 27 C at the best exponent, so
 the trip's curve over temperature is bowed and m = 3.2 only balances the two ends.
 
+**The PTAT current was nearly flat at the hot end.** The 4 um nMOS pair of the PTAT core changes
+its current by 39 % over 0.6 V of drain voltage, which added 17 mV to the PTAT voltage, and at 85 C
+the long low-threshold devices sit at only 77 mV of VGS, so XMN2 fell into triode and the current
+rose only 2 % from 27 to 85 C (scratch deck of bias, detector and detector bias, tt). A stacked
+diode and a cascode five times wider now hold XMN2's drain at XMN1's.
+
+**The squaring loop's output was 53 % high.** XMC sat at 0.7 V of drain voltage against 0.14 V on
+XMD. A stacked-diode cascode on XMC fixed it.
+
+**The output settled slowly.** With a 0.1 uA diode and a 10:1 mirror of 8 um length, the detector
+current took 7.4 us to settle to 0.5 % at ss_cold. A 0.2 uA diode and a 5:1 mirror bring it to
+4.3 us, under the 8 us that the logic waits after BIAS_OK (`detector_bias_start`, schematic).
+
+**Holding the output until the reference was ready broke the channel's operating point.** With
+EN high at ss_cold the calibration deck found no operating point, so the output mirror is held by
+EN alone. For 2 to 3 us after EN, before the reference check passes, the detector can see up to
+five times its current, which BIAS_OK does not see because it waits for that check too.
+
+**Floating nodes and leakage in power-down.** A footer under every nMOS source cut the block's
+power-down current at ff and 85 C from 129 to 8.4 nA, because the long low-threshold nMOS leak
+strongly at zero VGS. The nodes between the stacks then floated and the operating point with EN
+low failed at ss_cold, so the footer node and the nMOS gates are pulled to VDD in power-down. The
+threshold device's gate tunnelling drew about 5 nA while Z was held low, so Z is held at VDD.
+
+**The start-up injector stopped a run.** A 0.5/0.5 um injector stopped `bias_start` at tt with
+"timestep too small" about 1 ns after EN. It is 0.3/4 um now.
+
+**Mismatch of the shaped current.** The first core gave 11.6 % sigma at -40 C. A larger pair and
+long pMOS mirrors bring it to about 6 % (three fixed seeds, `detector_bias_start` at -40 C), about
+0.26 dB of trip spread between samples, which the trim does not remove.
+
+**The built block needed a larger exponent than its first setting.** At m = 2.7 (R2 with a 0.4
+rsil share) the model's trip drift at tt was -0.15 and +0.61 dB at -40 and 85 C. With R2 all rppd
+the block gives m near 3.1 and the drift is +0.29 and +0.42 dB (`signoff sim signoff/diecal.toml
+model --corner tt --at temp=-40,27,85`, extracted attenuator and detector). The hot end of the law
+still depends on process: the current rises 1.54 times from 27 to 85 C at ss and 1.88 times at ff,
+against 1.62 at tt, most likely because XMC and XMD approach triode with H near 46 mV at 85 C.
+
 **The detector noise at 85 C took the residual past its budget.** With m = 3.2 the pair carries
 about 8.5 uA a side at 85 C, and the detector output noise at ss_hot rose to 201 uV (estimate
 from .noise, model bench, extracted detector with 2 kOhm gate resistors), which put the residual
