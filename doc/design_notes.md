@@ -413,7 +413,7 @@ long pMOS mirrors bring it to about 6 % (three fixed seeds, `detector_bias_start
 rsil share) the model's trip drift at tt was -0.15 and +0.61 dB at -40 and 85 C. With R2 all rppd
 the block gives m near 3.1 and the drift is +0.29 and +0.42 dB (`signoff sim signoff/diecal.toml
 model --corner tt --at temp=-40,27,85`, extracted attenuator and detector). The hot end of the law
-still depends on process: the current rises 1.54 times from 27 to 85 C at ss and 1.88 times at ff,
+still depends on process: at the first setting the current rose 1.54 times from 27 to 85 C at ss and 1.88 times at ff,
 against 1.62 at tt, most likely because XMC and XMD approach triode with H near 46 mV at 85 C.
 
 **The detector noise at 85 C took the residual past its budget.** With m = 3.2 the pair carries
