@@ -87,7 +87,11 @@ def front_end_levels(vdd, prefix, bits=False):
     bits at the codes that give the bit weights."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.hold("SEARCH", 0, vdd)
-    text += "set numdgt=10\n"
+    # The default dynamic gmin stepping takes 2 to 3 s for each of these operating points at
+    # -40 C. Its fixed ladder fails at once here and source stepping then finds the point in
+    # under 2 s. At reltol 1e-4 the end point of either way scattered by up to 0.6 uV, which
+    # the superposition check would see, so these points are solved to 1e-5.
+    text += "set numdgt=10\noption gminsteps=20 reltol=1e-5\n"
     # the bit codes first, so that the noise below runs at 65 as before
     for code in (BIT_CODES if bits else ()) + CODES:
         text += "let trial = %d\n" % code + afe.hold_code("trial", vdd) + "op\n"
@@ -98,7 +102,7 @@ def front_end_levels(vdd, prefix, bits=False):
             text += "let %soutp_keep = v(xafe.outp)\nlet %soutn_keep = v(xafe.outn)\n" % (prefix, prefix)
             text += 'echo "%soutp_64 = $&%soutp_keep"\necho "%soutn_64 = $&%soutn_keep"\n' % ((prefix,) * 4)
         text += "destroy all\n"
-    return text
+    return text + "option gminsteps=1 reltol=1e-4\n"
 
 
 def bisection(vdd, prefix):
