@@ -221,6 +221,49 @@ DONE with ngspice's `stop when` and `resume` (3 CPU-minutes a corner instead of 
 mismatch calibration runs two seeds instead of three, whose offsets are 3 and 13 steps. The next
 clean-clone CI took 184.6 CPU-minutes and 28 minutes.
 
+## Decision margin, DAC weights and finger form
+
+**An alarm was decided by a fraction of a step.** At ss_hot the `ref_above` case was decided with
+OUTP - OUTN 0.32 mV past the turnover, averaged over the 5 ns before the clock edge, while its
+settled level was 12.6 mV past it, because its 75 ns window was under one output time constant.
+The channel bench now takes the pair's mean currents from a 5 ns carrier window, starts each case
+from an operating point in which two sinks draw the same currents from OUTP and OUTN, lets the
+sinks fall to zero 1 ps into a 10 ns carrier window, fails the case if the output moves more than
+0.2 mV in that window, and decides there. The smallest margin is now printed as its own row.
+
+**The comparator was read before its latch had split.** With the read 10 ns after the edge, the
+bench read the latch state left from the search, because even 20 mV takes 19 ns to reach CMP at
+ss_hot, mostly integration on the 800 fF drains. The read stays at 25 ns, and a latch that has
+not split fails the bench.
+
+**The pair current creeps after the carrier starts.** At ss_hot the detector side rises and the
+replica side falls by 14 nA within 8 ns, and a 150 ns deck from the same forced start moved from
+-11.71 to -12.47 mV (a deck outside CI). Alarms are therefore decided short of their settled
+level, which is the safe side, and quiet cases lose under 0.1 mV.
+
+**The compiled model reports a finger's current as positive either way round.** The kit's PSP
+gives a finger's drain current as positive even where the extraction named its source as drain,
+so the off-state trim shift had its sign flipped on the extracted netlist and the channel's
+current steps came out negative. Both benches add the magnitudes, because the pair's drains sit
+well above ground on the cascodes and each finger's current flows one way only.
+
+**Superposition of the DAC's bits came close to its limit from code 0.** Weighing the bits from
+code 0 to 127 gave 0.41 uV against 0.5 uV at -40 C and 1.32 V. They are weighed about midscale
+now (0.16 uV for the same sample), and the bit codes run before the noise analysis, which had
+been left at code 127 and read 155.8 instead of 148.9 uV.
+
+**Operating points scattered by up to 0.6 uV.** At reltol 1e-4 the end point of an operating
+point moved with its convergence path, and one sample failed superposition at -0.665 uV. The
+front end's operating points in the offset bench use source stepping at reltol 1e-5, which is also
+30 % faster than gmin stepping.
+
+**The DAC's carries are not monotonic in every sample.** With each sample's own bit weights, the
+step at the carries into bits 4 to 6 less the sample's mean step reaches -2.44 to 2.22 LSB at
+3 sigma (-40 C, 1.08 V), against the 0.5 LSB stretch row, and the midscale step runs from -0.37 to
+1.91 mV. Each bit is one instance of 0.5/8 um unit fingers with its own cascode and switch. The
+residual stays inside its limit because the search finds the code on the sample's own DAC, but
+the units must be resized or the top bits segmented when the DAC is drawn.
+
 ## Drawn core
 
 The attenuator and the detector pair are drawn by `layout/draw_core.py` from the kit's PCells and
