@@ -6,7 +6,8 @@ reviewed as built. Each finding below is a failing case, with its severity, the 
 that covers it. The first review (R1 to R9) came before any design work. The second (S1 to S5)
 was done by reading the plan and the specification, with no simulation, and its cases were then
 checked against the circuits and logic as built. The third (C1 to C9) read and ran the first cut
-on transistors. Runs named "CI" are the sign-off run of `.ci/run` on a clean clone, on the
+on transistors. The fourth (F1 to F9) read and ran the built channel with its drawn core, and the
+extensions beyond the specification were reviewed from their plan (E1 to E5). Runs named "CI" are the sign-off run of `.ci/run` on a clean clone, on the
 schematic; the README names its commit.
 
 First review
@@ -235,3 +236,129 @@ Review of the first cut
      - The fix of C1.
      - ``calibration`` at every corner gives no count when ALARM rises after DONE with no RF;
        ``trim_settle`` covers the leg 500 ns after DONE.
+
+Review of the built channel and of the extensions
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The trim DAC's step at the 63 to 64 carry is 0.73 +/- 0.45 mV over the 120 offset
+       samples and four samples are not monotonic there, while ``offset_trimmed`` trimmed every
+       sample with a linear DAC.
+     - high
+     - Each sample's seven bit weights are measured about midscale in the same run, with their
+       superposition held to 0.5 uV, and the sample is trimmed with its own DAC in the model's
+       noisy search. The DAC's units are resized or its top bits segmented when it is drawn.
+     - ``offset`` (rows ``offset_trimmed`` and the stretch row ``carry_step_error``, 3 sigma
+       over the samples against 0.5 LSB); ``tests/test_search.py`` and
+       ``tests/test_offset.py``.
+   * - F2
+     - At ss_hot the ``ref_above`` alarm was decided with OUTP - OUTN 0.32 mV past the
+       turnover, averaged over 5 ns before the edge, against 12.59 mV settled.
+     - high
+     - Each case starts from the settled output that a 5 ns carrier window predicts, a 10 ns
+       window checks that it stays within 0.2 mV, and the comparator decides there.
+     - ``channel`` at every corner (row ``decision_margin``, at least 1 mV);
+       ``tests/test_channel.py``.
+   * - F3
+     - At ff and 85 C the 2.04 uA of power-down current split as 1.03 uA of logic, 0.68 uA of
+       detector supply and the pair's leakage, and the DAC's dump and steering switches stayed
+       on with EN low.
+     - low
+     - Every switch drive of the DAC is a NOR with ENB. The loads still carry 0.28 uA each from
+       the pair and cascode leakage, and the logic's leakage remains; both are named in the
+       datasheet.
+     - ``powerdown`` at every corner at 85 C (stretch row ``powerdown_current``).
+   * - F4
+     - The transistor-logic calibration record dated from before the drawn core, the ss_cold
+       ramp stops before BIAS_OK passes 0.1 V, and the ramp bench sampled the code once, 50 ns
+       before BIAS_OK.
+     - medium
+     - ``make calibration-transistors`` run again and recorded with its log lines; the pending
+       reason says that the ss_cold ramp covers none of the row's window; the ramp bench checks
+       DONE, ALARM and the code at every point before BIAS_OK.
+     - ``ramp_enable`` at every corner (row ``ramp_with_enable``); the record in
+       ``doc/results``.
+   * - F5
+     - The joined-finger netlist gives -0.93 dB of off-state reflection at ss_hot, the finger-
+       by-finger one -0.99 dB, against -1 dB.
+     - medium
+     - The off-state bench runs both forms and holds the worse of each figure.
+     - ``offstate`` at every corner (rows ``offstate_reflection`` and ``offstate_trim_shift``);
+       ``tests/test_offstate.py``.
+   * - F6
+     - Rows said schematic where their benches simulate the extracted detector, or both drawn
+       blocks.
+     - low
+     - Row texts, README and datasheet name the extracted blocks.
+     - Read in ``signoff/diecal.toml`` and the datasheet.
+   * - F7
+     - The +3 dBm limit was stated for the search only, while at LVL 15 the trip itself is +0.9
+       to +2.3 dBm.
+     - medium
+     - The datasheet states the largest sample for every state of the channel.
+     - The datasheet's absolute maximum ratings; ``offstate`` and the model's
+       ``leak_trim_error``.
+   * - F8
+     - The S-parameter tests built only symmetric networks, so swapped columns would pass.
+     - medium
+     - A one-way network with S11 unlike S22 and S21 unlike S12 goes through the file reader,
+       the reductions and the model's termination gain.
+     - ``tests/test_sparams.py`` and ``tests/test_model.py``.
+   * - F9
+     - ngspice lower-cases the d_cosim ``.model`` line, so a clone under a path with capitals
+       loaded no logic and ngspice still exited 0.
+     - high
+     - The co-simulated benches load a lower-case copy of the logic image from their run folder
+       and stop when the image does not load.
+     - ``tests/test_cosim_load.py``: a run from a path with capitals, and a missing image that
+       fails.
+   * - E1
+     - At 60 GHz four bypass switches 2.5 times narrower put the reference-state loss near 11.6
+       dB at tt, so the trip would land near -9 dBm.
+     - breaks own rows
+     - Loss budgeted at 12 to 13 dB and the trip placed by a passive step-up into 150 to 200
+       Ohm at the detector gate.
+     - The 57 to 64 GHz channel, not built yet (listed in ``signoff/pending``).
+   * - E2
+     - BIAS_OK waiting for half the 27 C current of a current shaped as T^2.5 could hold the
+       reset for good at -40 C, and release it at a third of the final current at 85 C.
+     - high
+     - The detector bias raises a core-started flag near a fifth of the 27 C current, and
+       BIAS_OK waits for it and for the reference checks. The settle to 0.5 % after BIAS_OK is
+       measured at every corner against the logic's wait.
+     - ``detector_bias_start`` at every corner and with three mismatch seeds at -40 C (rows
+       ``detector_bias_start``, ``detector_bias_start_mismatch``, ``detector_bias_settle``);
+       ``calibration`` at every corner.
+   * - E3
+     - The 60 GHz channel's transistor windows would take CI near 300 CPU-minutes.
+     - breaks the CI budget
+     - Predicted settled windows, the four cases at tt only, and the rest from the model or
+       recorded targets. The 24 GHz channel bench already decides from predicted settled
+       windows.
+     - The 57 to 64 GHz channel, not built yet (listed in ``signoff/pending``).
+   * - E4
+     - A re-trim that starts while the transmitter is over its level puts up to +6 dBm on the
+       off attenuator, and leaving monitoring with +3 dBm needs 8.2 output time constants
+       before the first trial.
+     - high
+     - A re-trim waits while ALARM is high, and its first trial comes after a wait of whole
+       cycles once the attenuator is off.
+     - ``retrim`` at ss_hot, co-simulated, entered with a +3 dBm sample (rows ``retrim_code``
+       and ``retrim_blind``); the logic bench's deferred re-trim case.
+   * - E5
+     - The square law's exponent m = 2.5 leaves the trip's drift near the row's limit, and a
+       larger m raises the detector noise at 85 C.
+     - costs own margin
+     - m fitted from the model's curves at the shaped current (near 3.1), and the detector's
+       gate resistors brought from 2 to 1 kOhm first.
+     - ``model`` at tt at -40 and 85 C (row ``trip_drift``); ``model`` at every corner (row
+       ``residual_noise``) and ``detector_noise`` (stretch).
