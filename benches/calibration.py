@@ -14,12 +14,14 @@ CHANNEL_FILES = [ROOT / "circuits" / "diecal_afe.sp", ROOT / "circuits" / "dieca
 CELL_FILE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # shim vectors, most significant bit first
-LOGIC_INPUTS = ["CLK", "EN", "BIAS_OK", "LVL3", "LVL2", "LVL1", "LVL0", "CMP"]
+LOGIC_INPUTS = ["CLK", "EN", "BIAS_OK", "LVL3", "LVL2", "LVL1", "LVL0", "RETRIM", "RETRIM_PERIOD1", "RETRIM_PERIOD0",
+                "CMP"]
 LOGIC_OUTPUTS = (["TRIM%d" % bit for bit in range(6, -1, -1)]
                  + ["SEARCH", "TH_EN", "DONE", "ALARM", "CMP_CLK", "SER", "REF3", "REF2", "REF1", "REF0",
                     "ATT3", "ATT2", "ATT1", "ATT0", "OFF", "BIAS_EN"])
-PORTS = ("CLK EN BIAS_OK LVL0 LVL1 LVL2 LVL3 CMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 SEARCH TH_EN "
-         "DONE ALARM CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF BIAS_EN VDD VSS")
+PORTS = ("CLK EN BIAS_OK LVL0 LVL1 LVL2 LVL3 RETRIM RETRIM_PERIOD0 RETRIM_PERIOD1 CMP TRIM0 TRIM1 TRIM2 TRIM3 "
+         "TRIM4 TRIM5 TRIM6 SEARCH TH_EN DONE ALARM CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF BIAS_EN "
+         "VDD VSS")
 
 EN_US = 1.0
 STOP_US = EN_US + 48.0
@@ -89,13 +91,19 @@ Rlvl1 lvl_source lvl1 50
 Rlvl2 lvl_source lvl2 50
 Rlvl3 lvl_source lvl3 50
 
+* re-trim off, shortest period
+Vretrim retrim_source 0 0
+Rretrim retrim_source retrim 50
+Rperiod0 retrim_source retrim_period0 50
+Rperiod1 retrim_source retrim_period1 50
+
 * pad and wire capacitance of the bench's sources
 Cpad_en en 0 50f
 Cpad_clk clk 0 50f
 Cpad_vref vref 0 50f
 Cpad_rfin rfin 0 50f
 
-Xchan rfin vref clk en lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
+Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
 
 * next-stage loads
 Xload_done done_load done vdd 0 sg13g2_inv_1

@@ -30,6 +30,12 @@ Rlvl1 lvl_source lvl1 50
 Rlvl2 lvl_source lvl2 50
 Rlvl3 lvl_source lvl3 50
 
+* re-trim off, shortest period
+Vretrim retrim_source 0 0
+Rretrim retrim_source retrim 50
+Rperiod0 retrim_source retrim_period0 50
+Rperiod1 retrim_source retrim_period1 50
+
 * pad and wire capacitance of the bench's 50 ohm sources
 Cpad_en en 0 50f
 Cpad_clk clk 0 50f
@@ -38,9 +44,13 @@ Cpad_lvl0 lvl0 0 50f
 Cpad_lvl1 lvl1 0 50f
 Cpad_lvl2 lvl2 0 50f
 Cpad_lvl3 lvl3 0 50f
+Cpad_retrim retrim 0 50f
+Cpad_period0 retrim_period0 0 50f
+Cpad_period1 retrim_period1 0 50f
 Cpad_rfin rfin 0 50f
 
-Xchan rfin vref clk en lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
+Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 done alarm vdd 0
++ diecal_channel
 
 * next-stage loads
 Xload_done done_load done vdd 0 sg13g2_inv_1

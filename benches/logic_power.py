@@ -53,7 +53,7 @@ def deck(settings, data_file):
 Vsupply vdd 0 {vdd}
 Vlevel vdd_level 0 {vdd}
 
-* clock, enable and bias ready through 50 ohm; no alarm, level 0
+* clock, enable and bias ready through 50 ohm; no alarm, level 0, re-trim off
 Vclk clk_source 0 pwl(%(pwl)s)
 Rclk clk_source clk 50
 Ven en_source 0 {vdd}
@@ -65,9 +65,12 @@ Rlvl0 low_source lvl0 50
 Rlvl1 low_source lvl1 50
 Rlvl2 low_source lvl2 50
 Rlvl3 low_source lvl3 50
+Rretrim low_source retrim 50
+Rperiod0 low_source retrim_period0 50
+Rperiod1 low_source retrim_period1 50
 Rcmp low_source cmp 50
 
-Xctrl clk en bias_ok lvl0 lvl1 lvl2 lvl3 cmp %(outputs)s vdd 0 diecal_ctrl
+Xctrl clk en bias_ok lvl0 lvl1 lvl2 lvl3 retrim retrim_period0 retrim_period1 cmp %(outputs)s vdd 0 diecal_ctrl
 
 * each output loaded by a kit gate, as the bridges' inverters load it in the channel
 %(loads)s

@@ -14,7 +14,8 @@ TEST_MODULE = "benches.logic_tests"
 SEED = 1
 
 RTL_TESTS = ["test_reset", "test_random_offsets", "test_levels", "test_level_capture", "test_enable_drop",
-             "test_bias_drop", "test_unused_state", "test_alarm"]
+             "test_bias_drop", "test_unused_state", "test_alarm", "test_retrim_periods", "test_retrim_during_alarm",
+             "test_retrim_line_changes", "test_retrim_follows_offset"]
 VIEWS = {
     "rtl": (RTL, RTL_TESTS),
     # the unused state is deposited into a named register, which the netlist no longer has

@@ -142,6 +142,8 @@ def start(dut, record, level=0):
     dut.EN.value = 0
     dut.BIAS_OK.value = 0
     dut.LVL.value = level
+    dut.RETRIM.value = 0
+    dut.RETRIM_PERIOD.value = 0
     dut.CMP.value = 0
     cocotb.start_soon(Clock(dut.CLK, PERIOD_NS, unit="ns").start())
     comparator = Comparator(dut, record)
@@ -255,6 +257,7 @@ def offset_cases(rng):
 async def test_reset(dut):
     record = Record("reset")
     comparator = start(dut, record, level=5)
+    dut.RETRIM.value = 1
     unknown = set()
 
     def look(where, in_reset):
@@ -284,7 +287,8 @@ async def test_reset(dut):
     await Timer(300, unit="ns")
     dut.BIAS_OK.value = 1
     run = cocotb.start_soon(run_to_done(dut, record, case, 5, enable_ns))
-    for _ in range(logic_model.calibration(case["offset_mv"]).cycles + 4):
+    # on through the first re-trim, which the mode lines start
+    for _ in range(logic_model.first_retrim_edge(0) + logic_model.BLIND_CYCLES + 4):
         await RisingEdge(dut.CLK)
         await Timer(READ_NS + 10, unit="ns")
         look("after BIAS_OK", False)
@@ -523,4 +527,254 @@ async def test_alarm(dut):
     for cycle in range(3):
         await after_fall(dut)
         record.check(read(dut)["ALARM"] == 0, "EN low, cycle %d: ALARM high with CMP high" % cycle)
+    record.save()
+
+
+# re-trim, each edge checked against the cycle model
+
+class Lockstep:
+    """Steps diecal_ctrl and logic_model.Sequencer edge by edge and compares their outputs.
+
+    It also notes the edges on which DONE falls and rises, and checks that ALARM holds and
+    that the search runs its seven decisions while the channel is blind.
+    """
+
+    def __init__(self, dut, record, comparator, name):
+        self.dut = dut
+        self.record = record
+        self.comparator = comparator
+        self.name = name
+        self.model = logic_model.Sequencer()
+        self.edges = 0
+        self.falls = []
+        self.rises = []
+        self.codes = []
+        self.done = 0
+        self.blind_alarm = None
+        self.search_cycles = 0
+
+    def lines(self):
+        text = {name: str(getattr(self.dut, name).value) for name in ("EN", "BIAS_OK", "RETRIM", "RETRIM_PERIOD",
+                                                                       "LVL", "CMP")}
+        if any(set(value) - {"0", "1"} for value in text.values()):
+            self.record.check(False, "%s: an input is unknown at an edge: %s" % (self.name, text))
+            return None
+        values = {name: int(value, 2) for name, value in text.items()}
+        return (values["EN"] == 1 and values["BIAS_OK"] == 1, values["RETRIM"] == 1, values["RETRIM_PERIOD"],
+                values["LVL"], values["CMP"] == 1)
+
+    async def edge(self):
+        await FallingEdge(self.dut.CLK)
+        lines = self.lines()
+        await Timer(READ_NS, unit="ns")
+        self.edges += 1
+        values = read(self.dut)
+        if lines is None:
+            return values
+        expected = self.model.edge(*lines)
+        if not lines[0]:
+            self.blind_alarm = None
+        word = attenuator_word(values)
+        wanted = WORDS["off"] if expected.level is None else WORDS[str(expected.level)]
+        found = {"TRIM": values["TRIM"], "SEARCH": values["SEARCH"], "TH_EN": values["TH_EN"],
+                 "DONE": values["DONE"], "ALARM": values["ALARM"], "attenuator": word_name(word)}
+        model = {"TRIM": expected.code, "SEARCH": int(expected.search), "TH_EN": int(expected.threshold),
+                 "DONE": int(expected.done), "ALARM": int(expected.alarm), "attenuator": word_name(wanted)}
+        differ = ["%s %s, model %s" % (name, found[name], model[name]) for name in found if found[name] != model[name]]
+        self.record.check(not differ, "%s, edge %d: %s" % (self.name, self.edges, "; ".join(differ)))
+
+        if self.done == 1 and values["DONE"] == 0:
+            self.falls.append(self.edges)
+            self.blind_alarm = values["ALARM"]
+            self.search_cycles = 0
+        elif self.done == 0 and values["DONE"] == 1:
+            self.rises.append(self.edges)
+            self.codes.append(values["TRIM"])
+            if self.blind_alarm is not None:
+                self.record.check(self.search_cycles == BITS, "%s: SEARCH high for %d cycles of a re-trim"
+                                  % (self.name, self.search_cycles))
+            self.blind_alarm = None
+        if values["DONE"] == 0 and self.blind_alarm is not None:
+            self.search_cycles += values["SEARCH"] == 1
+            self.record.check(values["ALARM"] == self.blind_alarm, "%s, edge %d: ALARM moved to %s while blind"
+                              % (self.name, self.edges, values["ALARM"]))
+        self.done = values["DONE"] if values["DONE"] is not None else 0
+        return values
+
+    async def run(self, edges):
+        for _ in range(edges):
+            await self.edge()
+
+    async def release(self, rng):
+        """EN and BIAS_OK up between two edges; returns the edge count at the release."""
+        await Timer(between_edges(rng), unit="ns")
+        self.dut.EN.value = 1
+        self.dut.BIAS_OK.value = 1
+        return self.edges
+
+
+async def lockstep_start(dut, record, comparator, name, offset_mv, period, rng, retrim=1):
+    """Power down, set the mode lines, release and follow the logic to the first re-trim's due edge."""
+    await power_down(dut, record)
+    comparator.offset_mv = offset_mv
+    comparator.step_mv = TRIM_STEP_MV
+    comparator.signal_mv = 0.0
+    dut.RETRIM.value = retrim
+    dut.RETRIM_PERIOD.value = period
+    follow = Lockstep(dut, record, comparator, name)
+    released = await follow.release(rng)
+    return follow, released
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS * 2, timeout_unit="ms")
+async def test_retrim_periods(dut):
+    record = Record("retrim_periods")
+    comparator = start(dut, record)
+    rng = random.Random(SEED + 7)
+    for select, period in enumerate(logic_model.RETRIM_PERIODS):
+        name = "period %d" % period
+        offset = rng.uniform(-30, 30)
+        follow, released = await lockstep_start(dut, record, comparator, name, offset, select, rng)
+        await follow.run(logic_model.first_retrim_edge(select) + period + logic_model.BLIND_CYCLES + 2)
+
+        falls = [edge - released for edge in follow.falls]
+        blind = [rise - fall for fall, rise in zip(follow.falls, follow.rises[1:])]
+        record.check(falls[:1] == [logic_model.first_retrim_edge(select)], "%s: first re-trim on edges %s after "
+                     "the release, model %d" % (name, falls, logic_model.first_retrim_edge(select)))
+        record.check(len(falls) == 2 and falls[1] - falls[0] == period, "%s: re-trims on edges %s after the release"
+                     % (name, falls))
+        record.check(blind == [logic_model.BLIND_CYCLES] * 2, "%s: blind for %s cycles, model %d"
+                     % (name, blind, logic_model.BLIND_CYCLES))
+        code = logic_model.calibration(offset).code
+        record.check(follow.codes == [code] * 3, "%s: codes %s after the searches, model %d" % (name, follow.codes, code))
+        if period == logic_model.RETRIM_PERIODS[-1]:
+            record.check(bool(blind) and max(blind) <= 0.01 * period, "%s: blind for %s cycles, over 1 %% of the period"
+                         % (name, blind))
+    await power_down(dut, record)
+    record.save()
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
+async def test_retrim_during_alarm(dut):
+    record = Record("retrim_during_alarm")
+    comparator = start(dut, record)
+    rng = random.Random(SEED + 8)
+    offset = -6.1
+    due = logic_model.first_retrim_edge(0)
+    trip_mv = logic_model.THRESHOLD_MV + difference_mv(offset, logic_model.calibration(offset).code, TRIM_STEP_MV)
+
+    for held in (1, 2, 7, 30):
+        name = "ALARM falling %d edges after the due edge" % held
+        follow, released = await lockstep_start(dut, record, comparator, name, offset, 0, rng)
+        await follow.run(due - 4)
+        # a sample over the trip, read high from three edges before the due edge
+        comparator.signal_mv = trip_mv + 3.0
+        await follow.run(3 + held)
+        record.check(follow.falls == [] and read(dut)["ALARM"] == 1, "%s: re-trims on edges %s with ALARM %s"
+                     % (name, follow.falls, read(dut)["ALARM"]))
+        comparator.signal_mv = trip_mv - 3.0
+        await follow.run(logic_model.BLIND_CYCLES + 4)
+        # the decision under the trip is read on the next edge, which starts the re-trim
+        expected = due + held
+        record.check([edge - released for edge in follow.falls] == [expected], "%s: re-trim on edges %s after "
+                     "the release, expected %d" % (name, [edge - released for edge in follow.falls], expected))
+        record.check(follow.blind_alarm is None and read(dut)["ALARM"] == 0, "%s: ALARM %s after the re-trim"
+                     % (name, read(dut)["ALARM"]))
+
+    # a sample that comes after the last decision before the due edge does not hold the re-trim back
+    name = "sample after the last decision"
+    follow, released = await lockstep_start(dut, record, comparator, name, offset, 0, rng)
+    await follow.run(due - 1)
+    await RisingEdge(dut.CLK)
+    await Timer(READ_NS, unit="ns")
+    comparator.signal_mv = trip_mv + 3.0
+    await follow.run(1)
+    comparator.signal_mv = 0.0
+    record.check([edge - released for edge in follow.falls] == [due], "%s: re-trim on edges %s after the release"
+                 % (name, [edge - released for edge in follow.falls]))
+    await follow.run(logic_model.BLIND_CYCLES + 2)
+    await power_down(dut, record)
+    record.save()
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS * 2, timeout_unit="ms")
+async def test_retrim_line_changes(dut):
+    record = Record("retrim_line_changes")
+    comparator = start(dut, record)
+    rng = random.Random(SEED + 9)
+    due = logic_model.first_retrim_edge(0)
+
+    # EN or BIAS_OK dropped at each edge of a re-trim, then a new calibration
+    for line in ("EN", "BIAS_OK"):
+        for into in range(logic_model.BLIND_CYCLES):
+            name = "%s dropped %d edges into a re-trim" % (line, into)
+            follow, released = await lockstep_start(dut, record, comparator, name, rng.uniform(-30, 30), 0, rng)
+            await follow.run(due + into)
+            await Timer(between_edges(rng), unit="ns")
+            getattr(dut, line).value = 0
+            await Timer(1, unit="ns")
+            check_reset(dut, record, name)
+            await follow.run(2)
+            comparator.offset_mv = rng.uniform(-30, 30)
+            await Timer(between_edges(rng), unit="ns")
+            getattr(dut, line).value = 1
+            await follow.run(logic_model.calibration(0.0).cycles + 1)
+            record.check(follow.codes[-1:] == [logic_model.calibration(comparator.offset_mv).code],
+                         "%s: codes %s after the restart" % (name, follow.codes))
+
+    # RETRIM low during a re-trim: it ends, and no other comes
+    for into in (0, 1, 4, 8):
+        name = "RETRIM low %d edges into a re-trim" % into
+        follow, released = await lockstep_start(dut, record, comparator, name, rng.uniform(-30, 30), 0, rng)
+        await follow.run(due + into)
+        await Timer(between_edges(rng), unit="ns")
+        dut.RETRIM.value = 0
+        await follow.run(3 * logic_model.RETRIM_PERIODS[0])
+        record.check(len(follow.falls) == 1 and len(follow.rises) == 2, "%s: DONE fell on edges %s and rose on %s"
+                     % (name, follow.falls, follow.rises))
+
+    # LVL changed during a re-trim: monitoring comes back in the new state
+    for into, level in ((0, 9), (3, 15), (8, 4)):
+        name = "LVL to %d %d edges into a re-trim" % (level, into)
+        follow, released = await lockstep_start(dut, record, comparator, name, rng.uniform(-30, 30), 0, rng)
+        dut.LVL.value = 2
+        await follow.run(due + into)
+        await Timer(between_edges(rng), unit="ns")
+        dut.LVL.value = level
+        await follow.run(logic_model.BLIND_CYCLES + 3)
+        record.check(attenuator_word(read(dut)) == WORDS[str(level)], "%s: attenuator in state %s after the re-trim"
+                     % (name, word_name(attenuator_word(read(dut)))))
+        dut.LVL.value = 0
+
+    # RETRIM low throughout: the whole longest period and more passes without a re-trim
+    name = "RETRIM low"
+    follow, released = await lockstep_start(dut, record, comparator, name, 3.3, 3, rng, retrim=0)
+    await follow.run(logic_model.first_retrim_edge(3) + 20)
+    record.check(follow.falls == [], "%s: DONE fell on edges %s" % (name, follow.falls))
+    await power_down(dut, record)
+    record.save()
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
+async def test_retrim_follows_offset(dut):
+    record = Record("retrim_follows_offset")
+    comparator = start(dut, record)
+    rng = random.Random(SEED + 10)
+    offset = -4.0
+    follow, released = await lockstep_start(dut, record, comparator, "offset drift", offset, 0, rng)
+    await follow.run(logic_model.calibration(offset).cycles + 2)
+    expected = [logic_model.calibration(offset).code]
+
+    # the offset moves while monitoring, by up to a few steps, and each re-trim must find it
+    period = logic_model.RETRIM_PERIODS[0]
+    for change in (1.6, 3.1, -0.8, -7.4, 0.4, 12.0, -15.0, 2.2):
+        offset += change
+        comparator.offset_mv = offset
+        comparator.step_mv = rng.uniform(*STEP_RANGE_MV)
+        expected.append(logic_model.calibration(offset, comparator.step_mv).code)
+        await follow.run(period)
+    await follow.run(logic_model.BLIND_CYCLES + 2)
+    record.check(follow.codes == expected, "codes %s, model %s" % (follow.codes, expected))
+    record.check(len(set(expected)) > 4, "the offsets moved the code only to %s" % sorted(set(expected)))
+    await power_down(dut, record)
     record.save()

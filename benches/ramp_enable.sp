@@ -32,6 +32,12 @@ Rlvl1 lvl_source lvl1 50
 Rlvl2 lvl_source lvl2 50
 Rlvl3 lvl_source lvl3 50
 
+* re-trim off, shortest period
+Vretrim retrim_source 0 0
+Rretrim retrim_source retrim 50
+Rperiod0 retrim_source retrim_period0 50
+Rperiod1 retrim_source retrim_period1 50
+
 * pad and wire capacitance of the bench's 50 ohm sources
 Cpad_en en 0 50f
 Cpad_clk clk 0 50f
@@ -40,9 +46,13 @@ Cpad_lvl0 lvl0 0 50f
 Cpad_lvl1 lvl1 0 50f
 Cpad_lvl2 lvl2 0 50f
 Cpad_lvl3 lvl3 0 50f
+Cpad_retrim retrim 0 50f
+Cpad_period0 retrim_period0 0 50f
+Cpad_period1 retrim_period1 0 50f
 Cpad_rfin rfin 0 50f
 
-Xchan rfin vref clk en lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
+Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 done alarm vdd 0
++ diecal_channel
 
 * next-stage loads
 Xload_done done_load done vdd 0 sg13g2_inv_1
@@ -52,26 +62,36 @@ Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
 set num_threads=1
 let vdd_value = 0
 let half = 0
+let t_valid = 0
+let t_ok = 0
 save v(vdd_level) v(done) v(alarm) v(vdd) v(xchan.bias_ok)
 + v(xchan.trim0) v(xchan.trim1) v(xchan.trim2) v(xchan.trim3) v(xchan.trim4) v(xchan.trim5) v(xchan.trim6)
 tran 20n 12u 0 50n
 let vdd_value = v(vdd_level)[0]
 let half = vdd_value/2
 meas tran t_ok when v(xchan.bias_ok)=half rise=1
-meas tran done_peak max v(done) from=0.5u to=t_ok
-meas tran alarm_peak max v(alarm) from=0.5u to=t_ok
-let t_check = t_ok - 50n
-meas tran b0 find v(xchan.trim0) at=t_check
-meas tran b1 find v(xchan.trim1) at=t_check
-meas tran b2 find v(xchan.trim2) at=t_check
-meas tran b3 find v(xchan.trim3) at=t_check
-meas tran b4 find v(xchan.trim4) at=t_check
-meas tran b5 find v(xchan.trim5) at=t_check
-meas tran b6 find v(xchan.trim6) at=t_check
 meas tran vdd_at_ok find v(vdd) at=t_ok
-let code_before_ok = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half) + 16*(b4 gt half) + 32*(b5 gt half) + 64*(b6 gt half)
-let ramp_faults = (done_peak gt half) + (alarm_peak gt half) + (code_before_ok ne 64)
-echo "code_before_ok = $&code_before_ok"
+
+* every point before BIAS_OK
+* DONE and ALARM are judged against the final supply from 0.5 us. The code is read against half
+* the supply of the moment once the supply passes 0.5 V, because below about 0.37 V (tt) the
+* flip-flops' outputs follow no logic level yet.
+meas tran t_valid when v(vdd)=0.5 rise=1
+let before = (time ge 0.5u) * (time lt t_ok)
+let valid = (time ge t_valid) * (time lt t_ok)
+let local = v(vdd)/2
+let code = (v(xchan.trim0) gt local) + 2*(v(xchan.trim1) gt local) + 4*(v(xchan.trim2) gt local)
++ + 8*(v(xchan.trim3) gt local) + 16*(v(xchan.trim4) gt local) + 32*(v(xchan.trim5) gt local)
++ + 64*(v(xchan.trim6) gt local)
+let done_points = mean(before * (v(done) gt half)) * length(time)
+let alarm_points = mean(before * (v(alarm) gt half)) * length(time)
+let code_points = mean(valid * (code ne 64)) * length(time)
+let checked_points = mean(valid) * length(time)
+let ramp_faults = (done_points gt 0.5) + (alarm_points gt 0.5) + (code_points gt 0.5)
+echo "checked_points = $&checked_points"
+echo "done_points = $&done_points"
+echo "alarm_points = $&alarm_points"
+echo "code_points = $&code_points"
 echo "ramp_ok_vdd = $&vdd_at_ok"
 echo "ramp_faults = $&ramp_faults"
 .endc

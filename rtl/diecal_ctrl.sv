@@ -2,13 +2,17 @@
 // a two-flop synchroniser releases the reset, we hold the attenuator off for a settle wait,
 // then trim the comparator offset by a 7-step successive-approximation search of TRIM from
 // code 64. Once the search is done, the attenuator takes the state given by LVL, the threshold
-// leg is switched in and every comparator decision is registered onto ALARM.
+// leg is switched in and every comparator decision is registered onto ALARM. With RETRIM high
+// we leave monitoring once every 2^(6 + 2 RETRIM_PERIOD) cycles for a short wait and the same
+// search, holding ALARM, and a re-trim that falls due while the comparator reads high waits.
 
 module diecal_ctrl (
     input  logic       CLK,
     input  logic       EN,
     input  logic       BIAS_OK,
     input  logic [3:0] LVL,
+    input  logic       RETRIM,
+    input  logic [1:0] RETRIM_PERIOD,
     input  logic       CMP,
     output logic [6:0] TRIM,
     output logic       SEARCH,
@@ -26,6 +30,11 @@ module diecal_ctrl (
     // The detector outputs settle within a quarter step 1.7 us after BIAS_OK at ss_cold, the
     // slowest corner, and the synchroniser and this wait give them 8 us, over four times that.
     localparam int WAIT_CYCLES = 6;
+
+    // A re-trim enters WAIT for its last two cycles. Leaving monitoring with a +3 dBm sample,
+    // OUTP needs about 8.2 output time constants (630 ns at ss_hot) to come within a quarter
+    // step, and the first decision comes 2.5 us after the attenuator turns off.
+    localparam int RETRIM_WAIT_CYCLES = 2;
 
     typedef enum logic [1:0] {
         WAIT    = 2'd0,
@@ -68,11 +77,58 @@ module diecal_ctrl (
         .A(gclk)
     );
 
+    // re-trim mode and period
+    // RETRIM and RETRIM_PERIOD come from another clock domain, so each bit passes two flip-flops.
+    logic [2:0] mode_sample;
+    logic [2:0] mode;
+
+    always_ff @(posedge gclk_n or negedge sync[1]) begin
+        if (!sync[1]) begin
+            mode_sample <= '0;
+            mode        <= '0;
+        end else begin
+            mode_sample <= {RETRIM_PERIOD, RETRIM};
+            mode        <= mode_sample;
+        end
+    end
+
+    logic        retrim_on;
+    logic [11:0] period_last;
+    logic [11:0] since_search;
+    logic        retrim_due;
+
+    assign retrim_on = mode[0];
+
+    always_comb begin
+        case (mode[2:1])
+            2'd0:    period_last = 12'd63;
+            2'd1:    period_last = 12'd255;
+            2'd2:    period_last = 12'd1023;
+            default: period_last = 12'd4095;
+        endcase
+    end
+
+    assign retrim_due = retrim_on && (since_search >= period_last);
+
     // sequencer and search
     state_t     state;
     logic [4:0] count;
     logic [6:0] code;
     logic       alarm;
+    logic       retrim_start;
+
+    // The decision read on this edge must be low too, so a sample that has just come over the
+    // trip keeps the attenuator on and ALARM falls on the edge that starts the re-trim.
+    assign retrim_start = (state == MONITOR) && retrim_due && !CMP;
+
+    always_ff @(posedge gclk_n or negedge sync[1]) begin
+        if (!sync[1])
+            since_search <= '0;
+        else if (!retrim_on || retrim_start)
+            since_search <= '0;
+        else if (since_search != 12'd4095)
+            since_search <= since_search + 12'd1;
+    end
 
     always_ff @(posedge gclk_n or negedge sync[1]) begin
         if (!sync[1]) begin
@@ -81,7 +137,6 @@ module diecal_ctrl (
             code  <= 7'd64;
             alarm <= 1'b0;
         end else begin
-            alarm <= 1'b0;
             case (state)
                 WAIT: begin
                     if (count == 5'(WAIT_CYCLES - 1)) begin
@@ -105,12 +160,20 @@ module diecal_ctrl (
                     end
                 end
 
-                MONITOR: alarm <= CMP;
+                MONITOR: begin
+                    alarm <= CMP;
+                    if (retrim_start) begin
+                        state <= WAIT;
+                        count <= 5'(WAIT_CYCLES - RETRIM_WAIT_CYCLES);
+                        code  <= 7'd64;
+                    end
+                end
 
                 default: begin
                     state <= WAIT;
                     count <= '0;
                     code  <= 7'd64;
+                    alarm <= 1'b0;
                 end
             endcase
         end

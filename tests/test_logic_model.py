@@ -4,7 +4,9 @@ import math
 
 import pytest
 
-from diecal.logic_model import calibration, captured_levels, comparator_high
+from diecal.logic_model import (BLIND_CYCLES, Sequencer, blind_share, calibration, captured_levels, comparator_high,
+                                first_retrim_edge, retrim_period)
+from diecal.search import BITS
 from diecal.search import sar
 
 
@@ -130,3 +132,72 @@ def test_no_samples():
 def test_garbled_level_word_fails(samples, start):
     with pytest.raises(ValueError):
         captured_levels(samples, start)
+
+
+# re-trim
+
+def test_retrim_periods_and_blind_share():
+    assert [retrim_period(select) for select in range(4)] == [64, 256, 1024, 4096]
+    assert BLIND_CYCLES == 9
+    assert blind_share(3) == pytest.approx(9 / 4096)
+    assert blind_share(3) <= 0.01 < blind_share(0)
+    assert first_retrim_edge(0) == 68
+    assert first_retrim_edge(3) == 4100
+
+
+@pytest.mark.parametrize("select", [4, -1, None, True, 1.0, "2"])
+def test_garbled_period_fails(select):
+    with pytest.raises(ValueError):
+        retrim_period(select)
+
+
+def run(sequencer, edges, retrim=True, period=0, level=0, cmp=False, enabled=True):
+    return [sequencer.edge(enabled, retrim, period, level, cmp) for _ in range(edges)]
+
+
+def test_sequencer_without_retrim_calibrates_once():
+    sequencer = Sequencer()
+    outputs = run(sequencer, 5000, retrim=False, level=6)
+    done = [index + 1 for index, out in enumerate(outputs) if out.done]
+    assert done[0] == calibration(0.0).cycles and len(done) == 5000 - 14
+    assert outputs[-1].level == 6 and outputs[-1].code == 127
+
+
+def test_sequencer_retrims_once_a_period():
+    sequencer = Sequencer()
+    outputs = run(sequencer, first_retrim_edge(1) + 256 + 20, period=1)
+    falls = [index + 1 for index in range(1, len(outputs)) if outputs[index - 1].done and not outputs[index].done]
+    rises = [index + 1 for index in range(1, len(outputs)) if not outputs[index - 1].done and outputs[index].done]
+    assert falls == [first_retrim_edge(1), first_retrim_edge(1) + 256]
+    assert [rise - fall for fall, rise in zip(falls, rises[1:])] == [BLIND_CYCLES, BLIND_CYCLES]
+    # the search restarts from code 64 with SEARCH low for the wait, as at enable
+    blind = outputs[falls[0] - 1:falls[0] + BLIND_CYCLES - 1]
+    assert [out.code for out in blind[:3]] == [64, 64, 64]
+    assert [out.search for out in blind] == [False, False] + [True] * BITS
+    assert all(out.level is None and not out.threshold for out in blind)
+
+
+def test_sequencer_defers_a_retrim_while_the_decision_is_high():
+    sequencer = Sequencer()
+    due = first_retrim_edge(0)
+    run(sequencer, due - 1)
+    high = run(sequencer, 5, cmp=True)
+    assert all(out.done and out.alarm for out in high)
+    low = sequencer.edge(True, True, 0, 0, False)
+    assert not low.done and not low.alarm and low.level is None
+
+
+def test_sequencer_holds_alarm_and_resets_on_enable():
+    sequencer = Sequencer()
+    run(sequencer, 40, retrim=False)
+    assert sequencer.edge(True, False, 0, 0, True).alarm
+    assert not sequencer.edge(False, False, 0, 0, True).alarm
+    assert sequencer.outputs().code == 64 and not sequencer.outputs().done
+
+
+@pytest.mark.parametrize("lines, error", [((1, True, 0, 0, False), TypeError), ((True, True, 0, 16, False), ValueError),
+                                          ((True, True, 5, 0, False), ValueError),
+                                          ((True, None, 0, 0, False), TypeError)])
+def test_sequencer_garbled_lines_fail(lines, error):
+    with pytest.raises(error):
+        Sequencer().edge(*lines)

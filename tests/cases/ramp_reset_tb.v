@@ -6,6 +6,8 @@ module ramp_reset_tb;
     reg        en = 1'b1;
     reg        bias_ok = 1'b0;
     reg  [3:0] lvl = 4'd0;
+    reg        retrim = 1'b0;
+    reg  [1:0] retrim_period = 2'd0;
     reg        cmp = 1'b0;
     wire [6:0] trim;
     wire [3:0] ref_word;
@@ -13,7 +15,8 @@ module ramp_reset_tb;
     wire       search, th_en, done, alarm, cmp_clk, ser, off, bias_en;
 
     diecal_ctrl dut (
-        .CLK(clk), .EN(en), .BIAS_OK(bias_ok), .LVL(lvl), .CMP(cmp),
+        .CLK(clk), .EN(en), .BIAS_OK(bias_ok), .LVL(lvl), .RETRIM(retrim),
+        .RETRIM_PERIOD(retrim_period), .CMP(cmp),
         .TRIM(trim), .SEARCH(search), .TH_EN(th_en), .DONE(done), .ALARM(alarm),
         .CMP_CLK(cmp_clk), .SER(ser), .REF(ref_word), .ATT(att_word), .OFF(off), .BIAS_EN(bias_en)
     );
