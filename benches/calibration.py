@@ -191,14 +191,13 @@ def control(vdd, data_file):
 
 
 def deck(settings, data_file):
-    if not LOGIC_VVP.is_file():
-        raise ngspice.SimulationError("the logic's Icarus build %s is missing; run make all" % LOGIC_VVP)
+    image = ngspice.logic_image(LOGIC_VVP, settings["dir"])
     cells = os.path.expandvars(CELL_FILE)
     return ("calibration from enable\n"
             + ngspice.include_lines(settings, *CHANNEL_FILES, cells)
             + ".param logic_on = 1\n"
             + ".options method=gear reltol=1e-4\n"
-            + logic(LOGIC_VVP) + testbench()
+            + logic(image) + testbench()
             + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
 
 

@@ -22,7 +22,9 @@ Rvref vref_source vref 50
 Rrf rfin 0 50
 
 * 1 MHz clock running through 50 ohm, 2 ns edges
-Vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* Its edges fall a quarter period away from the end of the ramp at 5 us: with a falling edge there
+* too, ngspice 45 stopped the ff_cold run with "timestep too small" (the kit flip-flops' NaN).
+Vclk clk_source 0 pulse(0 {vdd} 0.75u 2n 2n 498n 1u)
 Rclk clk_source clk 50
 
 * level 0
@@ -62,8 +64,6 @@ Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
 set num_threads=1
 let vdd_value = 0
 let half = 0
-let t_valid = 0
-let t_ok = 0
 save v(vdd_level) v(done) v(alarm) v(vdd) v(xchan.bias_ok)
 + v(xchan.trim0) v(xchan.trim1) v(xchan.trim2) v(xchan.trim3) v(xchan.trim4) v(xchan.trim5) v(xchan.trim6)
 tran 20n 12u 0 50n
@@ -87,7 +87,8 @@ let done_points = mean(before * (v(done) gt half)) * length(time)
 let alarm_points = mean(before * (v(alarm) gt half)) * length(time)
 let code_points = mean(valid * (code ne 64)) * length(time)
 let checked_points = mean(valid) * length(time)
-let ramp_faults = (done_points gt 0.5) + (alarm_points gt 0.5) + (code_points gt 0.5)
+* an empty interval counts as a fault, so the check can't pass without looking
+let ramp_faults = (done_points gt 0.5) + (alarm_points gt 0.5) + (code_points gt 0.5) + (checked_points lt 10)
 echo "checked_points = $&checked_points"
 echo "done_points = $&done_points"
 echo "alarm_points = $&alarm_points"

@@ -3,12 +3,16 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|Simulation interrupted|no simulations run|doAnalyses: TRAN:  Timestep too small")
+# what Icarus and d_cosim print when the logic image did not load; ngspice still exits 0
+COSIM_FAILURE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator|^\S+\.vvp:\d+: ")
 
 
 class SimulationError(RuntimeError):
@@ -67,27 +71,74 @@ def include_lines(settings, *extra):
     return "".join('.include "%s"\n' % path for path in files)
 
 
+def logic_image(image, folder, name="logic_image.vvp"):
+    """Copies the logic's Icarus image into the run folder and returns the name for d_cosim's sim_args.
+
+    ngspice lower-cases the .model line, so an image under a path with capitals would not load.
+    The copy has a lower-case name and the deck refers to it relative to the run folder, where
+    ngspice runs.
+    """
+    image = Path(image)
+    if not image.is_file():
+        raise SimulationError("the logic's Icarus image %s is missing; run make all" % image)
+    if name != name.lower() or "/" in name:
+        raise SimulationError("the image's name %r must be lower case, without a folder" % name)
+    shutil.copyfile(image, Path(folder) / name)
+    return name
+
+
+def cosim_failure(text):
+    """The first line that tells of a logic image that did not load, or None."""
+    for line in text.splitlines():
+        if COSIM_FAILURE.search(line):
+            return line.strip()
+    return None
+
+
 def run(deck_text, folder, name, timeout_s=3600):
     """Writes the deck, runs ngspice in batch mode and returns its output."""
     folder = Path(folder)
     deck = folder / (name + ".sp")
     deck.write_text(deck_text)
     log = folder / (name + ".log")
+    cosim = "d_cosim" in deck_text
+    deadline = time.monotonic() + timeout_s
     # the log is written as the run goes, so a long run can be followed; line buffering keeps
     # ngspice's notes on stderr from splitting a printed line
     with open(log, "w") as stream:
-        try:
-            result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimulationError("ngspice on %s ran past %d s" % (deck, timeout_s))
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                returncode = process.wait(timeout=0.5)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            # When Icarus can't load its image, ngspice sometimes waits for it for good, so the
+            # log's head is read while the run goes and the run is stopped at the first sign.
+            failure = cosim_failure(_head(log)) if cosim else None
+            if failure or time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                if failure:
+                    raise SimulationError("the logic image did not load into ngspice on %s (%s); see %s"
+                                          % (deck, failure, log))
+                raise SimulationError("ngspice on %s ran past %d s" % (deck, timeout_s))
     output = log.read_text()
-    if result.returncode != 0:
-        raise SimulationError("ngspice on %s exited with %d; see %s" % (deck, result.returncode, log))
+    if returncode != 0:
+        raise SimulationError("ngspice on %s exited with %d; see %s" % (deck, returncode, log))
     for line in output.splitlines():
         if ERROR.search(line):
             raise SimulationError("ngspice on %s: %s; see %s" % (deck, line.strip(), log))
+    failure = cosim_failure(output) if cosim else None
+    if failure:
+        raise SimulationError("the logic image did not load into ngspice on %s (%s); see %s" % (deck, failure, log))
     return output
+
+
+def _head(path, size=200000):
+    with open(path, errors="replace") as stream:
+        return stream.read(size)
 
 
 def figures(text):
