@@ -46,9 +46,10 @@ def deck(settings, data_file):
     loads = "\n".join("Xload_%s load_%s %s vdd 0 sg13g2_inv_1" % (name.lower(), name.lower(), name.lower())
                       for name in OUTPUTS)
     text = """logic power in monitoring
-%(includes)s* Gear stopped this run with "timestep too small" in the fast cycles, as the kit
-* flip-flops often do in ngspice 45; the trapezoidal rule ran it through.
-.options method=trap reltol=1e-4
+%(includes)s* Both integration methods have stopped this run with "timestep too small" at a fast clock
+* edge, as the kit flip-flops often do in ngspice 45: Gear with the first logic, the trapezoidal
+* rule once the re-trim's registers came in (1.95 us at tt). Gear runs the present logic through.
+.options method=gear reltol=1e-4
 
 Vsupply vdd 0 {vdd}
 Vlevel vdd_level 0 {vdd}

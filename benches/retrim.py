@@ -18,11 +18,12 @@ SAMPLE_DBM = 3.0
 # re-trim falls due on an edge that the bench knows without reading BIAS_OK.
 RETRIM_US = 10.25
 
-# The sample starts 100 ns before the edge that turns the attenuator off, after the last
-# decision of monitoring, and stops 25 ns after that edge: 3,000 whole carrier periods, so the
-# cancelling source leaves no step.
-SAMPLE_BEFORE_NS = 100.0
-SAMPLE_AFTER_NS = 25.0
+# The sample starts 60 ns before the edge that turns the attenuator off, after the last
+# decision of monitoring, and stops 15 ns after that edge: 1,800 whole carrier periods, so the
+# cancelling source leaves no step. The carrier costs about 5 CPU-seconds a nanosecond here,
+# so it stays this short and the pull-down it leaves on OUTP is printed.
+SAMPLE_BEFORE_NS = 60.0
+SAMPLE_AFTER_NS = 15.0
 AFTER_BLIND_US = 2.5
 READ_NS = 100.0
 DECISION_NS = 500.0

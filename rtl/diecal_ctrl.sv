@@ -31,9 +31,11 @@ module diecal_ctrl (
     // slowest corner, and the synchroniser and this wait give them 8 us, over four times that.
     localparam int WAIT_CYCLES = 6;
 
-    // A re-trim enters WAIT for its last two cycles. Leaving monitoring with a +3 dBm sample,
-    // OUTP needs about 8.2 output time constants (630 ns at ss_hot) to come within a quarter
-    // step, and the first decision comes 2.5 us after the attenuator turns off.
+    // A re-trim enters WAIT for its last two cycles, so the attenuator, the threshold leg,
+    // SEARCH and the code are as at enable. Leaving monitoring with a +3 dBm sample, OUTP needs
+    // about 8.2 output time constants (630 ns at ss_hot) to come within a quarter step. The
+    // first trial comes two cycles after the attenuator turns off, its decision 2.5 us after,
+    // and the channel is blind for 9 cycles, 0.22 % of the longest period.
     localparam int RETRIM_WAIT_CYCLES = 2;
 
     typedef enum logic [1:0] {
@@ -137,6 +139,7 @@ module diecal_ctrl (
             code  <= 7'd64;
             alarm <= 1'b0;
         end else begin
+            // ALARM is only written while monitoring, so it holds through a re-trim
             case (state)
                 WAIT: begin
                     if (count == 5'(WAIT_CYCLES - 1)) begin
