@@ -18,12 +18,13 @@ SAMPLE_DBM = 3.0
 # re-trim falls due on an edge that the bench knows without reading BIAS_OK.
 RETRIM_US = 10.25
 
-# The sample starts 60 ns before the edge that turns the attenuator off, after the last
-# decision of monitoring, and stops 15 ns after that edge: 1,800 whole carrier periods, so the
-# cancelling source leaves no step. The carrier costs about 5 CPU-seconds a nanosecond here,
-# so it stays this short and the pull-down it leaves on OUTP is printed.
-SAMPLE_BEFORE_NS = 60.0
-SAMPLE_AFTER_NS = 15.0
+# The sample starts 25 ns before the edge that turns the attenuator off, after the last
+# decision of monitoring, and stops 5 ns after that edge: 720 whole carrier periods, so the
+# cancelling source leaves no step. With the logic co-simulated a nanosecond of carrier costs
+# far more than in the channel bench (a run with 75 ns did not end in 40 minutes), so the
+# carrier stays this short and the pull-down that it leaves on OUTP is printed.
+SAMPLE_BEFORE_NS = 25.0
+SAMPLE_AFTER_NS = 5.0
 AFTER_BLIND_US = 2.5
 READ_NS = 100.0
 DECISION_NS = 500.0
@@ -109,10 +110,15 @@ def control(vdd, data_file):
     half = vdd / 2
     code = " + ".join("%d*(v(xchan.trim%d) gt %.4f)" % (2 ** bit, bit, half) for bit in range(7))
     saved = [name for name in SAVED if name != "code"] + ["v(xchan.trim%d)" % bit for bit in range(7)]
+    start, stop = window()
+    # CPU time at the carrier's start and stop and at the end, for the bench's cost
     return ("set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
             "save %s\n" % " ".join(saved)
+            + "stop when time > %.9g\n" % start
             + "tran 20n %gu 0 50n\n" % stop_us()
+            + "rusage time\ndelete all\nstop when time > %.9g\nresume\n" % stop
+            + "rusage time\ndelete all\nresume\nrusage time\n"
             + "let code = %s\n" % code
             + "wrdata %s %s\n" % (data_file, " ".join(SAVED)))
 

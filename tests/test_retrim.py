@@ -24,7 +24,7 @@ def waves(enable_code=70, retrim_code=71, due_us=None, blind_us=9.0, alarm_us=No
     code = np.where((us >= due) & (us < due + blind_us), 64, code)
     code = np.where(us >= due + blind_us, retrim_code, code)
     start_us = due - retrim.SAMPLE_BEFORE_NS * 1e-3
-    outp = 0.9 - drop_v * np.clip((us - start_us) / (due - 0.05 - start_us), 0, 1) * (us < due + 0.05)
+    outp = 0.9 - drop_v * np.clip((us - start_us) / (due - 0.005 - start_us), 0, 1) * (us < due + 0.05)
     # the first re-trim trial sits first_error_v away from the enable's first trial
     outp = outp + first_error_v * ((us >= due + 2.0) & (us < due + 3.0))
     alarm = high(*alarm_us) if alarm_us else 0 * time
