@@ -20,9 +20,9 @@ RETRIM_US = 10.25
 
 # The sample starts 25 ns before the edge that turns the attenuator off, after the last
 # decision of monitoring, and stops 5 ns after that edge: 720 whole carrier periods, so the
-# cancelling source leaves no step. With the logic co-simulated a nanosecond of carrier costs
-# far more than in the channel bench (a run with 75 ns did not end in 40 minutes), so the
-# carrier stays this short and the pull-down that it leaves on OUTP is printed.
+# cancelling source leaves no step. The carrier cost 145 CPU-seconds at ss_hot, and a run with
+# 75 ns of it and no stop at its start did not end in 40 minutes, so it stays this short and
+# the pull-down that it leaves on OUTP is printed.
 SAMPLE_BEFORE_NS = 25.0
 SAMPLE_AFTER_NS = 5.0
 AFTER_BLIND_US = 2.5
