@@ -20,9 +20,10 @@ RETRIM_US = 10.25
 
 # The sample starts 25 ns before the edge that turns the attenuator off, after the last
 # decision of monitoring, and stops 5 ns after that edge: 720 whole carrier periods, so the
-# cancelling source leaves no step. The carrier cost 145 CPU-seconds at ss_hot, and a run with
-# 75 ns of it and no stop at its start did not end in 40 minutes, so it stays this short and
-# the pull-down that it leaves on OUTP is printed.
+# source ends at zero. The carrier is drawn point by point, 14 points a period, because the
+# run's 50 ns maximum step is a whole number of carrier periods: a sine source was stepped over
+# at one phase and left OUTP only 14 mV low after 160 ns. The pull-down on OUTP is printed.
+POINTS_PER_PERIOD = 14
 SAMPLE_BEFORE_NS = 25.0
 SAMPLE_AFTER_NS = 5.0
 AFTER_BLIND_US = 2.5
@@ -50,6 +51,18 @@ def window():
     return due - SAMPLE_BEFORE_NS * 1e-9, due + SAMPLE_AFTER_NS * 1e-9
 
 
+def carrier_points(amplitude, start, stop):
+    """PWL pairs of the carrier between start and stop, zero outside, as continuation lines."""
+    count = int(round((stop - start) * afe.CARRIER_HZ * POINTS_PER_PERIOD))
+    step = 1 / (afe.CARRIER_HZ * POINTS_PER_PERIOD)
+    pairs = ["0 0"]
+    for index in range(count + 1):
+        value = amplitude * math.sin(2 * math.pi * index / POINTS_PER_PERIOD)
+        pairs.append("%.12g %.6g" % (start + index * step, 0.0 if index in (0, count) else value))
+    pairs.append("%.12g 0" % (stop_us() * 1e-6))
+    return "\n+ ".join(" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8))
+
+
 def stop_us():
     return due_edge_us() + logic_model.BLIND_CYCLES * CLOCK_US + AFTER_BLIND_US
 
@@ -68,8 +81,7 @@ Vvref vref_source 0 0.6
 Rvref vref_source vref 50
 
 * +3 dBm, 24 GHz from a 50 ohm source, on for whole carrier periods only
-Vrf rf_on 0 sin(0 %(amplitude).6g %(carrier)g %(start).9g)
-Vrf_stop rf_source rf_on sin(0 %(negative).6g %(carrier)g %(stop).9g)
+Vrf rf_source 0 pwl(%(carrier)s)
 Rrf rf_source rfin 50
 
 * 1 MHz clock through 50 ohm, 2 ns edges, falling on whole microseconds
@@ -102,8 +114,8 @@ Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 
 * next-stage loads
 Xload_done done_load done vdd 0 sg13g2_inv_1
 Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
-""" % {"en": EN_US, "en_top": EN_US + 0.002, "amplitude": amplitude, "negative": -amplitude,
-       "carrier": afe.CARRIER_HZ, "start": start, "stop": stop, "retrim": RETRIM_US, "retrim_top": RETRIM_US + 0.002}
+""" % {"en": EN_US, "en_top": EN_US + 0.002, "carrier": carrier_points(amplitude, start, stop),
+       "retrim": RETRIM_US, "retrim_top": RETRIM_US + 0.002}
 
 
 def control(vdd, data_file):
