@@ -46,14 +46,15 @@ def deck(settings, data_file):
     loads = "\n".join("Xload_%s load_%s %s vdd 0 sg13g2_inv_1" % (name.lower(), name.lower(), name.lower())
                       for name in OUTPUTS)
     text = """logic power in monitoring
-%(includes)s* Gear stopped this run with "timestep too small" in the fast cycles, as the kit
-* flip-flops often do in ngspice 45; the trapezoidal rule ran it through.
-.options method=trap reltol=1e-4
+%(includes)s* Both integration methods have stopped this run with "timestep too small" at a fast clock
+* edge, as the kit flip-flops often do in ngspice 45: Gear with the first logic, the trapezoidal
+* rule once the re-trim's registers came in (1.95 us at tt). Gear runs the present logic through.
+.options method=gear reltol=1e-4
 
 Vsupply vdd 0 {vdd}
 Vlevel vdd_level 0 {vdd}
 
-* clock, enable and bias ready through 50 ohm; no alarm, level 0
+* clock, enable and bias ready through 50 ohm; no alarm, level 0, re-trim off
 Vclk clk_source 0 pwl(%(pwl)s)
 Rclk clk_source clk 50
 Ven en_source 0 {vdd}
@@ -65,9 +66,12 @@ Rlvl0 low_source lvl0 50
 Rlvl1 low_source lvl1 50
 Rlvl2 low_source lvl2 50
 Rlvl3 low_source lvl3 50
+Rretrim low_source retrim 50
+Rperiod0 low_source retrim_period0 50
+Rperiod1 low_source retrim_period1 50
 Rcmp low_source cmp 50
 
-Xctrl clk en bias_ok lvl0 lvl1 lvl2 lvl3 cmp %(outputs)s vdd 0 diecal_ctrl
+Xctrl clk en bias_ok lvl0 lvl1 lvl2 lvl3 retrim retrim_period0 retrim_period1 cmp %(outputs)s vdd 0 diecal_ctrl
 
 * each output loaded by a kit gate, as the bridges' inverters load it in the channel
 %(loads)s
