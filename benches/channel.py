@@ -60,21 +60,31 @@ def search_control(vdd, probes):
     text += "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
     text += "save %s\n" % " ".join(probe for side in SIDES for probe, _ in probes[side])
     for name, state, dbm, _ in carried_cases():
-        text += afe.hold_state(state, vdd)
-        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), afe.CARRIER_HZ)
-        text += "option method=trap trtol=1000\n"
-        text += "tran %gp %gn 0 %gp\n" % (afe.RF_STEP_PS, PREDICT_NS, afe.RF_STEP_PS)
-        for side in SIDES:
-            for index, (probe, _) in enumerate(probes[side]):
-                label = "%s_%s%d" % (name, side, index)
-                text += "let current_mean = %s[0]\n" % probe
-                text += 'echo "%s_start = $&current_mean"\n' % label
-                text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, PREDICT_FROM_NS, PREDICT_NS)
-                text += "let current_mean = current_window\n"
-                text += 'echo "%s_mean = $&current_mean"\n' % label
-        text += "destroy all\noption method=gear trtol=7\n"
-        text += "alter @vrf[sin] = [ 0 0 %g ]\n" % afe.CARRIER_HZ
+        text += afe.hold_state(state, vdd) + predicting_window(name, dbm, probes)
     return text
+
+
+def predicting_window(name, dbm, probes):
+    """A short carrier window that prints each finger's current at its start and its mean."""
+    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), afe.CARRIER_HZ)
+    text += "option method=trap trtol=1000\n"
+    text += "tran %gp %gn 0 %gp\n" % (afe.RF_STEP_PS, PREDICT_NS, afe.RF_STEP_PS)
+    for side in SIDES:
+        for index, (probe, _) in enumerate(probes[side]):
+            label = "%s_%s%d" % (name, side, index)
+            text += "let current_mean = %s[0]\n" % probe
+            text += 'echo "%s_start = $&current_mean"\n' % label
+            text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, PREDICT_FROM_NS, PREDICT_NS)
+            text += "let current_mean = current_window\n"
+            text += 'echo "%s_mean = $&current_mean"\n' % label
+    text += "destroy all\noption method=gear trtol=7\n"
+    text += "alter @vrf[sin] = [ 0 0 %g ]\n" % afe.CARRIER_HZ
+    return text
+
+
+def window_labels(name, probes):
+    return ["%s_%s%d_%s" % (name, side, index, kind) for side in SIDES
+            for index in range(len(probes[side])) for kind in ("start", "mean")]
 
 
 def current_steps(found, probes, name):
@@ -169,8 +179,7 @@ def main():
 
     output = ngspice.run(afe.deck("channel, search and predicting windows", settings, search_control(vdd, probes)),
                          settings["dir"], "channel_search")
-    labels = ["%s_%s%d_%s" % (name, side, index, kind) for name, _, _, _ in carried_cases() for side in SIDES
-              for index in range(len(probes[side])) for kind in ("start", "mean")]
+    labels = [label for name, _, _, _ in carried_cases() for label in window_labels(name, probes)]
     found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)
     code = int(found["trim_code"])
     turnover = afe.turnover(found)[0]

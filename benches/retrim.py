@@ -4,7 +4,8 @@ import math
 import os
 from pathlib import Path
 
-from benches import calibration
+from benches import calibration, channel
+from benches.offstate import pair_probes
 from diecal import afe, logic_model, ngspice, waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,13 +19,17 @@ SAMPLE_DBM = 3.0
 # re-trim falls due on an edge that the bench knows without reading BIAS_OK.
 RETRIM_US = 10.25
 
-# The sample starts 25 ns before the edge that turns the attenuator off, after the last
-# decision of monitoring, and stops 5 ns after that edge: 720 whole carrier periods, so the
-# source ends at zero. The carrier is drawn point by point, 14 points a period, because the
-# run's 50 ns maximum step is a whole number of carrier periods: a sine source was stepped over
-# at one phase and left OUTP only 14 mV low after 160 ns. The pull-down on OUTP is printed.
+# The sample's pull-down is set up in two parts, because a 24 GHz carrier costs about 17 CPU-seconds
+# a nanosecond with the logic co-simulated. After the last decision of monitoring, two sinks draw
+# the pair's mean current step under the carrier from OUTP and OUTN, which a short carrier window
+# of the front end alone measures first, so the output stands at its settled level with the sample
+# on. The sinks drop to zero as the carrier starts, 10 ns before the edge that turns the attenuator
+# off, and the carrier stops 5 ns after that edge: 360 whole periods, so the source ends at zero.
+# The carrier is drawn point by point, 14 points a period, because the run's 50 ns maximum step is
+# a whole number of carrier periods, and a sine source was stepped over at one phase.
+FORCE_AFTER_DECISION_NS = 30.0
 POINTS_PER_PERIOD = 14
-SAMPLE_BEFORE_NS = 25.0
+SAMPLE_BEFORE_NS = 10.0
 SAMPLE_AFTER_NS = 5.0
 AFTER_BLIND_US = 2.5
 READ_NS = 100.0
@@ -63,11 +68,45 @@ def carrier_points(amplitude, start, stop):
     return "\n+ ".join(" ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8))
 
 
+def forcing_window():
+    """Start of the sinks, after the comparator's last decision of monitoring, and their stop, in seconds."""
+    decision = due_edge_us() * 1e-6 - CLOCK_US * 1e-6 / 2
+    return decision + FORCE_AFTER_DECISION_NS * 1e-9, window()[0]
+
+
+def forcing_sources(steps):
+    """The two sinks, on between the last decision and the carrier's start."""
+    start, stop = forcing_window()
+    lines = ["* the sample's settled pull-down, set up before the carrier starts"]
+    for name, node, current in (("p", "outp", steps[0]), ("n", "outn", steps[1])):
+        lines.append("Iforce_%s xchan.xafe.%s 0 pwl(0 0 %.12g 0 %.12g %.6g %.12g %.6g %.12g 0)"
+                     % (name, node, start, start + 1e-9, current, stop, current, stop + 1e-12))
+    return "\n".join(lines) + "\n"
+
+
+def pulldown_control(vdd, probes):
+    """The reference state monitored at code 64, and a short window of the sample for the pair's currents."""
+    text = afe.hold_state("0", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd) + afe.hold("TH_EN", 1, vdd)
+    text += "let trial = 64\n" + afe.hold_code("trial", vdd)
+    text += "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
+    text += "save %s\n" % " ".join(probe for side in channel.SIDES for probe, _ in probes[side])
+    return text + channel.predicting_window("sample", SAMPLE_DBM, probes)
+
+
+def pulldown_steps(settings):
+    """Rise of the detector and replica mean currents under the sample, from the front end alone."""
+    probes = pair_probes(Path(settings["netlist"]).read_text())
+    output = ngspice.run(afe.deck("re-trim, the sample's pair currents", settings, pulldown_control(settings["vdd"], probes)),
+                         settings["dir"], "retrim_pulldown")
+    found = ngspice.require(ngspice.figures(output), channel.window_labels("sample", probes))
+    return channel.current_steps(found, probes, "sample")
+
+
 def stop_us():
     return due_edge_us() + logic_model.BLIND_CYCLES * CLOCK_US + AFTER_BLIND_US
 
 
-def testbench():
+def testbench(steps):
     start, stop = window()
     amplitude = afe.source_amplitude(SAMPLE_DBM)
     return """
@@ -114,7 +153,8 @@ Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 
 * next-stage loads
 Xload_done done_load done vdd 0 sg13g2_inv_1
 Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
-""" % {"en": EN_US, "en_top": EN_US + 0.002, "carrier": carrier_points(amplitude, start, stop),
+
+%(forcing)s""" % {"forcing": forcing_sources(steps), "en": EN_US, "en_top": EN_US + 0.002, "carrier": carrier_points(amplitude, start, stop),
        "retrim": RETRIM_US, "retrim_top": RETRIM_US + 0.002}
 
 
@@ -135,14 +175,14 @@ def control(vdd, data_file):
             + "wrdata %s %s\n" % (data_file, " ".join(SAVED)))
 
 
-def deck(settings, data_file):
+def deck(settings, data_file, steps):
     image = ngspice.logic_image(calibration.LOGIC_VVP, settings["dir"])
     cells = os.path.expandvars(calibration.CELL_FILE)
     return ("re-trim from monitoring with a sample\n"
             + ngspice.include_lines(settings, *calibration.CHANNEL_FILES, cells)
             + ".param logic_on = 1\n"
             + ".options method=gear reltol=1e-4\n"
-            + calibration.logic(image) + testbench()
+            + calibration.logic(image) + testbench(steps)
             + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
 
 
@@ -184,7 +224,9 @@ def analyse(wave, vdd):
         "blind_cycles": (t_back - t_blind) / (CLOCK_US * 1e-6),
         "off_delay_ns": (t_off - t_blind) * 1e9,
         "first_trial_us": (t_retrim_search - t_off) * 1e6,
-        "outp_drop_mv": 1e3 * (waveforms.value_at(time, wave["outp"], start) - waveforms.value_at(time, wave["outp"], t_off)),
+        "pulldown_mv": 1e3 * (waveforms.value_at(time, wave["outp"], forcing_window()[0] - 1e-9)
+                              - waveforms.value_at(time, wave["outp"], t_off)),
+        "carrier_drift_mv": 1e3 * (waveforms.value_at(time, wave["outp"], t_off) - waveforms.value_at(time, wave["outp"], start)),
         "first_trial_error_mv": 1e3 * (first_retrim - first_enable),
         "alarm_peak": alarm_peak,
     }
@@ -194,7 +236,8 @@ def main():
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
     data_file = "retrim.data"
-    ngspice.run(deck(settings, data_file), settings["dir"], "retrim")
+    steps = pulldown_steps(settings)
+    ngspice.run(deck(settings, data_file, steps), settings["dir"], "retrim")
     wave = waveforms.read_wrdata(Path(settings["dir"]) / data_file, WAVES)
     found = analyse(wave, vdd)
 
@@ -202,7 +245,9 @@ def main():
     longest = logic_model.RETRIM_PERIODS[-1]
     print("sample: %+.0f dBm, %.0f ns before the due edge at %.0f us to %.0f ns after it"
           % (SAMPLE_DBM, SAMPLE_BEFORE_NS, due_edge_us(), SAMPLE_AFTER_NS))
-    print("outp_drop_mv = %.1f" % found["outp_drop_mv"])
+    print("pair currents up %.3f and %.3f uA under the sample" % (1e6 * steps[0], 1e6 * steps[1]))
+    print("outp_pulldown_mv = %.1f" % found["pulldown_mv"])
+    print("carrier_drift_mv = %.1f" % found["carrier_drift_mv"])
     print("off_delay_ns = %.1f" % found["off_delay_ns"])
     print("first_trial_us = %.3f" % found["first_trial_us"])
     print("first_trial_error_mv = %.4f" % found["first_trial_error_mv"])
