@@ -264,6 +264,34 @@ step at the carries into bits 4 to 6 less the sample's mean step reaches -2.44 t
 residual stays inside its limit because the search finds the code on the sample's own DAC, but
 the units must be resized or the top bits segmented when the DAC is drawn.
 
+## Periodic re-trim
+
+**The ramp bench stopped at ff_cold once the logic had 48 flip-flops.** The re-trim's period
+counter and synchronisers took the logic from 30 to 48 flip-flops, and `ramp_enable` stopped with
+"timestep too small" at 5.0009 us at ff_cold, where the ramp's end fell on a falling clock edge.
+The bench's clock is delayed by a quarter period, and tt, ss_hot and ff_cold finish again.
+
+**The ramp check passed an aborted transient.** Its interval before BIAS_OK had a preset start,
+so a run that stopped early checked an empty interval and printed no fault. The start is no
+longer preset, and an empty interval counts as a fault.
+
+**The logic-power run stopped with the trapezoidal method.** With the larger logic the run of the
+logic alone on transistors stopped at a clock edge (1.95 us at tt). It runs on Gear now, which
+gives 1.3 uW and costs about 12 CPU-minutes more than the old run.
+
+**A clone path with capitals loaded no logic.** ngspice lower-cases the d_cosim `.model` line, so
+the image path no longer matched the file, and ngspice still exited 0. It also hung for good in
+two of six runs with a missing image. The co-simulated benches copy the image into their run
+folder under a lower-case name, run ngspice with its input from /dev/null, and stop at the first
+sign of a failed load in the log.
+
+**A sine carrier was stepped over at one phase.** The re-trim deck runs with a 50 ns maximum
+step, which is a whole number of 24 GHz periods, so the sine source was sampled at one phase and
+OUTP fell only 14 mV after 160 ns of a +3 dBm carrier. The carrier is drawn point by point. At
+about 17 CPU-seconds a nanosecond with the logic co-simulated, the sample's settled pull-down is
+set up by two sinks that draw the pair's mean current step, measured in a 5 ns window of the
+front end alone, and a 15 ns carrier then holds it while the attenuator turns off.
+
 ## Drawn core
 
 The attenuator and the detector pair are drawn by `layout/draw_core.py` from the kit's PCells and
