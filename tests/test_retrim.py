@@ -9,10 +9,11 @@ from diecal import logic_model, ngspice
 VDD = 1.08
 
 
-def waves(enable_code=70, retrim_code=71, due_us=None, blind_us=9.0, alarm_us=None, drop_v=0.5, first_error_v=0.0):
+def waves(enable_code=70, retrim_code=71, due_us=None, blind_us=9.0, alarm_us=None, drop_v=0.5, drift_v=0.0,
+          first_error_v=0.0):
     """The channel as the logic drives it: enable search 13 to 20 us, a re-trim from the due edge."""
     due = retrim.due_edge_us() if due_us is None else due_us
-    time = np.arange(0.0, retrim.stop_us() * 1e-6, 5e-9)
+    time = np.arange(0.0, retrim.stop_us() * 1e-6, 0.5e-9)
     us = time * 1e6
 
     def high(start, stop=1e9):
@@ -23,8 +24,12 @@ def waves(enable_code=70, retrim_code=71, due_us=None, blind_us=9.0, alarm_us=No
     code = np.where(us < 20.0, 64, enable_code)
     code = np.where((us >= due) & (us < due + blind_us), 64, code)
     code = np.where(us >= due + blind_us, retrim_code, code)
+    # the sinks pull OUTP down by drop_v, then the carrier lets it move by drift_v until the due edge
+    force_us = retrim.forcing_window()[0] * 1e6
     start_us = due - retrim.SAMPLE_BEFORE_NS * 1e-3
-    outp = 0.9 - drop_v * np.clip((us - start_us) / (due - 0.005 - start_us), 0, 1) * (us < due + 0.05)
+    held = (us > force_us + 0.001) & (us < due + 0.05)
+    moved = drift_v * np.clip((us - start_us) / (due - start_us), 0, 1)
+    outp = 0.9 - (drop_v - moved) * held
     # the first re-trim trial sits first_error_v away from the enable's first trial
     outp = outp + first_error_v * ((us >= due + 2.0) & (us < due + 3.0))
     alarm = high(*alarm_us) if alarm_us else 0 * time
@@ -58,8 +63,14 @@ def test_codes_and_blind_time_in_both_orders():
 
 
 def test_pull_down_and_first_trial():
+    # OFF is read where it crosses half the supply, a quarter of a nanosecond before the due edge
+    found = retrim.analyse(waves(drop_v=0.5, drift_v=0.02, first_error_v=0.4e-3), VDD)
+    assert found["pulldown_mv"] == pytest.approx(480.0, rel=0.01)
+    assert found["carrier_drift_mv"] == pytest.approx(20.0, rel=0.05)
+    found = retrim.analyse(waves(drop_v=0.3, drift_v=-0.01), VDD)
+    assert found["pulldown_mv"] == pytest.approx(310.0, rel=0.01)
+    assert found["carrier_drift_mv"] == pytest.approx(-10.0, rel=0.05)
     found = retrim.analyse(waves(drop_v=0.5, first_error_v=0.4e-3), VDD)
-    assert found["outp_drop_mv"] == pytest.approx(500.0, rel=0.01)
     assert found["first_trial_error_mv"] == pytest.approx(0.4, rel=0.01)
     assert found["first_trial_us"] == pytest.approx(2.0, abs=0.01)
 

@@ -6,7 +6,9 @@ coupled transmit output, compares it with a programmed level and raises ALARM wh
 is above that level. A dual-function 4-bit attenuator sets the level in 1 dB steps and also
 turns the path off, a square-law detector works against a matched replica, and a StrongARM
 comparator with a 7-bit current trim makes the decision. The comparator offset is trimmed
-again at every enable by a rounded successive-approximation search, with the attenuator off.
+again at every enable by a rounded successive-approximation search, with the attenuator off,
+and with RETRIM high the search is repeated while monitoring, once every 64 to 4,096 cycles.
+The detector's bias current rises with temperature, so that the trip holds over temperature.
 
 ```
             coupled sample (50 ohm)
@@ -20,8 +22,9 @@ RFIN ──Lin──┤ atten ├──Lout──┬── Rterm 50 ohm
                         ▼                          ▼
                   INN ┌── comparator (StrongARM + latch) ──┐ INP
                       └────────────────┬───────────────────┘
-VREF ── bias (OTA V-to-I) ── IDET IDAC BIAS_OK   │ CMP
-CLK, EN, LVL[3:0] ────────── diecal_ctrl (search, decode) ── ALARM, DONE
+VREF ── bias (OTA V-to-I) ── IDAC, IREF ──┐      │ CMP
+           detector_bias (PTAT^2 / IREF) ─┴─ IDET (rises as T^3.1), BIAS_OK
+CLK, EN, RETRIM, RETRIM_PERIOD[1:0], LVL[3:0] ── diecal_ctrl (search, re-trim, decode) ── ALARM, DONE
 ```
 
 ## Results

@@ -20,8 +20,10 @@ offset after trim.
 | VREF | input | Reference voltage, 0.6 V, sets every bias current through an on-chip 300 kOhm |
 | CLK | input | 1 MHz clock |
 | EN | input | Enable, high to calibrate and monitor; low powers the channel down |
+| RETRIM | input | High to repeat the calibration periodically while monitoring; low for one calibration at enable |
+| RETRIM_PERIOD[1:0] | input | Re-trim period: 0, 1, 2 and 3 select 64, 256, 1,024 and 4,096 cycles |
 | LVL[3:0] | input | Programmed level, 0 to 15 dB above the reference-state trip |
-| DONE | output | High once the calibration has finished |
+| DONE | output | High while monitoring; low during power-down, calibration and every re-trim |
 | ALARM | output | High while the sample is above the programmed level, registered every cycle |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -29,7 +31,10 @@ offset after trim.
 
 With EN low the bias is off, the logic's clock is gated, the comparator is held in reset and the
 attenuator is off. When EN rises, the bias starts and raises BIAS_OK once its reference current
-is past half its nominal value and VDD is past about 1.0 V. The logic leaves reset two cycles
+is past half its nominal value, VDD is past about 1.0 V and the detector bias has started (its
+output past about a fifth of its 27 C value). The detector bias sets the pair's current to 5 uA a
+side at 27 C and raises it with temperature, about as T^3.1, so that the trip holds over
+temperature, while the trim DAC and the threshold leg stay on the VREF reference. The logic leaves reset two cycles
 later, waits 6 cycles for the bias and the detector outputs to settle, and then runs seven
 search decisions with the attenuator off and the threshold leg disabled. During the search one
 extra DAC unit (half a step) sits on the replica side, so the search rounds to the nearest code.
@@ -60,6 +65,42 @@ level written from another clock domain takes effect one cycle later than a sync
 a word caught while its bits change is not applied unless the same word is seen on two edges in
 a row. A drop of EN at any time returns the channel to reset, and nothing is stored across a
 power cycle.
+
+### Periodic re-trim
+
+With RETRIM high the channel repeats its calibration while monitoring, once every period set by
+RETRIM_PERIOD, so the trim follows the die temperature without the system cycling EN. When the
+period has run out, the logic leaves monitoring on the next falling edge on which the
+comparator reads no alarm, turns the attenuator and the threshold leg off, waits two cycles for
+the detector outputs and runs the same seven search decisions as at enable. DONE is low and
+ALARM keeps its last value while the channel is blind. The state given by LVL returns on the
+ninth edge.
+
+| Edge | Attenuator | Threshold leg | SEARCH | TRIM | DONE | ALARM |
+|---|---|---|---|---|---|---|
+| due edge, no alarm read | off | off | low | 64 | low | held |
+| +1 | off | off | low | 64 | low | held |
+| +2 to +8 | off | off | high | trial codes | low | held |
+| +9 | LVL state | on | low | new code | high | registered again |
+
+A re-trim that falls due while ALARM is high waits until ALARM falls, because the transmitter is
+then over its level and the sample could exceed what the off attenuator is rated for. The two
+cycles of wait put the first decision 2.5 us after the attenuator turns off, over 30 output time
+constants at ss_hot, so a sample that arrives just before the re-trim has gone from the detector
+outputs. The channel is blind for 9 cycles in every period:
+
+| RETRIM_PERIOD | Period | Blind share |
+|---|---|---|
+| 0 | 64 cycles | 14 % |
+| 1 | 256 cycles | 3.5 % |
+| 2 | 1,024 cycles | 0.88 % |
+| 3 | 4,096 cycles | 0.22 % |
+
+RETRIM and RETRIM_PERIOD are synchronised on two falling edges each, and the period counter
+restarts when RETRIM goes low, so they can be changed at any time. With RETRIM low the channel
+behaves exactly as without the mode. The `logic_sim` bench checks each period, a re-trim
+deferred by an alarm, EN, RETRIM and LVL changing during a re-trim and an offset changed
+between two re-trims, on the RTL and on the gate-level netlist.
 
 ## Programmed level
 
@@ -229,9 +270,23 @@ The pictures are drawn by `make layout-plots`.
 
 ## Absolute maximum ratings
 
-| Parameter | Limit | Reason |
+The sample at RFIN must stay at or below +3 dBm of available power whenever the attenuator is
+off, because above it the off attenuator absorbs more than 1 dB of the sample and its input
+switches see more than their rated voltages. The attenuator is off in every state but
+monitoring:
+
+| State | Attenuator | Largest sample at RFIN |
 |---|---|---|
-| Sample at RFIN during the search (EN rising to DONE), available power | +3 dBm | Above it the off attenuator absorbs more than 1 dB of the sample and its input switches see more than their rated voltages |
+| Power-down (EN low) | off | +3 dBm |
+| Reset, bias start and settle wait after EN | off | +3 dBm |
+| Search at enable | off | +3 dBm |
+| Re-trim (RETRIM high) | off | +3 dBm; a re-trim does not start while ALARM is high |
+| Monitoring, LVL 0 to 15 | LVL state | +3 dBm, because EN can fall at any time and turn the attenuator off with the sample present |
+
+While monitoring at LVL 15 the trip itself lies at +0.9 dBm (tt) to +2.3 dBm (ss_hot) in the
+model, so that state leaves less than 2.1 dB between the trip and the limit, and an alarm at
+LVL 15 says that the sample is near the limit. A transmitter whose coupled sample can exceed
++3 dBm needs more coupling loss in front of RFIN.
 
 At +3 dBm the off attenuator reflects -0.43 to -0.93 dB of the available power (`offstate`, CI
 run of commit d917658, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
