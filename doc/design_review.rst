@@ -352,8 +352,9 @@ Review of the built channel and of the extensions
      - high
      - A re-trim waits while ALARM is high, and its first trial comes after a wait of whole
        cycles once the attenuator is off.
-     - ``retrim`` at ss_hot, co-simulated, entered with a +3 dBm sample (rows ``retrim_code``
-       and ``retrim_blind``); the logic bench's deferred re-trim case.
+     - ``make retrim`` at ss_hot, co-simulated, entered with a +3 dBm sample (rows
+       ``retrim_sample_code`` and ``retrim_blind``, recorded in ``doc/results/retrim.md``);
+       the logic bench's deferred re-trim and blind-time cases in CI.
    * - E5
      - The square law's exponent m = 2.5 leaves the trip's drift near the row's limit, and a
        larger m raises the detector noise at 85 C.
