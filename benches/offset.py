@@ -21,12 +21,8 @@ SPAN_V = 16e-3
 EDGE_NS = 5.0
 READ_NS = 40.0
 CODES = (64, 63, 65)
-# Each of bits 0 to 5 is set alone on top of code 64, and bit 6 is cleared from 127 to 63,
-# so the weights are measured about midscale where the search works.
-BIT_CODES = tuple(64 + 2 ** bit for bit in range(1, 6)) + (127,)
-# Bits 0 to 5 set one at a time on top of 64 must add up to 127's own shift from 64 this
-# closely, so that seven weights describe the array.
-SUPERPOSITION_UV = 0.5
+# each bit's cascode carries its whole current to OUTP or OUTN
+BIT_PROBE = "@n.xafe.xdac.xmk%d.nsg13_lv_nmos[ids]"
 
 
 def source_impedance(path=DETECTOR_FILE):
@@ -83,17 +79,18 @@ Xprobe_load probe_load probe_q probe_vdd 0 sg13g2_inv_1
 
 
 def front_end_levels(vdd, prefix, bits=False):
-    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low, and with
-    bits at the codes that give the bit weights."""
+    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low, and the
+    bits' currents at code 64."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.hold("SEARCH", 0, vdd)
     # The default dynamic gmin stepping takes 2 to 3 s for each of these operating points at
     # -40 C. Its fixed ladder fails at once here and source stepping then finds the point in
     # under 2 s. At reltol 1e-4 the end point of either way scattered by up to 0.6 uV, which
     # the superposition check would see, so these points are solved to 1e-5.
-    text += "set numdgt=10\noption gminsteps=20 reltol=1e-5\n"
-    # the bit codes first, so that the noise below runs at 65 as before
-    for code in (BIT_CODES if bits else ()) + CODES:
+    # At reltol 1e-4 and the default vntol of 1 uV the end point of an operating point scattered
+    # by up to 1.2 uV, which the superposition check would see, so these points are solved tighter.
+    text += "set numdgt=10\noption reltol=1e-5 vntol=1e-8\n"
+    for code in CODES:
         text += "let trial = %d\n" % code + afe.hold_code("trial", vdd) + "op\n"
         text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
         # print keeps ten digits where echo keeps six, which the superposition check needs
@@ -101,8 +98,12 @@ def front_end_levels(vdd, prefix, bits=False):
         if code == 64:
             text += "let %soutp_keep = v(xafe.outp)\nlet %soutn_keep = v(xafe.outn)\n" % (prefix, prefix)
             text += 'echo "%soutp_64 = $&%soutp_keep"\necho "%soutn_64 = $&%soutn_keep"\n' % ((prefix,) * 4)
+        if bits:
+            for bit in range(7):
+                name = "bit_current_%d_%d" % (code, bit)
+                text += "let %s = %s\nprint %s\n" % (name, BIT_PROBE % bit, name)
         text += "destroy all\n"
-    return text + "option gminsteps=1 reltol=1e-4\n"
+    return text + "option reltol=1e-4 vntol=1e-6\n"
 
 
 def bisection(vdd, prefix):
@@ -220,21 +221,30 @@ def offset_from(result, prefix=""):
 
 
 def dac_from(result):
-    """The sample's DAC from its bit weights about midscale, and its superposition error in uV.
+    """The sample's DAC from its bits' currents at code 64, and its superposition error in uV.
 
-    A set bit lowers OUTP - OUTN. Bits 0 to 5 weigh the level at code 64 less that with the bit
-    added, bit 6 the level at 63 less that at 127. The error is the sum of the weights of bits
-    0 to 5 less the shift from 64 to 127.
+    A set bit sinks its current from OUTP, so the level falls by k I for a transresistance k.
+    Each bit's current is read at every code, because it moves a little with the output levels.
+    From 63 to 65 bits 6 and 0 are set and bits 0 to 5 cleared, which gives k, and the weights
+    are k times the currents at 64. The error is the step from 63 to 64 that k and the currents
+    predict, less the one measured.
     """
-    weights = [1e3 * (result["vdiff_64"] - result["vdiff_%d" % (64 + 2 ** bit)]) for bit in range(6)]
-    weights.append(1e3 * (result["vdiff_63"] - result["vdiff_127"]))
-    for bit, weight in enumerate(weights):
-        if not weight > 0:
-            raise ngspice.SimulationError("bit %d shifts OUTP - OUTN by %g mV, not down" % (bit, -weight))
-    error_uv = 1e3 * (sum(weights[:6]) - 1e3 * (result["vdiff_64"] - result["vdiff_127"]))
-    if abs(error_uv) > SUPERPOSITION_UV:
-        raise ngspice.SimulationError("the weights of bits 0 to 5 add up %.3f uV away from the shift from 64 "
-                                      "to 127, more than %g uV" % (error_uv, SUPERPOSITION_UV))
+    def currents(code):
+        values = [abs(result["bit_current_%d_%d" % (code, bit)]) for bit in range(7)]
+        if not all(value > 0 for value in values):
+            raise ngspice.SimulationError("a bit of the DAC carries no current at code %d: %s" % (code, values))
+        return values
+
+    low, middle, high = currents(63), currents(64), currents(65)
+    carried = high[6] + high[0] - sum(low[:6])
+    if not carried > 0:
+        raise ngspice.SimulationError("bit 6 carries no more than bits 1 to 5 together")
+    ohms = (result["vdiff_63"] - result["vdiff_65"]) / carried
+    if not ohms > 0:
+        raise ngspice.SimulationError("OUTP - OUTN rises from 63 to 65, so the bits do not sink from OUTP")
+    weights = [1e3 * ohms * current for current in middle]
+    predicted_v = ohms * (middle[6] - sum(low[:6]))
+    error_uv = 1e6 * (predicted_v - (result["vdiff_63"] - result["vdiff_64"]))
     return search.Dac(weights), error_uv
 
 
@@ -257,7 +267,7 @@ def main():
     runs = conditions(vdd, temperature, arguments.drift)
     names = [prefix + name for prefix, _, _ in runs
              for name in ("vdiff_64", "vdiff_63", "vdiff_65", "outp_64", "outn_64", "turnover")]
-    names += ["vdiff_%d" % code for code in BIT_CODES]
+    names += ["bit_current_%d_%d" % (code, bit) for code in CODES for bit in range(7)]
     result = ngspice.require(ngspice.figures(output), names)
     for prefix, _, supply in runs:
         decisions(output, supply, prefix)
@@ -275,7 +285,7 @@ def main():
     print("step_mv = %.4f" % step_mv)
     print("midscale_step_mv = %.4f" % (1e3 * (result["vdiff_63"] - result["vdiff_64"])))
     print("offset_mv = %.4f" % offset_mv)
-    print("bit weights %s mV, mean step %.4f mV, bits 0 to 5 %.3f uV off the shift from 64 to 127"
+    print("bit weights %s mV, mean step %.4f mV, the step from 63 to 64 that they predict %.3f uV off"
           % (", ".join("%.4f" % weight for weight in dac.weights_mv), dac, superposition_uv))
     print("superposition_uv = %.3f" % superposition_uv)
     print("carry_step_error_lsb = %.4f" % search.carry_step_error_lsb(dac))

@@ -60,46 +60,46 @@ def test_source_impedance_comes_from_the_detector(tmp_path):
         offset.source_impedance(broken)
 
 
-def levels(extra_uv=0.0, heavy_mv=0.0):
-    """Front-end levels of a DAC with 0.75 mV steps and its top bit heavy_mv heavy, with code 127
-    extra_uv below its bit sum."""
-    weights = [0.75e-3 * 2 ** bit + (heavy_mv * 1e-3 if bit == 6 else 0.0) for bit in range(7)]
-    found = {}
-    for code in (63, 64, 65, 66, 68, 72, 80, 96, 127):
-        found["vdiff_%d" % code] = 48e-3 - sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
-    found["vdiff_127"] -= extra_uv * 1e-6
+def levels(extra_uv=0.0, heavy_na=0.0, ohms=60e3):
+    """Levels at 63, 64 and 65 and the bits' currents of a DAC with 12.5 nA units, its top bit
+    heavy_na heavy, on a transresistance of ohms, with the step from 63 to 64 extra_uv larger
+    than the currents give."""
+    currents = [12.5e-9 * 2 ** bit + (heavy_na * 1e-9 if bit == 6 else 0.0) for bit in range(7)]
+    found = {"bit_current_%d_%d" % (code, bit): current for code in (63, 64, 65) for bit, current in enumerate(currents)}
+    for code in (63, 64, 65):
+        found["vdiff_%d" % code] = 48e-3 - ohms * sum(current for bit, current in enumerate(currents) if code >> bit & 1)
+    found["vdiff_64"] -= extra_uv * 1e-6
     return found
 
 
-def test_bit_weights_come_from_the_levels_about_midscale():
-    dac, error_uv = offset.dac_from(levels(heavy_mv=0.3))
+def test_bit_weights_come_from_the_currents_and_the_step():
+    # 12.5 nA on 60 kOhm is 0.75 mV, and 5 nA more on bit 6 is 0.3 mV
+    dac, error_uv = offset.dac_from(levels(heavy_na=5.0))
     assert dac.weights_mv[0] == pytest.approx(0.75)
     assert dac.weights_mv[5] == pytest.approx(24.0)
     assert dac.weights_mv[6] == pytest.approx(48.3)
     assert dac.step_mv(64) == pytest.approx(1.05)
     assert error_uv == pytest.approx(0.0, abs=1e-6)
+    # twice the transresistance doubles every weight
+    assert offset.dac_from(levels(ohms=120e3))[0].weights_mv[3] == pytest.approx(12.0)
 
 
-@pytest.mark.parametrize("extra_uv, fails", [(0.3, False), (-0.3, False), (0.7, True), (-0.7, True)])
-def test_superposition_is_held_to_half_a_microvolt(extra_uv, fails):
-    if fails:
-        with pytest.raises(ngspice.SimulationError):
-            offset.dac_from(levels(extra_uv))
-    else:
-        # a lower 127 is a larger shift than the bits add up to
-        assert offset.dac_from(levels(extra_uv))[1] == pytest.approx(-extra_uv)
+@pytest.mark.parametrize("extra_uv", [0.3, -0.3, 0.7, -1.2])
+def test_superposition_error_is_the_predicted_less_the_measured_step(extra_uv):
+    # a lower 64 is a larger measured step than the currents predict
+    assert offset.dac_from(levels(extra_uv))[1] == pytest.approx(-extra_uv)
 
 
-def test_a_bit_that_raises_the_level_or_a_missing_level_fails():
+def test_a_dead_bit_a_rising_step_or_a_missing_figure_fails():
     found = levels()
-    found["vdiff_72"] = found["vdiff_64"] + 1e-3
+    found["bit_current_64_3"] = 0.0
     with pytest.raises(ngspice.SimulationError):
         offset.dac_from(found)
     found = levels()
-    del found["vdiff_80"]
+    found["vdiff_63"], found["vdiff_65"] = found["vdiff_65"], found["vdiff_63"]
+    with pytest.raises(ngspice.SimulationError):
+        offset.dac_from(found)
+    found = levels()
+    del found["bit_current_63_5"]
     with pytest.raises(KeyError):
         offset.dac_from(found)
-
-
-def test_the_bench_reads_every_code_the_weights_need():
-    assert set(offset.BIT_CODES + offset.CODES) == {63, 127} | {64 + 2 ** bit for bit in range(6)} | {64}
