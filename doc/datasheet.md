@@ -232,23 +232,28 @@ needs no gap in the transmission at or below that power.
 ## Logic
 
 `rtl/diecal_ctrl.sv` is synthesised onto sg13g2_stdcell. The self-checking `logic_sim` bench runs
-it in Icarus through cocotb, as RTL and as its gate-level netlist, against a model of the search
-built on the same code as the residual model. It checks 200 random offsets of both signs and
-offsets at half-step boundaries and beyond the trim range (final code and cycle count), the
-control words for LVL 0 to 15 against `circuits/atten_states.csv`, LVL words that change 5 ns
-around the capturing edge and one-sample glitches, EN and BIAS_OK dropped in every state, the
-unused state deposited into the state register (RTL only), ALARM over 60 cycles, and every output
-known after reset. It found no failure and no unknown output in the CI run.
+it in Icarus through cocotb, as RTL and as its gate-level netlist, against a cycle model of the
+sequencer and the search built on the same code as the residual model. It checks 200 random
+offsets of both signs and offsets at half-step boundaries and beyond the trim range (final code
+and cycle count), the control words for LVL 0 to 15 against `circuits/atten_states.csv`, LVL words
+that change 5 ns around the capturing edge and one-sample glitches, EN and BIAS_OK dropped in
+every state, the unused state deposited into the state register (RTL only), ALARM over 60 cycles,
+and every output known after reset with RETRIM high. For the re-trim it checks each of the four
+periods (first re-trim, spacing, 9 blind cycles, at most 1 % at 4,096 cycles), a re-trim that
+falls due during an alarm, EN or BIAS_OK dropped at each blind edge, RETRIM and LVL changed during
+a re-trim, and eight offset and step changes each found again by the next re-trim. It found no
+failure and no unknown output in the CI run.
 
 The `logic_flow` bench takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`)
 and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, one at
-a time, with a 5 % derate on cells and nets. The core holds 3,377 um2 of cells at 40 % utilisation.
+a time, with a 5 % derate on cells and nets. RETRIM and RETRIM_PERIOD are timed as asynchronous
+inputs, like LVL, because each passes a two-flop synchroniser. The logic holds 48 flip-flops.
 
 | Figure | Result |
 |---|---|
-| Worst setup slack | 18.1 ns (slow corner, outputs due 20 ns after the falling edge) |
-| Worst hold slack | 0.119 ns (fast corner, the synchroniser) |
-| Routing and antenna violations | 0 |
+| Worst setup slack | FLOW_SETUP |
+| Worst hold slack | FLOW_HOLD |
+| Routing and antenna violations | FLOW_VIOLATIONS |
 
 ## Layout
 
