@@ -257,6 +257,17 @@ point moved with its convergence path, and one sample failed superposition at -0
 front end's operating points in the offset bench use source stepping at reltol 1e-5, which is also
 30 % faster than gmin stepping.
 
+**Weighing each bit by its own operating point stopped working with the detector bias.** The
+first version set each of bits 0 to 5 alone on top of code 64 and took bit 6 from 63 against 127,
+with source stepping at reltol 1e-5, and held superposition to 0.16 uV. With the self-biased
+detector bias in the circuit, gmin and source stepping both failed and each operating point fell
+back to a transient one that also failed, so a sample ran for minutes. With the default dynamic
+gmin stepping the nine points cost about 46 CPU-seconds a sample. The weights now come from the
+bits' currents at codes 63 to 65, scaled by the transresistance of the 63 to 65 step, in the
+three operating points that the bench solves anyway. They predict the measured step from 63 to 64
+within 0.46 uV in one sample and 1.16 uV in another (-40 C, 1.08 V, tt), so the superposition
+row is listed as missed.
+
 **The DAC's carries are not monotonic in every sample.** With each sample's own bit weights, the
 step at the carries into bits 4 to 6 less the sample's mean step reaches -2.44 to 2.22 LSB at
 3 sigma (-40 C, 1.08 V), against the 0.5 LSB stretch row, and the midscale step runs from -0.37 to
