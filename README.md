@@ -169,10 +169,12 @@ specification (about 30 minutes of wall time on eight cores):
 `make layout` writes the GDS files and the extracted netlists to `build/layout/`, and `make
 layout-plots` redraws the layout pictures in `doc/plots/`.
 
-Two longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
+Four longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
 `make drift` holds each offset sample's draw while temperature and supply move to the far ends
-of their ranges, and `make calibration-transistors` runs the calibration with the logic's
-transistors in place of its co-simulated netlist.
+of their ranges, `make calibration-transistors` runs the calibration with the logic's
+transistors in place of its co-simulated netlist, `make trip-temperature` runs the transistor
+trip search at -40 and 85 C at typical against the model, and `make retrim` enters a re-trim
+from monitoring with a +3 dBm sample at ss_hot with the logic co-simulated.
 
 The project needs the `signoff` command, which is installed on the design machines and in CI
 and is not part of this repository, together with ngspice with its XSPICE Icarus bridge
@@ -180,7 +182,7 @@ and is not part of this repository, together with ngspice with its XSPICE Icarus
 under `$FLOW_HOME` (`/opt/orfs/flow` when unset), the ihp-sg13g2 PDK under `$PDK_ROOT` (with its
 KLayout PCell library), Python 3 with the packages in `requirements.txt` (cocotb among them) and
 GNU make. `.ci/run` installs the packages and runs
-everything above except the two record targets. Only a run that ends with SIGNOFF PASS is signed
+everything above except the four record targets. Only a run that ends with SIGNOFF PASS is signed
 off. Until then the run ends SIGNOFF OPEN, and every item that is not met yet is listed with its
 reason in `signoff/pending`.
 

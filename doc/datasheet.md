@@ -182,27 +182,39 @@ about 27.7 uW.
 ## Model
 
 The model (`model/diecal_model.py`, run by the `model` bench) takes its parameters from block
-simulations at the corner that it runs at: the attenuator's S-parameters in all 17 states near
-24 GHz, reduced with scikit-rf and terminated in the on-chip termination's own impedance, the
+simulations at the corner that it runs at: the attenuator's S-parameters in all 17 states from
+22 to 26 GHz, reduced with scikit-rf and terminated in the on-chip termination's own impedance, the
 share of the termination voltage that reaches the detector gate, the detector's output against
 its gate voltage from a DC sweep, the trim levels and threshold, and the comparator and detector
 noise from `.noise`. The detector is taken as quasi-static, so its output drop for a gate
 amplitude A is the average of the DC curve over a sine of amplitude A. The trip is the source
 power whose drop equals the threshold.
 
-| Corner, temperature | Trip, reference state | Responsivity at the trip | Drift against 27 C |
-|---|---|---|---|
-| tt, -40 C | -16.32 dBm | 860 mV/mW | -2.52 dB |
-| tt, 27 C | -13.80 dBm | 484 mV/mW | 0 |
-| tt, 85 C | -11.59 dBm | 292 mV/mW | +2.22 dB |
-| ss_cold | -15.59 dBm | 721 mV/mW | |
-| ss_hot | -10.79 dBm | 241 mV/mW | |
-| ff_cold | -16.44 dBm | 889 mV/mW | |
+The detector bias raises the pair's current with temperature, about as T^3.1, so the detector's
+responsivity no longer falls as the pair's n·UT rises, and the trip holds over temperature. The
+model gives, with the transistor trips of `make trip-temperature` (`doc/results/trip_temperature.md`,
+extracted core, commit cc0adb0, which has the same circuits as the CI run) beside it at tt:
 
-The pair runs near weak inversion, so its responsivity falls with temperature, and the trip rises
-by about 4.7 dB from -40 to 85 C at a fixed LVL. The nominal trip of -15 dBm is held at typical
-only, as the specification sets it. A system that needs a fixed trip over temperature can step
-LVL with the die temperature, 1 dB for about 27 C.
+| Corner, temperature | Trip, reference state | Drift against 27 C | Transistor trip | Trip at 22 / 26 GHz | Responsivity at the trip |
+|---|---|---|---|---|---|
+| tt, -40 C | -13.40 dBm | +0.29 dB | -13.64 dBm | -13.66 / -13.06 dBm | 440 mV/mW |
+| tt, 27 C | -13.70 dBm | 0 | -14.00 dBm (CI) | -13.98 / -13.33 dBm | 472 mV/mW |
+| tt, 85 C | -13.28 dBm | +0.42 dB | -13.69 dBm | -13.59 / -12.89 dBm | 428 mV/mW |
+| ss_cold | -12.51 dBm | | | -12.81 / -12.16 dBm | 356 mV/mW |
+| ss_hot | -12.20 dBm | | | -12.55 / -11.79 dBm | 332 mV/mW |
+| ff_cold | -13.66 dBm | | | -13.89 / -13.33 dBm | 469 mV/mW |
+
+At tt the trip stays within 0.42 dB of its 27 C value from -40 to 85 C, against -2.5 and +2.2 dB
+with the fixed 5 uA of the first cut, and the four corners span 1.5 dB instead of 5.7 dB. Both
+ends sit above the 27 C trip, because the pair moves from weak towards moderate inversion as its
+current rises and the response falls short of the exponential law at the hot end, so the
+exponent only balances the two ends. The slow process trips 1.2 to 1.5 dB high, mostly from the
+attenuator's higher loss there (8.9 dB in the reference state at ss_hot against 6.9 dB at tt in
+the CI run of commit d917658) and from the shaped current, which is about 4 % lower at ss. Across the band the trip rises
+with frequency by 0.57 to 0.76 dB from 22 to 26 GHz, as the attenuator's loss rises.
+
+The transistor trip at -40 and 85 C sits 0.24 and 0.41 dB below the model's, within the 0.5 dB
+that the model is held to at 27 C.
 
 The residual offset after trim comes from the model fed by each of the 30 transistor samples of
 the `offset` bench at each end of the temperature and supply ranges. For each sample the model
