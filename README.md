@@ -58,7 +58,7 @@ drawn blocks) ended SIGNOFF PASS in that run.
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold, 19 at ss_hot) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 at every corner in the bench's own runs (`signoff sim ... channel`, commits 09f2fe0 to 21f6fbd); timed out in the CI run | every corner |
 | Trip power, reference state | -17 to -13 dBm | -14.00 dBm (`signoff sim ... trip --corner tt`, circuits of commit a1d2afc) | tt |
-| Supply power while monitoring | at most 30 uW | 28.44 uW (`signoff sim ... calibration --corner tt` on the detector bias's first cut) | tt |
+| Supply power while monitoring | at most 30 uW | about 28.9 uW: 27.57 uW of channel with the detector bias and 1.32 uW of logic with the re-trim, from two `signoff sim ... calibration --corner tt` runs (datasheet) | tt |
 | Power-down current at 85 C (stretch) | at most 500 nA | 2,551 nA, missed (536 at tt, 124 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
 | Model trip against the transistor trip | at most 0.5 dB | 0.30 dB (model -13.70 dBm, `signoff sim ... trip --corner tt`, circuits of commit a1d2afc) | tt |

@@ -121,63 +121,72 @@ and the 2 dB and 8 dB sections take their reference paths.
 ## Characteristics
 
 Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
-on a clean clone of commit d917658, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
-ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer. The source column
-says what was simulated: the extracted attenuator and detector pair with every other block from
-its schematic ("extracted"), blocks on their schematics alone ("schematic"), the model fed by
-block runs at the same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are
-estimates from `.noise`.
+on a clean clone of commit 10e8d1c, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer or names another run.
+That run ran beside the record targets on a loaded machine and its `channel` bench timed out, so
+the channel's rows come from the bench's own `signoff sim` runs. The source column says what was
+simulated: the extracted attenuator and detector pair with every other block from its schematic
+("extracted"), blocks on their schematics alone ("schematic"), the model fed by block runs at the
+same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are estimates from
+`.noise`.
 
 | Parameter | tt | Worst over corners | Limit | Source |
 |---|---|---|---|---|
-| Trip power, reference state, 24 GHz | -14.10 dBm | tt only | -17 to -13 dBm | extracted, trip search |
-| Model trip against the transistor trip | 0.30 dB (-13.80 against -14.10 dBm) | tt only | at most 0.5 dB | model and extracted |
-| Detector output drop, 0 dBm, reference state | 100 mV | 38.2 mV (ss_hot) | at least 20 mV | extracted |
+| Trip power, reference state, 24 GHz | -14.00 dBm | tt only | -17 to -13 dBm | extracted, trip search (`signoff sim ... trip`, circuits of a1d2afc) |
+| Model trip against the transistor trip | 0.30 dB (-13.70 against -14.00 dBm) | tt only | at most 0.5 dB | model and extracted (same run) |
+| Detector output drop, 0 dBm, reference state | 98.2 mV | 51.3 mV (ss_hot) | at least 20 mV | extracted |
 | RMS amplitude error, 16 states, 22 to 26 GHz | 0.17 dB | 0.50 dB (ss_hot) | at most 0.6 dB | extracted |
-| Insertion loss, reference state, 24 GHz | 6.9 dB | 8.9 dB (ss_hot) | under 6 dB (stretch, missed) | extracted |
-| Isolation, off state, 24 GHz | 81.0 dB | 79.7 dB (ss_hot) | at least 30 dB | extracted |
+| Insertion loss, reference state, 24 GHz | 7.0 dB | 9.0 dB (ss_hot) | under 6 dB (stretch, missed) | extracted |
+| Isolation, off state, 24 GHz | 81.1 dB | 79.8 dB (ss_hot) | at least 30 dB | extracted |
 | Comparator noise, input-referred | 120 uV | 143 uV (ss_hot) | at most 300 uV | schematic |
-| Offset before trim, mean +/- 3 sigma, 30 samples | | -23.2 to 21.9 mV (-40 C, 1.32 V) | within +/-35.4 mV | extracted, mismatch |
-| Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.20 to 1.22 mV (85 C) | within +/-1.5 mV | model fed by the transistor samples |
-| Calibration time from EN | 18 cycles | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
-| Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted |
-| Supply power while monitoring | 26.6 uW | tt only | at most 30 uW | extracted, logic co-simulated |
-| Power-down current at 85 C | 478 nA | 2,042 nA (ff_cold) | under 500 nA (stretch, missed) | extracted, logic on transistors |
+| Offset before trim, mean +/- 3 sigma, 30 samples | | -28.3 to 27.1 mV (85 C, 1.32 V) | within +/-35.4 mV | extracted, mismatch |
+| Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.38 to 1.36 mV (85 C, 1.32 V) | within +/-1.5 mV | model fed by the transistor samples, each with its own DAC |
+| Calibration time from EN | | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
+| Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted (`signoff sim ... channel` at each corner, commits 09f2fe0 to 21f6fbd) |
+| Smallest alarm decision margin | 16.0 mV | 11.9 mV (ss_hot) | at least 1 mV | extracted (same runs) |
+| Supply power while monitoring | about 28.9 uW | tt only | at most 30 uW | extracted, logic co-simulated, from two runs (below) |
+| Power-down current at 85 C | 536 nA | 2,551 nA (ff_cold) | under 500 nA (stretch, missed) | extracted, logic on transistors |
 | Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg | schematic |
-| Detector responsivity at the trip level | 484 mV/mW | 860 mV/mW at -40 C, 292 mV/mW at 85 C (tt) | printed (stretch) | model |
 | Logic bench, failed checks | 0 | | 0 | RTL and netlist in Icarus |
 | Logic outputs unknown after reset | 0 | | 0 | RTL and netlist in Icarus |
-| Logic setup slack, slow and fast corners, 5 % derate | | 18.1 ns | at least 0 | routed logic, OpenROAD |
-| Logic hold slack, slow and fast corners, 5 % derate | | 0.119 ns | at least 0 | routed logic, OpenROAD |
+| Logic setup slack, slow and fast corners, 5 % derate | | 17.9 ns | at least 0 | routed logic, OpenROAD |
+| Logic hold slack, slow and fast corners, 5 % derate | | 0.113 ns | at least 0 | routed logic, OpenROAD |
 | Logic routing and DRC violations | 0 | | 0 | routed logic, OpenROAD |
 
 The project's own rows, from the same run:
 
 | Parameter | Worst over corners | Limit | Source |
 |---|---|---|---|
-| Trim step, codes 63 to 65 | 0.751 to 0.761 mV | 0.675 to 0.825 mV | schematic |
-| SEARCH shift | 0.375 to 0.381 mV | 0.3 to 0.45 mV | schematic |
-| Threshold | 19.9 to 20.2 mV | 19 to 21 mV | schematic |
-| Detector output noise, differential | 156 uV (ff_cold) | at most 180 uV (stretch) | schematic |
-| Wrong comparator decisions at +/-1 and +/-5 mV | 0 | 0 | schematic |
-| Calibration with mismatch on, two fixed seeds at tt | 18 cycles, final code checked | at most 40 cycles | extracted, logic co-simulated |
-| DAC settling, 500 ns after a code, SEARCH or TH_EN change | 0.111 mV (ss_hot) | at most 0.19 mV | schematic |
-| Reflection of a +3 dBm sample in the off state | -0.93 dB (ss_hot) | at least -1 dB | extracted |
-| Trim shift from a +3 dBm sample in the off state | 0.0001 mV | within +/-0.19 mV | extracted |
-| BIAS_OK rises other than once, or early, at enable | 0 | 0 | schematic |
-| BIAS_OK supply threshold, 1 V/ms ramp | 1.003 to 1.006 V | 0.95 to 1.06 V | schematic |
-| DONE, ALARM or a code other than 64 before BIAS_OK, ramp with EN high | 0 at tt, ss_hot and ff_cold | 0 | logic on transistors; ngspice stops ss_cold (listed in `signoff/pending`) |
+| Trim step, codes 63 to 65 | 0.753 to 0.763 mV | 0.675 to 0.825 mV | extracted detector, schematic DAC and bias |
+| SEARCH shift | 0.377 to 0.382 mV | 0.3 to 0.45 mV | extracted detector, schematic DAC and bias |
+| Threshold | 19.96 to 20.22 mV | 19 to 21 mV | extracted detector, schematic DAC and bias |
+| Detector output noise, differential | 168 uV (ss_hot) | at most 180 uV (stretch) | extracted detector |
+| Residual in use at 3 sigma | 1.14 mV (ss_hot) | at most 1.2 mV | model |
+| Trip drift, -40 and 85 C against 27 C at tt | +0.29 and +0.42 dB | within +/-0.5 dB | model |
+| Trip spread from 22 to 26 GHz | 0.76 dB (ss_hot) | printed | model |
+| Trim DAC step error at the carries into bits 4 to 6, mean +/- 3 sigma | -2.35 to 1.75 LSB (-40 C) | within +/-0.5 LSB (stretch, missed) | extracted, mismatch |
+| Superposition of the DAC's bit weights, every sample | -1.46 to 1.38 uV | within +/-0.5 uV (missed, listed in `signoff/pending`) | extracted, mismatch |
+| DAC settling, 500 ns after a code, SEARCH or TH_EN change | 0.042 mV (tt) | at most 0.19 mV | extracted detector, schematic DAC and bias |
+| BIAS_OK supply threshold, 1 V/ms ramp | 1.003 to 1.006 V | 0.95 to 1.06 V | schematic bias, extracted detector as its load |
+| Detector bias start-up faults, three starts at every corner and three mismatch seeds at -40 C | 0 | 0 | schematic (`signoff sim ... detector_bias_start`) |
+| Detector bias settle to 0.5 % after BIAS_OK | 4.34 us (ss_cold) | at most 6 us | schematic (same runs) |
+| Detector bias loop phase margin | 77.4 deg (ff_cold) | at least 60 deg | schematic |
+| Reflection of a +3 dBm sample in the off state, worse of the two finger forms | -0.99 dB (ss_hot) | at least -1 dB | extracted (`signoff sim ... offstate`, commit 348964c) |
+| Trim shift from a +3 dBm sample in the off state | 0.0005 mV | within +/-0.19 mV | extracted (same runs) |
+| DONE, ALARM or a code other than 64 before BIAS_OK, ramp with EN high, every point | 0 at tt, ss_hot and ff_cold | 0 | logic on transistors; ngspice stops ss_cold (listed in `signoff/pending`) |
 | Mean trim residual from the measured step and search unit | 0.000 mV | within +/-0.19 mV | model |
-| Trim error from a +3 dBm sample leaking through the off state | 0.09 uV (ss_cold) | at most 190 uV | model |
-| Worst trip error over the 16 states, 24 GHz | 0.31 dB at tt, 1.24 dB (ss_hot) | within +/-0.5 dB (stretch, missed) | model |
+| Trim error from a +3 dBm sample leaking through the off state | 0.06 uV (ss_hot) | at most 190 uV | model |
+| Worst trip error over the 16 states, 24 GHz | 0.32 dB at tt, 1.24 dB (ss_hot) | within +/-0.5 dB (stretch, missed) | model |
 
 The monitoring power is put together from two runs at tt. The `calibration` run, with every
-analog block on transistors and the logic co-simulated behind kit inverter pairs, gives 25.70 uW
-from the channel's supply over four cycles of monitoring. The logic alone on transistors, clocked
-into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 0.87 uW. OpenSTA's estimate
-for the routed logic, with its clock tree and port buffers, is about 2.0 uW at typical (from the
-`logic_flow` bench while it was written, not part of the CI run), which would bring the total to
-about 27.7 uW.
+analog block on transistors and the logic co-simulated behind kit inverter pairs, gives 27.57 uW
+from the channel's supply over four cycles of monitoring with the detector bias in place (its
+first cut, `signoff sim ... calibration --corner tt`). The logic alone on transistors, clocked
+into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 1.32 uW with the re-trim's
+counter and synchronisers (`signoff sim ... calibration --corner tt` on commit a4b8a05), so the
+channel draws about 28.9 uW while monitoring, under the 30 uW of its limit. The 28.44 uW of the
+first run counted the logic before the re-trim (0.87 uW). The CI run of commit 10e8d1c had not
+finished its tt calibration when this was written.
 
 ## Model
 
@@ -258,14 +267,16 @@ failure and no unknown output in the CI run.
 
 The `logic_flow` bench takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`)
 and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, one at
-a time, with a 5 % derate on cells and nets. RETRIM and RETRIM_PERIOD are timed as asynchronous
-inputs, like LVL, because each passes a two-flop synchroniser. The logic holds 48 flip-flops.
+a time, with a 5 % derate on cells and nets (CI run of commit 10e8d1c). RETRIM and RETRIM_PERIOD
+are timed as asynchronous inputs, like LVL, because each passes a two-flop synchroniser. The logic
+holds 48 flip-flops, and the routed core 5,363 um2 at 38 % utilisation (`signoff sim ...
+logic_flow` on the re-trim's first commit, 0fcc963).
 
 | Figure | Result |
 |---|---|
-| Worst setup slack | FLOW_SETUP |
-| Worst hold slack | FLOW_HOLD |
-| Routing and antenna violations | FLOW_VIOLATIONS |
+| Worst setup slack | 17.9 ns (slow corner, outputs due 20 ns after the falling edge) |
+| Worst hold slack | 0.113 ns (fast corner) |
+| Routing and antenna violations | 0 |
 
 ## Layout
 
@@ -329,24 +340,28 @@ switches' drain junctions conduct on the negative half cycles.
 
 ### Temperature after calibration
 
-The trim is made once, at enable, and holds while the die warms or cools. The detector pair's
-offset scales with its gm·RL, which falls as 1/T at constant current, while the trim step stays
-fixed, so a trim made cold is stale when the die is hot. `make drift` holds each mismatch
-sample's draw while temperature and supply move from one end of their ranges to the other
-(`doc/results/offset_drift.md`, schematic, commit 782f299):
+With RETRIM high the channel trims itself again once every period, so no rule on the die
+temperature applies. At the longest period of 4,096 cycles (4.1 ms at 1 MHz) the die can't move
+far between two trims, and the channel is blind for 0.22 % of the time.
+
+With RETRIM low the trim is made once, at enable, and goes stale as the die warms or cools. The
+detector pair's offset scales with its gm·RL, which now rises with temperature because the pair's
+current does, while the trim step stays fixed. `make drift` holds each mismatch sample's draw
+while temperature and supply move from one end of their ranges to the other. Its record in
+`doc/results/offset_drift.md` dates from commit 782f299, before the detector bias was shaped, and
+it has not been run again:
 
 | Calibrated at | Moved to | Drift mean | Drift sigma | Samples |
 |---|---|---|---|---|
 | -40 C, 1.08 V | 85 C, 1.32 V | -0.42 mV | 1.79 mV | 30 |
 | 85 C, 1.08 V | -40 C, 1.32 V | +0.44 mV | 1.83 mV | 30 |
 
-The residual after trim is widest at 85 C and 1.08 V in the model fed by the transistor samples
-(0.04 mV mean, 0.40 mV sigma, CI run of commit d917658). Taking the drift as linear in
-temperature, 1.83 mV sigma and 0.44 mV mean over 125 C, and adding it to that residual, the mean
-plus 3 sigma of the sum reaches 1.5 mV after a change of 18 C, and after 21 C from the -40 C
-residual. EN must therefore be cycled (low for at least one clock cycle, then high) whenever the
-die temperature has moved by more than 15 C since the last enable. A calibration takes 17 to 20 cycles from EN, during which
-ALARM is held low.
+With the shaped bias the offset before trim spreads twice as wide at 85 C as at -40 C (sigma 9.2
+against 4.5 mV in the CI run of commit 10e8d1c), against about 1.5 times with the fixed bias, so
+the drift over the range is larger than these figures. The rule of the first cut therefore stays
+and is, if anything, optimistic: with RETRIM low, EN must be cycled (low for at least one clock
+cycle, then high) whenever the die temperature has moved by more than 15 C since the last
+enable. A calibration takes 17 to 20 cycles from EN, during which ALARM is held low.
 
 ## Curves
 
