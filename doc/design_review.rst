@@ -254,9 +254,11 @@ Review of the built channel and of the extensions
        samples and four samples are not monotonic there, while ``offset_trimmed`` trimmed every
        sample with a linear DAC.
      - high
-     - Each sample's seven bit weights are measured about midscale in the same run, with their
-       superposition held to 0.5 uV, and the sample is trimmed with its own DAC in the model's
-       noisy search. The DAC's units are resized or its top bits segmented when it is drawn.
+     - Each sample's seven bit weights are read in the same run from the bits' currents at codes
+       63 to 65 and the transresistance of the 63 to 65 step, and the sample is trimmed with its
+       own DAC in the model's noisy search. Their superposition is its own row, missed at 1.46 uV
+       against 0.5 uV and listed in ``signoff/pending``. The DAC's units are resized or its top
+       bits segmented when it is drawn.
      - ``offset`` (rows ``offset_trimmed`` and the stretch row ``carry_step_error``, 3 sigma
        over the samples against 0.5 LSB); ``tests/test_search.py`` and
        ``tests/test_offset.py``.
