@@ -32,10 +32,11 @@ CLK, EN, RETRIM, RETRIM_PERIOD[1:0], LVL[3:0] ── diecal_ctrl (search, re-tri
 Every figure below comes from the run of `.ci/run` on a clean clone of commit 10e8d1c
 (`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and ff_cold unless
 a row names fewer) where that run finished the bench, and otherwise from the `signoff sim` run
-that the row names. That CI run did not finish cleanly: it ran beside the record targets, with
-about twice as many ngspice processes as cores, and the `channel` bench passed its 25-minute
-time-out at every corner. The time-outs have been raised since, and no whole `.ci/run` has been
-made of the raised ones. The attenuator and the detector pair are simulated from their extracted
+that the row names. That CI run gives no verdict: it ran beside the record targets, with about
+twice as many ngspice processes as cores, the `channel` bench passed its 25-minute time-out at
+every corner, and the run was stopped while its planted faults ran, before its tt calibration and
+trip had finished, to free the machine for the record targets. The time-outs have been raised
+since, and no whole `.ci/run` has been made of the raised ones. The attenuator and the detector pair are simulated from their extracted
 layout (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per
 device); the coils, the trim DAC, the comparator, the bias, the detector bias and the logic are
 schematics. signoff's own table marks every row of `signoff/diecal.toml` as met on the schematic,

@@ -123,8 +123,9 @@ and the 2 dB and 8 dB sections take their reference paths.
 Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
 on a clean clone of commit 10e8d1c, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer or names another run.
-That run ran beside the record targets on a loaded machine and its `channel` bench timed out, so
-the channel's rows come from the bench's own `signoff sim` runs. The source column says what was
+That run ran beside the record targets on a loaded machine, its `channel` bench timed out, and
+it was stopped before its tt calibration and trip had finished, so those rows come from the
+`signoff sim` runs that they name. The source column says what was
 simulated: the extracted attenuator and detector pair with every other block from its schematic
 ("extracted"), blocks on their schematics alone ("schematic"), the model fed by block runs at the
 same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are estimates from
@@ -185,8 +186,8 @@ first cut, `signoff sim ... calibration --corner tt`). The logic alone on transi
 into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 1.32 uW with the re-trim's
 counter and synchronisers (`signoff sim ... calibration --corner tt` on commit a4b8a05), so the
 channel draws about 28.9 uW while monitoring, under the 30 uW of its limit. The 28.44 uW of the
-first run counted the logic before the re-trim (0.87 uW). The CI run of commit 10e8d1c had not
-finished its tt calibration when this was written.
+first run counted the logic before the re-trim (0.87 uW). The CI run of commit 10e8d1c was stopped
+before its tt calibration had finished.
 
 ## Model
 
