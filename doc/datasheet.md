@@ -366,12 +366,15 @@ enable. A calibration takes 17 to 20 cycles from EN, during which ALARM is held 
 
 ## Curves
 
-The plots are drawn by `doc/plots.py` from the run folder of the CI run of commit d917658
-(`python3 doc/plots.py build/signoff/diecal`).
+The plots are drawn by `doc/plots.py`. The trip against temperature is drawn by its `trip_plot`
+from the model runs of this change at tt (-40, 27 and 85 C) and at the other corners
+(`signoff sim ... model`, circuits of commit a1d2afc), the transistor trip at tt from the same
+commit and the record of `make trip-temperature`. The others are still those of the CI run of
+commit d917658, before the detector bias was shaped, and have not been drawn again.
 
 ![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
 
-![Trip power in the reference state against temperature, from the model at each corner, with the transistor trip at tt](plots/trip_temperature.png)
+![Trip power in the reference state against temperature with the shaped detector bias, from the model at each corner, with the transistor trips at tt](plots/trip_temperature.png)
 
 ![Offset before trim over 30 mismatch samples at each end of the temperature and supply ranges](plots/offset_pretrim.png)
 
