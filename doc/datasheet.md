@@ -348,21 +348,24 @@ far between two trims, and the channel is blind for 0.22 % of the time.
 With RETRIM low the trim is made once, at enable, and goes stale as the die warms or cools. The
 detector pair's offset scales with its gm·RL, which now rises with temperature because the pair's
 current does, while the trim step stays fixed. `make drift` holds each mismatch sample's draw
-while temperature and supply move from one end of their ranges to the other. Its record in
-`doc/results/offset_drift.md` dates from commit 782f299, before the detector bias was shaped, and
-it has not been run again:
+while temperature and supply move from one end of their ranges to the other
+(`doc/results/offset_drift.md`, extracted detector, commit 620e623):
 
 | Calibrated at | Moved to | Drift mean | Drift sigma | Samples |
 |---|---|---|---|---|
-| -40 C, 1.08 V | 85 C, 1.32 V | -0.42 mV | 1.79 mV | 30 |
-| 85 C, 1.08 V | -40 C, 1.32 V | +0.44 mV | 1.83 mV | 30 |
+| -40 C, 1.08 V | 85 C, 1.32 V | -0.51 mV | 5.16 mV | 30 |
+| 85 C, 1.08 V | -40 C, 1.32 V | +0.46 mV | 4.47 mV | 30 |
 
-With the shaped bias the offset before trim spreads twice as wide at 85 C as at -40 C (sigma 9.2
-against 4.5 mV in the CI run of commit 10e8d1c), against about 1.5 times with the fixed bias, so
-the drift over the range is larger than these figures. The rule of the first cut therefore stays
-and is, if anything, optimistic: with RETRIM low, EN must be cycled (low for at least one clock
-cycle, then high) whenever the die temperature has moved by more than 15 C since the last
-enable. A calibration takes 17 to 20 cycles from EN, during which ALARM is held low.
+The drift is almost three times that of the first cut with its fixed bias (1.79 and 1.83 mV
+sigma at commit 782f299), because the pair's gm·RL now changes by about 1.9 times over the range
+instead of 1.5. The residual after trim is widest at 85 C and 1.32 V in the model fed by the
+transistor samples (CI run of commit 10e8d1c, 0.46 mV sigma; 0.03 mV mean and 0.37 mV sigma at
+85 C and 1.08 V). Taking the drift as linear in temperature, 5.16 mV sigma over 125 C, and adding
+it to the residual at 85 C and 1.08 V, the mean plus 3 sigma of the sum reaches 1.5 mV after a
+change of about 8 C. With RETRIM low, EN must therefore be cycled (low for at least one clock
+cycle, then high) whenever the die temperature has moved by more than 7 C since the last enable,
+against 15 C for the first cut. A calibration takes 17 to 20 cycles from EN, during which ALARM
+is held low. RETRIM high is the intended mode wherever the die temperature moves.
 
 ## Curves
 

@@ -2,15 +2,15 @@
 
 # Offset drift with the draw held
 
-Run on commit 782f299, exit status 0.
+Run on commit 620e623, exit status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Change of the offset before trim when temperature and supply move to the far ends of their ranges with the draw held (schematic) | no limit | -5.7856 | mV | tt temp=-40 vdd=1.08, 3sigma of 30 samples | -5.7856 | 5.9276 | measured on the schematic (stretch) |
+| Change of the offset before trim when temperature and supply move to the far ends of their ranges with the draw held (schematic) | no limit | -15.982 | mV | tt temp=-40 vdd=1.08, 3sigma of 30 samples | -15.982 | 14.973 | measured on the schematic (stretch) |
 
 ```
-offset_drift tt temp=-40 vdd=1.08 mismatch: comparator_offset_mv=-2.5391..3.7422(sigma 1.5), detector_offset_mv=-8.8587..9.6797(sigma 5.07), step_mv=0.7017..0.8798(sigma 0.0445), midscale_step_mv=-0.4258..1.7539(sigma 0.515), offset_mv=-7.9915..12.797(sigma 5.34), drift_mv=-4.2005..3.0159(sigma 1.79)
-offset_drift tt temp=85 vdd=1.08 mismatch: comparator_offset_mv=-2.9922..4.7109(sigma 1.84), detector_offset_mv=-6.2371..6.1012(sigma 3.39), step_mv=0.7272..0.8484(sigma 0.0301), midscale_step_mv=-0.0221..1.4478(sigma 0.343), offset_mv=-5.8649..9.5777(sigma 3.85), drift_mv=-3.003..4.1153(sigma 1.83)
-row offset_drift, measured on the schematic: -5.785564 mV (no limit) at tt temp=-40 vdd=1.08, 3sigma of 30 samples; 4 values from -5.7856 to 5.9276
-Not a sign-off. Schematic of atten, coil, detector, trim_dac, comparator and 1 more; runs in build/drift/spec
+offset_drift tt temp=-40 vdd=1.08 mismatch: comparator_offset_mv=-4.5312..5.4688(sigma 2.26), detector_offset_mv=-8.431..6.8156(sigma 3.39), step_mv=0.6475..0.8879(sigma 0.0643), midscale_step_mv=-0.2068..1.5672(sigma 0.476), offset_mv=-10.087..8.6762(sigma 4.34), superposition_uv=-1.164..1.283(sigma 0.636), carry_step_error_lsb=-1.2762..1.0729(sigma 0.684), comparator_noise_uv=103.7..107.5(sigma 1.08), detector_noise_uv=94.4..107.6(sigma 3.2), trim_code=51..75(sigma 5.7), static_residual_mv=-0.5763..0.4146(sigma 0.245), residual_mv=-0.4816..0.6181(sigma 0.294), drift_mv=-11.246..10.326(sigma 5.16)
+offset_drift tt temp=85 vdd=1.08 mismatch: comparator_offset_mv=-4.5938..5.7188(sigma 2.33), detector_offset_mv=-18.502..15.93(sigma 7.96), step_mv=0.6806..0.8422(sigma 0.0427), midscale_step_mv=0.1239..1.2795(sigma 0.314), offset_mv=-20.158..15.587(sigma 8.67), superposition_uv=-1.457..1.378(sigma 0.658), carry_step_error_lsb=-0.8353..0.6859(sigma 0.45), comparator_noise_uv=134.4..139.5(sigma 1.44), detector_noise_uv=169.5..189.7(sigma 5.3), trim_code=38..84(sigma 11.3), static_residual_mv=-0.3868..0.5532(sigma 0.273), residual_mv=-0.6409..0.7518(sigma 0.37), drift_mv=-8.8821..9.8549(sigma 4.47)
+row offset_drift, measured on the schematic: -15.98221 mV (no limit) at tt temp=-40 vdd=1.08, 3sigma of 30 samples; 4 values from -15.982 to 14.973
+Not a sign-off. Schematic of coil, trim_dac, comparator, bias, detector_bias; runs in build/drift/spec
 ```
