@@ -57,7 +57,7 @@ drawn blocks) ended SIGNOFF PASS in that run.
 | Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -28.3 to 27.1 mV | tt, 85 C, 1.32 V |
 | Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples, each with its own DAC) | within +/-1.5 mV | -1.38 to 1.36 mV | tt, 85 C, 1.32 V |
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold, 19 at ss_hot) | ss_cold |
-| Wrong alarm decisions, four cases | 0 | 0 at every corner in the bench's own runs (`signoff sim ... channel`, commits 09f2fe0 to 21f6fbd, before the detector bias), and 0 at ss_cold with it (commit 620e623, margin 17.0 mV); timed out in the CI run | every corner |
+| Wrong alarm decisions, four cases | 0 | 0 at every corner in the bench's own runs (`signoff sim ... channel`, commits 09f2fe0 to 21f6fbd, before the detector bias), and 0 at ss_cold with it (commit ab52d1c, margin 17.0 mV); timed out in the CI run | every corner |
 | Trip power, reference state | -17 to -13 dBm | -14.00 dBm (`signoff sim ... trip --corner tt`, circuits of commit a1d2afc) | tt |
 | Supply power while monitoring | at most 30 uW | about 28.9 uW: 27.57 uW of channel with the detector bias and 1.32 uW of logic with the re-trim, from two `signoff sim ... calibration --corner tt` runs (datasheet) | tt |
 | Power-down current at 85 C (stretch) | at most 500 nA | 2,551 nA, missed (536 at tt, 124 at ss) | ff_cold |
