@@ -2,13 +2,56 @@
 
 # Calibration with the logic on transistors
 
-Run on commit 782f299, exit status 1.
+Run on commit cf10e85, exit status 1.
 
 ```
-calibration_transistors tt: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.04169e-06, timestep = 6.25e-20: trouble with node "en", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/tt/run.log
-calibration_transistors ss_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.1084e-06, timestep = 6.25e-20: trouble with node "en", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/ss_cold/run.log
-calibration_transistors ss_hot: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.45155e-06, timestep = 6.25e-20: trouble with node "vref", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/ss_hot/run.log
-calibration_transistors ff_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.00008e-05, timestep = 6.25e-20: trouble with node "rfin", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/ff_cold/run.log
-row calibration_transistors, not measured: 4 of 4 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.04169e-06, timestep = 6.25e-20: trouble with node "en", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/tt/run.log
-Not a sign-off. Schematic of sg13g2_inv_1, coil, atten, detector, trim_dac and 27 more; runs in build/calibration_transistors/spec
+calibration_transistors tt: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.90005e-05, timestep = 6.25e-20: trouble with node "vref", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/tt/run.log
+calibration_transistors ss_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.0006e-06, timestep = 6.25e-20: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/ss_cold/run.log
+calibration_transistors ss_hot: ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.20029e-06, timestep = 6.25e-20: trouble with node "clk", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/ss_hot/run.log
+calibration_transistors ff_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.80009e-05, timestep = 6.25e-20: trouble with node "en", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/ff_cold/run.log
+row calibration_transistors, not measured: 4 of 4 runs gave no value: at tt, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.90005e-05, timestep = 6.25e-20: trouble with node "vref", tran simulation(s) aborted and 1 more; see build/calibration_transistors/spec/calibration_transistors/tt/run.log
+Not a sign-off. Schematic of sg13g2_inv_1, coil, trim_dac, comparator, bias and 26 more; runs in build/calibration_transistors/spec
 ```
+
+The lines of each corner's ngspice log where the transient stopped:
+
+## ff_cold
+
+```
+vlevel#branch                        -1.32e-12
+ven#branch                          1.2439e-10
+vsupply#branch                    -8.51614e-08
+No. of Data Rows : 3774
+doAnalyses: TRAN:  Timestep too small; time = 1.80009e-05, timestep = 6.25e-20: trouble with node "en"
+```
+
+## ss_cold
+
+```
+vlevel#branch                        -1.08e-12
+ven#branch                         6.08616e-12
+vsupply#branch                    -4.25712e-09
+No. of Data Rows : 1241
+doAnalyses: TRAN:  Timestep too small; time = 9.0006e-06, timestep = 6.25e-20: trouble with node "clk"
+```
+
+## ss_hot
+
+```
+vlevel#branch                        -1.08e-12
+ven#branch                         1.19338e-11
+vsupply#branch                    -7.01956e-08
+No. of Data Rows : 751
+doAnalyses: TRAN:  Timestep too small; time = 5.20029e-06, timestep = 6.25e-20: trouble with node "clk"
+```
+
+## tt
+
+```
+vlevel#branch                         -1.2e-12
+ven#branch                         4.34121e-11
+vsupply#branch                    -5.50903e-08
+No. of Data Rows : 3680
+doAnalyses: TRAN:  Timestep too small; time = 1.90005e-05, timestep = 6.25e-20: trouble with node "vref"
+```
+
