@@ -80,7 +80,7 @@ The project's own rows of the trip over temperature and the re-trim:
 | Detector bias start-up faults, every corner and three mismatch seeds at -40 C | 0 | 0 (`signoff sim ... detector_bias_start`, commit 94f5643 onward) | every corner |
 | Detector bias settle to 0.5 % after BIAS_OK | at most 6 us | 4.34 us | ss_cold |
 | Detector bias loop phase margin | at least 60 deg | 77.4 deg | ff_cold |
-| Re-trim from monitoring with a +3 dBm sample, code against the no-RF code (`make retrim`) | within one step | 0 steps, OUTP 623 mV low when the attenuator turned off (`signoff sim ... retrim --corner ss_hot` with the bench of commit b56eaf1, 25.6 CPU-minutes) | ss_hot |
+| Re-trim from monitoring with a +3 dBm sample, code against the no-RF code (`make retrim`) | within one step | 0 steps, OUTP 623 mV low when the attenuator turned off (`doc/results/retrim.md`, commit cf10e85, logic co-simulated) | ss_hot |
 | Re-trim blind time at 4,096 cycles | at most 1 % | 0.22 % | logic bench and `make retrim` |
 | Alarm decision margin past the turnover | at least 1 mV | 11.9 mV (`signoff sim ... channel`, the bench's own runs) | ss_hot |
 | Trim DAC step error at the carries into bits 4 to 6, 3 sigma (stretch) | within +/-0.5 LSB | -2.35 to 1.75 LSB, missed | tt, -40 C |
