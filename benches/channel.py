@@ -112,7 +112,7 @@ def check_control(vdd, code, forcing):
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
     text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
     text += afe.hold("TH_EN", 1, vdd)
-    text += "save xafe.xcmp.xa xafe.xcmp.xb\n"
+    text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
     for name, state, dbm, _ in CASES:
         text += afe.hold_state(state, vdd)
         detector, replica = forcing.get(name, (0.0, 0.0))
@@ -185,7 +185,8 @@ def main():
     turnover = afe.turnover(found)[0]
     forcing = {name: current_steps(found, probes, name) for name, _, _, _ in carried_cases()}
 
-    output = ngspice.run(afe.deck("channel decisions", settings, check_control(vdd, code, forcing), extra=FORCING),
+    output = ngspice.run(afe.deck("channel decisions", settings, check_control(vdd, code, forcing),
+                                  extra=FORCING + afe.DECISION_WATCH),
                          settings["dir"], "channel")
     names = ["%s_%s" % (name, suffix) for name, _, _, _ in CASES for suffix in ("decision", "xa", "xb") + SAMPLES]
     found.update(ngspice.require(ngspice.figures(output), names))

@@ -78,20 +78,28 @@ Xprobe_load probe_load probe_q probe_vdd 0 sg13g2_inv_1
 """ % impedance
 
 
-def front_end_levels(vdd, prefix, bits=False):
-    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low, and the
-    bits' currents at code 64."""
+def front_end_levels(vdd, prefix, bits=False, with_noise=False):
+    """OUTP - OUTN at code 64 and its neighbours with the attenuator off and SEARCH low, and with
+    bits the bits' currents at each code.
+
+    With with_noise, code 64 comes last and the output noise analysis solves its operating point,
+    which the run keeps and reads, so that a sample solves three operating points and not four
+    (each takes 2 to 4 CPU-seconds at -40 C with the detector bias in the circuit).
+    """
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.hold("SEARCH", 0, vdd)
     # The default dynamic gmin stepping takes 2 to 3 s for each of these operating points at
     # -40 C. Its fixed ladder fails at once here and source stepping then finds the point in
-    # under 2 s. At reltol 1e-4 the end point of either way scattered by up to 0.6 uV, which
-    # the superposition check would see, so these points are solved to 1e-5.
-    # At reltol 1e-4 and the default vntol of 1 uV the end point of an operating point scattered
-    # by up to 1.2 uV, which the superposition check would see, so these points are solved tighter.
+    # under 2 s. At reltol 1e-4 and the default vntol of 1 uV the end point of an operating point
+    # scattered by up to 1.2 uV, which the superposition check would see, so these points are
+    # solved tighter.
     text += "set numdgt=10\noption reltol=1e-5 vntol=1e-8\n"
-    for code in CODES:
-        text += "let trial = %d\n" % code + afe.hold_code("trial", vdd) + "op\n"
+    for code in (63, 65, 64) if with_noise else CODES:
+        text += "let trial = %d\n" % code + afe.hold_code("trial", vdd)
+        if with_noise and code == 64:
+            text += noise.detector_output_noise(keep_op=True)
+        else:
+            text += "op\n"
         text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
         # print keeps ten digits where echo keeps six, which the superposition check needs
         text += "let %svdiff_%d = vdiff_at\nprint %svdiff_%d\n" % (prefix, code, prefix, code)
@@ -103,6 +111,8 @@ def front_end_levels(vdd, prefix, bits=False):
                 name = "bit_current_%d_%d" % (code, bit)
                 text += "let %s = %s\nprint %s\n" % (name, BIT_PROBE % bit, name)
         text += "destroy all\n"
+    if with_noise:
+        text += "save xafe.outp xafe.outn\n"
     return text + "option reltol=1e-4 vntol=1e-6\n"
 
 
@@ -157,9 +167,7 @@ def control(vdd, temperature, drift):
     text = "set num_threads=1\nsave xafe.outp xafe.outn\n" + "".join("let %s = 0\n" % name for name in names)
     for prefix, run_temperature, supply in runs:
         text += "option temp=%g\nalter vsupply dc = %g\n" % (run_temperature, supply)
-        text += front_end_levels(supply, prefix, bits=not prefix)
-        if not prefix:
-            text += noise.detector_output_noise() + "save xafe.outp xafe.outn\n"
+        text += front_end_levels(supply, prefix, bits=not prefix, with_noise=not prefix)
 
     # the comparator alone, at the levels that the front end gave
     text += "alterparam phase = 2\nreset\nsave probe_q probe_clk xprobe.xa xprobe.xb xprobe.dp\n"

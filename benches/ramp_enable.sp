@@ -66,6 +66,10 @@ let vdd_value = 0
 let half = 0
 save v(vdd_level) v(done) v(alarm) v(vdd) v(xchan.bias_ok)
 + v(xchan.trim0) v(xchan.trim1) v(xchan.trim2) v(xchan.trim3) v(xchan.trim4) v(xchan.trim5) v(xchan.trim6)
+* The row looks only at the points before BIAS_OK, which rises by 7.1 us at the latest (ss_hot), so
+* the run stops once BIAS_OK has passed 0.9 V, above half of every corner's supply, rather than
+* calibrating on through the rest of the 12 us.
+stop when v(xchan.bias_ok) > 0.9
 tran 20n 12u 0 50n
 let vdd_value = v(vdd_level)[0]
 let half = vdd_value/2

@@ -1,32 +1,43 @@
 """Trip power in the reference state, found on transistors and confirmed by the comparator."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
+from benches.channel import (CHECK_NS, DRIFT_LIMIT_MV, FORCING, READ_NS, SIDES, current_steps, predicting_window,
+                             window_labels)
 from benches.model import model_trip_dbm
+from benches.offstate import pair_probes
 from diecal import afe, ngspice
 
-SEARCH_WINDOW_NS = 45.0
-SPACING_NS = 17.5
 BRACKET_DB = (-1.5, 1.5)
+BRACKET_NAMES = ("bracket_low", "bracket_high")
 CONFIRM_DB = 1.0
-SAMPLES = ("early", "middle", "late")
+CONFIRMS = (("below", -CONFIRM_DB, 0), ("above", CONFIRM_DB, 1))
+SEARCH_NAMES = ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above")
 
-# confirmation windows
-# The output time constant is 64 ns at tt. After 130 ns the output 1 dB above the trip stands
-# 9 % over the turnover, and the window 1 dB below would alarm on a trip found 1.6 dB high.
-CONFIRM_WINDOW_NS = 130.0
+# The output filter settles with 64 ns at tt, so a window long enough to read the settled level
+# costs several hundred CPU-seconds. As in the channel bench, a short carrier window gives the
+# pair's mean currents instead; an operating point with those currents drawn from OUTP and OUTN
+# is the settled output, and each confirmation starts from it with the carrier on. The mean
+# current still creeps up by about 3 % over a hundred nanoseconds after the first five, so the
+# levels read the trip about 0.1 dB high, and the check window bounds the error that remains.
 
 
 def monitoring(vdd):
     return afe.hold("TH_EN", 1, vdd) + afe.hold_state("0", vdd)
 
 
-def search_control(vdd):
+def search_control(vdd, probes, bracket_dbm):
+    """The refined search, then a short carrier window at each bracket power in the reference state."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.refined_search(vdd)
-    for name in ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"):
+    for name in SEARCH_NAMES:
         text += 'echo "%s = $&%s"\n' % (name, name)
+    text += monitoring(vdd)
+    text += "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
+    text += "save %s\n" % " ".join(probe for side in SIDES for probe, _ in probes[side])
+    for name, dbm in zip(BRACKET_NAMES, bracket_dbm):
+        text += predicting_window(name, dbm, probes)
     return text
 
 
@@ -37,18 +48,33 @@ def held_code(vdd, code):
     return text + monitoring(vdd)
 
 
-def window_control(vdd, code, index, dbm):
+def forced(detector, replica):
+    """The forcing sinks at the pair's current steps, dropping to zero 1 ps into a run."""
+    return ("alter @iforce_p[pwl] = [ 0 %.6g 1p 0 ]\n" % detector
+            + "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica)
+
+
+def levels_control(vdd, code, steps):
+    """OUTP - OUTN settled at each bracket power: the operating point with its current steps forced."""
     text = held_code(vdd, code)
-    text += afe.rf_window(dbm, SEARCH_WINDOW_NS, vdd, SPACING_NS, decide=False)
-    for sample in SAMPLES:
-        text += 'echo "window%d_%s = $&diff_%s"\n' % (index, sample, sample)
+    for name, (detector, replica) in zip(BRACKET_NAMES, steps):
+        text += forced(detector, replica) + "op\n"
+        text += "let vdiff_at = v(xafe.outp) - v(xafe.outn)\n"
+        text += 'echo "%s_level = $&vdiff_at"\ndestroy all\n' % name
     return text
 
 
-def confirm_control(vdd, code, name, dbm):
+def confirm_control(vdd, code, cases):
+    """Each confirmation from its predicted settled output, with the comparator fired at the end."""
     text = held_code(vdd, code)
-    text += afe.rf_window(dbm, CONFIRM_WINDOW_NS, vdd, None)
-    return text + 'echo "%s_decision = $&decision"\n' % name
+    text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
+    for name, dbm, (detector, replica) in cases:
+        text += forced(detector, replica)
+        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True)
+        text += 'echo "%s_decision = $&decision"\n' % name
+        text += 'echo "%s_start = $&diff_start"\necho "%s_late = $&diff_late"\n' % (name, name)
+        text += 'echo "%s_xa = $&xa_final"\necho "%s_xb = $&xb_final"\n' % (name, name)
+    return text
 
 
 def threshold(found):
@@ -56,16 +82,12 @@ def threshold(found):
     return afe.turnover(found)[0]
 
 
-def trip_dbm(found, turnover, bracket_dbm):
+def trip_dbm(levels, turnover, bracket_dbm):
     """Power at which the settled difference reaches the turnover, interpolated in mW.
 
-    A 45 ns window is under one output time constant, so a comparator search over the
-    power would read the trip high. We interpolate the extrapolated settled levels of two
-    windows instead, in milliwatts because the detector is square-law there, and let a
-    second run confirm it with comparator decisions 1 dB either side.
+    The detector is square-law there, so the settled difference falls in proportion to the
+    power in milliwatts between the two bracket powers.
     """
-    levels = [afe.settled(*(found["window%d_%s" % (index, sample)] for sample in SAMPLES))
-              for index in range(len(bracket_dbm))]
     powers = [10 ** (dbm / 10) for dbm in bracket_dbm]
     if not levels[0] > levels[1]:
         raise ValueError("the detector difference does not fall with power (%g, %g V)" % tuple(levels))
@@ -78,43 +100,68 @@ def trip_dbm(found, turnover, bracket_dbm):
     return trip
 
 
-def in_parallel(settings, runs):
-    """Independent carrier windows, each in its own ngspice process, so the bench's time is one window's.
+def steps_at(dbm, bracket_dbm, steps):
+    """The pair's current steps at a power, interpolated in mW between the bracket's.
 
-    Every window starts from an operating point with the same held lines, as it would in one run.
+    The steps of a square-law pair rise in proportion to the power; a small departure from it
+    only moves a confirmation's start, and its check window shows that as drift.
     """
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = [pool.submit(ngspice.run, afe.deck(title, settings, control), settings["dir"], name)
-                for name, title, control in runs]
-        return "\n".join(job.result() for job in jobs)
+    powers = [10 ** (value / 10) for value in bracket_dbm]
+    share = (10 ** (dbm / 10) - powers[0]) / (powers[1] - powers[0])
+    return tuple(low + share * (high - low) for low, high in zip(*steps))
+
+
+def checked(found, name, vdd):
+    """Fails on a latch that had not split at the read, or an output that drifted past its limit."""
+    if not afe.latch_decided(found[name + "_xa"], found[name + "_xb"], vdd):
+        raise ngspice.SimulationError("the comparator had not decided confirmation %s at the read (XA %.3f V, XB %.3f V)"
+                                      % (name, found[name + "_xa"], found[name + "_xb"]))
+    drift = 1e3 * (found[name + "_late"] - found[name + "_start"])
+    if abs(drift) > DRIFT_LIMIT_MV:
+        raise ngspice.SimulationError("the output of confirmation %s moved %.3f mV in its window, more than %g mV"
+                                      % (name, drift, DRIFT_LIMIT_MV))
+    return drift
 
 
 def main():
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
+    probes = pair_probes(Path(settings["netlist"]).read_text())
 
     # the windows bracket the model's trip
     model_dbm = model_trip_dbm(settings)
     bracket = [model_dbm + offset for offset in BRACKET_DB]
-    output = ngspice.run(afe.deck("trip, search", settings, search_control(vdd)), settings["dir"], "trip_search")
-    found = ngspice.require(ngspice.figures(output),
-                            ["trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdiff_above"])
+    output = ngspice.run(afe.deck("trip, search and predicting windows", settings,
+                                  search_control(vdd, probes, bracket)), settings["dir"], "trip_search")
+    labels = [label for name in BRACKET_NAMES for label in window_labels(name, probes)]
+    found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)
     code = int(found["trim_code"])
-    output = in_parallel(settings, [("trip_window%d" % index, "trip, window %d" % index,
-                                     window_control(vdd, code, index, dbm)) for index, dbm in enumerate(bracket)])
-    names = ["window%d_%s" % (index, sample) for index in range(len(bracket)) for sample in SAMPLES]
-    found.update(ngspice.require(ngspice.figures(output), names))
-    turnover = threshold(found)
-    trip = trip_dbm(found, turnover, bracket)
+    steps = [current_steps(found, probes, name) for name in BRACKET_NAMES]
 
-    output = in_parallel(settings, [("trip_confirm_%s" % name, "trip, confirmation %s" % name,
-                                     confirm_control(vdd, code, name, dbm))
-                                    for name, dbm in (("below", trip - CONFIRM_DB), ("above", trip + CONFIRM_DB))])
-    decisions = ngspice.require(ngspice.figures(output), ["below_decision", "above_decision"])
-    print("comparator %d at %.2f dBm and %d at %.2f dBm"
-          % (decisions["below_decision"], trip - CONFIRM_DB, decisions["above_decision"], trip + CONFIRM_DB))
-    if decisions["below_decision"] != 0 or decisions["above_decision"] != 1:
-        raise ngspice.SimulationError("the comparator does not confirm a trip at %.2f dBm" % trip)
+    output = ngspice.run(afe.deck("trip, settled levels", settings, levels_control(vdd, code, steps), extra=FORCING),
+                         settings["dir"], "trip_levels")
+    found.update(ngspice.require(ngspice.figures(output), ["%s_level" % name for name in BRACKET_NAMES]))
+    levels = [found["%s_level" % name] for name in BRACKET_NAMES]
+    turnover = threshold(found)
+    trip = trip_dbm(levels, turnover, bracket)
+
+    cases = [(name, trip + offset, steps_at(trip + offset, bracket, steps)) for name, offset, _ in CONFIRMS]
+    output = ngspice.run(afe.deck("trip, confirmations", settings, confirm_control(vdd, code, cases),
+                                  extra=FORCING + afe.DECISION_WATCH),
+                         settings["dir"], "trip_confirm")
+    names = ["%s_%s" % (name, suffix) for name, _, _ in CONFIRMS for suffix in ("decision", "start", "late", "xa", "xb")]
+    found.update(ngspice.require(ngspice.figures(output), names))
+    for name, dbm, _ in cases:
+        drift = checked(found, name, vdd)
+        print("confirmation %s at %.2f dBm: comparator %d, OUTP - OUTN %.2f mV at the decision, moved %.3f mV"
+              % (name, dbm, found[name + "_decision"], 1e3 * found[name + "_late"], drift))
+    for (name, _, expected), (_, dbm, _) in zip(CONFIRMS, cases):
+        if found[name + "_decision"] != expected:
+            raise ngspice.SimulationError("the comparator does not confirm a trip at %.2f dBm (%d at %.2f dBm)"
+                                          % (trip, found[name + "_decision"], dbm))
+    for name, (detector, replica), level, dbm in zip(BRACKET_NAMES, steps, levels, bracket):
+        print("%s at %.2f dBm: pair currents up %.4f and %.4f uA, settled OUTP - OUTN %.2f mV"
+              % (name, dbm, 1e6 * detector, 1e6 * replica, 1e3 * level))
     print("trim_code = %d" % code)
     print("turnover_mv = %.3f" % (1e3 * turnover))
     print("trip_ref_dbm = %.3f" % trip)

@@ -201,6 +201,25 @@ def differential(variable, code_expression, vdd):
             + "op\nlet %s = v(xafe.outp) - v(xafe.outn)\ndestroy all\n" % variable)
 
 
+# A flag that rises about 3 ns (three time constants of 1 ns) after the comparator's latch nodes
+# have split, one under 0.4 of the supply and the other over 0.9, with CMP at a rail. The low side
+# then still falls slowly through the pair (0.36 V 25 ns after the edge at ss_hot), but the cross-coupled
+# pair holds the decision.
+# It senses nodes only and loads none. A decision takes 4 to 21 ns over the corners, so a check
+# window stopped on it spends no carrier nanoseconds after its decision, at 3 CPU-seconds each.
+DECISION_WATCH = """* decision watch, a measuring aid
+Bwatch watch 0 v = ((min(v(xafe.xcmp.xa), v(xafe.xcmp.xb)) < 0.4*v(vdd)) && (max(v(xafe.xcmp.xa), v(xafe.xcmp.xb)) > 0.9*v(vdd)) && ((v(cmp) < 0.1*v(vdd)) || (v(cmp) > 0.9*v(vdd)))) ? 1 : 0
+Rwatch watch watch_late 1k
+Cwatch watch_late 0 1p
+"""
+
+
+def stop_at_decision():
+    """Control lines that stop every later transient once the decision watch has risen. The
+    deck must hold DECISION_WATCH. A run that never decides still ends at its full read."""
+    return "save watch_late\nstop when v(watch_late) > 0.95\n"
+
+
 def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True, read_ns=CARRIER_READ_NS, latch=False,
               start_sample=False):
     """A carrier window from the operating point, ending on a comparator edge.

@@ -59,11 +59,22 @@ def input_noise(dut, source, clock_source, vdd, tint, result):
             % {"vdd": vdd, "clock": clock_source, "dut": dut, "source": source, "tint": tint, "result": result})
 
 
-def detector_output_noise():
+def detector_output_noise(keep_op=False):
     """The front end's differential output noise in uV rms, printed as detector_noise_uv.
 
-    The runs save every vector for it, because a save list empties the noise plots.
+    The runs save every vector for it, because a save list empties the noise plots. With keep_op
+    the analysis also keeps its operating point as plot op1 and leaves it the current plot, for a
+    bench that reads the levels at that point instead of solving it again; the caller destroys it.
     """
+    if keep_op:
+        return ("option keepopinfo\n"
+                "save all\n"
+                "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
+                "option keepopinfo=0\n"
+                "setplot noise2\n"
+                "let detector_noise = onoise_total*1e6\n"
+                'echo "detector_noise_uv = $&detector_noise"\n'
+                "setplot op1\n")
     return ("save all\n"
             "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
             "setplot noise2\n"

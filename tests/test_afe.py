@@ -62,34 +62,42 @@ def toy_deck(control, offset_mv=0.0, ramp=0.0):
             + afe.testbench(vdd) + ".control\n" + afe.prelude() + control + ".endc\n.end\n")
 
 
-def test_trip_found_and_confirmed_on_known_trip(tmp_path):
+def test_trip_confirmed_on_known_trip(tmp_path):
     import benches.trip as trip
-    output = ngspice.run(toy_deck(trip.search_control(1.2), offset_mv=3.3), tmp_path, "search")
-    found = ngspice.figures(output)
-    code = int(found["trim_code"])
-    bracket = [-15.4 + offset for offset in trip.BRACKET_DB]
-    for index, dbm in enumerate(bracket):
-        output = ngspice.run(toy_deck(trip.window_control(1.2, code, index, dbm), offset_mv=3.3), tmp_path,
-                             "window%d" % index)
-        found.update(ngspice.figures(output))
-    turnover = trip.threshold(found)
-    # the toy comparator turns over where OUTP equals OUTN
-    assert abs(turnover) <= 0.75e-3 / 4 + 1e-6
-    trip_dbm = trip.trip_dbm(found, turnover, bracket)
-    assert trip_dbm == pytest.approx(-15.0, abs=0.05)
-    decisions = {}
-    for name, dbm in (("below", trip_dbm - trip.CONFIRM_DB), ("above", trip_dbm + trip.CONFIRM_DB)):
-        output = ngspice.run(toy_deck(trip.confirm_control(1.2, code, name, dbm), offset_mv=3.3), tmp_path, name)
-        decisions.update(ngspice.figures(output))
-    assert decisions["below_decision"] == 0 and decisions["above_decision"] == 1
+    # the toy trips at -15 dBm; its outputs are ideal sources, so the forcing sinks do nothing
+    cases = [(name, -15.0 + offset, (0.0, 0.0)) for name, offset, _ in trip.CONFIRMS]
+    deck = toy_deck(trip.confirm_control(1.2, 64, cases), offset_mv=0.0)
+    deck = deck.replace(".control\n", trip.FORCING + afe.DECISION_WATCH + ".control\n")
+    found = ngspice.figures(ngspice.run(deck, tmp_path, "confirm"))
+    assert found["below_decision"] == 0 and found["above_decision"] == 1
+    assert found["below_late"] > found["above_late"]
+
+
+def test_trip_interpolated_in_milliwatts():
+    import benches.trip as trip
+    # OUTP - OUTN = 30 mV - 20 mV/mW x P with the turnover at 2 mV trips at 1.4 mW, +1.461 dBm
+    bracket = (0.0, 3.0)
+    levels = [0.030 - 0.020 * 10 ** (dbm / 10) for dbm in bracket]
+    assert trip.trip_dbm(levels, 0.002, bracket) == pytest.approx(10 * math.log10(1.4), abs=1e-9)
+    # a turnover twice as far from the quiet level trips 3 dB higher, not lower
+    assert trip.trip_dbm(levels, -0.026, bracket) == pytest.approx(10 * math.log10(2.8), abs=1e-9)
 
 
 def test_trip_interpolation_rejects_a_rising_difference():
     import benches.trip as trip
-    found = {"window0_early": 0.010, "window0_middle": 0.010, "window0_late": 0.010,
-             "window1_early": 0.020, "window1_middle": 0.020, "window1_late": 0.020}
     with pytest.raises(ValueError):
-        trip.trip_dbm(found, 0.0, (-16.5, -13.5))
+        trip.trip_dbm([0.010, 0.020], 0.0, (-16.5, -13.5))
+    with pytest.raises(ValueError):
+        trip.trip_dbm([0.020, 0.020], 0.0, (-16.5, -13.5))
+
+
+def test_trip_steps_interpolated_in_milliwatts():
+    import benches.trip as trip
+    steps = [(1e-6, 2e-8), (3e-6, 6e-8)]
+    # 1 mW and 3 mW at the bracket ends: 2 mW lies half way, 4 mW beyond the upper end
+    bracket = (0.0, 10 * math.log10(3.0))
+    assert trip.steps_at(10 * math.log10(2.0), bracket, steps) == pytest.approx((2e-6, 4e-8))
+    assert trip.steps_at(10 * math.log10(4.0), bracket, steps) == pytest.approx((4e-6, 8e-8))
 
 
 def test_settled_level_of_one_pole():
@@ -133,7 +141,7 @@ def test_channel_cases_on_known_trip(tmp_path):
     # the toy's outputs are ideal sources that can't be forced, so its 1 ns filter shows as drift
     forcing = {name: (0.0, 0.0) for name, _, _, _ in channel.carried_cases()}
     deck = toy_deck(channel.check_control(1.2, 58, forcing), offset_mv=-4.1)
-    deck = deck.replace(".control\n", channel.FORCING + ".control\n")
+    deck = deck.replace(".control\n", channel.FORCING + afe.DECISION_WATCH + ".control\n")
     found = ngspice.figures(ngspice.run(deck, tmp_path, "channel"))
     with pytest.raises(ngspice.SimulationError, match="ref_above moved"):
         channel.checked(found, 1.2)
@@ -165,3 +173,17 @@ def test_coil_value_read_from_front_end(tmp_path):
         afe.coil_value("Xlout", netlist)
     with pytest.raises(ValueError):
         afe.coil_value("Xother", netlist)
+
+
+def test_check_window_stops_about_3_ns_after_the_decision(tmp_path):
+    # the toy's latch splits at the clock edge, 10 ns into a 35 ns run
+    control = afe.stop_at_decision()
+    control += "alter @vclk[pwl] = [ 0 1.2 10n 1.2 10.05n 0 ]\ntran 100p 35n 0 100p\n"
+    control += 'let t_end = time[length(time) - 1]\necho "t_end = $&t_end"\n'
+    deck = toy_deck(control).replace(".control\n", afe.DECISION_WATCH + ".control\n")
+    found = ngspice.figures(ngspice.run(deck, tmp_path, "stop"))
+    assert 12.5e-9 < found["t_end"] < 14e-9
+    # without the watch's stop the run goes to its end
+    deck = toy_deck(control.replace(afe.stop_at_decision(), "")).replace(".control\n", afe.DECISION_WATCH + ".control\n")
+    found = ngspice.figures(ngspice.run(deck, tmp_path, "full"))
+    assert found["t_end"] == pytest.approx(35e-9)

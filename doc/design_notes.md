@@ -221,6 +221,24 @@ DONE with ngspice's `stop when` and `resume` (3 CPU-minutes a corner instead of 
 mismatch calibration runs two seeds instead of three, whose offsets are 3 and 13 steps. The next
 clean-clone CI took 184.6 CPU-minutes and 28 minutes.
 
+**With the shaped detector bias the CI took 235 CPU-minutes and 34 minutes.** A `signoff run
+signoff/diecal.toml` of commit f4756f5 on a quiet eight-core machine took 233.6 CPU-minutes and
+34.3 minutes, over the 200 and 30 of the budget, and the clean-clone CI of that commit ended after
+37.8 minutes with the ff_cold trim_settle run past its 3-minute limit. The trip bench alone took
+about 36 CPU-minutes: its two 130 ns confirmation windows ran 13 minutes each, as two processes.
+The channel's check windows ran 25 ns past the clock edge with the carrier on, whether the latch
+had decided after 4 ns or 21, and the supply ramp ran on to 12 us,
+calibrating, although its row looks only at the points before BIAS_OK (5.4 to 7.1 us). The fixes:
+the trip bench now finds its settled levels as the channel bench does, from a 5 ns carrier window
+a bracket power and an operating point with the pair's current steps forced, and confirms the
+trip with two 35 ns check windows started from the predicted level (one process, 7.7 CPU-minutes
+at tt, the same -13.995 dBm); the check windows stop about 3 ns after the latch has split with
+CMP at a rail (`stop when` on a sensing flag, the channel 32 CPU-minutes over the four corners
+against 49, with the same margins); the ramp stops once BIAS_OK passes 0.9 V (3.2 CPU-minutes a
+corner against 6.3, the same figures); and the offset bench reads its code-64 levels at the
+operating point of its output noise analysis, one operating point fewer a sample (19 against 22
+CPU-seconds, the same figures). The trim_settle time-out is 8 minutes.
+
 ## Decision margin, DAC weights and finger form
 
 **An alarm was decided by a fraction of a step.** At ss_hot the `ref_above` case was decided with
