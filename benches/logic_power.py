@@ -49,7 +49,9 @@ def deck(settings, data_file):
 %(includes)s* Both integration methods have stopped this run with "timestep too small" at a fast clock
 * edge, as the kit flip-flops often do in ngspice 45: Gear with the first logic, the trapezoidal
 * rule once the re-trim's registers came in (1.95 us at tt). Gear runs the present logic through.
-.options method=gear reltol=1e-4
+* KLU solves the 1,600-transistor matrix in about two thirds of Sparse's time, with the same time
+* points and power (1.3156 uW at tt both ways); KLU with reltol 1e-3 stopped at 1.0 us.
+.options method=gear reltol=1e-4 klu
 
 Vsupply vdd 0 {vdd}
 Vlevel vdd_level 0 {vdd}

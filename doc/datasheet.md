@@ -312,10 +312,15 @@ monitoring:
 | Re-trim (RETRIM high) | off | +3 dBm; a re-trim does not start while ALARM is high |
 | Monitoring, LVL 0 to 15 | LVL state | +3 dBm, because EN can fall at any time and turn the attenuator off with the sample present |
 
-While monitoring at LVL 15 the trip itself lies at +0.9 dBm (tt) to +2.3 dBm (ss_hot) in the
-model, so that state leaves less than 2.1 dB between the trip and the limit, and an alarm at
-LVL 15 says that the sample is near the limit. A transmitter whose coupled sample can exceed
-+3 dBm needs more coupling loss in front of RFIN.
+While monitoring at LVL 15 the trip itself lies at +1.3 dBm (tt, 27 C) to +3.1 dBm (ss_hot) in the
+model (`model` bench, trip in the reference state plus 15 dB and the state's trip error, CI run of
+commit CIRUN; +1.5 dBm at ff_cold, +2.5 dBm at ss_cold, +1.5 and +1.8 dBm at tt at -40 and 85 C).
+At tt that state leaves 1.7 dB between the trip and the limit, and an alarm at LVL 15 says that
+the sample is near the limit. At ss_hot the LVL 15 trip lies 0.1 dB above the +3 dBm limit, so a
+sample can pass the limit there with no alarm: on a slow, hot part LVL 15 does not protect RFIN,
+and LVL 14 (+1.7 dBm at ss_hot in the same run) is the highest level that alarms below the limit
+at every corner.
+A transmitter whose coupled sample can exceed +3 dBm needs more coupling loss in front of RFIN.
 
 At +3 dBm the off attenuator reflects -0.43 to -0.93 dB of the available power (`offstate`, CI
 run of commit d917658, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
