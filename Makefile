@@ -104,8 +104,8 @@ calibration-transistors: rtl
 	  exit $$status
 
 # The transistor trip at both ends of the temperature range at typical, on the extracted core,
-# against the model's trip at the same temperature. Two trip searches take about half an hour of
-# CPU, so the result is recorded in doc/results/trip_temperature.md, failures too.
+# against the model's trip at the same temperature. Two trip searches take about 16 CPU-minutes,
+# so the result is recorded in doc/results/trip_temperature.md, failures too.
 trip-temperature: rtl layout
 	mkdir -p build doc/results
 	commit=$$(git describe --always --dirty); \
@@ -118,7 +118,7 @@ trip-temperature: rtl layout
 	    cat build/trip_temperature/spec/table.md; echo; \
 	    for log in build/trip_temperature/spec/trip/*/command.log; do \
 	      echo "$$log" | sed 's|.*/trip/\(.*\)/command.log|## \1|'; echo; echo '```'; \
-	      grep -E "^(comparator|trim_code|turnover_mv|trip_ref_dbm|model_trip_dbm|model_error_db)|rror" "$$log"; \
+	      grep -E "^(confirmation|bracket_|trim_code|turnover_mv|trip_ref_dbm|model_trip_dbm|model_error_db)|rror" "$$log"; \
 	      echo '```'; echo; \
 	    done; \
 	  } > doc/results/trip_temperature.md; \

@@ -29,14 +29,11 @@ CLK, EN, RETRIM, RETRIM_PERIOD[1:0], LVL[3:0] ── diecal_ctrl (search, re-tri
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 10e8d1c
-(`signoff run signoff/diecal.toml`, worst over the corners tt, ss_cold, ss_hot and ff_cold unless
-a row names fewer) where that run finished the bench, and otherwise from the `signoff sim` run
-that the row names. That CI run gives no verdict: it ran beside the record targets, with about
-twice as many ngspice processes as cores, the `channel` bench passed its 25-minute time-out at
-every corner, and the run was stopped while its planted faults ran, before its tt calibration and
-trip had finished, to free the machine for the record targets. The time-outs have been raised
-since, and no whole `.ci/run` has been made of the raised ones. The attenuator and the detector pair are simulated from their extracted
+Every figure below comes from the run of `.ci/run` on a clean clone of commit d7a5d71 (CI=true,
+an empty HOME, nothing else running on the eight-core machine; `signoff run signoff/diecal.toml`,
+worst over the corners tt, ss_cold, ss_hot and ff_cold unless a row names fewer), unless the row
+names another run. That run ended with exit 0 after 24.3 minutes and 176.2 CPU-minutes: core
+SIGNOFF PASS, and diecal SIGNOFF OPEN with only the items of `signoff/pending` open. The attenuator and the detector pair are simulated from their extracted
 layout (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per
 device); the coils, the trim DAC, the comparator, the bias, the detector bias and the logic are
 schematics. signoff's own table marks every row of `signoff/diecal.toml` as met on the schematic,
@@ -56,13 +53,13 @@ drawn blocks) ended SIGNOFF PASS in that run.
 | Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
 | Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -28.3 to 27.1 mV | tt, 85 C, 1.32 V |
 | Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples, each with its own DAC) | within +/-1.5 mV | -1.38 to 1.36 mV | tt, 85 C, 1.32 V |
-| Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold, 19 at ss_hot) | ss_cold |
-| Wrong alarm decisions, four cases | 0 | 0 at every corner in the bench's own runs (`signoff sim ... channel`, commits 09f2fe0 to 21f6fbd, before the detector bias), and 0 at ss_cold with it (commit ab52d1c, margin 17.0 mV); timed out in the CI run | every corner |
-| Trip power, reference state | -17 to -13 dBm | -14.00 dBm (`signoff sim ... trip --corner tt`, circuits of commit a1d2afc) | tt |
-| Supply power while monitoring | at most 30 uW | about 28.9 uW: 27.57 uW of channel with the detector bias and 1.32 uW of logic with the re-trim, from two `signoff sim ... calibration --corner tt` runs (datasheet) | tt |
+| Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold, 18 at tt, 19 at ss_hot) | ss_cold |
+| Wrong alarm decisions, four cases | 0 | 0 | every corner |
+| Trip power, reference state | -17 to -13 dBm | -14.00 dBm | tt |
+| Supply power while monitoring | at most 30 uW | 28.96 uW: 27.65 uW of channel with the detector bias and 1.32 uW of logic with the re-trim | tt |
 | Power-down current at 85 C (stretch) | at most 500 nA | 2,551 nA, missed (536 at tt, 124 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
-| Model trip against the transistor trip | at most 0.5 dB | 0.30 dB (model -13.70 dBm, `signoff sim ... trip --corner tt`, circuits of commit a1d2afc) | tt |
+| Model trip against the transistor trip | at most 0.5 dB | 0.30 dB (model -13.70 dBm) | tt |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus, RTL and netlist |
 | Logic setup and hold slack, slow and fast corners, 5 % derate | at least 0 | 17.9 ns, 0.113 ns | routed logic |
 | Logic routing violations | 0 | 0 | routed logic |
@@ -77,12 +74,12 @@ The project's own rows of the trip over temperature and the re-trim:
 | Residual in use at 3 sigma from quantisation and noise (model) | at most 1.2 mV | 1.14 mV | ss_hot |
 | Detector output noise (stretch) | at most 180 uV | 168 uV | ss_hot |
 | Transistor trip at -40 and 85 C against the model (`make trip-temperature`) | within 0.5 dB | 0.24 and 0.41 dB | tt |
-| Detector bias start-up faults, every corner and three mismatch seeds at -40 C | 0 | 0 (`signoff sim ... detector_bias_start`, commit 94f5643 onward) | every corner |
+| Detector bias start-up faults, every corner and three mismatch seeds at -40 C | 0 | 0 | every corner |
 | Detector bias settle to 0.5 % after BIAS_OK | at most 6 us | 4.34 us | ss_cold |
-| Detector bias loop phase margin | at least 60 deg | 77.4 deg | ff_cold |
+| Detector bias loop phase margin | at least 60 deg | 75.9 deg | ff_cold |
 | Re-trim from monitoring with a +3 dBm sample, code against the no-RF code (`make retrim`) | within one step | 0 steps, OUTP 623 mV low when the attenuator turned off (`doc/results/retrim.md`, commit cf10e85, logic co-simulated) | ss_hot |
 | Re-trim blind time at 4,096 cycles | at most 1 % | 0.22 % | logic bench and `make retrim` |
-| Alarm decision margin past the turnover | at least 1 mV | 11.9 mV (`signoff sim ... channel`, the bench's own runs) | ss_hot |
+| Alarm decision margin past the turnover | at least 1 mV | 16.0 mV (16.3 to 17.0 at the other corners) | tt |
 | Trim DAC step error at the carries into bits 4 to 6, 3 sigma (stretch) | within +/-0.5 LSB | -2.35 to 1.75 LSB, missed | tt, -40 C |
 | Superposition of the trim DAC's bit weights | within +/-0.5 uV | -1.46 to 1.38 uV, missed (listed in `signoff/pending`) | tt, 85 C, 1.08 V |
 
@@ -98,27 +95,49 @@ three attempts that did not reach it (`doc/design_notes.md`, section Crossed cor
 
 ## Bench run times
 
-The CI budget is 200 CPU-minutes and 30 minutes of wall time on eight cores. The run of commit
-10e8d1c did not meet it. Its offset bench took about 98 minutes summed over its 120 runs and the
-channel bench passed 19 minutes a corner, both with about twice as many processes as cores on the
-machine, so these are wall minutes of loaded runs and not CPU time. Run alone, the benches cost
-about (CPU-minutes, from `signoff sim` runs on a quiet machine, as named):
+The CI budget is 200 CPU-minutes and 30 minutes of wall time on eight cores, and 120 minutes on
+two. The clean-clone run of commit d7a5d71 took 176.2 CPU-minutes (user and system time of the
+whole `.ci/run`, measured with `/usr/bin/time`) and 24.3 minutes on eight cores; the diecal
+sign-off's rows took 23.1 minutes of it and its planted faults 0.7. It was not run on two cores,
+where the same CPU time would come to about 90 minutes if the cores stay busy. The drawn core's
+sign-off runs beside the channel's. signoff gives every run one core and every ngspice run holds
+one thread, so each run's wall time below stands for its CPU time. With eight runs at once they
+share the machine's memory: the channel took 7.6, 8.5, 9.5 and 6.5 minutes at tt, ss_cold,
+ss_hot and ff_cold with only the four corners running (`signoff sim ... channel -j 4`, same
+circuits), against 8.5, 9.4,
+10.7 and 7.8 in this run.
 
-| Bench | CPU-minutes | Run |
-|---|---|---|
-| offset (120 runs) | about 50 (25 s a sample) | `signoff sim ... offset --samples 2` at -40 C, 1.08 V |
-| channel (4 corners) | 30.6 | `signoff sim ... channel`, one corner at a time |
-| calibration (tt with the logic's power run, Gear) | 15.7 at tt, about 3.5 a corner elsewhere | `signoff sim ... calibration` |
-| ramp_enable (3 corners that finish) | 20 | `signoff sim ... ramp_enable` |
-| trip (with the model's block runs) | 13.5 | CI run of commit d917658 |
-| offstate (both finger forms) | about 9 | `signoff sim ... offstate` at tt and ss_hot |
-| others | about 45 | CI run of commit d917658 and the block runs above |
+<!-- Generated by python3 doc/bench_times.py build/signoff/diecal/spec, from the CI run of commit d7a5d71; do not edit. -->
+| Bench | Runs | Minutes, summed over the runs | Longest run, minutes |
+|---|---|---|---|
+| offset | 120 | 37.6 | 0.6 |
+| channel | 4 | 36.4 | 10.7 |
+| calibration | 4 | 27.3 | 14.7 |
+| detector | 4 | 9.8 | 2.5 |
+| ramp_enable | 4 | 9.7 | 3.4 |
+| powerdown | 4 | 8.3 | 2.1 |
+| calibration_mismatch | 2 | 7.7 | 3.9 |
+| trim_settle | 4 | 6.4 | 2.0 |
+| offstate | 4 | 6.1 | 1.6 |
+| trip | 1 | 6.1 | 6.1 |
+| logic_flow | 1 | 3.8 | 3.8 |
+| bias_start | 4 | 3.7 | 1.0 |
+| model | 7 | 3.5 | 0.9 |
+| detector_bias_start | 7 | 2.5 | 0.5 |
+| trim_levels | 4 | 1.3 | 0.4 |
+| comparator_tran | 4 | 1.0 | 0.3 |
+| comp_noise | 4 | 1.0 | 0.3 |
+| bias_enable | 4 | 0.9 | 0.3 |
+| atten_sp | 4 | 0.4 | 0.1 |
+| detector_noise | 4 | 0.3 | 0.1 |
+| logic_sim | 1 | 0.3 | 0.3 |
+| bias_loop | 4 | 0.3 | 0.1 |
+| detector_bias_loop | 4 | 0.3 | 0.1 |
+| all | 203 | 174.5 | |
 
-That is about 185 CPU-minutes of benches without the offset bench's new cost, and about 205 with
-it, so the whole `.ci/run` is over its 200 CPU-minute budget. The offset bench's operating points
-became slower with the self-biased detector bias in the circuit (`doc/design_notes.md`, section
-Decision margin, DAC weights and finger form). On two cores the same CPU time comes to about 105
-minutes of wall time, an estimate that was not run.
+The longest single run is the calibration at tt (14.7 minutes), which also runs the logic alone
+on transistors for its share of the monitoring power (about 10 minutes on KLU). The costs of the
+benches and what was done about them are in `doc/design_notes.md`, section Benches.
 
 ## Using it
 
@@ -138,7 +157,7 @@ their extraction, and run the tests:
     make test
 
 Sign off the drawn core (DRC, LVS, extraction and its two rows, a few minutes) and the whole
-specification (about 30 minutes of wall time on eight cores):
+specification (about 23 minutes of wall time on eight cores):
 
     signoff run signoff/core.toml
     signoff run signoff/diecal.toml
