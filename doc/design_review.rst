@@ -306,9 +306,13 @@ Review of the built channel and of the extensions
      - The +3 dBm limit was stated for the search only, while at LVL 15 the trip itself is +0.9
        to +2.3 dBm.
      - medium
-     - The datasheet states the largest sample for every state of the channel.
-     - The datasheet's absolute maximum ratings; ``offstate`` and the model's
-       ``leak_trim_error``.
+     - The datasheet states the largest sample for every state of the channel. With the shaped
+       bias the LVL 15 trip is +1.3 dBm at tt and +3.1 dBm at ss_hot in the model, above the
+       limit, so the datasheet says that LVL 15 does not protect RFIN on a slow, hot part and
+       that LVL 14 (+1.7 dBm at ss_hot) is the highest level that alarms below it at every
+       corner.
+     - The datasheet's absolute maximum ratings, from the ``model`` bench's state trip errors
+       (CI run of commit d7a5d71); ``offstate`` and the model's ``leak_trim_error``.
    * - F8
      - The S-parameter tests built only symmetric networks, so swapped columns would pass.
      - medium

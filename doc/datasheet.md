@@ -51,14 +51,14 @@ ALARM once a cycle.
 | Monitor | every cycle | LVL state | on |
 
 The time from EN to DONE depends on the bias start-up. The `calibration` bench of the CI run of
-commit d917658 (extracted core, logic co-simulated) gives:
+commit d7a5d71 (extracted core, logic co-simulated) gives:
 
 | Corner | EN to BIAS_OK | Outputs settled (after EN) | EN to DONE |
 |---|---|---|---|
-| tt | 3.05 us | 3.7 us | 18 cycles |
-| ss_cold | 5.13 us | 6.5 us | 20 cycles |
-| ss_hot | 4.21 us | 5.0 us | 19 cycles |
-| ff_cold | 2.18 us | 2.8 us | 17 cycles |
+| tt | 3.04 us | 3.5 us | 18 cycles |
+| ss_cold | 5.13 us | 5.5 us | 20 cycles |
+| ss_hot | 4.20 us | 4.8 us | 19 cycles |
+| ff_cold | 2.18 us | 2.4 us | 17 cycles |
 
 A new LVL is taken only after two equal consecutive samples on the falling edges of CLK, so a
 level written from another clock domain takes effect one cycle later than a synchronous one, and
@@ -121,11 +121,10 @@ and the 2 dB and 8 dB sections take their reference paths.
 ## Characteristics
 
 Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
-on a clean clone of commit 10e8d1c, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+on a clean clone of commit d7a5d71, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer or names another run.
-That run ran beside the record targets on a loaded machine, its `channel` bench timed out, and
-it was stopped before its tt calibration and trip had finished, so those rows come from the
-`signoff sim` runs that they name. The source column says what was
+That run ended with exit 0, diecal SIGNOFF OPEN with only the items of `signoff/pending` open.
+The source column says what was
 simulated: the extracted attenuator and detector pair with every other block from its schematic
 ("extracted"), blocks on their schematics alone ("schematic"), the model fed by block runs at the
 same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are estimates from
@@ -133,7 +132,7 @@ same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are es
 
 | Parameter | tt | Worst over corners | Limit | Source |
 |---|---|---|---|---|
-| Trip power, reference state, 24 GHz | -14.00 dBm | tt only | -17 to -13 dBm | extracted, trip search (`signoff sim ... trip`, circuits of a1d2afc) |
+| Trip power, reference state, 24 GHz | -14.00 dBm | tt only | -17 to -13 dBm | extracted, trip from predicted settled levels, confirmed 1 dB either side |
 | Model trip against the transistor trip | 0.30 dB (-13.70 against -14.00 dBm) | tt only | at most 0.5 dB | model and extracted (same run) |
 | Detector output drop, 0 dBm, reference state | 98.2 mV | 51.3 mV (ss_hot) | at least 20 mV | extracted |
 | RMS amplitude error, 16 states, 22 to 26 GHz | 0.17 dB | 0.50 dB (ss_hot) | at most 0.6 dB | extracted |
@@ -143,9 +142,9 @@ same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are es
 | Offset before trim, mean +/- 3 sigma, 30 samples | | -28.3 to 27.1 mV (85 C, 1.32 V) | within +/-35.4 mV | extracted, mismatch |
 | Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.38 to 1.36 mV (85 C, 1.32 V) | within +/-1.5 mV | model fed by the transistor samples, each with its own DAC |
 | Calibration time from EN | | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
-| Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted (`signoff sim ... channel` at each corner, commits 09f2fe0 to 21f6fbd) |
-| Smallest alarm decision margin | 16.0 mV | 11.9 mV (ss_hot) | at least 1 mV | extracted (same runs) |
-| Supply power while monitoring | about 28.9 uW | tt only | at most 30 uW | extracted, logic co-simulated, from two runs (below) |
+| Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted |
+| Smallest alarm decision margin | 16.0 mV | 16.0 mV (tt) | at least 1 mV | extracted |
+| Supply power while monitoring | 28.96 uW | tt only | at most 30 uW | extracted, logic co-simulated, and the logic alone on transistors (below) |
 | Power-down current at 85 C | 536 nA | 2,551 nA (ff_cold) | under 500 nA (stretch, missed) | extracted, logic on transistors |
 | Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg | schematic |
 | Logic bench, failed checks | 0 | | 0 | RTL and netlist in Icarus |
@@ -169,25 +168,22 @@ The project's own rows, from the same run:
 | Superposition of the DAC's bit weights, every sample | -1.46 to 1.38 uV | within +/-0.5 uV (missed, listed in `signoff/pending`) | extracted, mismatch |
 | DAC settling, 500 ns after a code, SEARCH or TH_EN change | 0.042 mV (tt) | at most 0.19 mV | extracted detector, schematic DAC and bias |
 | BIAS_OK supply threshold, 1 V/ms ramp | 1.003 to 1.006 V | 0.95 to 1.06 V | schematic bias, extracted detector as its load |
-| Detector bias start-up faults, three starts at every corner and three mismatch seeds at -40 C | 0 | 0 | schematic (`signoff sim ... detector_bias_start`) |
-| Detector bias settle to 0.5 % after BIAS_OK | 4.34 us (ss_cold) | at most 6 us | schematic (same runs) |
-| Detector bias loop phase margin | 77.4 deg (ff_cold) | at least 60 deg | schematic |
-| Reflection of a +3 dBm sample in the off state, worse of the two finger forms | -0.99 dB (ss_hot) | at least -1 dB | extracted (`signoff sim ... offstate`, commit 348964c) |
-| Trim shift from a +3 dBm sample in the off state | 0.0005 mV | within +/-0.19 mV | extracted (same runs) |
+| Detector bias start-up faults, three starts at every corner and three mismatch seeds at -40 C | 0 | 0 | schematic |
+| Detector bias settle to 0.5 % after BIAS_OK | 4.34 us (ss_cold) | at most 6 us | schematic |
+| Detector bias loop phase margin | 75.9 deg (ff_cold) | at least 60 deg | schematic |
+| Reflection of a +3 dBm sample in the off state, worse of the two finger forms | -0.99 dB (ss_hot) | at least -1 dB | extracted |
+| Trim shift from a +3 dBm sample in the off state | 0.0005 mV | within +/-0.19 mV | extracted |
 | DONE, ALARM or a code other than 64 before BIAS_OK, ramp with EN high, every point | 0 at tt, ss_hot and ff_cold | 0 | logic on transistors; ngspice stops ss_cold (listed in `signoff/pending`) |
 | Mean trim residual from the measured step and search unit | 0.000 mV | within +/-0.19 mV | model |
 | Trim error from a +3 dBm sample leaking through the off state | 0.06 uV (ss_hot) | at most 190 uV | model |
 | Worst trip error over the 16 states, 24 GHz | 0.32 dB at tt, 1.24 dB (ss_hot) | within +/-0.5 dB (stretch, missed) | model |
 
-The monitoring power is put together from two runs at tt. The `calibration` run, with every
-analog block on transistors and the logic co-simulated behind kit inverter pairs, gives 27.57 uW
-from the channel's supply over four cycles of monitoring with the detector bias in place (its
-first cut, `signoff sim ... calibration --corner tt`). The logic alone on transistors, clocked
+The monitoring power comes from the `calibration` run at tt, in two parts. With every analog
+block on transistors and the logic co-simulated behind kit inverter pairs, the channel draws
+27.65 uW from its supply over four cycles of monitoring. The logic alone on transistors, clocked
 into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 1.32 uW with the re-trim's
-counter and synchronisers (`signoff sim ... calibration --corner tt` on commit a4b8a05), so the
-channel draws about 28.9 uW while monitoring, under the 30 uW of its limit. The 28.44 uW of the
-first run counted the logic before the re-trim (0.87 uW). The CI run of commit 10e8d1c was stopped
-before its tt calibration had finished.
+counter and synchronisers, so the channel draws 28.96 uW while monitoring, under the 30 uW of its
+limit (CI run of commit d7a5d71).
 
 ## Model
 
@@ -202,8 +198,9 @@ power whose drop equals the threshold.
 
 The detector bias raises the pair's current with temperature, about as T^3.1, so the detector's
 responsivity no longer falls as the pair's n·UT rises, and the trip holds over temperature. The
-model gives, with the transistor trips of `make trip-temperature` (`doc/results/trip_temperature.md`,
-extracted core, commit cc0adb0, which has the same circuits as the CI run) beside it at tt:
+model gives (`model` bench, CI run of commit d7a5d71), with the transistor trips of `make
+trip-temperature` (`doc/results/trip_temperature.md`, extracted core, commit b564481, the circuits
+and trip bench of that CI run) beside it at tt:
 
 | Corner, temperature | Trip, reference state | Drift against 27 C | Transistor trip | Trip at 22 / 26 GHz | Responsivity at the trip |
 |---|---|---|---|---|---|
@@ -219,8 +216,8 @@ with the fixed 5 uA of the first cut, and the four corners span 1.5 dB instead o
 ends sit above the 27 C trip, because the pair moves from weak towards moderate inversion as its
 current rises and the response falls short of the exponential law at the hot end, so the
 exponent only balances the two ends. The slow process trips 1.2 to 1.5 dB high, mostly from the
-attenuator's higher loss there (8.9 dB in the reference state at ss_hot against 6.9 dB at tt in
-the CI run of commit d917658) and from the shaped current, which is about 4 % lower at ss. Across the band the trip rises
+attenuator's higher loss there (9.0 dB in the reference state at ss_hot against 7.0 dB at tt in
+the same CI run) and from the shaped current, which is about 4 % lower at ss. Across the band the trip rises
 with frequency by 0.57 to 0.76 dB from 22 to 26 GHz, as the attenuator's loss rises.
 
 The transistor trip at -40 and 85 C sits 0.24 and 0.41 dB below the model's, within the 0.5 dB
@@ -268,7 +265,7 @@ failure and no unknown output in the CI run.
 
 The `logic_flow` bench takes the logic through the kit's stock OpenROAD flow (`flow/config.mk`)
 and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, one at
-a time, with a 5 % derate on cells and nets (CI run of commit 10e8d1c). RETRIM and RETRIM_PERIOD
+a time, with a 5 % derate on cells and nets (CI run of commit d7a5d71). RETRIM and RETRIM_PERIOD
 are timed as asynchronous inputs, like LVL, because each passes a two-flop synchroniser. The logic
 holds 48 flip-flops, and the routed core 5,363 um2 at 38 % utilisation (`signoff sim ...
 logic_flow` on the re-trim's first commit, 0fcc963).
@@ -314,7 +311,7 @@ monitoring:
 
 While monitoring at LVL 15 the trip itself lies at +1.3 dBm (tt, 27 C) to +3.1 dBm (ss_hot) in the
 model (`model` bench, trip in the reference state plus 15 dB and the state's trip error, CI run of
-commit CIRUN; +1.5 dBm at ff_cold, +2.5 dBm at ss_cold, +1.5 and +1.8 dBm at tt at -40 and 85 C).
+commit d7a5d71; +1.5 dBm at ff_cold, +2.5 dBm at ss_cold, +1.5 and +1.8 dBm at tt at -40 and 85 C).
 At tt that state leaves 1.7 dB between the trip and the limit, and an alarm at LVL 15 says that
 the sample is near the limit. At ss_hot the LVL 15 trip lies 0.1 dB above the +3 dBm limit, so a
 sample can pass the limit there with no alarm: on a slow, hot part LVL 15 does not protect RFIN,
@@ -364,7 +361,7 @@ while temperature and supply move from one end of their ranges to the other
 The drift is almost three times that of the first cut with its fixed bias (1.79 and 1.83 mV
 sigma at commit 782f299), because the pair's gm·RL now changes by about 1.9 times over the range
 instead of 1.5. The residual after trim is widest at 85 C and 1.32 V in the model fed by the
-transistor samples (CI run of commit 10e8d1c, 0.46 mV sigma; 0.03 mV mean and 0.37 mV sigma at
+transistor samples (CI run of commit d7a5d71, 0.46 mV sigma; 0.03 mV mean and 0.37 mV sigma at
 85 C and 1.08 V). Taking the drift as linear in temperature, 5.16 mV sigma over 125 C, and adding
 it to the residual at 85 C and 1.08 V, the mean plus 3 sigma of the sum reaches 1.5 mV after a
 change of about 8 C. With RETRIM low, EN must therefore be cycled (low for at least one clock
@@ -374,11 +371,8 @@ is held low. RETRIM high is the intended mode wherever the die temperature moves
 
 ## Curves
 
-The plots are drawn by `doc/plots.py`. The trip against temperature is drawn by its `trip_plot`
-from the model runs of this change at tt (-40, 27 and 85 C) and at the other corners
-(`signoff sim ... model`, circuits of commit a1d2afc), the transistor trip at tt from the same
-commit and the record of `make trip-temperature`. The others are still those of the CI run of
-commit d917658, before the detector bias was shaped, and have not been drawn again.
+The plots are drawn by `doc/plots.py` from the CI run of commit d7a5d71 and, for the transistor
+trips at -40 and 85 C, the record of `make trip-temperature` on commit b564481.
 
 ![Attenuation of the 16 states relative to state 0 at tt](plots/attenuation_states.png)
 

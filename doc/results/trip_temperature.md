@@ -2,32 +2,38 @@
 
 # Trip over temperature on transistors
 
-Run on commit cc0adb0, exit status 0, typical process at 1.2 V, extracted attenuator and detector.
+Run on commit b564481, exit status 0, typical process at 1.2 V, extracted attenuator and detector.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Trip power in the reference state at 24 GHz, nominal -15 dBm (transistors) | at least -17, at most -13 | -13.642 | dBm | tt temp=-40.0 | -13.687 | -13.642 | met on the schematic |
-| Model trip power against the transistor trip power, absolute difference (model and transistors) | at most 0.5 | 0.41 | dB | tt temp=85.0 | 0.239 | 0.41 | met on the schematic |
+| Trip power in the reference state at 24 GHz, nominal -15 dBm (transistors) | at least -17, at most -13 | -13.64 | dBm | tt temp=-40.0 | -13.686 | -13.64 | met on the schematic |
+| Model trip power against the transistor trip power, absolute difference (model and transistors) | at most 0.5 | 0.409 | dB | tt temp=85.0 | 0.236 | 0.409 | met on the schematic |
 
 ## tt_temp_-40.0
 
 ```
-comparator 0 at -14.64 dBm and 1 at -12.64 dBm
+confirmation below at -14.64 dBm: comparator 0, OUTP - OUTN 4.64 mV at the decision, moved 0.026 mV
+confirmation above at -12.64 dBm: comparator 1, OUTP - OUTN -4.85 mV at the decision, moved 0.038 mV
+bracket_low at -14.90 dBm: pair currents up 0.4946 and -0.0030 uA, settled OUTP - OUTN 5.41 mV
+bracket_high at -11.90 dBm: pair currents up 1.0121 and -0.0057 uA, settled OUTP - OUTN -9.97 mV
 trim_code = 64
 turnover_mv = 0.190
-trip_ref_dbm = -13.642
+trip_ref_dbm = -13.640
 model_trip_dbm = -13.403
-model_error_db = 0.239
+model_error_db = 0.236
 ```
 
 ## tt_temp_85.0
 
 ```
-comparator 0 at -14.69 dBm and 1 at -12.69 dBm
+confirmation below at -14.69 dBm: comparator 0, OUTP - OUTN 4.40 mV at the decision, moved 0.005 mV
+confirmation above at -12.69 dBm: comparator 1, OUTP - OUTN -4.81 mV at the decision, moved 0.007 mV
+bracket_low at -14.78 dBm: pair currents up 0.5111 and -0.0081 uA, settled OUTP - OUTN 4.62 mV
+bracket_high at -11.78 dBm: pair currents up 1.0198 and -0.0161 uA, settled OUTP - OUTN -10.82 mV
 trim_code = 64
 turnover_mv = 0.191
-trip_ref_dbm = -13.687
+trip_ref_dbm = -13.686
 model_trip_dbm = -13.277
-model_error_db = 0.410
+model_error_db = 0.409
 ```
 
