@@ -68,13 +68,42 @@ def logic(vvp):
     return "\n".join(lines) + "\n"
 
 
-def testbench():
-    return """
+# Parts of the whole-channel testbench that the re-trim bench shares
+SUPPLY_AND_EN = """
 * supply settled, EN raised once
 Vsupply vdd 0 {vdd}
 Ven en_source 0 pwl(0 0 %(en)gu 0 %(en_top)gu {vdd})
 Ren en_source en 50
+"""
 
+LEVEL_0 = """
+* level 0
+Vlvl lvl_source 0 0
+Rlvl0 lvl_source lvl0 50
+Rlvl1 lvl_source lvl1 50
+Rlvl2 lvl_source lvl2 50
+Rlvl3 lvl_source lvl3 50
+"""
+
+PADS = """
+* pad and wire capacitance of the bench's sources
+Cpad_en en 0 50f
+Cpad_clk clk 0 50f
+Cpad_vref vref 0 50f
+Cpad_rfin rfin 0 50f
+"""
+
+CHANNEL = """
+Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
+
+* next-stage loads
+Xload_done done_load done vdd 0 sg13g2_inv_1
+Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
+"""
+
+
+def testbench():
+    return (SUPPLY_AND_EN + """
 * reference and RF port, no sample during calibration
 Vvref vref_source 0 0.6
 Rvref vref_source vref 50
@@ -83,32 +112,13 @@ Rrf rfin 0 50
 * 1 MHz clock through 50 ohm, 2 ns edges
 Vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clk_source clk 50
-
-* level 0
-Vlvl lvl_source 0 0
-Rlvl0 lvl_source lvl0 50
-Rlvl1 lvl_source lvl1 50
-Rlvl2 lvl_source lvl2 50
-Rlvl3 lvl_source lvl3 50
-
+""" + LEVEL_0 + """
 * re-trim off, shortest period
 Vretrim retrim_source 0 0
 Rretrim retrim_source retrim 50
 Rperiod0 retrim_source retrim_period0 50
 Rperiod1 retrim_source retrim_period1 50
-
-* pad and wire capacitance of the bench's sources
-Cpad_en en 0 50f
-Cpad_clk clk 0 50f
-Cpad_vref vref 0 50f
-Cpad_rfin rfin 0 50f
-
-Xchan rfin vref clk en retrim retrim_period0 retrim_period1 lvl0 lvl1 lvl2 lvl3 done alarm vdd 0 diecal_channel
-
-* next-stage loads
-Xload_done done_load done vdd 0 sg13g2_inv_1
-Xload_alarm alarm_load alarm vdd 0 sg13g2_inv_1
-""" % {"en": EN_US, "en_top": EN_US + 0.002}
+""" + PADS + CHANNEL) % {"en": EN_US, "en_top": EN_US + 0.002}
 
 
 def hold(name, level, vdd):

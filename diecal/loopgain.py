@@ -118,3 +118,73 @@ def open_subckt(netlist, cell, device, net, name):
     if found != 1:
         raise ValueError("subcircuit %s holds %d instances named %s" % (cell, found, device))
     return "\n".join(body) + "\n"
+
+
+# What both bias loop benches put around the block under test: the supply, VREF and EN through
+# 50 ohm, and the detector and trim DAC that IDET and IDAC feed, with BIAS_OK's next-stage load.
+# The block's instance breaks its loop between loop_x (forward side) and loop_y (return side).
+SURROUNDINGS = """vsup vdd 0 {vdd}
+vref vrefs 0 0.6
+rref vrefs vref 50
+ven ens 0 {vdd}
+ren ens en 50
+vhi hi 0 {vdd}
+rhi hi dhi 50
+
+* the injection sources across the break
+vinj loop_n loop_y dc 0 ac 1
+vsense loop_n loop_x dc 0
+iinj 0 loop_n dc 0 ac 0
+
+* next stages
+xdet rfin outp outn idet en vdd 0 detector
+rterm rfin 0 50
+xdac 0 0 0 0 0 0 dhi 0 0 outp outn idac en vdd 0 trim_dac
+cok bias_ok 0 3f
+"""
+
+# Voltage then current injection at the same node, written out for read_injection.
+INJECTION_CONTROL = """.options reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 40 100 1g
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 100 1g
+let vx = ac1.v(loop_n)
+let vy = ac1.v(loop_y)
+let ix = i(vsense)
+let iy = i(vinj)
+wrdata injection.dat real(vx) imag(vx) real(vy) imag(vy) real(ix) imag(ix) real(iy) imag(iy)
+.endc
+.end
+"""
+
+
+def bias_loop_bench(name, title, cell, device, net, loop_lines):
+    """Runs a bias block's loop by double injection in a signoff bench and prints its margins.
+
+    The block cell is opened at device's gate with net on the return side, as subcircuit
+    name_probe, and loop_lines place it between loop_x and loop_y among the SURROUNDINGS.
+    """
+    from pathlib import Path
+
+    from diecal import ngspice
+
+    settings = ngspice.signoff_environment()
+    folder = Path(settings["dir"])
+    netlist = Path(settings["netlist"]).read_text()
+    probe = folder / ("%s_probe.sp" % cell)
+    probe.write_text(open_subckt(netlist, cell, device, net, "%s_probe" % cell))
+
+    deck = title + "\n" + ngspice.include_lines(settings)
+    deck += '\n.include "%s"\n' % probe + SURROUNDINGS.format(vdd=settings["vdd"]) + loop_lines + "\n"
+    deck += INJECTION_CONTROL
+    ngspice.run(deck, folder, name)
+
+    frequency, tv, ti = read_injection(folder / "injection.dat")
+    phase_margin, unity_gain = margins(frequency, combine(tv, ti))
+    print("phase_margin_deg = %.2f" % phase_margin)
+    print("unity_gain_mhz = %.4f" % (unity_gain / 1e6))
