@@ -237,7 +237,11 @@ CMP at a rail (`stop when` on a sensing flag, the channel 32 CPU-minutes over th
 against 49, with the same margins); the ramp stops once BIAS_OK passes 0.9 V (3.2 CPU-minutes a
 corner against 6.3, the same figures); and the offset bench reads its code-64 levels at the
 operating point of its output noise analysis, one operating point fewer a sample (19 against 22
-CPU-seconds, the same figures). The trim_settle time-out is 8 minutes.
+CPU-seconds, the same figures). The trim_settle time-out is 8 minutes. Three clean-clone runs
+then took 176.2, 199.8 and 187.5 CPU-minutes and 24.3, 29.7 and 25.3 minutes with the same
+figures, because the machine's speed moved every run by up to a fifth. In the slow one the
+supply ramps, queued among the last own rows, ended 4 minutes after the rest, so the own rows
+with the longest runs now come first.
 
 ## Decision margin, DAC weights and finger form
 
