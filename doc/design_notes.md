@@ -228,16 +228,19 @@ signoff/diecal.toml` of commit f4756f5 on a quiet eight-core machine took 233.6 
 about 36 CPU-minutes: its two 130 ns confirmation windows ran 13 minutes each, as two processes.
 The channel's check windows ran 25 ns past the clock edge with the carrier on, whether the latch
 had decided after 4 ns or 21, and the supply ramp ran on to 12 us,
-calibrating, although its row looks only at the points before BIAS_OK (5.4 to 7.1 us). The fixes:
-the trip bench now finds its settled levels as the channel bench does, from a 5 ns carrier window
-a bracket power and an operating point with the pair's current steps forced, and confirms the
-trip with two 35 ns check windows started from the predicted level (one process, 7.7 CPU-minutes
-at tt, the same -13.995 dBm); the check windows stop about 3 ns after the latch has split with
-CMP at a rail (`stop when` on a sensing flag, the channel 32 CPU-minutes over the four corners
-against 49, with the same margins); the ramp stops once BIAS_OK passes 0.9 V (3.2 CPU-minutes a
-corner against 6.3, the same figures); and the offset bench reads its code-64 levels at the
-operating point of its output noise analysis, one operating point fewer a sample (19 against 22
-CPU-seconds, the same figures). The trim_settle time-out is 8 minutes. Three clean-clone runs
+calibrating, although its row looks only at the points before BIAS_OK (5.4 to 7.1 us).
+
+The trip bench now finds its settled levels as the channel bench does, from a 5 ns carrier window
+at each bracket power and an operating point with the pair's current steps forced. Two check
+windows started from the predicted level confirm the trip 1 dB either side, in one process, in
+7.7 CPU-minutes at tt, and the trip is the same -13.995 dBm. The check windows stop about 3 ns
+after the latch has split with CMP at a rail (`stop when` on a sensing flag). The channel's four
+corners took 35.8 minutes summed in the CI run of commit 0c22fb1 against 49.1 in the run of
+f4756f5, with the same margins. The ramp stops once BIAS_OK passes 0.9 V, which takes 3.2
+CPU-minutes a corner against 6.3 with the same figures. The offset bench reads its code-64 levels
+at the operating point of its output noise analysis, one operating point fewer a sample (19
+against 22 CPU-seconds, the same figures). The logic's power run uses KLU, 10 minutes against 15
+with the same 1.3156 uW. The trim_settle time-out is 8 minutes. Three clean-clone runs
 then took 176.2, 199.8 and 187.5 CPU-minutes and 24.3, 29.7 and 25.3 minutes with the same
 figures, because the machine's speed moved every run by up to a fifth. In the slow one the
 supply ramps, queued among the last own rows, ended 4 minutes after the rest, so the own rows
