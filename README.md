@@ -33,8 +33,8 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 0c
 an empty HOME, nothing else running on the eight-core machine; `signoff run signoff/diecal.toml`,
 worst over the corners tt, ss_cold, ss_hot and ff_cold unless a row names fewer), unless the row
 names another run. That run ended with exit 0 after 25.3 minutes and 187.5 CPU-minutes: core
-SIGNOFF PASS, and diecal SIGNOFF OPEN with only the items of `signoff/pending` open. The attenuator and the detector pair are simulated from their extracted
-layout (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per
+SIGNOFF PASS, and diecal SIGNOFF OPEN with only the items of `signoff/pending` open. The
+attenuator and the detector pair are simulated from their extracted layout (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per
 device); the coils, the trim DAC, the comparator, the bias, the detector bias and the logic are
 schematics. signoff's own table marks every row of `signoff/diecal.toml` as met on the schematic,
 because each bench also holds blocks that are not drawn. Noise figures are estimates from
