@@ -107,6 +107,12 @@ def current_steps(found, probes, name):
     return tuple(steps)
 
 
+def forced(detector, replica):
+    """The forcing sinks at the pair's current steps, dropping to zero 1 ps into a run."""
+    return ("alter @iforce_p[pwl] = [ 0 %.6g 1p 0 ]\n" % detector
+            + "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica)
+
+
 def check_control(vdd, code, forcing):
     """Each case from its predicted settled output, with the comparator fired at the end."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
@@ -115,9 +121,7 @@ def check_control(vdd, code, forcing):
     text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
     for name, state, dbm, _ in CASES:
         text += afe.hold_state(state, vdd)
-        detector, replica = forcing.get(name, (0.0, 0.0))
-        text += "alter @iforce_p[pwl] = [ 0 %.6g 1p 0 ]\n" % detector
-        text += "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica
+        text += forced(*forcing.get(name, (0.0, 0.0)))
         text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True)
         text += 'echo "%s_decision = $&decision"\n' % name
         for sample in SAMPLES:
@@ -154,16 +158,23 @@ def wrong_decisions(found):
     return wrong
 
 
+def check_window(found, name, vdd, kind="case"):
+    """Fails on a latch that had not split at the read, or an output that drifted past its limit,
+    in one check window; returns the drift in mV."""
+    if not afe.latch_decided(found[name + "_xa"], found[name + "_xb"], vdd):
+        raise ngspice.SimulationError("the comparator had not decided %s %s at the read (XA %.3f V, XB %.3f V)"
+                                      % (kind, name, found[name + "_xa"], found[name + "_xb"]))
+    drift = drift_mv(found, name)
+    if abs(drift) > DRIFT_LIMIT_MV:
+        raise ngspice.SimulationError("the output of %s %s moved %.3f mV in the check window, more than %g mV"
+                                      % (kind, name, drift, DRIFT_LIMIT_MV))
+    return drift
+
+
 def checked(found, vdd):
-    """Fails on a latch that had not split at the read, or an output that drifted past its limit."""
+    """Fails on any case whose check window check_window rejects."""
     for name, _, _, _ in CASES:
-        if not afe.latch_decided(found[name + "_xa"], found[name + "_xb"], vdd):
-            raise ngspice.SimulationError("the comparator had not decided case %s at the read (XA %.3f V, XB %.3f V)"
-                                          % (name, found[name + "_xa"], found[name + "_xb"]))
-        drift = drift_mv(found, name)
-        if abs(drift) > DRIFT_LIMIT_MV:
-            raise ngspice.SimulationError("the output of case %s moved %.3f mV in the check window, more than %g mV"
-                                          % (name, drift, DRIFT_LIMIT_MV))
+        check_window(found, name, vdd)
 
 
 def smallest_margin(margins):

@@ -3,8 +3,8 @@
 import math
 from pathlib import Path
 
-from benches.channel import (CHECK_NS, DRIFT_LIMIT_MV, FORCING, READ_NS, SIDES, current_steps, predicting_window,
-                             window_labels)
+from benches.channel import (CHECK_NS, FORCING, READ_NS, SIDES, check_window, current_steps, forced,
+                             predicting_window, window_labels)
 from benches.model import model_trip_dbm
 from benches.offstate import pair_probes
 from diecal import afe, ngspice
@@ -46,12 +46,6 @@ def held_code(vdd, code):
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
     text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
     return text + monitoring(vdd)
-
-
-def forced(detector, replica):
-    """The forcing sinks at the pair's current steps, dropping to zero 1 ps into a run."""
-    return ("alter @iforce_p[pwl] = [ 0 %.6g 1p 0 ]\n" % detector
-            + "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica)
 
 
 def levels_control(vdd, code, steps):
@@ -111,18 +105,6 @@ def steps_at(dbm, bracket_dbm, steps):
     return tuple(low + share * (high - low) for low, high in zip(*steps))
 
 
-def checked(found, name, vdd):
-    """Fails on a latch that had not split at the read, or an output that drifted past its limit."""
-    if not afe.latch_decided(found[name + "_xa"], found[name + "_xb"], vdd):
-        raise ngspice.SimulationError("the comparator had not decided confirmation %s at the read (XA %.3f V, XB %.3f V)"
-                                      % (name, found[name + "_xa"], found[name + "_xb"]))
-    drift = 1e3 * (found[name + "_late"] - found[name + "_start"])
-    if abs(drift) > DRIFT_LIMIT_MV:
-        raise ngspice.SimulationError("the output of confirmation %s moved %.3f mV in its window, more than %g mV"
-                                      % (name, drift, DRIFT_LIMIT_MV))
-    return drift
-
-
 def main():
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
@@ -152,7 +134,7 @@ def main():
     names = ["%s_%s" % (name, suffix) for name, _, _ in CONFIRMS for suffix in ("decision", "start", "late", "xa", "xb")]
     found.update(ngspice.require(ngspice.figures(output), names))
     for name, dbm, _ in cases:
-        drift = checked(found, name, vdd)
+        drift = check_window(found, name, vdd, kind="confirmation")
         print("confirmation %s at %.2f dBm: comparator %d, OUTP - OUTN %.2f mV at the decision, moved %.3f mV"
               % (name, dbm, found[name + "_decision"], 1e3 * found[name + "_late"], drift))
     for (name, _, expected), (_, dbm, _) in zip(CONFIRMS, cases):

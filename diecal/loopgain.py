@@ -1,8 +1,11 @@
 """Loop gain from Middlebrook's double injection, and its margins."""
 
 import re
+from pathlib import Path
 
 import numpy as np
+
+from diecal import ngspice
 
 
 def combine(tv, ti):
@@ -167,12 +170,8 @@ def bias_loop_bench(name, title, cell, device, net, loop_lines):
     """Runs a bias block's loop by double injection in a signoff bench and prints its margins.
 
     The block cell is opened at device's gate with net on the return side, as subcircuit
-    name_probe, and loop_lines place it between loop_x and loop_y among the SURROUNDINGS.
+    cell_probe, and loop_lines place it between loop_x and loop_y among the SURROUNDINGS.
     """
-    from pathlib import Path
-
-    from diecal import ngspice
-
     settings = ngspice.signoff_environment()
     folder = Path(settings["dir"])
     netlist = Path(settings["netlist"]).read_text()

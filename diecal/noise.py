@@ -66,18 +66,11 @@ def detector_output_noise(keep_op=False):
     the analysis also keeps its operating point as plot op1 and leaves it the current plot, for a
     bench that reads the levels at that point instead of solving it again; the caller destroys it.
     """
+    analysis = "save all\nnoise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
     if keep_op:
-        return ("option keepopinfo\n"
-                "save all\n"
-                "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
-                "option keepopinfo=0\n"
-                "setplot noise2\n"
-                "let detector_noise = onoise_total*1e6\n"
-                'echo "detector_noise_uv = $&detector_noise"\n'
-                "setplot op1\n")
-    return ("save all\n"
-            "noise v(xafe.outp, xafe.outn) vrf dec 20 1k 1g\n"
-            "setplot noise2\n"
+        analysis = "option keepopinfo\n" + analysis + "option keepopinfo=0\n"
+    return (analysis
+            + "setplot noise2\n"
             "let detector_noise = onoise_total*1e6\n"
             'echo "detector_noise_uv = $&detector_noise"\n'
-            "destroy all\n")
+            + ("setplot op1\n" if keep_op else "destroy all\n"))
