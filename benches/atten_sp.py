@@ -1,5 +1,7 @@
 """Attenuator S-parameters in all 17 states, from RFIN to the termination node."""
 
+import argparse
+import math
 from pathlib import Path
 
 from diecal import afe, ngspice, sparams
@@ -12,6 +14,14 @@ LOUT = afe.coil_value("Xlout")
 START_HZ = 20e9
 STOP_HZ = 28e9
 POINTS = 33
+
+# 57 to 64 GHz attenuator: no front end holds its coils yet, so these were fitted along with
+# atten60's sizes at the four corners; points 0.25 GHz apart
+LIN_60 = "70p"
+LOUT_60 = "105p"
+START_60_HZ = 55e9
+STOP_60_HZ = 66e9
+POINTS_60 = 45
 
 DECK = """atten_sp: 50 ohm ports, Lin, atten, Lout, detector input at the termination node
 {includes}
@@ -38,6 +48,58 @@ set wr_singlescale
 .end
 """
 
+DECK_60 = """atten60_sp: 50 ohm ports, Lin, atten60, Lout, detector input at the termination node
+{includes}
+Vport1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Xlin p1 lin_r coil l={lin}
+Rlin lin_r a_in {lin_loss}
+Xatten a_in a_out ser ref0 ref1 ref2 ref3 att0 att1 att2 att3 off 0 atten60
+Xlout a_out lout_r coil l={lout}
+Rlout lout_r term {lout_loss}
+Vport2 term 0 dc 0 ac 1 portnum 2 z0 50
+
+* detector on the termination node, biased as in the channel
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Idet vdd idet 1u
+Xdet term outp outn idet en vdd 0 detector
+
+* control lines
+{controls}
+
+.control
+set num_threads=1
+set wr_singlescale
+{runs}
+.endc
+.end
+"""
+
+BANDS = {
+    "24": dict(cell="atten", deck=DECK, lin=LIN, lout=LOUT, sweep=(POINTS, START_HZ, STOP_HZ),
+               band_hz=(22e9, 26e9), at_hz=24e9, suffix="", top_up=False),
+    "60": dict(cell="atten60", deck=DECK_60, lin=LIN_60, lout=LOUT_60, sweep=(POINTS_60, START_60_HZ, STOP_60_HZ),
+               band_hz=(57e9, 64e9), at_hz=60e9, suffix="_60", top_up=True),
+}
+
+
+def henries(value):
+    """An inductance written with a SPICE scale letter (p or n), in H."""
+    scales = {"p": 1e-12, "n": 1e-9}
+    text = value.strip().lower()
+    if text[-1:] in scales:
+        return float(text[:-1]) * scales[text[-1]]
+    return float(text)
+
+
+def coil_top_up(value, frequency_hz=60e9):
+    """Series resistance that, added to the coil's own, gives a Q of 15 at frequency_hz.
+
+    The coil subcircuit sets its resistance for a Q of 15 at 24 GHz, which would be a Q of 37.5
+    at 60 GHz, so the 60 GHz bench adds the difference in series.
+    """
+    return 2 * math.pi * (frequency_hz - 24e9) * henries(value) / 15
+
 
 def control_sources(word, vdd):
     return "\n".join("V%s %s 0 dc %g" % (line.lower(), line.lower(), vdd * word[line]) for line in LINES)
@@ -51,42 +113,56 @@ def state_run(state, word, vdd, sweep=(POINTS, START_HZ, STOP_HZ), pattern="sp_{
     return "\n".join(lines)
 
 
-def main():
+def deck_text(band, settings, words):
+    vdd = settings["vdd"]
+    fields = dict(
+        includes=ngspice.include_lines(settings),
+        lin=band["lin"],
+        lout=band["lout"],
+        vdd=vdd,
+        controls=control_sources(words[STATES[0]], vdd),
+        runs="\n".join(state_run(state, words[state], vdd, band["sweep"]) for state in STATES),
+    )
+    if band["top_up"]:
+        fields.update(lin_loss="%.4g" % coil_top_up(band["lin"]), lout_loss="%.4g" % coil_top_up(band["lout"]))
+    return band["deck"].format(**fields)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="atten_sp")
+    parser.add_argument("--band", choices=sorted(BANDS), default="24")
+    # read by signoff_environment from the command line
+    parser.add_argument("--fixtures")
+    band = BANDS[parser.parse_args(argv).band]
     settings = ngspice.signoff_environment()
     folder = Path(settings["dir"])
     words = control_words()
-    vdd = settings["vdd"]
 
-    deck = DECK.format(
-        includes=ngspice.include_lines(settings),
-        lin=LIN,
-        lout=LOUT,
-        vdd=vdd,
-        controls=control_sources(words[STATES[0]], vdd),
-        runs="\n".join(state_run(state, words[state], vdd) for state in STATES),
-    )
+    deck = deck_text(band, settings, words)
     for state in STATES:
         (folder / ("sp_%s.txt" % state)).unlink(missing_ok=True)
-    output = ngspice.run(deck, folder, "atten_sp")
+    output = ngspice.run(deck, folder, band["cell"] + "_sp")
     for state in STATES:
         if "state %s done" % state not in output:
             raise ngspice.SimulationError("the sp analysis of state %s did not finish" % state)
 
     networks = sparams.read_states(folder)
     for state, network in networks.items():
-        network.write_touchstone(str(folder / ("atten_%s" % state)))
+        network.write_touchstone(str(folder / ("%s_%s" % (band["cell"], state))))
 
-    print("state  atten_dB  relative_dB  error_dB  S11_dB   (24 GHz, corner %s)" % settings["corner"])
-    for state, loss, relative, error, reflection in sparams.attenuation_table(networks):
+    at_hz = band["at_hz"]
+    print("state  atten_dB  relative_dB  error_dB  S11_dB   (%g GHz, corner %s)" % (at_hz / 1e9, settings["corner"]))
+    for state, loss, relative, error, reflection in sparams.attenuation_table(networks, at_hz):
         error_text = "" if state == "off" else "%8.3f" % error
         print("%5s  %8.3f  %11.3f  %8s  %6.2f" % (state, loss, relative, error_text, reflection))
 
-    error, frequency = sparams.rms_error_db(networks)
+    error, frequency = sparams.rms_error_db(networks, band["band_hz"])
+    suffix = band["suffix"]
     print("worst RMS error at %.2f GHz" % (frequency / 1e9))
-    print("rms_error_db = %.4f" % error)
-    print("isolation_db = %.3f" % sparams.isolation_db(networks))
-    print("insertion_loss_db = %.3f" % sparams.insertion_loss_db(networks))
-    print("off_s11_db = %.3f" % sparams.input_reflection_db(networks["off"]))
+    print("rms_error%s_db = %.4f" % (suffix, error))
+    print("isolation%s_db = %.3f" % (suffix, sparams.isolation_db(networks, at_hz)))
+    print("insertion_loss%s_db = %.3f" % (suffix, sparams.insertion_loss_db(networks, at_hz)))
+    print("off_s11%s_db = %.3f" % (suffix, sparams.input_reflection_db(networks["off"], at_hz)))
 
 
 if __name__ == "__main__":

@@ -34,6 +34,24 @@ and an empty log. Resistors are now sized with a length of at least twice their 
 of about 25 Ohm each, so the loss is 6.5 dB at tt against the 6 dB stretch row and the plan's
 4 dB. The detector gain was raised to place the trip (below).
 
+**Switches 2.5 times narrower lost 16 dB at 60 GHz.** Dividing every width of `atten` by 2.5
+keeps the share of off capacitance at 60 GHz, but the four bypasses and the series arms then come
+to about 200 Ohm, and the reference state read 16.3 dB at tt with 2.4 dB of RMS error (`atten60_sp`
+at tt, schematic, coils 70 and 100 pH). A wider start lost less, so the loss is set by
+on-resistance, not by the junctions. We fitted all widths, arms and both coils by least squares to
+the 16 steps at 57 to 64 GHz at the four corners, with a penalty on loss above 12 dB at tt. The fit
+keeps the total width near that of `atten` and puts most of it into the T series arms; the loss is
+13.0 dB at tt with 0.20 to 0.30 dB of RMS error.
+
+**The 60 GHz loss spreads over 5.5 dB of corners.** The reference state reads 11.0 dB at ff_cold
+and 16.5 dB at ss_hot against 13.0 dB at tt, as on-resistance is most of the path, so the trip
+placement of the 60 GHz front end has to carry more than the 13.3 dB at ss_hot of the level plan.
+Part of the loss is the bench's own: with a thru in place of `atten60`, the coils and the
+detector on the termination node read 4.3 dB at 60 GHz, of which the detector's input is 2.5 dB.
+
+**The coils' Q was 37.5 at 60 GHz.** The `coil` subcircuit sets its series R for Q 15 at
+24 GHz. The 60 GHz bench adds the rest in series, so both coils keep Q 15 at 60 GHz.
+
 ## Detector, trim DAC and bias
 
 **The detector pair carried twice its current.** At L = 0.5 um the pair's drains sat 0.8 V above
