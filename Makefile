@@ -14,33 +14,49 @@ export TERM ?= xterm
 
 all: rtl layout
 
-rtl: $(BUILD)/diecal_ctrl.spice $(BUILD)/diecal_ctrl_cosim.vvp
+rtl: $(BUILD)/diecal_ctrl.spice $(BUILD)/diecal_ctrl_cosim.vvp $(BUILD)/diecal_ctrl_dual.spice $(BUILD)/diecal_ctrl_dual_cosim.vvp
+
+# synthesis of diecal_ctrl: $(1) output name, $(2) log, $(3) read_slang options, $(4) commands before writing
+define synthesise
+mkdir -p $(BUILD)
+yosys -q -l $(BUILD)/$(2) -p "\
+  read_liberty -lib $(LIBERTY); \
+  read_slang rtl/diecal_ctrl.sv --top diecal_ctrl $(3); \
+  hierarchy -check -top diecal_ctrl; \
+  synth -top diecal_ctrl -flatten; \
+  dfflibmap -liberty $(LIBERTY); \
+  abc -liberty $(LIBERTY); \
+  opt -purge; \
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+  opt_clean -purge; \
+  check -assert; \
+  stat -liberty $(LIBERTY); $(4) \
+  write_verilog -noattr $(BUILD)/$(1).v; \
+  write_json $(BUILD)/$(1).json"
+endef
 
 $(BUILD)/diecal_ctrl.json $(BUILD)/diecal_ctrl.v: rtl/diecal_ctrl.sv
-	mkdir -p $(BUILD)
-	yosys -q -l $(BUILD)/yosys.log -p "\
-	  read_liberty -lib $(LIBERTY); \
-	  read_slang rtl/diecal_ctrl.sv --top diecal_ctrl; \
-	  hierarchy -check -top diecal_ctrl; \
-	  synth -top diecal_ctrl -flatten; \
-	  dfflibmap -liberty $(LIBERTY); \
-	  abc -liberty $(LIBERTY); \
-	  opt -purge; \
-	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  opt_clean -purge; \
-	  check -assert; \
-	  stat -liberty $(LIBERTY); \
-	  write_verilog -noattr $(BUILD)/diecal_ctrl.v; \
-	  write_json $(BUILD)/diecal_ctrl.json"
+	$(call synthesise,diecal_ctrl,yosys.log,,)
+
+# Both channels on one logic block, renamed so that its netlist can sit beside the single one.
+$(BUILD)/diecal_ctrl_dual.json $(BUILD)/diecal_ctrl_dual.v: rtl/diecal_ctrl.sv
+	$(call synthesise,diecal_ctrl_dual,yosys_dual.log,-G CHANNELS=2,rename diecal_ctrl diecal_ctrl_dual;)
 
 $(BUILD)/diecal_ctrl.spice: $(BUILD)/diecal_ctrl.json rtl/netlist_to_spice.py
 	python3 rtl/netlist_to_spice.py $(BUILD)/diecal_ctrl.json $(CELL_SPICE) diecal_ctrl $@
+
+$(BUILD)/diecal_ctrl_dual.spice: $(BUILD)/diecal_ctrl_dual.json rtl/netlist_to_spice.py
+	python3 rtl/netlist_to_spice.py $(BUILD)/diecal_ctrl_dual.json $(CELL_SPICE) diecal_ctrl_dual $@
 
 # The kit's cell models carry specify blocks that Icarus only warns about (ifnone with edges).
 # No -g2012 here: its $$unit scope hides the shim's ports from ngspice's d_cosim.
 $(BUILD)/diecal_ctrl_cosim.vvp: benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl.v
 	iverilog -o $@ -s diecal_ctrl_cosim benches/diecal_ctrl_cosim.v $(BUILD)/diecal_ctrl.v \
 	  $(CELL_VERILOG) 2> $(BUILD)/iverilog.log || { cat $(BUILD)/iverilog.log; exit 1; }
+
+$(BUILD)/diecal_ctrl_dual_cosim.vvp: benches/diecal_ctrl_dual_cosim.v $(BUILD)/diecal_ctrl_dual.v
+	iverilog -o $@ -s diecal_ctrl_dual_cosim benches/diecal_ctrl_dual_cosim.v $(BUILD)/diecal_ctrl_dual.v \
+	  $(CELL_VERILOG) 2> $(BUILD)/iverilog_dual.log || { cat $(BUILD)/iverilog_dual.log; exit 1; }
 
 # the drawn core: attenuator and detector pair from the kit's PCells, then their extraction
 layout: build/layout/stamp

@@ -4,12 +4,12 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from diecal import flow_reports
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
 FINAL_CHECKS = ROOT / "flow" / "final_checks.tcl"
 SDC = ROOT / "flow" / "constraint.sdc"
 
@@ -18,6 +18,12 @@ DESIGN = "diecal_ctrl"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 CORES = 2
+
+# each setting: flow set-up, design nickname, prefix of its figure names
+SETTINGS = {
+    "single": (ROOT / "flow" / "config.mk", DESIGN, ""),
+    "dual": (ROOT / "flow" / "config_dual.mk", "diecal_ctrl_dual", "dual_"),
+}
 
 
 class FlowError(RuntimeError):
@@ -50,8 +56,8 @@ def flow_environment():
     return environment
 
 
-def make(flow_home, folder, goals, log_name):
-    command = ["make", "-f", str(flow_home / "Makefile"), "DESIGN_CONFIG=%s" % CONFIG,
+def make(flow_home, folder, config, goals, log_name):
+    command = ["make", "-f", str(flow_home / "Makefile"), "DESIGN_CONFIG=%s" % config,
                "WORK_HOME=%s" % folder, "NUM_CORES=%d" % CORES] + goals
     log = folder / log_name
     with open(log, "w") as stream:
@@ -62,9 +68,9 @@ def make(flow_home, folder, goals, log_name):
     return log.read_text()
 
 
-def corner_libraries(flow_home, folder):
+def corner_libraries(flow_home, folder, config):
     """The Liberty files of each corner, as the flow's own configuration names them."""
-    text = make(flow_home, folder, ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], "libraries.log")
+    text = make(flow_home, folder, config, ["print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], "libraries.log")
     libraries = {}
     for corner in CORNERS:
         key = "%s_LIB_FILES:" % corner.upper()
@@ -78,8 +84,8 @@ def corner_libraries(flow_home, folder):
     return libraries
 
 
-def stage_files(folder):
-    parts = (PLATFORM, DESIGN, VARIANT)
+def stage_files(folder, design=DESIGN):
+    parts = (PLATFORM, design, VARIANT)
     files = {
         "odb": folder.joinpath("results", *parts, "6_final.odb"),
         "spef": folder.joinpath("results", *parts, "6_final.spef"),
@@ -109,25 +115,22 @@ def final_checks(corner, libraries, files, folder):
     return log.read_text(), derate_sdc.read_text()
 
 
-def main():
-    if not os.environ.get("FLOW_HOME"):
-        raise FlowError("FLOW_HOME is unset")
-    flow_home = Path(os.environ["FLOW_HOME"]).resolve()
-    if not (flow_home / "Makefile").is_file():
-        raise FlowError("no ORFS Makefile in %s" % flow_home)
-    folder = work_folder(flow_home)
+def run_setting(flow_home, folder, name):
+    config, design, prefix = SETTINGS[name]
 
     # The flow's make rules don't see a changed set-up, so every run starts from an empty folder.
-    flow_folder = folder / "orfs"
+    flow_folder = folder / ("orfs" if name == "single" else "orfs_" + name)
     shutil.rmtree(flow_folder, ignore_errors=True)
     flow_folder.mkdir()
-    make(flow_home, flow_folder, [], "flow.log")
-    files = stage_files(flow_folder)
-    libraries = corner_libraries(flow_home, flow_folder)
+    make(flow_home, flow_folder, config, [], "flow.log")
+    files = stage_files(flow_folder, design)
+    libraries = corner_libraries(flow_home, flow_folder, config)
+    # the single setting keeps its corner logs where they always were
+    checks_folder = folder if name == "single" else flow_folder
 
     setups, holds, derates, antenna_logs = [], [], [], []
     for corner in CORNERS:
-        log, derate_sdc = final_checks(corner, libraries[corner], files, folder)
+        log, derate_sdc = final_checks(corner, libraries[corner], files, checks_folder)
         setup, hold = flow_reports.worst_slacks(log, "final_%s.log" % corner)
         setups.append(setup)
         holds.append(hold)
@@ -137,10 +140,26 @@ def main():
     violations = flow_reports.route_violations(files["drc"].read_text(), files["route_metrics"].read_text(),
                                                antenna_logs)
 
-    print("setup_slack_ns = %.4f" % flow_reports.worst(setups))
-    print("hold_slack_ns = %.4f" % flow_reports.worst(holds))
-    print("derate_pct = %g" % flow_reports.worst(derates))
-    print("route_violations = %d" % violations)
+    return ["%ssetup_slack_ns = %.4f" % (prefix, flow_reports.worst(setups)),
+            "%shold_slack_ns = %.4f" % (prefix, flow_reports.worst(holds)),
+            "%sderate_pct = %g" % (prefix, flow_reports.worst(derates)),
+            "%sroute_violations = %d" % (prefix, violations)]
+
+
+def main():
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is unset")
+    flow_home = Path(os.environ["FLOW_HOME"]).resolve()
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError("no ORFS Makefile in %s" % flow_home)
+    folder = work_folder(flow_home)
+
+    # The two settings run side by side: one after the other they come to about 9 minutes of
+    # wall time, too close to the bench's 10-minute time-out.
+    with ThreadPoolExecutor(max_workers=len(SETTINGS)) as pool:
+        runs = [pool.submit(run_setting, flow_home, folder, name) for name in SETTINGS]
+        for run in runs:
+            print("\n".join(run.result()))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "diecal_ctrl.sv"
 NETLIST = ROOT / "build" / "rtl" / "diecal_ctrl.v"
+DUAL_NETLIST = ROOT / "build" / "rtl" / "diecal_ctrl_dual.v"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CELL_MODELS = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 TEST_MODULE = "benches.logic_tests"
@@ -16,11 +17,17 @@ SEED = 1
 RTL_TESTS = ["test_reset", "test_random_offsets", "test_levels", "test_level_capture", "test_enable_drop",
              "test_bias_drop", "test_unused_state", "test_alarm", "test_retrim_periods", "test_retrim_during_alarm",
              "test_retrim_line_changes", "test_retrim_follows_offset"]
+DUAL_TESTS = ["test_dual_offsets", "test_dual_slow_comparator", "test_dual_levels", "test_dual_retrim_during_alarm"]
+
+# each view: source, top level, its parameters, tests
 VIEWS = {
-    "rtl": (RTL, RTL_TESTS),
+    "rtl": (RTL, "diecal_ctrl", {}, RTL_TESTS),
     # the unused state is deposited into a named register, which the netlist no longer has
-    "gates": (NETLIST, [test for test in RTL_TESTS if test != "test_unused_state"]),
+    "gates": (NETLIST, "diecal_ctrl", {}, [test for test in RTL_TESTS if test != "test_unused_state"]),
+    "rtl_dual": (RTL, "diecal_ctrl", {"CHANNELS": 2}, DUAL_TESTS),
+    "gates_dual": (DUAL_NETLIST, "diecal_ctrl_dual", {}, DUAL_TESTS),
 }
+SINGLE_VIEWS = ("rtl", "gates")
 FIELDS = {"test": str, "view": str, "checks": int, "failures": int, "unknown_outputs": int, "messages": list}
 
 
@@ -65,10 +72,10 @@ def simulate(view, folder):
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
-    source, tests = VIEWS[view]
+    source, top, parameters, tests = VIEWS[view]
     for path in [source] + CELL_MODELS:
         if not path.is_file():
-            raise BenchError("%s is missing%s" % (path, " (make rtl builds it)" if path == NETLIST else ""))
+            raise BenchError("%s is missing%s" % (path, " (make rtl builds it)" if path != RTL else ""))
 
     folder = Path(folder) / view
     folder.mkdir(parents=True, exist_ok=True)
@@ -79,10 +86,10 @@ def simulate(view, folder):
 
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[source] + CELL_MODELS, hdl_toplevel="diecal_ctrl", build_dir=folder,
+        runner.build(sources=[source] + CELL_MODELS, hdl_toplevel=top, parameters=parameters, build_dir=folder,
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
         python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
-        runner.test(test_module=TEST_MODULE, hdl_toplevel="diecal_ctrl", testcase=tests, seed=SEED,
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=top, testcase=tests, seed=SEED,
                     build_dir=folder, test_dir=folder, results_xml=str(results), log_file=folder / "sim.log",
                     extra_env={"PYTHONPATH": python_path, "LOGIC_SIM_VIEW": view, "LOGIC_SIM_RECORD": str(record)})
     except (RuntimeError, SystemExit) as error:
@@ -101,7 +108,7 @@ def simulate(view, folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_sim")
-    found = []
+    found = {}
     try:
         for view in VIEWS:
             records = simulate(view, folder)
@@ -110,14 +117,17 @@ def main():
                       % (view, entry["test"], entry["checks"], entry["failures"], entry["unknown_outputs"]))
                 for message in entry["messages"]:
                     print("    " + message)
-            found += records
+            found[view] = records
     except BenchError as error:
         print("logic bench: %s" % error, file=sys.stderr)
         return 1
 
-    figures = totals(found)
-    print("failures = %d" % figures["failures"])
-    print("unknown_outputs = %d" % figures["unknown_outputs"])
+    single = totals([entry for view in SINGLE_VIEWS for entry in found[view]])
+    dual = totals([entry for view in VIEWS if view not in SINGLE_VIEWS for entry in found[view]])
+    print("failures = %d" % single["failures"])
+    print("unknown_outputs = %d" % single["unknown_outputs"])
+    print("dual_failures = %d" % dual["failures"])
+    print("dual_unknown_outputs = %d" % dual["unknown_outputs"])
     return 0
 
 

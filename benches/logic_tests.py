@@ -778,3 +778,238 @@ async def test_retrim_follows_offset(dut):
     record.check(len(set(expected)) > 4, "the offsets moved the code only to %s" % sorted(set(expected)))
     await power_down(dut, record)
     record.save()
+
+
+# two channels on one sequencer
+
+DUAL_OUTPUTS = [("TRIM", 7), ("ALARM", 1), ("SER", 1), ("REF", 4), ("ATT", 4), ("OFF", 1)]
+SLOW_COMPARATOR_NS = 460
+
+
+def channel_values(dut, channel):
+    """One channel's slice of every per-channel output, with the shared outputs, as in read()."""
+    values = {}
+    for name in ("SEARCH", "TH_EN", "DONE", "CMP_CLK", "BIAS_EN"):
+        text = str(getattr(dut, name).value)
+        values[name] = int(text, 2) if set(text) <= {"0", "1"} else None
+    for name, width in DUAL_OUTPUTS:
+        text = str(getattr(dut, name).value)
+        part = text[len(text) - width * (channel + 1):len(text) - width * channel]
+        values[name] = int(part, 2) if set(part) <= {"0", "1"} else None
+    return values
+
+
+def count_unknown_dual(dut):
+    return sum(str(getattr(dut, name).value).count("x") + str(getattr(dut, name).value).count("z")
+               for name in ("TRIM", "SEARCH", "TH_EN", "DONE", "ALARM", "CMP_CLK", "SER", "REF", "ATT", "OFF"))
+
+
+class DualComparator:
+    """Both channels' latched comparators, each with its own offset, sample and decision time."""
+
+    def __init__(self, dut, record):
+        self.dut = dut
+        self.record = record
+        self.offset_mv = [0.0, 0.0]
+        self.step_mv = [TRIM_STEP_MV, TRIM_STEP_MV]
+        self.signal_mv = [0.0, 0.0]
+        self.decide_ns = [COMPARATOR_NS, COMPARATOR_NS]
+        self.bits = [0, 0]
+
+    async def decide(self, channel, high):
+        await Timer(self.decide_ns[channel], unit="ns")
+        self.bits[channel] = int(high)
+        self.dut.CMP.value = self.bits[1] << 1 | self.bits[0]
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.dut.CMP_CLK)
+            for channel in range(2):
+                values = channel_values(self.dut, channel)
+                if None in (values["TRIM"], values["SEARCH"], values["TH_EN"]):
+                    self.record.check(False, "channel %d: comparator fired with TRIM, SEARCH or TH_EN unknown"
+                                      % channel)
+                    continue
+                high = logic_model.comparator_high(self.offset_mv[channel], values["TRIM"], values["SEARCH"] == 1,
+                                                   values["TH_EN"] == 1, self.signal_mv[channel],
+                                                   self.step_mv[channel])
+                cocotb.start_soon(self.decide(channel, high))
+
+
+def dual_start(dut, record):
+    dut.EN.value = 0
+    dut.BIAS_OK.value = 0
+    dut.LVL.value = 0
+    dut.RETRIM.value = 0
+    dut.RETRIM_PERIOD.value = 0
+    dut.CMP.value = 0
+    cocotb.start_soon(Clock(dut.CLK, PERIOD_NS, unit="ns").start())
+    comparator = DualComparator(dut, record)
+    cocotb.start_soon(comparator.run())
+    return comparator
+
+
+async def dual_power_down(dut, record):
+    await after_fall(dut)
+    dut.EN.value = 0
+    dut.BIAS_OK.value = 0
+    for cycle in range(2):
+        await after_fall(dut)
+        for channel in range(2):
+            values = channel_values(dut, channel)
+            record.check(values["TRIM"] == logic_model.RESET_CODE and values["DONE"] == 0 and values["ALARM"] == 0
+                         and attenuator_word(values) == WORDS["off"],
+                         "EN low, cycle %d, channel %d: TRIM %s, DONE %s, ALARM %s, attenuator %s"
+                         % (cycle, channel, values["TRIM"], values["DONE"], values["ALARM"],
+                            word_name(attenuator_word(values))))
+
+
+async def dual_calibrate(dut, record, comparator, name, levels, rng):
+    """Release both channels together and check each channel's code and the shared DONE."""
+    await Timer(between_edges(rng), unit="ns")
+    dut.LVL.value = levels[1] << 4 | levels[0]
+    dut.EN.value = 1
+    dut.BIAS_OK.value = 1
+    expected = [logic_model.calibration(comparator.offset_mv[channel], comparator.step_mv[channel])
+                for channel in range(2)]
+    edges = 0
+    search_cycles = 0
+    while True:
+        await after_fall(dut)
+        edges += 1
+        record.unknown_outputs += count_unknown_dual(dut)
+        values = [channel_values(dut, channel) for channel in range(2)]
+        if values[0]["DONE"] == 1:
+            break
+        search_cycles += values[0]["SEARCH"] == 1
+        for channel in range(2):
+            record.check(values[channel]["ALARM"] == 0 and attenuator_word(values[channel]) == WORDS["off"],
+                         "%s, channel %d: ALARM %s, attenuator %s before DONE"
+                         % (name, channel, values[channel]["ALARM"], word_name(attenuator_word(values[channel]))))
+        if edges >= EDGE_LIMIT:
+            record.check(False, "%s: no DONE %d edges after the release" % (name, edges))
+            return None
+    record.check(edges == expected[0].cycles, "%s: DONE %d edges after the release, model %d"
+                 % (name, edges, expected[0].cycles))
+    record.check(search_cycles == BITS, "%s: SEARCH high for %d cycles" % (name, search_cycles))
+    for channel in range(2):
+        record.check(values[channel]["TRIM"] == expected[channel].code,
+                     "%s, channel %d: TRIM %s, model %d (offset %.4f mV, step %.4f mV)"
+                     % (name, channel, values[channel]["TRIM"], expected[channel].code,
+                        comparator.offset_mv[channel], comparator.step_mv[channel]))
+        record.check(attenuator_word(values[channel]) == WORDS[str(levels[channel])],
+                     "%s, channel %d: attenuator in state %s at DONE, LVL %d"
+                     % (name, channel, word_name(attenuator_word(values[channel])), levels[channel]))
+    return edges
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS * 2, timeout_unit="ms")
+async def test_dual_offsets(dut):
+    record = Record("dual_offsets")
+    comparator = dual_start(dut, record)
+    rng = random.Random(SEED + 11)
+    pairs = [(-30.2, 12.7), (41.0, -3.3), (-0.4, 44.0), (47.75, -48.5), (5.1, -5.1)]
+    for index in range(40):
+        size = rng.uniform(0.5, OFFSET_SPAN_MV)
+        pairs.append((size, -rng.uniform(0.5, OFFSET_SPAN_MV)) if index % 2 else (-size, rng.uniform(0.5, size)))
+    for index, pair in enumerate(pairs):
+        await dual_power_down(dut, record)
+        comparator.offset_mv = list(pair)
+        comparator.step_mv = [rng.uniform(*STEP_RANGE_MV) for _ in range(2)]
+        await dual_calibrate(dut, record, comparator, "pair %d (%.2f, %.2f mV)" % (index, *pair), (0, 0), rng)
+    await dual_power_down(dut, record)
+    record.save()
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
+async def test_dual_slow_comparator(dut):
+    record = Record("dual_slow_comparator")
+    comparator = dual_start(dut, record)
+    rng = random.Random(SEED + 12)
+    # one comparator decides 40 ns before the edge that reads it, the other at once
+    for slow in (0, 1, 0, 1):
+        await dual_power_down(dut, record)
+        comparator.decide_ns = [COMPARATOR_NS, COMPARATOR_NS]
+        comparator.decide_ns[slow] = SLOW_COMPARATOR_NS
+        comparator.offset_mv = [rng.uniform(-40, -5), rng.uniform(5, 40)]
+        await dual_calibrate(dut, record, comparator, "channel %d slow" % slow, (3, 12), rng)
+    comparator.decide_ns = [COMPARATOR_NS, COMPARATOR_NS]
+    await dual_power_down(dut, record)
+    record.save()
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS, timeout_unit="ms")
+async def test_dual_levels(dut):
+    record = Record("dual_levels")
+    comparator = dual_start(dut, record)
+    rng = random.Random(SEED + 13)
+    comparator.offset_mv = [-12.0, 21.0]
+    await dual_calibrate(dut, record, comparator, "levels", (0, 15), rng)
+    for levels in [(level, 15 - level) for level in range(16)] + [(5, 5), (0, 9), (9, 0)]:
+        await Timer(between_edges(rng), unit="ns")
+        dut.LVL.value = levels[1] << 4 | levels[0]
+        # two equal samples, then the capture
+        for _ in range(3):
+            await after_fall(dut)
+        record.unknown_outputs += count_unknown_dual(dut)
+        for channel in range(2):
+            word = attenuator_word(channel_values(dut, channel))
+            record.check(word == WORDS[str(levels[channel])], "LVL %s, channel %d: attenuator in state %s"
+                         % (levels, channel, word_name(word)))
+    await dual_power_down(dut, record)
+    record.save()
+
+
+@cocotb.test(timeout_time=TIMEOUT_MS * 2, timeout_unit="ms")
+async def test_dual_retrim_during_alarm(dut):
+    record = Record("dual_retrim_during_alarm")
+    comparator = dual_start(dut, record)
+    rng = random.Random(SEED + 14)
+    offsets = [-6.1, 9.4]
+    due = logic_model.first_retrim_edge(0)
+    trips = [logic_model.THRESHOLD_MV + difference_mv(offset, logic_model.calibration(offset).code, TRIM_STEP_MV)
+             for offset in offsets]
+
+    for alarmed, held in ((0, 1), (1, 1), (0, 7), (1, 7), (1, 30)):
+        name = "ALARM of channel %d falling %d edges after the due edge" % (alarmed, held)
+        await dual_power_down(dut, record)
+        comparator.offset_mv = list(offsets)
+        comparator.signal_mv = [0.0, 0.0]
+        dut.RETRIM.value = 1
+        dut.RETRIM_PERIOD.value = 0
+        await Timer(between_edges(rng), unit="ns")
+        dut.EN.value = 1
+        dut.BIAS_OK.value = 1
+        falls = []
+        edges = 0
+
+        async def follow(count):
+            nonlocal edges
+            for _ in range(count):
+                await after_fall(dut)
+                edges += 1
+                record.unknown_outputs += count_unknown_dual(dut)
+                if str(dut.DONE.value) == "0" and edges > logic_model.calibration(0.0).cycles and not falls:
+                    falls.append(edges)
+
+        await follow(due - 4)
+        # a sample over one channel's trip, read high from three edges before the due edge
+        comparator.signal_mv[alarmed] = trips[alarmed] + 3.0
+        await follow(3 + held)
+        quiet = channel_values(dut, 1 - alarmed)
+        record.check(falls == [] and channel_values(dut, alarmed)["ALARM"] == 1 and quiet["ALARM"] == 0,
+                     "%s: re-trim on edges %s, ALARM %s and %s" % (name, falls, channel_values(dut, alarmed)["ALARM"],
+                                                                    quiet["ALARM"]))
+        comparator.signal_mv[alarmed] = 0.0
+        await follow(logic_model.BLIND_CYCLES + 4)
+        record.check(falls == [due + held], "%s: re-trim on edges %s after the release, expected %d"
+                     % (name, falls, due + held))
+        for channel in range(2):
+            values = channel_values(dut, channel)
+            record.check(values["DONE"] == 1 and values["ALARM"] == 0
+                         and values["TRIM"] == logic_model.calibration(offsets[channel]).code,
+                         "%s, channel %d: DONE %s, ALARM %s, TRIM %s after the re-trim"
+                         % (name, channel, values["DONE"], values["ALARM"], values["TRIM"]))
+        dut.RETRIM.value = 0
+    await dual_power_down(dut, record)
+    record.save()

@@ -5,27 +5,35 @@
 // leg is switched in and every comparator decision is registered onto ALARM. With RETRIM high
 // we leave monitoring once every 2^(6 + 2 RETRIM_PERIOD) cycles for a short wait and the same
 // search, holding ALARM, and a re-trim that falls due while the comparator reads high waits.
+// With CHANNELS = 2 one sequencer serves two channels: both searches run in the same seven
+// cycles, channel 1 takes the upper slice of every per-channel word, and either comparator
+// reading high holds a re-trim back.
 
-module diecal_ctrl (
-    input  logic       CLK,
-    input  logic       EN,
-    input  logic       BIAS_OK,
-    input  logic [3:0] LVL,
-    input  logic       RETRIM,
-    input  logic [1:0] RETRIM_PERIOD,
-    input  logic       CMP,
-    output logic [6:0] TRIM,
-    output logic       SEARCH,
-    output logic       TH_EN,
-    output logic       DONE,
-    output logic       ALARM,
-    output logic       CMP_CLK,
-    output logic       SER,
-    output logic [3:0] REF,
-    output logic [3:0] ATT,
-    output logic       OFF,
-    output logic       BIAS_EN
+module diecal_ctrl #(
+    parameter int CHANNELS = 1
+) (
+    input  logic                  CLK,
+    input  logic                  EN,
+    input  logic                  BIAS_OK,
+    input  logic [4*CHANNELS-1:0] LVL,
+    input  logic                  RETRIM,
+    input  logic [1:0]            RETRIM_PERIOD,
+    input  logic [CHANNELS-1:0]   CMP,
+    output logic [7*CHANNELS-1:0] TRIM,
+    output logic                  SEARCH,
+    output logic                  TH_EN,
+    output logic                  DONE,
+    output logic [CHANNELS-1:0]   ALARM,
+    output logic                  CMP_CLK,
+    output logic [CHANNELS-1:0]   SER,
+    output logic [4*CHANNELS-1:0] REF,
+    output logic [4*CHANNELS-1:0] ATT,
+    output logic [CHANNELS-1:0]   OFF,
+    output logic                  BIAS_EN
 );
+
+    if (CHANNELS < 1 || CHANNELS > 2)
+        $error("diecal_ctrl: CHANNELS must be 1 or 2, not %0d", CHANNELS);
 
     // The detector outputs settle within a quarter step 1.7 us after BIAS_OK at ss_cold, the
     // slowest corner, and the synchroniser and this wait give them 8 us, over four times that.
@@ -113,14 +121,15 @@ module diecal_ctrl (
     assign retrim_due = retrim_on && (since_search >= period_last);
 
     // sequencer and search
-    state_t     state;
-    logic [4:0] count;
-    logic [6:0] code;
-    logic       alarm;
-    logic       retrim_start;
+    state_t                   state;
+    logic [4:0]               count;
+    logic [6:0]               code [CHANNELS];
+    logic [CHANNELS-1:0]      alarm;
+    logic                     retrim_start;
 
-    // The decision read on this edge must be low too, so a sample that has just come over the
-    // trip keeps the attenuator on and ALARM falls on the edge that starts the re-trim.
+    // The decisions read on this edge must be low too, so a sample that has just come over the
+    // trip of either channel keeps the attenuators on and ALARM falls on the edge that starts
+    // the re-trim.
     assign retrim_start = (state == MONITOR) && retrim_due && !CMP;
 
     always_ff @(posedge gclk_n or negedge sync[1]) begin
@@ -136,8 +145,9 @@ module diecal_ctrl (
         if (!sync[1]) begin
             state <= WAIT;
             count <= '0;
-            code  <= 7'd64;
-            alarm <= 1'b0;
+            for (int channel = 0; channel < CHANNELS; channel++)
+                code[channel] <= 7'd64;
+            alarm <= '0;
         end else begin
             // ALARM is only written while monitoring, so it holds through a re-trim
             case (state)
@@ -153,12 +163,14 @@ module diecal_ctrl (
                 // A set bit sinks current from OUTP, and CMP high means OUTP is already
                 // below OUTN, so the trial bit is cleared on CMP high and kept on CMP low.
                 SAR: begin
-                    if (CMP)
-                        code[count[2:0]] <= 1'b0;
+                    for (int channel = 0; channel < CHANNELS; channel++)
+                        if (CMP[channel])
+                            code[channel][count[2:0]] <= 1'b0;
                     if (count == 5'd0) begin
                         state <= MONITOR;
                     end else begin
-                        code[count[2:0] - 3'd1] <= 1'b1;
+                        for (int channel = 0; channel < CHANNELS; channel++)
+                            code[channel][count[2:0] - 3'd1] <= 1'b1;
                         count <= count - 5'd1;
                     end
                 end
@@ -168,15 +180,17 @@ module diecal_ctrl (
                     if (retrim_start) begin
                         state <= WAIT;
                         count <= 5'(WAIT_CYCLES - RETRIM_WAIT_CYCLES);
-                        code  <= 7'd64;
+                        for (int channel = 0; channel < CHANNELS; channel++)
+                            code[channel] <= 7'd64;
                     end
                 end
 
                 default: begin
                     state <= WAIT;
                     count <= '0;
-                    code  <= 7'd64;
-                    alarm <= 1'b0;
+                    for (int channel = 0; channel < CHANNELS; channel++)
+                        code[channel] <= 7'd64;
+                    alarm <= '0;
                 end
             endcase
         end
@@ -185,10 +199,10 @@ module diecal_ctrl (
     // level capture
     // LVL comes from another clock domain, so a new level is taken only when two consecutive
     // samples agree. This costs one cycle of latency but stops a word caught mid-change
-    // from selecting a wrong state for a cycle.
-    logic [3:0] level_sample;
-    logic [3:0] level_previous;
-    logic [3:0] level;
+    // from selecting a wrong state for a cycle. Each channel's word is judged on its own.
+    logic [CHANNELS-1:0][3:0] level_sample;
+    logic [CHANNELS-1:0][3:0] level_previous;
+    logic [CHANNELS-1:0][3:0] level;
 
     always_ff @(posedge gclk_n or negedge sync[1]) begin
         if (!sync[1]) begin
@@ -198,8 +212,9 @@ module diecal_ctrl (
         end else begin
             level_sample   <= LVL;
             level_previous <= level_sample;
-            if (level_sample == level_previous)
-                level <= level_sample;
+            for (int channel = 0; channel < CHANNELS; channel++)
+                if (level_sample[channel] == level_previous[channel])
+                    level[channel] <= level_sample[channel];
         end
     end
 
@@ -210,7 +225,9 @@ module diecal_ctrl (
     assign monitoring    = (state == MONITOR);
     assign comparator_on = (state == SAR) || monitoring;
 
-    assign TRIM   = code;
+    for (genvar channel = 0; channel < CHANNELS; channel++)
+        assign TRIM[7*channel +: 7] = code[channel];
+
     assign SEARCH = (state == SAR);
     assign TH_EN  = monitoring;
     assign DONE   = monitoring;
@@ -220,10 +237,10 @@ module diecal_ctrl (
     assign CMP_CLK = gclk & comparator_on;
 
     // attenuator decode, off state outside monitoring
-    assign SER = monitoring;
-    assign REF = monitoring ? ~level : 4'b0000;
-    assign ATT = monitoring ? level : 4'b1111;
-    assign OFF = ~monitoring;
+    assign SER = {CHANNELS{monitoring}};
+    assign REF = monitoring ? ~level : {CHANNELS{4'b0000}};
+    assign ATT = monitoring ? level : {CHANNELS{4'b1111}};
+    assign OFF = {CHANNELS{~monitoring}};
 
     sg13g2_buf_1 bias_buffer (
         .X(BIAS_EN),
