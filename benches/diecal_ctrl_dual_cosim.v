@@ -2,17 +2,17 @@
 `timescale 1ns/10ps
 
 module diecal_ctrl_dual_cosim (inputs, outputs);
-    input  [16:0] inputs;
+    input  [15:0] inputs;
     output [40:0] outputs;
 
     diecal_ctrl_dual logic_core (
-        .CLK          (inputs[16]),
-        .EN           (inputs[15]),
-        .BIAS_OK      (inputs[14]),
-        .LVL          (inputs[13:6]),
-        .RETRIM       (inputs[5]),
-        .RETRIM_PERIOD(inputs[4:3]),
-        .CMP          (inputs[2:1]),
+        .CLK          (inputs[15]),
+        .EN           (inputs[14]),
+        .BIAS_OK      (inputs[13]),
+        .LVL          (inputs[12:5]),
+        .RETRIM       (inputs[4]),
+        .RETRIM_PERIOD(inputs[3:2]),
+        .CMP          (inputs[1:0]),
         .TRIM         (outputs[40:27]),
         .SEARCH       (outputs[26]),
         .TH_EN        (outputs[25]),

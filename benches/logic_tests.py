@@ -800,8 +800,8 @@ def channel_values(dut, channel):
 
 
 def count_unknown_dual(dut):
-    return sum(str(getattr(dut, name).value).count("x") + str(getattr(dut, name).value).count("z")
-               for name in ("TRIM", "SEARCH", "TH_EN", "DONE", "ALARM", "CMP_CLK", "SER", "REF", "ATT", "OFF"))
+    """Output bits that are not 0 or 1; cocotb prints them as X, Z, U and the like."""
+    return sum(bit not in "01" for name, _ in OUTPUTS for bit in str(getattr(dut, name).value))
 
 
 class DualComparator:
@@ -855,6 +855,7 @@ async def dual_power_down(dut, record):
     dut.BIAS_OK.value = 0
     for cycle in range(2):
         await after_fall(dut)
+        record.unknown_outputs += count_unknown_dual(dut)
         for channel in range(2):
             values = channel_values(dut, channel)
             record.check(values["TRIM"] == logic_model.RESET_CODE and values["DONE"] == 0 and values["ALARM"] == 0
