@@ -2,6 +2,7 @@
 
 import argparse
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 from benches import logic_power as logic_share
@@ -10,7 +11,10 @@ from diecal.states import control_words
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC_VVP = ROOT / "build" / "rtl" / "diecal_ctrl_cosim.vvp"
+DUAL_VVP = ROOT / "build" / "rtl" / "diecal_ctrl_dual_cosim.vvp"
 CHANNEL_FILES = [ROOT / "circuits" / "diecal_afe.sp", ROOT / "circuits" / "diecal_channel.sp"]
+DUAL_FILES = [ROOT / "circuits" / "diecal_afe.sp", ROOT / "circuits" / "diecal_afe60.sp",
+              ROOT / "circuits" / "diecal_dual.sp"]
 CELL_FILE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # shim vectors, most significant bit first
@@ -22,6 +26,36 @@ LOGIC_OUTPUTS = (["TRIM%d" % bit for bit in range(6, -1, -1)]
 PORTS = ("CLK EN BIAS_OK LVL0 LVL1 LVL2 LVL3 RETRIM RETRIM_PERIOD0 RETRIM_PERIOD1 CMP TRIM0 TRIM1 TRIM2 TRIM3 "
          "TRIM4 TRIM5 TRIM6 SEARCH TH_EN DONE ALARM CMP_CLK SER REF0 REF1 REF2 REF3 ATT0 ATT1 ATT2 ATT3 OFF BIAS_EN "
          "VDD VSS")
+
+
+@dataclass(frozen=True)
+class Logic:
+    """A logic block as the deck co-simulates it: its subcircuit, shim vectors and ports."""
+
+    name: str
+    image: Path
+    inputs: list
+    outputs: list
+    ports: str
+
+
+SINGLE = Logic("diecal_ctrl", LOGIC_VVP, LOGIC_INPUTS, LOGIC_OUTPUTS, PORTS)
+
+
+def dual_logic():
+    """diecal_ctrl with CHANNELS = 2: channel 0 is the 24 GHz front end, channel 1 the 60 GHz one."""
+    def lines(name, width):
+        return ["%s%d" % (name, bit) for bit in range(width)]
+
+    inputs = (["CLK", "EN", "BIAS_OK"] + lines("LVL", 8)[::-1] + ["RETRIM", "RETRIM_PERIOD1", "RETRIM_PERIOD0"]
+              + lines("CMP", 2)[::-1])
+    outputs = (lines("TRIM", 14)[::-1] + ["SEARCH", "TH_EN", "DONE"] + lines("ALARM", 2)[::-1] + ["CMP_CLK"]
+               + lines("SER", 2)[::-1] + lines("REF", 8)[::-1] + lines("ATT", 8)[::-1] + lines("OFF", 2)[::-1]
+               + ["BIAS_EN"])
+    ports = (["CLK", "EN", "BIAS_OK"] + lines("LVL", 8) + ["RETRIM", "RETRIM_PERIOD0", "RETRIM_PERIOD1"]
+             + lines("CMP", 2) + lines("TRIM", 14) + ["SEARCH", "TH_EN", "DONE"] + lines("ALARM", 2) + ["CMP_CLK"]
+             + lines("SER", 2) + lines("REF", 8) + lines("ATT", 8) + lines("OFF", 2) + ["BIAS_EN", "VDD", "VSS"])
+    return Logic("diecal_ctrl_dual", DUAL_VVP, inputs, outputs, " ".join(ports))
 
 EN_US = 1.0
 STOP_US = EN_US + 48.0
@@ -37,34 +71,34 @@ SAVED = ["v(en)", "v(clk)", "v(xchan.bias_ok)", "v(xchan.search)", "v(done)", "v
          "v(xchan.xafe.outp)", "v(xchan.xafe.outn)", "i(vsupply)"] + ["v(xchan.trim%d)" % bit for bit in range(7)]
 
 
-def logic(vvp):
+def logic(vvp, block=SINGLE):
     """The logic's place in diecal_channel: Icarus behind bridges, or held lines for the check.
 
     Every output goes through a pair of kit inverters on the channel's supply, so the
     analog blocks see transistor edges, and every input carries a kit gate as its load.
     """
-    digital_in = ["d_%s" % name.lower() for name in LOGIC_INPUTS]
-    digital_out = ["d_%s" % name.lower() for name in LOGIC_OUTPUTS]
-    bridged = ["b_%s" % name.lower() for name in LOGIC_OUTPUTS]
-    lines = [".subckt diecal_ctrl " + PORTS,
+    digital_in = ["d_%s" % name.lower() for name in block.inputs]
+    digital_out = ["d_%s" % name.lower() for name in block.outputs]
+    bridged = ["b_%s" % name.lower() for name in block.outputs]
+    lines = [".subckt %s %s" % (block.name, block.ports),
              ".if (logic_on == 1)",
              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})",
              ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
              '.model ctrl_logic d_cosim simulation="ivlng" sim_args=["%s"]' % vvp,
-             "Ain [%s] [%s] to_logic" % (" ".join(LOGIC_INPUTS), " ".join(digital_in)),
+             "Ain [%s] [%s] to_logic" % (" ".join(block.inputs), " ".join(digital_in)),
              "Alogic [%s] [%s] ctrl_logic" % (" ".join(digital_in), " ".join(digital_out)),
              "Aout [%s] [%s] from_logic" % (" ".join(digital_out), " ".join(bridged)),
              ".else"]
     # the check holds every line from a source in place of the bridges
-    for name, node in zip(LOGIC_OUTPUTS, bridged):
+    for name, node in zip(block.outputs, bridged):
         lines.append("Vhold_%s %s VSS pwl(0 0 1 0)" % (name.lower(), node))
     lines.append(".endif")
-    for name, node in zip(LOGIC_OUTPUTS, bridged):
+    for name, node in zip(block.outputs, bridged):
         lines.append("Xdrive_%s %s_n %s VDD VSS sg13g2_inv_1" % (name.lower(), name, node))
         lines.append("Xout_%s %s %s_n VDD VSS sg13g2_inv_1" % (name.lower(), name, name))
-    for name in LOGIC_INPUTS:
+    for name in block.inputs:
         lines.append("Xload_%s %s_load %s VDD VSS sg13g2_inv_1" % (name.lower(), name, name))
-    lines.append(".ends diecal_ctrl")
+    lines.append(".ends %s" % block.name)
     return "\n".join(lines) + "\n"
 
 
@@ -121,8 +155,8 @@ Rperiod1 retrim_source retrim_period1 50
 """ + PADS + CHANNEL) % {"en": EN_US, "en_top": EN_US + 0.002}
 
 
-def hold(name, level, vdd):
-    return "alter @v.xchan.xctrl.vhold_%s[pwl] = [ 0 %.4f 1 %.4f ]\n" % (name.lower(), level * vdd, level * vdd)
+def hold(name, level, vdd, instance="xchan"):
+    return "alter @v.%s.xctrl.vhold_%s[pwl] = [ 0 %.4f 1 %.4f ]\n" % (instance, name.lower(), level * vdd, level * vdd)
 
 
 def check_control(vdd):
@@ -211,12 +245,12 @@ def deck(settings, data_file):
             + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
 
 
-def checks(text, vdd):
+def checks(text, vdd, label="check"):
     """The decisions of the check at codes 64, final - 1, final and final + 1."""
     found = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("check") and len(words) == 11:
+        if words and words[0].startswith(label) and len(words) == 11:
             try:
                 values = dict(zip(words[1::2], (float(word) for word in words[2::2])))
             except ValueError:
@@ -257,12 +291,244 @@ def monitoring_power(wave, vdd, t_done):
     return -vdd * waveforms.average(time, wave["supply"], start, stop), (start, stop)
 
 
+# Both channels on the shared logic
+# Each band's name and its channel of the logic, whose per-channel words take slices 7 and 4 bits wide.
+BANDS = (("24", 0), ("60", 1))
+# Only the power row at tt needs the monitoring cycles; elsewhere the run stops two decisions after DONE.
+DUAL_MONITOR_US = 2.6
+
+DUAL_WAVES = ["en", "clk", "bias_ok", "search", "done", "alarm24", "alarm60", "outp24", "outn24", "outp60", "outn60",
+              "supply"] + ["trim%d" % bit for bit in range(14)]
+DUAL_SAVED = (["v(en)", "v(clk)", "v(xdual.bias_ok)", "v(xdual.search)", "v(done)", "v(alarm24)", "v(alarm60)"]
+              + ["v(xdual.xafe%s.%s)" % (band, node) for band, _ in BANDS for node in ("outp", "outn")]
+              + ["i(vsupply)"] + ["v(xdual.trim%d)" % bit for bit in range(14)])
+
+DUAL_CIRCUIT = """
+* reference, both RF ports terminated, no sample during calibration
+Vvref vref_source 0 0.6
+Rvref vref_source vref 50
+Rrf24 rfin24 0 50
+Rrf60 rfin60 0 50
+
+* 1 MHz clock through 50 ohm, 2 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clk_source clk 50
+
+* level 0 on both channels
+Vlvl lvl_source 0 0
+%(levels)s
+
+* re-trim off, shortest period
+Vretrim retrim_source 0 0
+Rretrim retrim_source retrim 50
+Rperiod0 retrim_source retrim_period0 50
+Rperiod1 retrim_source retrim_period1 50
+
+* pad and wire capacitance of the bench's sources
+Cpad_en en 0 50f
+Cpad_clk clk 0 50f
+Cpad_vref vref 0 50f
+Cpad_rfin24 rfin24 0 50f
+Cpad_rfin60 rfin60 0 50f
+
+Xdual rfin24 rfin60 vref clk en retrim retrim_period0 retrim_period1 %(level_nodes)s done alarm24 alarm60 vdd 0
++ diecal_dual
+
+* next-stage loads
+Xload_done done_load done vdd 0 sg13g2_inv_1
+Xload_alarm24 alarm24_load alarm24 vdd 0 sg13g2_inv_1
+Xload_alarm60 alarm60_load alarm60 vdd 0 sg13g2_inv_1
+"""
+
+
+def dual_testbench():
+    nodes = ["lvl%s_%d" % (band, bit) for band, _ in BANDS for bit in range(4)]
+    levels = "\n".join("Rlvl%s lvl_source %s 50" % (node[3:], node) for node in nodes)
+    return (SUPPLY_AND_EN % {"en": EN_US, "en_top": EN_US + 0.002}
+            + DUAL_CIRCUIT % {"levels": levels, "level_nodes": " ".join(nodes)})
+
+
+def channel_line(name, channel):
+    """A per-channel line of the shared logic, such as REF2 of channel 1 (REF6)."""
+    widths = {"SER": 1, "OFF": 1, "ALARM": 1, "REF": 4, "ATT": 4, "TRIM": 7}
+    base = name.rstrip("0123456789")
+    bit = int(name[len(base):] or 0)
+    return "%s%d" % (base, widths[base] * channel + bit)
+
+
+def dual_check_control(vdd):
+    """Both comparators at the neighbours of their own final codes, fired by the shared CMP_CLK.
+
+    As in the single channel's check, the logic gives way to held lines in the search's state,
+    with each channel's trim word at its own trial code.
+    """
+    def held(name, level):
+        return hold(name, level, vdd, "xdual")
+
+    text = "alterparam logic_on = 0\nreset\n"
+    text += "alter @ven[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
+    for _, channel in BANDS:
+        for name, level in sorted(control_words()["off"].items()):
+            text += held(channel_line(name, channel), level)
+        text += held(channel_line("ALARM", channel), 0)
+    for name, level in (("TH_EN", 0), ("BIAS_EN", 1), ("DONE", 0), ("SEARCH", 0)):
+        text += held(name, level)
+    text += "save %s\n" % " ".join("xdual.xafe%s.%s" % (band, node) for band, _ in BANDS
+                                    for node in ("outp", "outn", "xcmp.xa", "xcmp.xb"))
+    text += "save %s\n" % " ".join("xdual.cmp%s" % band for band, _ in BANDS)
+    text += ("let probe = 0\n"
+             "while probe < 4\n"
+             "  if probe eq 1\n"
+             "    " + held("SEARCH", 1) +
+             "  end\n")
+    for band, channel in BANDS:
+        text += "  let trial = check_codes%s[probe]\n  let rest = trial\n" % band
+        for bit in range(7):
+            text += ("  let volts = %.4f*(rest - 2*floor(rest/2))\n"
+                     "  alter @v.xdual.xctrl.vhold_trim%d[pwl] = [ 0 $&volts 1 $&volts ]\n"
+                     "  let rest = floor(rest/2)\n" % (vdd, 7 * channel + bit))
+    text += ("  alter @v.xdual.xctrl.vhold_cmp_clk[pwl] = [ 0 0 %(edge)gn 0 %(edge_top)gn %(vdd).4f ]\n"
+             "  tran 100p %(stop)gn 0 100p\n"
+             % {"vdd": vdd, "edge": EDGE_NS, "edge_top": EDGE_NS + 0.05, "stop": EDGE_NS + READ_NS})
+    for band, _ in BANDS:
+        node = "xdual.xafe%s" % band
+        text += ("  let trial = check_codes%(band)s[probe]\n"
+                 "  let last = length(v(xdual.cmp%(band)s)) - 1\n"
+                 "  let q = v(xdual.cmp%(band)s)[last]\n"
+                 "  let xa = v(%(node)s.xcmp.xa)[last]\n"
+                 "  let xb = v(%(node)s.xcmp.xb)[last]\n"
+                 "  let vdiff = v(%(node)s.outp)[0] - v(%(node)s.outn)[0]\n"
+                 '  echo "check%(band)s_$&probe code $&trial q $&q xa $&xa xb $&xb vdiff $&vdiff"\n'
+                 % {"band": band, "node": node})
+    text += ("  destroy all\n"
+             "  let probe = probe + 1\n"
+             "end\n")
+    return text
+
+
+def dual_control(vdd, data_file, monitor_us):
+    text = ("set num_threads=1\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            "let probe = 0\nlet trial = 0\nlet rest = 0\nlet volts = 0\n"
+            "let last = 0\nlet q = 0\nlet xa = 0\nlet xb = 0\nlet vdiff = 0\n")
+    for band, _ in BANDS:
+        text += "let check_codes%s = vector(4)\nlet code%s = 0\n" % (band, band)
+    text += "save %s\n" % " ".join(DUAL_SAVED)
+    text += "stop when v(done) > %.4f\n" % (vdd / 2)
+    text += "tran 20n %gu 0 50n\n" % STOP_US
+    text += ("let t_end = time[length(time)-1] + %gu\n"
+             "delete all\n"
+             "stop when time > $&t_end\n"
+             "resume\n" % monitor_us)
+    text += "wrdata %s %s\n" % (data_file, " ".join(DUAL_SAVED))
+    for band, channel in BANDS:
+        for bit in range(7):
+            node = "xdual.trim%d" % (7 * channel + bit)
+            text += "let code%s = code%s + %d*(v(%s)[length(v(%s))-1] gt %.4f)\n" % (
+                band, band, 2 ** bit, node, node, vdd / 2)
+        text += 'echo "final_code_%s = $&code%s"\n' % (band, band)
+        # codes 64, final - 1, final and final + 1, clamped to the range
+        text += ("let check_codes%(b)s[0] = 64\n"
+                 "let check_codes%(b)s[1] = code%(b)s - 1\n"
+                 "let check_codes%(b)s[2] = code%(b)s\n"
+                 "let check_codes%(b)s[3] = code%(b)s + 1\n"
+                 "if code%(b)s < 1\n  let check_codes%(b)s[1] = 0\nend\n"
+                 "if code%(b)s > 126\n  let check_codes%(b)s[3] = 127\nend\n" % {"b": band})
+    text += "destroy all\n"
+    return text + dual_check_control(vdd)
+
+
+def dual_deck(settings, data_file, monitor_us):
+    block = dual_logic()
+    image = ngspice.logic_image(block.image, settings["dir"])
+    cells = os.path.expandvars(CELL_FILE)
+    return ("calibration of both channels from enable\n"
+            + ngspice.include_lines(settings, *DUAL_FILES, cells)
+            + ".param logic_on = 1\n"
+            + ".options method=gear reltol=1e-4\n"
+            + logic(image, block) + dual_testbench()
+            + ".control\n" + dual_control(settings["vdd"], data_file, monitor_us) + ".endc\n.end\n")
+
+
+def code_fault(probes):
+    """0 when the final code cancels its comparator's offset within one step, else 1.
+
+    A set bit lowers OUTP and CMP high means OUTP is below OUTN, so the turnover lies between
+    the codes where CMP is low below the final code and high above it.
+    """
+    below, at, above = probes[1], probes[2], probes[3]
+    if at["code"] in (0, 127):
+        return 1
+    return int(below["decision"] != 0 or above["decision"] != 1)
+
+
+def dual_main(settings, logic_power_at):
+    vdd = settings["vdd"]
+    data_file = "calibration_dual.data"
+    power_wanted = logic_power_at == settings["corner"]
+    monitor_us = MONITOR_US if power_wanted else DUAL_MONITOR_US
+    output = ngspice.run(dual_deck(settings, data_file, monitor_us), settings["dir"], "calibration_dual")
+    wave = waveforms.read_wrdata(Path(settings["dir"]) / data_file, DUAL_WAVES)
+    found = ngspice.require(ngspice.figures(output), ["final_code_%s" % band for band, _ in BANDS])
+
+    us = 1e6
+    faults = {}
+    times = None
+    for band, _ in BANDS:
+        final_code = int(found["final_code_" + band])
+        times = timing(dict(wave, outp=wave["outp" + band], outn=wave["outn" + band]), vdd)
+        probes = checks(output, vdd, "check%s_" % band)
+        if probes[2]["code"] != final_code:
+            raise ngspice.SimulationError("channel %s: the check ran at code %d, not at the final code %d"
+                                          % (band, probes[2]["code"], final_code))
+        print("settle_us_%s = %.3f" % (band, (times["settled"] - times["en"]) * us))
+        print("trim_code_%s = %d" % (band, final_code))
+        print("offset_steps_%s = %d" % (band, final_code - 64))
+        print("start_vdiff_mv_%s = %.4f" % (band, 1e3 * times["start_level"]))
+        print("check_vdiff_mv_%s = %.4f" % (band, 1e3 * probes[0]["vdiff"]))
+        if abs(probes[0]["vdiff"] - times["start_level"]) > SETTLE_BAND_V:
+            raise ngspice.SimulationError("channel %s: OUTP - OUTN at code 64 was %.3f mV when the search started "
+                                          "and %.3f mV settled, so the search started unsettled"
+                                          % (band, 1e3 * times["start_level"], 1e3 * probes[0]["vdiff"]))
+        below, at, above = probes[1], probes[2], probes[3]
+        print("check %s: CMP %d at code %d, %d at code %d, %d at code %d"
+              % (band, below["decision"], below["code"], at["decision"], at["code"], above["decision"],
+                 above["code"]))
+        faults[band] = code_fault(probes)
+        print("code_fault_%s = %d" % (band, faults[band]))
+
+    print("bias_ok_us = %.3f" % ((times["ok"] - times["en"]) * us))
+    print("search_start_us = %.3f" % ((times["search"] - times["en"]) * us))
+    print("done_us = %.3f" % ((times["done"] - times["en"]) * us))
+    alarm_peak = max(max(level for moment, level in zip(wave["time"], wave["alarm" + band]) if moment >= times["done"])
+                     for band, _ in BANDS)
+
+    if power_wanted:
+        power, _ = monitoring_power(wave, vdd, times["done"])
+        print("analog_monitor_power_uw = %.3f" % (power * us))
+        cycles = logic_share.measure(settings, dual=True)
+        logic_power = sum(cycles) / len(cycles)
+        print("logic_monitor_power_uw = %.3f" % (logic_power * us))
+        print("monitor_power_uw = %.3f" % ((power + logic_power) * us))
+
+    if any(faults.values()):
+        print("a final code does not cancel its comparator's offset within one step, so no cycle count is given")
+    elif alarm_peak > vdd / 2:
+        print("ALARM rose after DONE with no RF, so no cycle count is given")
+    else:
+        print("cal_cycles = %.3f" % ((times["done"] - times["en"]) / (CLOCK_US / us)))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--logic-power-at", metavar="CORNER",
                         help="at this corner, also run the logic on transistors for its share of the monitoring power")
+    parser.add_argument("--dual", action="store_true", help="both channels on the shared logic (diecal_dual)")
     arguments = parser.parse_args()
     settings = ngspice.signoff_environment()
+    if arguments.dual:
+        dual_main(settings, arguments.logic_power_at)
+        return
     vdd = settings["vdd"]
     data_file = "calibration.data"
     output = ngspice.run(deck(settings, data_file), settings["dir"], "calibration")
@@ -296,7 +562,10 @@ def main():
     print("analog_monitor_power_uw = %.3f" % (power * us))
 
     if arguments.logic_power_at == settings["corner"]:
-        logic_power = logic_share.measure(settings)
+        cycles = logic_share.measure(settings)
+        logic_power = sum(cycles) / len(cycles)
+        # the dual logic's power is taken over one such cycle
+        print("logic_cycle_spread_pct = %.3f" % logic_share.spread_pct(cycles))
         print("logic_monitor_power_uw = %.3f" % (logic_power * us))
         print("monitor_power_uw = %.3f" % ((power + logic_power) * us))
 
