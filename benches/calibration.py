@@ -245,8 +245,8 @@ def deck(settings, data_file):
             + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
 
 
-def checks(text, vdd, label="check"):
-    """The decisions of the check at codes 64, final - 1, final and final + 1."""
+def checks(text, vdd, label="check", count=4):
+    """The decisions of the check at codes 64, final - 1, final and final + 1 (the dual check leaves out final)."""
     found = []
     for line in text.splitlines():
         words = line.split()
@@ -256,8 +256,8 @@ def checks(text, vdd, label="check"):
             except ValueError:
                 raise ngspice.SimulationError("garbled check line: %s" % line)
             found.append(values)
-    if len(found) != 4:
-        raise ngspice.SimulationError("the check printed %d decisions, not 4" % len(found))
+    if len(found) != count:
+        raise ngspice.SimulationError("the check printed %d decisions, not %d" % (len(found), count))
     for values in found:
         if not afe.latch_decided(values["xa"], values["xb"], vdd):
             raise ngspice.SimulationError("the comparator had not decided at code %d (XA %.3f V, XB %.3f V)"
@@ -377,7 +377,7 @@ def dual_check_control(vdd):
                                     for node in ("outp", "outn", "xcmp.xa", "xcmp.xb"))
     text += "save %s\n" % " ".join("xdual.cmp%s" % band for band, _ in BANDS)
     text += ("let probe = 0\n"
-             "while probe < 4\n"
+             "while probe < 3\n"
              "  if probe eq 1\n"
              "    " + held("SEARCH", 1) +
              "  end\n")
@@ -412,7 +412,7 @@ def dual_control(vdd, data_file, monitor_us):
             "let probe = 0\nlet trial = 0\nlet rest = 0\nlet volts = 0\n"
             "let last = 0\nlet q = 0\nlet xa = 0\nlet xb = 0\nlet vdiff = 0\n")
     for band, _ in BANDS:
-        text += "let check_codes%s = vector(4)\nlet code%s = 0\n" % (band, band)
+        text += "let check_codes%s = vector(3)\nlet code%s = 0\n" % (band, band)
     text += "save %s\n" % " ".join(DUAL_SAVED)
     text += "stop when v(done) > %.4f\n" % (vdd / 2)
     text += "tran 20n %gu 0 50n\n" % STOP_US
@@ -427,13 +427,12 @@ def dual_control(vdd, data_file, monitor_us):
             text += "let code%s = code%s + %d*(v(%s)[length(v(%s))-1] gt %.4f)\n" % (
                 band, band, 2 ** bit, node, node, vdd / 2)
         text += 'echo "final_code_%s = $&code%s"\n' % (band, band)
-        # codes 64, final - 1, final and final + 1, clamped to the range
+        # codes 64, final - 1 and final + 1, clamped to the range
         text += ("let check_codes%(b)s[0] = 64\n"
                  "let check_codes%(b)s[1] = code%(b)s - 1\n"
-                 "let check_codes%(b)s[2] = code%(b)s\n"
-                 "let check_codes%(b)s[3] = code%(b)s + 1\n"
+                 "let check_codes%(b)s[2] = code%(b)s + 1\n"
                  "if code%(b)s < 1\n  let check_codes%(b)s[1] = 0\nend\n"
-                 "if code%(b)s > 126\n  let check_codes%(b)s[3] = 127\nend\n" % {"b": band})
+                 "if code%(b)s > 126\n  let check_codes%(b)s[2] = 127\nend\n" % {"b": band})
     text += "destroy all\n"
     return text + dual_check_control(vdd)
 
@@ -442,23 +441,26 @@ def dual_deck(settings, data_file, monitor_us):
     block = dual_logic()
     image = ngspice.logic_image(block.image, settings["dir"])
     cells = os.path.expandvars(CELL_FILE)
+    # KLU took the run at ff_cold from 417 to 318 CPU-seconds with the same codes and decisions.
     return ("calibration of both channels from enable\n"
             + ngspice.include_lines(settings, *DUAL_FILES, cells)
             + ".param logic_on = 1\n"
-            + ".options method=gear reltol=1e-4\n"
+            + ".options method=gear reltol=1e-4 klu\n"
             + logic(image, block) + dual_testbench()
             + ".control\n" + dual_control(settings["vdd"], data_file, monitor_us) + ".endc\n.end\n")
 
 
-def code_fault(probes):
+def code_fault(final_code, below, above):
     """0 when the final code cancels its comparator's offset within one step, else 1.
 
     A set bit lowers OUTP and CMP high means OUTP is below OUTN, so the turnover lies between
     the codes where CMP is low below the final code and high above it.
     """
-    below, at, above = probes[1], probes[2], probes[3]
-    if at["code"] in (0, 127):
+    if final_code in (0, 127):
         return 1
+    if (below["code"], above["code"]) != (final_code - 1, final_code + 1):
+        raise ngspice.SimulationError("the check ran at codes %d and %d, not beside the final code %d"
+                                      % (below["code"], above["code"], final_code))
     return int(below["decision"] != 0 or above["decision"] != 1)
 
 
@@ -477,10 +479,7 @@ def dual_main(settings, logic_power_at):
     for band, _ in BANDS:
         final_code = int(found["final_code_" + band])
         times = timing(dict(wave, outp=wave["outp" + band], outn=wave["outn" + band]), vdd)
-        probes = checks(output, vdd, "check%s_" % band)
-        if probes[2]["code"] != final_code:
-            raise ngspice.SimulationError("channel %s: the check ran at code %d, not at the final code %d"
-                                          % (band, probes[2]["code"], final_code))
+        probes = checks(output, vdd, "check%s_" % band, 3)
         print("settle_us_%s = %.3f" % (band, (times["settled"] - times["en"]) * us))
         print("trim_code_%s = %d" % (band, final_code))
         print("offset_steps_%s = %d" % (band, final_code - 64))
@@ -490,11 +489,10 @@ def dual_main(settings, logic_power_at):
             raise ngspice.SimulationError("channel %s: OUTP - OUTN at code 64 was %.3f mV when the search started "
                                           "and %.3f mV settled, so the search started unsettled"
                                           % (band, 1e3 * times["start_level"], 1e3 * probes[0]["vdiff"]))
-        below, at, above = probes[1], probes[2], probes[3]
-        print("check %s: CMP %d at code %d, %d at code %d, %d at code %d"
-              % (band, below["decision"], below["code"], at["decision"], at["code"], above["decision"],
-                 above["code"]))
-        faults[band] = code_fault(probes)
+        below, above = probes[1], probes[2]
+        print("check %s: CMP %d at code %d, %d at code %d"
+              % (band, below["decision"], below["code"], above["decision"], above["code"]))
+        faults[band] = code_fault(final_code, below, above)
         print("code_fault_%s = %d" % (band, faults[band]))
 
     print("bias_ok_us = %.3f" % ((times["ok"] - times["en"]) * us))

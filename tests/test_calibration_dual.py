@@ -78,7 +78,7 @@ def test_check_deck_holds_both_channels_off_and_sets_each_trim_word():
     assert text.count("vhold_trim") == 14
     assert text.index("check_codes24[probe]") < text.index("vhold_trim6[") < text.index("check_codes60[probe]")
     assert text.index("check_codes60[probe]") < text.index("vhold_trim7[")
-    assert text.count("tran 100p") == 1 and "vhold_cmp_clk" in text
+    assert text.count("tran 100p") == 1 and "vhold_cmp_clk" in text and "while probe < 3" in text
     assert 'echo "check60_$&probe code' in text and "v(xdual.cmp60)" in text
 
 
@@ -93,35 +93,40 @@ def check_lines(band, decisions, decided=True):
 
 
 def test_each_channel_reads_its_own_lines_in_either_order():
-    first = check_lines("24", [(64, 1), (40, 0), (41, 0), (42, 1)])
-    second = check_lines("60", [(64, 0), (90, 0), (91, 1), (92, 1)])
+    first = check_lines("24", [(64, 1), (40, 0), (42, 1)])
+    second = check_lines("60", [(64, 0), (90, 0), (92, 1)])
     for text in ("\n".join(first + second), "\n".join(second + first)):
-        found = {band: calibration.checks(text, VDD, "check%s_" % band) for band in ("24", "60")}
-        assert [probe["code"] for probe in found["24"]] == [64, 40, 41, 42]
-        assert [probe["decision"] for probe in found["60"]] == [0, 0, 1, 1]
+        found = {band: calibration.checks(text, VDD, "check%s_" % band, 3) for band in ("24", "60")}
+        assert [probe["code"] for probe in found["24"]] == [64, 40, 42]
+        assert [probe["decision"] for probe in found["60"]] == [0, 0, 1]
 
 
 def test_a_channel_with_a_missing_or_undecided_line_fails():
-    first = check_lines("24", [(64, 1), (40, 0), (41, 0), (42, 1)])
+    first = check_lines("24", [(64, 1), (40, 0), (42, 1)])
     with pytest.raises(ngspice.SimulationError):
-        calibration.checks("\n".join(first + check_lines("60", [(64, 0), (90, 0), (91, 1)])), VDD, "check60_")
-    undecided = check_lines("60", [(64, 0), (90, 0), (91, 1), (92, 1)], decided=False)
+        calibration.checks("\n".join(first + check_lines("60", [(64, 0), (90, 0)])), VDD, "check60_", 3)
+    undecided = check_lines("60", [(64, 0), (90, 0), (92, 1)], decided=False)
     with pytest.raises(ngspice.SimulationError):
-        calibration.checks("\n".join(first + undecided), VDD, "check60_")
+        calibration.checks("\n".join(first + undecided), VDD, "check60_", 3)
 
 
-def probes(codes, decisions):
-    return [{"code": code, "decision": decision} for code, decision in zip(codes, decisions)]
+def probe(code, decision):
+    return {"code": code, "decision": decision}
 
 
 def test_code_fault_needs_the_turnover_between_the_neighbours():
-    assert calibration.code_fault(probes([64, 40, 41, 42], [1, 0, 0, 1])) == 0
-    assert calibration.code_fault(probes([64, 40, 41, 42], [1, 0, 1, 1])) == 0
+    assert calibration.code_fault(41, probe(40, 0), probe(42, 1)) == 0
     # turnover below final - 1 or above final + 1, or the search at the end of the range
-    assert calibration.code_fault(probes([64, 40, 41, 42], [1, 1, 1, 1])) == 1
-    assert calibration.code_fault(probes([64, 40, 41, 42], [1, 0, 0, 0])) == 1
-    assert calibration.code_fault(probes([64, 126, 127, 127], [1, 0, 0, 1])) == 1
-    assert calibration.code_fault(probes([64, 0, 0, 1], [1, 0, 0, 1])) == 1
+    assert calibration.code_fault(41, probe(40, 1), probe(42, 1)) == 1
+    assert calibration.code_fault(41, probe(40, 0), probe(42, 0)) == 1
+    assert calibration.code_fault(41, probe(40, 1), probe(42, 0)) == 1
+    assert calibration.code_fault(127, probe(126, 0), probe(127, 1)) == 1
+    assert calibration.code_fault(0, probe(0, 0), probe(1, 1)) == 1
+
+
+def test_code_fault_checked_at_other_codes_fails():
+    with pytest.raises(ngspice.SimulationError):
+        calibration.code_fault(41, probe(39, 0), probe(42, 1))
 
 
 def logic_wave(powers, vdd=1.0, done_at=0.0):
