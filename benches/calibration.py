@@ -504,7 +504,7 @@ def dual_main(settings, logic_power_at):
     if power_wanted:
         power, _ = monitoring_power(wave, vdd, times["done"])
         print("analog_monitor_power_uw = %.3f" % (power * us))
-        cycles = logic_share.measure(settings, dual=True)
+        cycles = logic_share.measure_held(settings, dual=True)
         logic_power = sum(cycles) / len(cycles)
         print("logic_monitor_power_uw = %.3f" % (logic_power * us))
         print("monitor_power_uw = %.3f" % ((power + logic_power) * us))

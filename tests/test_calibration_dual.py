@@ -159,18 +159,21 @@ def test_cycle_powers_need_whole_cycles_while_monitoring():
         logic_power.spread_pct([-1e-6, 1e-6])
 
 
-def test_dual_logic_power_deck_wires_every_port_over_one_cycle(tmp_path):
+def test_dual_held_deck_wires_every_port_and_starts_at_done(tmp_path):
     assert DUAL_SPICE.is_file(), "build the logic first with make rtl"
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     settings = {"dir": str(tmp_path), "header": str(header), "netlist": str(header), "vdd": VDD}
-    text, window = logic_power.deck(settings, "power.data", dual=True)
+    text, window, trims = logic_power.held_deck(settings, "power.data", dual=True)
     ports = re.search(r"^\.subckt diecal_ctrl_dual (.*)$", DUAL_SPICE.read_text(), re.M).group(1).split()
     instance = re.search(r"^Xctrl (.*) diecal_ctrl_dual$", text, re.M).group(1).split()
     assert [node.lower() for node in ports[:-1]] + ["0"] == instance
-    assert window[1] - window[0] == 1000.0
-    _, single_window = logic_power.deck(settings, "power.data")
-    assert single_window[1] - single_window[0] == 3000.0
+    assert window == (1500.0, 2500.0)
+    # CMP low through the search keeps every trial bit, and DONE's register is set
+    assert trims == {"trim%d" % bit: 1 for bit in range(14)}
+    assert text.count(".ic v(") == DUAL_SPICE.read_text().count("sg13g2_dfrbpq_1")
+    # DONE shares its register with TH_EN, the first port on that net
+    assert ".ic v(th_en)=1.2000" in text
 
 
 def test_shim_ports_fit_the_icarus_shims_word():
