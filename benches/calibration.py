@@ -281,21 +281,23 @@ def timing(wave, vdd):
             "start_level": start_level}
 
 
-def monitoring_power(wave, vdd, t_done):
+def monitoring_power(wave, vdd, t_done, cycles=MONITOR_CYCLES):
     """Supply power over whole clock cycles of monitoring, starting at the second rising edge after DONE."""
     time = wave["time"]
     edges = [moment for moment in waveforms.crossings(time, wave["clk"], vdd / 2) if moment > t_done]
-    if len(edges) < MONITOR_CYCLES + 2:
+    if len(edges) < cycles + 2:
         raise ngspice.SimulationError("the run ends %d clock edges after DONE" % len(edges))
-    start, stop = edges[1], edges[1 + MONITOR_CYCLES]
+    start, stop = edges[1], edges[1 + cycles]
     return -vdd * waveforms.average(time, wave["supply"], start, stop), (start, stop)
 
 
 # Both channels on the shared logic
 # Each band's name and its channel of the logic, whose per-channel words take slices 7 and 4 bits wide.
 BANDS = (("24", 0), ("60", 1))
-# Only the power row at tt needs the monitoring cycles; elsewhere the run stops two decisions after DONE.
+# The run stops two decisions after DONE. In the first dual run at tt the four monitoring cycles
+# that the single channel averages agreed within 0.0002 uW, so the dual one averages one cycle.
 DUAL_MONITOR_US = 2.6
+DUAL_MONITOR_CYCLES = 1
 
 DUAL_WAVES = ["en", "clk", "bias_ok", "search", "done", "alarm24", "alarm60", "outp24", "outn24", "outp60", "outn60",
               "supply"] + ["trim%d" % bit for bit in range(14)]
@@ -406,7 +408,7 @@ def dual_check_control(vdd):
     return text
 
 
-def dual_control(vdd, data_file, monitor_us):
+def dual_control(vdd, data_file):
     text = ("set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
             "let probe = 0\nlet trial = 0\nlet rest = 0\nlet volts = 0\n"
@@ -419,7 +421,7 @@ def dual_control(vdd, data_file, monitor_us):
     text += ("let t_end = time[length(time)-1] + %gu\n"
              "delete all\n"
              "stop when time > $&t_end\n"
-             "resume\n" % monitor_us)
+             "resume\n" % DUAL_MONITOR_US)
     text += "wrdata %s %s\n" % (data_file, " ".join(DUAL_SAVED))
     for band, channel in BANDS:
         for bit in range(7):
@@ -437,7 +439,7 @@ def dual_control(vdd, data_file, monitor_us):
     return text + dual_check_control(vdd)
 
 
-def dual_deck(settings, data_file, monitor_us):
+def dual_deck(settings, data_file):
     block = dual_logic()
     image = ngspice.logic_image(block.image, settings["dir"])
     cells = os.path.expandvars(CELL_FILE)
@@ -447,7 +449,7 @@ def dual_deck(settings, data_file, monitor_us):
             + ".param logic_on = 1\n"
             + ".options method=gear reltol=1e-4 klu\n"
             + logic(image, block) + dual_testbench()
-            + ".control\n" + dual_control(settings["vdd"], data_file, monitor_us) + ".endc\n.end\n")
+            + ".control\n" + dual_control(settings["vdd"], data_file) + ".endc\n.end\n")
 
 
 def code_fault(final_code, below, above):
@@ -467,9 +469,7 @@ def code_fault(final_code, below, above):
 def dual_main(settings, logic_power_at):
     vdd = settings["vdd"]
     data_file = "calibration_dual.data"
-    power_wanted = logic_power_at == settings["corner"]
-    monitor_us = MONITOR_US if power_wanted else DUAL_MONITOR_US
-    output = ngspice.run(dual_deck(settings, data_file, monitor_us), settings["dir"], "calibration_dual")
+    output = ngspice.run(dual_deck(settings, data_file), settings["dir"], "calibration_dual")
     wave = waveforms.read_wrdata(Path(settings["dir"]) / data_file, DUAL_WAVES)
     found = ngspice.require(ngspice.figures(output), ["final_code_%s" % band for band, _ in BANDS])
 
@@ -501,8 +501,8 @@ def dual_main(settings, logic_power_at):
     alarm_peak = max(max(level for moment, level in zip(wave["time"], wave["alarm" + band]) if moment >= times["done"])
                      for band, _ in BANDS)
 
-    if power_wanted:
-        power, _ = monitoring_power(wave, vdd, times["done"])
+    if logic_power_at == settings["corner"]:
+        power, _ = monitoring_power(wave, vdd, times["done"], DUAL_MONITOR_CYCLES)
         print("analog_monitor_power_uw = %.3f" % (power * us))
         cycles = logic_share.measure_held(settings, dual=True)
         logic_power = sum(cycles) / len(cycles)

@@ -218,3 +218,18 @@ def test_dual_image_runs_each_channel_on_its_own_comparator(tmp_path):
     codes = [sum(1 << bit for bit in range(7) if found["trim%d_end" % (7 * channel + bit)] > 0.6)
              for channel in (0, 1)]
     assert codes == [127, 0]
+
+
+def test_one_monitoring_cycle_from_the_second_edge_after_done():
+    time = np.arange(0.0, 24e-6, 5e-9)
+    clock = np.where(((time - 0.5e-6) % 1e-6) < 0.5e-6, VDD, 0.0) * (time >= 0.5e-6)
+    # 10 uA in the averaged cycle, 30 uA before and after it
+    supply = np.where((time >= 20.5e-6) & (time < 21.5e-6), -10e-6, -30e-6)
+    wave = {"time": time, "clk": clock, "supply": supply}
+    power, window = calibration.monitoring_power(wave, VDD, 19.0e-6, calibration.DUAL_MONITOR_CYCLES)
+    assert power == pytest.approx(12e-6, rel=1e-2)
+    assert window[0] == pytest.approx(20.5e-6, abs=1e-8) and window[1] == pytest.approx(21.5e-6, abs=1e-8)
+    # the run stops DUAL_MONITOR_US after DONE, past the end of that cycle
+    assert 19.0e-6 + calibration.DUAL_MONITOR_US * 1e-6 > window[1] + 50e-9
+    with pytest.raises(ngspice.SimulationError):
+        calibration.monitoring_power(wave, VDD, 21.0e-6, 2)

@@ -156,6 +156,21 @@ benches use it beside their transistor runs. The logic's self-checking cocotb te
 `benches/logic_tests.py` (run by the `logic_sim` bench), and `flow/` holds the set-up of the
 kit's stock OpenROAD flow that the `logic_flow` bench runs.
 
+The dual-band monitor is `circuits/diecal_dual.sp`: the 24 GHz front end `diecal_afe`, the 57 to
+64 GHz front end `diecal_afe60` and one logic block, `diecal_ctrl` built with CHANNELS = 2
+(`build/rtl/diecal_ctrl_dual.*`). The logic is released once both front ends' BIAS_OK are high.
+Its calibration from EN is the `calibration_dual` bench (`benches/calibration.py --dual`).
+
+| Port | Direction | Use |
+|---|---|---|
+| RFIN24, RFIN60 | in | Coupled samples of the two transmit outputs, 50 ohm |
+| VREF | in | Reference of both front ends' bias |
+| CLK, EN, RETRIM, RETRIM_PERIOD0, RETRIM_PERIOD1 | in | Shared by both channels |
+| LVL24_0 to LVL24_3, LVL60_0 to LVL60_3 | in | Programmed level of each channel |
+| DONE | out | Both channels calibrated and monitoring |
+| ALARM24, ALARM60 | out | Sample above its channel's level |
+| VDD, VSS | supply | |
+
 Build the logic netlist, its Icarus image for co-simulation, the layouts of the drawn core with
 their extraction, and run the tests:
 

@@ -556,3 +556,40 @@ DAC, extracted detector). The loads still carry 0.28 uA each (OUTP and OUTN sit 
 in the same run), so most of it is the subthreshold leakage of the 50 um pair and cascode
 devices with their gates at 0 V, not the DAC. A header switch between VDD and the loads would
 remove it, at the cost of a series device in the drawn detector.
+
+## The 57 to 64 GHz channel
+
+### Shared logic and the dual calibration
+
+**The dual logic bench could not see an unknown output.** cocotb 2 prints an unknown bit as X or
+Z, and the first two-channel tests counted only a lower-case x or z, so `dual_unknown_outputs`
+read 0 whatever the netlist drove. They now count every bit that is not 0 or 1, also on the
+edges while the logic is powered down.
+
+**The dual co-simulation image hung ngspice.** The first shim gathered the 41 outputs of the
+two-channel logic into one vector. Icarus's shim in d_cosim keeps each port's value in one 32-bit
+word, so a deck of the image alone ran past 120 s without finishing, where the single image takes
+0.1 s, and the first dual calibration spent over 10 CPU-minutes short of 0.1 us. The outputs now
+take two ports, the trim words (14 bits) and the other lines (27 bits), which d_cosim lists one
+after the other. The same shim also had a 17-bit input vector with its lowest bit unread; it has
+16 bits now. `tests/test_calibration_dual.py` runs the image alone with CMP1 high and CMP0 low and
+expects codes 127 and 0, so a swapped vector shows.
+
+**The dual logic stops on transistors during its search.** Run alone on transistors as the single
+logic's power run does it (search at 10 MHz, then 1 MHz cycles), the two-channel netlist stopped
+with "timestep too small" at a falling clock edge of the search: at 1.15 us on KLU and 1.25 us on
+Sparse at tt, after about 5 CPU-minutes each, and at 0.65 us with 5 ns clock edges. So its share of
+the monitoring power comes from a run that starts in monitoring. Icarus runs the same netlist under
+its SPICE names until DONE, and every flip-flop gets its output and, at the inverse level, its
+master latch as initial conditions with the clock low, where the master holds. One 1 MHz cycle
+settles and the next is averaged. Run this way, the single logic gives 1.316 uW at tt, as its full
+run did in the CI run of 1b77c77 (1.316 uW), and its first cycle after the start reads 1.2 % high,
+which is why that cycle is left out. The held-state runs take 80 CPU-seconds for the single logic
+and 114 for the dual one at tt, against about 10 CPU-minutes for the single logic's full run.
+
+**The dual calibration cost 7 CPU-minutes a corner.** At ff_cold the run to DONE took 262
+CPU-seconds, the 2.6 us of monitoring after it 61 and each of the four held-line checks 27. KLU
+brought these to 182, 38 and 22 with the same codes, decisions and DONE time. The check at the
+final code itself is left out, because only the codes beside it decide whether the code cancels
+the offset within one step. Outside tt the run stops 2.6 us after DONE, two comparator decisions
+later, since the monitoring power is only taken at tt.
