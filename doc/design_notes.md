@@ -591,5 +591,26 @@ and 114 for the dual one at tt, against about 10 CPU-minutes for the single logi
 CPU-seconds, the 2.6 us of monitoring after it 61 and each of the four held-line checks 27. KLU
 brought these to 182, 38 and 22 with the same codes, decisions and DONE time. The check at the
 final code itself is left out, because only the codes beside it decide whether the code cancels
-the offset within one step. Outside tt the run stops 2.6 us after DONE, two comparator decisions
-later, since the monitoring power is only taken at tt.
+the offset within one step. The run stops 2.6 us after DONE, two comparator decisions later, and
+at tt the analog power is averaged over one cycle, because the four cycles that the single channel
+averages agreed within 0.0002 uW in the first dual run at tt (55.2573 to 55.2575 uW, commit
+0e0702a). That saves 4 us of the whole circuit at tt.
+
+The dual calibration from `signoff sim signoff/diecal.toml calibration_dual` at each corner, with
+the attenuator and the detector pair extracted and every other block, `atten60` among them, from
+its schematic:
+
+| Corner | Commit | DONE after EN | Codes, 24 and 60 GHz | CPU-minutes |
+|---|---|---|---|---|
+| tt | 857d289 | 18.0 cycles | 64, 64 | 8.0, of which 2.2 for the logic's power |
+| ss_cold | 6be69ad | 20.0 cycles | 64, 64 | 4.1 |
+| ss_hot | 6be69ad | 19.0 cycles | 64, 64 | 4.0 |
+| ff_cold | 0e0702a | 17.0 cycles | 64, 64 | 4.8 |
+
+Each code has CMP low one code below it and high one code above it on its own comparator. At tt
+the monitoring power of both channels and the logic is 57.11 uW: 55.26 uW of the two front ends
+with their own bias and detector bias, from the whole-circuit run, and 1.85 uW of the dual logic
+from the held-state run. The front ends' figure includes the bench's bridge inverters, as the
+single channel's 27.65 uW does. The two front ends are the same blocks with no mismatch drawn, so
+with no RF both sit at code 64 with the same output. The CPU-minutes are user and system time of
+the whole `signoff sim` run, on the shared eight-core machine.
