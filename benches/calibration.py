@@ -57,6 +57,7 @@ def dual_logic():
              + lines("SER", 2) + lines("REF", 8) + lines("ATT", 8) + lines("OFF", 2) + ["BIAS_EN", "VDD", "VSS"])
     return Logic("diecal_ctrl_dual", DUAL_VVP, inputs, outputs, " ".join(ports))
 
+
 EN_US = 1.0
 STOP_US = EN_US + 48.0
 CLOCK_US = 1.0

@@ -1,7 +1,6 @@
 """Supply power of the logic alone on transistors, with its registers in monitoring."""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
