@@ -1,5 +1,6 @@
 """Alarm decisions of the analog channel after the bench's own trim search."""
 
+import argparse
 from pathlib import Path
 
 from benches.offstate import pair_probes
@@ -43,13 +44,30 @@ SEARCH_NAMES = ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdi
 
 FORCING = "Iforce_p xafe.outp 0 pwl(0 0 1p 0)\nIforce_n xafe.outn 0 pwl(0 0 1p 0)\n"
 
+# 57 to 64 GHz channel
+# A 60 GHz carrier costs about 2.5 times the CPU of a 24 GHz one, so only tt runs the four
+# cases; the other corners run one alarm and one quiet case. The detector output at 0 dBm
+# comes from a predicting window and a forced operating point in the same run.
+CORNER_CASES_60 = ("ref_above", "ref_below")
+FULL_DBM = 0.0
 
-def carried_cases():
-    return [case for case in CASES if case[2] is not None]
+
+def band_cases(band, corner):
+    """The cases that a band runs at a corner."""
+    if band.name == "24" or corner == "tt":
+        return list(CASES)
+    return [case for case in CASES if case[0] in CORNER_CASES_60]
 
 
-def search_control(vdd, probes):
-    """The trim search, then a short carrier window a case for the pair's mean currents."""
+def carried_cases(cases=CASES):
+    return [case for case in cases if case[2] is not None]
+
+
+def search_control(vdd, probes, cases=CASES, band=afe.BANDS["24"], full=False):
+    """The trim search, then a short carrier window a case for the pair's mean currents.
+
+    With full, one more window at 0 dBm in the reference state, for the detector output.
+    """
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.refined_search(vdd)
     for name in SEARCH_NAMES:
@@ -59,16 +77,18 @@ def search_control(vdd, probes):
     text += afe.hold("TH_EN", 1, vdd)
     text += "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
     text += "save %s\n" % " ".join(probe for side in SIDES for probe, _ in probes[side])
-    for name, state, dbm, _ in carried_cases():
-        text += afe.hold_state(state, vdd) + predicting_window(name, dbm, probes)
+    for name, state, dbm, _ in carried_cases(cases):
+        text += afe.hold_state(state, vdd) + predicting_window(name, dbm, probes, band)
+    if full:
+        text += afe.hold_state("0", vdd) + predicting_window("full", FULL_DBM, probes, band)
     return text
 
 
-def predicting_window(name, dbm, probes):
+def predicting_window(name, dbm, probes, band=afe.BANDS["24"]):
     """A short carrier window that prints each finger's current at its start and its mean."""
-    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), afe.CARRIER_HZ)
+    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), band.carrier_hz)
     text += "option method=trap trtol=1000\n"
-    text += "tran %gp %gn 0 %gp\n" % (afe.RF_STEP_PS, PREDICT_NS, afe.RF_STEP_PS)
+    text += "tran %gp %gn 0 %gp\n" % (band.rf_step_ps, PREDICT_NS, band.rf_step_ps)
     for side in SIDES:
         for index, (probe, _) in enumerate(probes[side]):
             label = "%s_%s%d" % (name, side, index)
@@ -78,7 +98,7 @@ def predicting_window(name, dbm, probes):
             text += "let current_mean = current_window\n"
             text += 'echo "%s_mean = $&current_mean"\n' % label
     text += "destroy all\noption method=gear trtol=7\n"
-    text += "alter @vrf[sin] = [ 0 0 %g ]\n" % afe.CARRIER_HZ
+    text += "alter @vrf[sin] = [ 0 0 %g ]\n" % band.carrier_hz
     return text
 
 
@@ -113,16 +133,16 @@ def forced(detector, replica):
             + "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica)
 
 
-def check_control(vdd, code, forcing):
+def check_control(vdd, code, forcing, cases=CASES, band=afe.BANDS["24"]):
     """Each case from its predicted settled output, with the comparator fired at the end."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
     text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
     text += afe.hold("TH_EN", 1, vdd)
     text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
-    for name, state, dbm, _ in CASES:
+    for name, state, dbm, _ in cases:
         text += afe.hold_state(state, vdd)
         text += forced(*forcing.get(name, (0.0, 0.0)))
-        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True)
+        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True, band=band)
         text += 'echo "%s_decision = $&decision"\n' % name
         for sample in SAMPLES:
             text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)
@@ -148,9 +168,9 @@ def drift_mv(found, name):
     return 1e3 * (found[name + "_late"] - found[name + "_start"])
 
 
-def wrong_decisions(found):
+def wrong_decisions(found, cases=CASES):
     wrong = 0
-    for name, _, _, expected in CASES:
+    for name, _, _, expected in cases:
         decision = found[name + "_decision"]
         if decision not in (0.0, 1.0):
             raise ngspice.SimulationError("case %s gave decision %g" % (name, decision))
@@ -171,9 +191,9 @@ def check_window(found, name, vdd, kind="case"):
     return drift
 
 
-def checked(found, vdd):
+def checked(found, vdd, cases=CASES):
     """Fails on any case whose check window check_window rejects."""
-    for name, _, _, _ in CASES:
+    for name, _, _, _ in cases:
         check_window(found, name, vdd)
 
 
@@ -183,29 +203,61 @@ def smallest_margin(margins):
     return min(margins.values())
 
 
-def main():
+def detector_control(vdd, steps):
+    """OUTP - OUTN at code 64 in the reference state with TH_EN and SEARCH low, quiet and then with
+    the 0 dBm current steps forced, which is where the output settles under that carrier."""
+    text = afe.hold_state("0", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd) + afe.hold("SEARCH", 0, vdd)
+    text += forced(0.0, 0.0) + afe.differential("vdiff_quiet", "64", vdd)
+    text += forced(*steps) + afe.differential("vdiff_at", "64", vdd)
+    return text + 'echo "quiet_vdiff = $&vdiff_quiet"\necho "full_vdiff = $&vdiff_at"\n'
+
+
+def detector_out_mv(found):
+    """Settled fall of OUTP - OUTN that 0 dBm brings, in mV."""
+    return 1e3 * (found["quiet_vdiff"] - found["full_vdiff"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="channel")
+    parser.add_argument("--band", choices=sorted(afe.BANDS), default="24")
+    # read by signoff_environment from the command line
+    parser.add_argument("--fixtures")
+    band = afe.BANDS[parser.parse_args(argv).band]
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
     probes = pair_probes(Path(settings["netlist"]).read_text())
+    cases = band_cases(band, settings["corner"])
+    full = band.name != "24"
+    if full:
+        run_name, suffix = "channel%s" % band.name, "_%s" % band.name
+        titles = ("channel at %s GHz, search and predicting windows" % band.name,
+                  "channel at %s GHz, decisions and detector output" % band.name)
+    else:
+        run_name, suffix = "channel", ""
+        titles = ("channel, search and predicting windows", "channel decisions")
 
-    output = ngspice.run(afe.deck("channel, search and predicting windows", settings, search_control(vdd, probes)),
-                         settings["dir"], "channel_search")
-    labels = [label for name, _, _, _ in carried_cases() for label in window_labels(name, probes)]
+    output = ngspice.run(afe.deck(titles[0], settings, search_control(vdd, probes, cases, band, full), band=band),
+                         settings["dir"], run_name + "_search")
+    carried = [name for name, _, _, _ in carried_cases(cases)] + (["full"] if full else [])
+    labels = [label for name in carried for label in window_labels(name, probes)]
     found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)
     code = int(found["trim_code"])
     turnover = afe.turnover(found)[0]
-    forcing = {name: current_steps(found, probes, name) for name, _, _, _ in carried_cases()}
+    forcing = {name: current_steps(found, probes, name) for name in carried}
 
-    output = ngspice.run(afe.deck("channel decisions", settings, check_control(vdd, code, forcing),
-                                  extra=FORCING + afe.DECISION_WATCH),
-                         settings["dir"], "channel")
-    names = ["%s_%s" % (name, suffix) for name, _, _, _ in CASES for suffix in ("decision", "xa", "xb") + SAMPLES]
+    control = check_control(vdd, code, forcing, cases, band)
+    if full:
+        control += detector_control(vdd, forcing["full"])
+    output = ngspice.run(afe.deck(titles[1], settings, control, extra=FORCING + afe.DECISION_WATCH, band=band),
+                         settings["dir"], run_name)
+    names = ["%s_%s" % (name, kind) for name, _, _, _ in cases for kind in ("decision", "xa", "xb") + SAMPLES]
+    names += ["quiet_vdiff", "full_vdiff"] if full else []
     found.update(ngspice.require(ngspice.figures(output), names))
 
     print("trim_code = %d" % code)
     print("turnover_mv = %.3f" % (1e3 * turnover))
     margins = {}
-    for name, state, dbm, expected in CASES:
+    for name, state, dbm, expected in cases:
         power = "RF off" if dbm is None else "%g dBm" % dbm
         detector, replica = forcing.get(name, (0.0, 0.0))
         margins[name] = margin_mv(expected, found[name + "_late"], turnover)
@@ -215,9 +267,12 @@ def main():
                  1e3 * found[name + "_late"], drift_mv(found, name), margins[name]))
         print("%s_vdiff_mv = %.3f" % (name, 1e3 * found[name + "_late"]))
         print("%s_margin_mv = %.3f" % (name, margins[name]))
-    checked(found, vdd)
-    print("decision_margin_mv = %.3f" % smallest_margin(margins))
-    print("wrong_decisions = %d" % wrong_decisions(found))
+    checked(found, vdd, cases)
+    if full:
+        print("detector pair currents up %.4f and %.4f uA at 0 dBm" % tuple(1e6 * step for step in forcing["full"]))
+        print("detector_out%s_mv = %.3f" % (suffix, detector_out_mv(found)))
+    print("decision_margin%s_mv = %.3f" % (suffix, smallest_margin(margins)))
+    print("wrong_decisions%s = %d" % (suffix, wrong_decisions(found, cases)))
 
 
 if __name__ == "__main__":

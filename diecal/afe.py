@@ -2,6 +2,7 @@
 
 import math
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 from diecal.states import control_words
@@ -15,6 +16,29 @@ CARRIER_HZ = 24e9
 SOURCE_OHMS = 50.0
 RF_STEP_PS = 3
 SAMPLE_NS = 5.0
+
+
+@dataclass(frozen=True)
+class Band:
+    """A front end, its subcircuit, its carrier and the fixed step of its carrier windows."""
+    name: str
+    file: Path
+    subckt: str
+    carrier_hz: float
+    rf_step_ps: float
+
+
+# Both bands step at 14 points a carrier period.
+BANDS = {
+    "24": Band("24", AFE_FILE, "diecal_afe", CARRIER_HZ, RF_STEP_PS),
+    "60": Band("60", ROOT / "circuits" / "diecal_afe60.sp", "diecal_afe60", 60e9, 1.2),
+}
+
+
+def band(name):
+    if name not in BANDS:
+        raise ValueError("no band %r; the bands are %s" % (name, ", ".join(sorted(BANDS))))
+    return BANDS[name]
 
 # comparator reads after the clock edge
 # A 1 mV decision takes up to 21 ns (ss_hot). Carrier windows see at least 4 mV, but they read
@@ -57,7 +81,7 @@ def termination_parameters(path=AFE_FILE):
     return " ".join(words[4:])
 
 
-def testbench(vdd):
+def testbench(vdd, band=BANDS["24"]):
     """Supplies, sources, held control lines, the front end and its loads.
 
     The trim and trip searches run as loops in ngspice's control language around this
@@ -70,7 +94,7 @@ def testbench(vdd):
         "Rvref vref_source vref 50",
         "",
         "* RF sample, off until a window sets its amplitude",
-        "Vrf rf_source 0 sin(0 0 %g) ac 1" % CARRIER_HZ,
+        "Vrf rf_source 0 sin(0 0 %g) ac 1" % band.carrier_hz,
         "Rrf rf_source rfin 50",
         "",
         "* comparator clock: held low until the edge that a run sets",
@@ -87,7 +111,7 @@ def testbench(vdd):
     lines += [
         "",
         "* front end",
-        "Xafe %s diecal_afe" % ports,
+        "Xafe %s %s" % (ports, band.subckt),
         "",
         "* next-stage loads of the logic outputs",
         "Xload_cmp cmp_load cmp vdd 0 sg13g2_inv_1",
@@ -96,12 +120,12 @@ def testbench(vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, settings, control, options=".options method=gear reltol=1e-4", extra=""):
+def deck(title, settings, control, options=".options method=gear reltol=1e-4", extra="", band=BANDS["24"]):
     """A whole deck: signoff's header and cells, the front end, the testbench, extra lines and control code."""
     from diecal.ngspice import include_lines
     cells = os.path.expandvars(CELL_FILE)
-    return (title + "\n" + include_lines(settings, AFE_FILE, cells) + options + "\n"
-            + testbench(settings["vdd"]) + extra + ".control\n" + prelude() + control + ".endc\n.end\n")
+    return (title + "\n" + include_lines(settings, band.file, cells) + options + "\n"
+            + testbench(settings["vdd"], band) + extra + ".control\n" + prelude() + control + ".endc\n.end\n")
 
 
 def hold(name, level, vdd):
@@ -221,23 +245,23 @@ def stop_at_decision():
 
 
 def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True, read_ns=CARRIER_READ_NS, latch=False,
-              start_sample=False):
+              start_sample=False, band=BANDS["24"]):
     """A carrier window from the operating point, ending on a comparator edge.
 
-    The window runs with the trapezoidal rule at a fixed 3 ps step (14 points a
-    carrier period).  Gear's damping read the RF device current 13 % low at that
+    The window runs with the trapezoidal rule at the band's fixed step (14 points a
+    carrier period, 3 ps at 24 GHz).  Gear's damping read the RF device current 13 % low at that
     step, and gear under its own step control took 1.2 ps steps and 2.6 times the
     CPU for a result within 1 % of the trapezoidal one.  Every nanosecond costs about
     3 CPU-seconds, so a window that only samples the output stops at the edge.
     """
     amplitude = source_amplitude(dbm) if dbm is not None else 0.0
-    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, CARRIER_HZ)
+    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, band.carrier_hz)
     text += "option method=trap trtol=1000\n"
-    step_ps = RF_STEP_PS if dbm is not None else 100
+    step_ps = band.rf_step_ps if dbm is not None else 100
     text += clocked_run(window_ns, vdd, step_ps, tail_ns=read_ns, spacing_ns=spacing_ns, decide=decide,
                         latch=latch, start_sample=start_sample)
     text += "option method=gear trtol=7\n"
-    return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % CARRIER_HZ
+    return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % band.carrier_hz
 
 
 def settled(early, middle, late):
