@@ -20,13 +20,13 @@ SWEEP_POINTS = 41
 INJECTION_A = 40e-6
 
 # 57 to 64 GHz channel
-AFE_60_FILE = afe.ROOT / "circuits" / "diecal_afe60.sp"
-AFE_60 = "diecal_afe60"
+AFE_60_FILE = afe.BANDS["60"].file
+AFE_60 = afe.BANDS["60"].subckt
 PATH_60 = "rf_path60"
 BAND_60_HZ = tuple(1e9 * k for k in range(57, 65))
 RF_SWEEP_60 = (len(BAND_60_HZ), BAND_60_HZ[0], BAND_60_HZ[-1])
 TRIP_BAND_60_HZ = (57e9, 60e9, 64e9)
-CARRIER_60_HZ = 60e9
+CARRIER_60_HZ = afe.BANDS["60"].carrier_hz
 PORT_LINES = ["SER", "REF0", "REF1", "REF2", "REF3", "ATT0", "ATT1", "ATT2", "ATT3", "OFF"]
 
 
@@ -105,10 +105,11 @@ def rf_path(text, subckt=AFE_60, termination="xrterm"):
     return "\n".join(kept) + "\n", net
 
 
-def rf_deck_60(settings, temperature, tag):
-    """S-parameters of every state from RFIN to the termination node of the 60 GHz front end, with
-    the termination taken out and the rest of the front end biased in place, then the gate's share
-    of the termination voltage and the termination's own impedance, at each point from 57 to 64 GHz."""
+def rf_deck_60(settings, temperature, tag, states=("0",)):
+    """S-parameters of the given states from RFIN to the termination node of the 60 GHz front end,
+    with the termination taken out and the rest of the front end biased in place, then the gate's
+    share of the termination voltage and the termination's own impedance, at each point from 57 to
+    64 GHz."""
     words = control_words()
     vdd = settings["vdd"]
     path, net = rf_path(AFE_60_FILE.read_text())
@@ -132,7 +133,7 @@ def rf_deck_60(settings, temperature, tag):
               "Vzterm zterm 0 dc 0 ac 1",
               "Xzterm zterm 0 0 %s" % afe.termination_parameters(AFE_60_FILE), "",
               ".control", "set num_threads=1", "set wr_singlescale", "option temp=%g" % temperature]
-    for state in STATES:
+    for state in states:
         lines += ["alter v%s dc = %g" % (line.lower(), vdd * words[state][line]) for line in PORT_LINES]
         lines += ["sp lin %d %g %g" % RF_SWEEP_60,
                   "wrdata %s S_1_1 S_2_1 S_1_2 S_2_2" % sp_pattern(tag).format(state=state),
@@ -148,7 +149,7 @@ def rf_deck_60(settings, temperature, tag):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def levels_control(vdd, temperature):
+def levels_control(vdd, temperature, with_noise=True):
     """Trim levels, threshold, the detector's gate sweep and its output noise, all with the
     attenuator off and the comparator in reset."""
     text = "option temp=%g\nsave xafe.outp xafe.outn xafe.xdet.gp xafe.xdet.gn\n" % temperature
@@ -181,6 +182,8 @@ def levels_control(vdd, temperature):
              % {"low": -INJECTION_A, "high": INJECTION_A, "step": 2 * INJECTION_A / (SWEEP_POINTS - 1),
                 "points": SWEEP_POINTS})
 
+    if not with_noise:
+        return text
     # devices are silent in transient, so the detector's noise comes from .noise
     return text + noise.detector_output_noise()
 
@@ -194,20 +197,9 @@ SWEEP_NAMES = ["point", "detector_noise"]
 
 
 def levels_deck(settings, temperature, band="24"):
-    control = "".join("let %s = 0\n" % name for name in SWEEP_NAMES) + levels_control(settings["vdd"], temperature)
-    deck = afe.deck("model, levels and gate sweep", settings, control, extra=INJECTION)
-    if band == "24":
-        return deck
-    return front_end_60(deck)
-
-
-def front_end_60(deck):
-    """A front-end deck with the 60 GHz front end in place of the 24 GHz one."""
-    include = '.include "%s"\n' % afe.AFE_FILE
-    if deck.count(include) != 1 or deck.count(" diecal_afe\n") != 1:
-        raise ValueError("the deck does not hold the 24 GHz front end once")
-    deck = deck.replace(include, '.include "%s"\n' % AFE_60_FILE)
-    return deck.replace(" diecal_afe\n", " %s\n" % AFE_60)
+    control = "".join("let %s = 0\n" % name for name in SWEEP_NAMES)
+    control += levels_control(settings["vdd"], temperature, BANDS[band]["noise"])
+    return afe.deck("model, levels and gate sweep", settings, control, extra=INJECTION, band=afe.BANDS[band])
 
 
 def comparator_deck(settings, temperature):
@@ -251,8 +243,10 @@ def detector_from(points, gate_transfer):
 
 
 BANDS = {
-    "24": dict(carrier_hz=model.CARRIER_HZ, points_hz=BAND_HZ, rf_deck=rf_deck, prefix="model"),
-    "60": dict(carrier_hz=CARRIER_60_HZ, points_hz=BAND_60_HZ, rf_deck=rf_deck_60, prefix="model60"),
+    "24": dict(carrier_hz=model.CARRIER_HZ, points_hz=BAND_HZ, rf_deck=rf_deck, prefix="model", states=STATES,
+               noise=True),
+    "60": dict(carrier_hz=CARRIER_60_HZ, points_hz=BAND_60_HZ, rf_deck=rf_deck_60, prefix="model60", states=("0",),
+               noise=False),
 }
 
 
@@ -264,16 +258,17 @@ class Blocks:
         self.band = BANDS[band]
         prefix = self.band["prefix"]
         carrier = self.band["carrier_hz"]
-        for state in STATES:
+        states = self.band["states"]
+        for state in states:
             (folder / sp_pattern(tag).format(state=state)).unlink(missing_ok=True)
         output = ngspice.run(self.band["rf_deck"](settings, temperature, tag), folder, "%s_rf_%s" % (prefix, tag))
-        for state in STATES:
+        for state in states:
             if "state %s done" % state not in output:
                 raise ngspice.SimulationError("the sp analysis of state %s did not finish" % state)
         names = ["%s_%d" % (name, index) for index in range(len(self.band["points_hz"]))
                  for name in ("gate_transfer", "zterm_real", "zterm_imag")]
         found = ngspice.require(ngspice.figures(output), names)
-        self.networks = sparams.read_states(folder, sp_pattern(tag))
+        self.networks = sparams.read_states(folder, sp_pattern(tag), states)
         self.gate_transfers = {}
         self.z_terminations = {}
         for index, frequency in enumerate(self.band["points_hz"]):
@@ -284,13 +279,14 @@ class Blocks:
                       for state, network in self.networks.items()}
 
         output = ngspice.run(levels_deck(settings, temperature, band), folder, "%s_levels_%s" % (prefix, tag))
-        found.update(ngspice.require(ngspice.figures(output), ["code_63", "code_64", "code_65", "search_64",
-                                                                "threshold_64", "detector_noise_uv"]))
+        levels = ["code_63", "code_64", "code_65", "search_64", "threshold_64"]
+        levels += ["detector_noise_uv"] if self.band["noise"] else []
+        found.update(ngspice.require(ngspice.figures(output), levels))
         self.detector = detector_from(sweep_lines(output), self.gate_transfers[carrier])
         self.step_v = (found["code_63"] - found["code_65"]) / 2
         self.search_unit_v = found["search_64"] - found["code_64"]
         self.threshold_v = found["threshold_64"] - found["code_64"]
-        self.detector_noise_uv = found["detector_noise_uv"]
+        self.detector_noise_uv = found.get("detector_noise_uv")
         self.trip_dbm = model.trip_power_dbm(self.detector, self.gains["0"], self.threshold_v)
 
     def trip_at(self, frequency_hz):
@@ -318,19 +314,17 @@ def drift(settings, blocks, band="24"):
 
 
 def main_60(settings):
-    """The 57 to 64 GHz channel: trip, its spread over the band and its drift, the states and the leak.
+    """The 57 to 64 GHz channel: its trip in the reference state, the spread over the band and the drift.
 
     Its detector, trim DAC and comparator are the 24 GHz channel's cells, so the trim figures are
-    that channel's.
+    that channel's, and its states and off state have their own benches.
     """
     temperature = settings["temp"]
     blocks = Blocks(settings, temperature, "run", "60")
-    errors = model.state_trip_errors_db(blocks.gains)
     print("model of the 57 to 64 GHz channel at %g C, %g V, corner %s" % (temperature, settings["vdd"],
                                                                           settings["corner"]))
     print("termination %.2f%+.2fj ohm, gate transfer %.4f, reference gain %.4f V/sqrt(W) at 60 GHz"
           % (blocks.z_termination.real, blocks.z_termination.imag, blocks.detector.gate_transfer, blocks.gains["0"]))
-    print("state trip errors (dB): " + " ".join("%.3f" % error for error in errors))
     print("trip_dbm = %.3f" % blocks.trip_dbm)
     band = [blocks.trip_at(frequency) for frequency in TRIP_BAND_60_HZ]
     for frequency, trip in zip(TRIP_BAND_60_HZ, band):
@@ -340,8 +334,6 @@ def main_60(settings):
         drift(settings, blocks, "60")
     print("threshold_mv = %.3f" % (1e3 * blocks.threshold_v))
     print("gate_transfer = %.4f" % blocks.detector.gate_transfer)
-    print("state_trip_error_db = %.3f" % model.worst_magnitude(errors))
-    print("leak_trim_error_uv = %.4f" % (1e3 * model.leakage_trim_error_mv(blocks.detector, blocks.gains["off"])))
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Large sample on the off attenuator during the search: reflection, trim shift and switch voltages."""
 
+import argparse
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,15 +10,15 @@ from diecal import afe, ngspice, offstate
 # largest sample during the search that the datasheet allows
 MAX_SAMPLE_DBM = 3.0
 
-PERIOD = 1 / afe.CARRIER_HZ
-STEP = PERIOD / 16
+# 16 points a carrier period
+POINTS = 16
 SETTLE_NS = 3.0
 WINDOW_NS = 3.0
 
 DETECTOR_PROBE = "@n.xafe.xdet.%s.nsg13_lv_nmos[ids]"
 
-# attenuator ports as the front end and the testbench connect them
-PORT_NETS = {"rfin": "xafe.a_in", "rfout": "xafe.a_out", "vss": "0"}
+# the attenuator of each band
+ATTENUATORS = {"24": "atten", "60": "atten60"}
 
 
 def load_copy(netlist):
@@ -39,13 +40,23 @@ def pair_probes(netlist):
             for side, gate, drain in (("detector", "gp", "dp"), ("replica", "gn", "dn"))}
 
 
-def node_vectors(ports, terminals):
+def port_nets(band):
+    """The attenuator's RF ports and ground as the front end and the testbench connect them."""
+    cell = ATTENUATORS[band.name]
+    instances = [nodes for _, nodes, model, _ in offstate.subckt_devices(band.file.read_text(), band.subckt)[1]
+                 if model == cell]
+    if len(instances) != 1 or len(instances[0]) < 2:
+        raise ValueError("%s holds %d instances of %s, not one" % (band.subckt, len(instances), cell))
+    return {"rfin": "xafe." + instances[0][0], "rfout": "xafe." + instances[0][1], "vss": "0"}
+
+
+def node_vectors(ports, terminals, nets):
     """Simulation vector of every attenuator switch terminal, by the subcircuit's node name."""
     vectors = {}
     for nodes in terminals.values():
         for name in nodes:
-            if name in PORT_NETS:
-                vectors[name] = PORT_NETS[name]
+            if name in nets:
+                vectors[name] = nets[name]
             elif name in ports:
                 vectors[name] = name
             else:
@@ -53,8 +64,9 @@ def node_vectors(ports, terminals):
     return vectors
 
 
-def control(vdd, amplitude, vectors, probes, prefix=""):
+def control(vdd, amplitude, vectors, probes, prefix="", band=afe.BANDS["24"]):
     stop_ns = SETTLE_NS + WINDOW_NS
+    step = 1 / band.carrier_hz / POINTS
     saved = ["rf_source", "rfin", "vload_copy#branch"]
     saved += [probe for side in probes.values() for probe, _ in side]
     saved += sorted(set(vector for vector in vectors.values() if vector != "0"))
@@ -64,8 +76,8 @@ def control(vdd, amplitude, vectors, probes, prefix=""):
     text += "save %s\n" % " ".join(saved)
     text += "set wr_singlescale\nset wr_vecnames\noption method=trap trtol=1000\n"
     for name, volts in (("quiet", 0.0), ("sample", amplitude)):
-        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (volts, afe.CARRIER_HZ)
-        text += "tran %.6gp %gn 0 %.6gp\n" % (STEP * 1e12, stop_ns, STEP * 1e12)
+        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (volts, band.carrier_hz)
+        text += "tran %.6gp %gn 0 %.6gp\n" % (step * 1e12, stop_ns, step * 1e12)
         text += "wrdata %s%s.txt %s\n" % (prefix, name, " ".join(saved))
         text += "echo %s run done\ndestroy all\n" % name
     return text
@@ -73,7 +85,7 @@ def control(vdd, amplitude, vectors, probes, prefix=""):
 
 FINGER_FILE = Path(__file__).resolve().parent.parent / "build" / "extracted" / "atten.spice"
 FORMS = ("joined", "fingers")
-FORM_NAMES = {"joined": "fingers joined", "fingers": "finger by finger"}
+FORM_NAMES = {"joined": "fingers joined", "fingers": "finger by finger", "schematic": "schematic"}
 
 
 def finger_netlist(netlist_path, folder, finger_file=FINGER_FILE):
@@ -88,22 +100,24 @@ def finger_netlist(netlist_path, folder, finger_file=FINGER_FILE):
     return path
 
 
-def measure(settings, netlist_path, form, amplitude):
+def measure(settings, netlist_path, form, amplitude, band=afe.BANDS["24"]):
     """Reflection, trim shift and switch stress of one netlist form."""
     folder = Path(settings["dir"])
     vdd = settings["vdd"]
     netlist = Path(netlist_path).read_text()
-    ports, terminals = offstate.switch_terminals(netlist, "atten")
-    vectors = node_vectors(ports, terminals)
+    ports, terminals = offstate.switch_terminals(netlist, ATTENUATORS[band.name])
+    vectors = node_vectors(ports, terminals, port_nets(band))
     probes = pair_probes(netlist)
+    period = 1 / band.carrier_hz
+    title = "" if band.name == "24" else " at %s GHz" % band.name
 
     cells = os.path.expandvars(afe.CELL_FILE)
     form_settings = dict(settings, netlist=str(netlist_path))
-    deck = ("offstate: large sample on the off attenuator, %s\n" % form
-            + ngspice.include_lines(form_settings, afe.AFE_FILE, cells)
+    deck = ("offstate: large sample on the off attenuator%s, %s\n" % (title, form)
+            + ngspice.include_lines(form_settings, band.file, cells)
             + ".options method=gear reltol=1e-4\n"
-            + afe.testbench(vdd) + load_copy(netlist)
-            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors, probes, form + "_")
+            + afe.testbench(vdd, band) + load_copy(netlist)
+            + ".control\n" + afe.prelude() + control(vdd, amplitude, vectors, probes, form + "_", band)
             + ".endc\n.end\n")
     for name in ("quiet", "sample"):
         (folder / ("%s_%s.txt" % (form, name))).unlink(missing_ok=True)
@@ -117,7 +131,7 @@ def measure(settings, netlist_path, form, amplitude):
     start = SETTLE_NS * 1e-9
 
     delivered = offstate.delivered_power(sample["time"], sample["rf_source"], sample["rfin"],
-                                         afe.SOURCE_OHMS, PERIOD, start)
+                                         afe.SOURCE_OHMS, period, start)
     available = offstate.available_power(amplitude, afe.SOURCE_OHMS)
 
     # The cascodes hold the pair's drains, so the pair current does not follow the
@@ -126,10 +140,10 @@ def measure(settings, netlist_path, form, amplitude):
     # positive whichever terminal the extraction named the drain, so we add magnitudes.
     currents = {}
     for name, waves in (("quiet", quiet), ("sample", sample)):
-        currents[name] = tuple(sum(abs(offstate.period_mean(waves["time"], waves[probe.lower()], PERIOD, start))
+        currents[name] = tuple(sum(abs(offstate.period_mean(waves["time"], waves[probe.lower()], period, start))
                                    for probe, _ in probes[side])
                                for side in ("detector", "replica"))
-    load_current = offstate.period_mean(quiet["time"], quiet["vload_copy#branch"], PERIOD, start)
+    load_current = offstate.period_mean(quiet["time"], quiet["vload_copy#branch"], period, start)
     if not load_current > 0:
         raise ngspice.SimulationError("the load copy carries %g A" % load_current)
     load_ohms = 0.15 / load_current
@@ -142,10 +156,40 @@ def measure(settings, netlist_path, form, amplitude):
             "stress": offstate.device_stress(sample, nets, start)}
 
 
-def main():
+def report(label, found):
+    currents = found["currents"]
+    print("%s: available %.3f mW, delivered %.4f mW" % (label, found["available"] * 1e3, found["delivered"] * 1e3))
+    print("%s: detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
+          % (label, currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
+             currents["quiet"][1] * 1e6, currents["sample"][1] * 1e6, found["load_ohms"]))
+    for name in offstate.STRESSES:
+        print("%s: largest |%s| %.3f V on %s" % (label, name.upper(), found["stress"][name][0],
+                                               found["stress"][name][1]))
+
+
+def main_60(settings, band, sample_dbm, amplitude):
+    """The 60 GHz front end, whose attenuator is simulated from its schematic only."""
+    found = measure(settings, Path(settings["netlist"]), "schematic", amplitude, band)
+    print("sample of %.1f dBm at %s GHz on the off attenuator, corner %s" % (sample_dbm, band.name, settings["corner"]))
+    report(FORM_NAMES["schematic"], found)
+    print("sample_dbm = %.2f" % sample_dbm)
+    print("reflected_db = %.4f" % found["reflected_db"])
+    print("trim_shift_mv = %.5f" % found["trim_shift_mv"])
+    for name in offstate.STRESSES:
+        print("max_%s_v = %.4f" % (name, found["stress"][name][0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="offstate")
+    parser.add_argument("--band", choices=sorted(afe.BANDS), default="24")
+    # read by signoff_environment from the command line
+    parser.add_argument("--fixtures")
+    band = afe.BANDS[parser.parse_args(argv).band]
     settings = ngspice.signoff_environment()
     sample_dbm = float(os.environ.get("SIGNOFF_SAMPLE_DBM", MAX_SAMPLE_DBM))
     amplitude = afe.source_amplitude(sample_dbm)
+    if band.name != "24":
+        return main_60(settings, band, sample_dbm, amplitude)
     netlists = {"joined": Path(settings["netlist"]),
                 "fingers": finger_netlist(settings["netlist"], settings["dir"])}
 
@@ -156,17 +200,7 @@ def main():
 
     print("sample of %.1f dBm at 24 GHz on the off attenuator, corner %s" % (sample_dbm, settings["corner"]))
     for form in FORMS:
-        found = results[form]
-        currents = found["currents"]
-        label = FORM_NAMES[form]
-        print("%s: available %.3f mW, delivered %.4f mW" % (label, found["available"] * 1e3,
-                                                            found["delivered"] * 1e3))
-        print("%s: detector mean current %.4f -> %.4f uA, replica %.4f -> %.4f uA, RL %.0f ohm"
-              % (label, currents["quiet"][0] * 1e6, currents["sample"][0] * 1e6,
-                 currents["quiet"][1] * 1e6, currents["sample"][1] * 1e6, found["load_ohms"]))
-        for name in offstate.STRESSES:
-            print("%s: largest |%s| %.3f V on %s" % (label, name.upper(), found["stress"][name][0],
-                                                   found["stress"][name][1]))
+        report(FORM_NAMES[form], results[form])
     worst = offstate.worse_forms({form: results[form] for form in FORMS})
     print("sample_dbm = %.2f" % sample_dbm)
     for form in FORMS:

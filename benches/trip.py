@@ -1,5 +1,6 @@
 """Trip power in the reference state, found on transistors and confirmed by the comparator."""
 
+import argparse
 import math
 from pathlib import Path
 
@@ -27,7 +28,7 @@ def monitoring(vdd):
     return afe.hold("TH_EN", 1, vdd) + afe.hold_state("0", vdd)
 
 
-def search_control(vdd, probes, bracket_dbm):
+def search_control(vdd, probes, bracket_dbm, band=afe.BANDS["24"]):
     """The refined search, then a short carrier window at each bracket power in the reference state."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.refined_search(vdd)
@@ -37,7 +38,7 @@ def search_control(vdd, probes, bracket_dbm):
     text += "alter @vclk[pwl] = [ 0 %.4f 1 %.4f ]\n" % (vdd, vdd)
     text += "save %s\n" % " ".join(probe for side in SIDES for probe, _ in probes[side])
     for name, dbm in zip(BRACKET_NAMES, bracket_dbm):
-        text += predicting_window(name, dbm, probes)
+        text += predicting_window(name, dbm, probes, band)
     return text
 
 
@@ -58,13 +59,13 @@ def levels_control(vdd, code, steps):
     return text
 
 
-def confirm_control(vdd, code, cases):
+def confirm_control(vdd, code, cases, band=afe.BANDS["24"]):
     """Each confirmation from its predicted settled output, with the comparator fired at the end."""
     text = held_code(vdd, code)
     text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
     for name, dbm, (detector, replica) in cases:
         text += forced(detector, replica)
-        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True)
+        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True, band=band)
         text += 'echo "%s_decision = $&decision"\n' % name
         text += 'echo "%s_start = $&diff_start"\necho "%s_late = $&diff_late"\n' % (name, name)
         text += 'echo "%s_xa = $&xa_final"\necho "%s_xb = $&xb_final"\n' % (name, name)
@@ -105,34 +106,53 @@ def steps_at(dbm, bracket_dbm, steps):
     return tuple(low + share * (high - low) for low, high in zip(*steps))
 
 
-def main():
+def titles(band):
+    """Deck titles and run names of a band; the 24 GHz ones as they always were."""
+    at = "" if band.name == "24" else " at %s GHz" % band.name
+    run = "trip" if band.name == "24" else "trip%s" % band.name
+    return {kind: ("trip%s, %s" % (at, title), "%s_%s" % (run, kind))
+            for kind, title in (("search", "search and predicting windows"), ("levels", "settled levels"),
+                                ("confirm", "confirmations"))}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trip")
+    parser.add_argument("--band", choices=sorted(afe.BANDS), default="24")
+    # read by signoff_environment from the command line
+    parser.add_argument("--fixtures")
+    band = afe.BANDS[parser.parse_args(argv).band]
     settings = ngspice.signoff_environment()
     vdd = settings["vdd"]
     probes = pair_probes(Path(settings["netlist"]).read_text())
+    names = titles(band)
 
     # the windows bracket the model's trip
-    model_dbm = model_trip_dbm(settings)
+    model_dbm = model_trip_dbm(settings, band.name)
     bracket = [model_dbm + offset for offset in BRACKET_DB]
-    output = ngspice.run(afe.deck("trip, search and predicting windows", settings,
-                                  search_control(vdd, probes, bracket)), settings["dir"], "trip_search")
+    title, run = names["search"]
+    output = ngspice.run(afe.deck(title, settings, search_control(vdd, probes, bracket, band), band=band),
+                         settings["dir"], run)
     labels = [label for name in BRACKET_NAMES for label in window_labels(name, probes)]
     found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)
     code = int(found["trim_code"])
     steps = [current_steps(found, probes, name) for name in BRACKET_NAMES]
 
-    output = ngspice.run(afe.deck("trip, settled levels", settings, levels_control(vdd, code, steps), extra=FORCING),
-                         settings["dir"], "trip_levels")
+    title, run = names["levels"]
+    output = ngspice.run(afe.deck(title, settings, levels_control(vdd, code, steps), extra=FORCING, band=band),
+                         settings["dir"], run)
     found.update(ngspice.require(ngspice.figures(output), ["%s_level" % name for name in BRACKET_NAMES]))
     levels = [found["%s_level" % name] for name in BRACKET_NAMES]
     turnover = threshold(found)
     trip = trip_dbm(levels, turnover, bracket)
 
     cases = [(name, trip + offset, steps_at(trip + offset, bracket, steps)) for name, offset, _ in CONFIRMS]
-    output = ngspice.run(afe.deck("trip, confirmations", settings, confirm_control(vdd, code, cases),
-                                  extra=FORCING + afe.DECISION_WATCH),
-                         settings["dir"], "trip_confirm")
-    names = ["%s_%s" % (name, suffix) for name, _, _ in CONFIRMS for suffix in ("decision", "start", "late", "xa", "xb")]
-    found.update(ngspice.require(ngspice.figures(output), names))
+    title, run = names["confirm"]
+    output = ngspice.run(afe.deck(title, settings, confirm_control(vdd, code, cases, band),
+                                  extra=FORCING + afe.DECISION_WATCH, band=band),
+                         settings["dir"], run)
+    confirmed = ["%s_%s" % (name, suffix) for name, _, _ in CONFIRMS
+                 for suffix in ("decision", "start", "late", "xa", "xb")]
+    found.update(ngspice.require(ngspice.figures(output), confirmed))
     for name, dbm, _ in cases:
         drift = check_window(found, name, vdd, kind="confirmation")
         print("confirmation %s at %.2f dBm: comparator %d, OUTP - OUTN %.2f mV at the decision, moved %.3f mV"

@@ -68,7 +68,7 @@ def test_the_rf_path_drops_only_the_termination():
 
 def test_the_first_cut_front_end_has_its_detector_on_the_termination():
     text, net = bench.rf_path(bench.AFE_60_FILE.read_text())
-    assert net == "term" and "rppd" not in text.split("XRterm")[0].split("Xdet")[-1]
+    assert net == "term" and "\nXdet TERM " in text
 
 
 @pytest.mark.parametrize("change", [
@@ -98,25 +98,24 @@ def settings(folder):
 def test_the_60_ghz_rf_deck(tmp_path):
     deck = bench.rf_deck_60(settings(tmp_path), 85.0, "run")
     assert "Vport2 xpath.term 0 dc 0 ac 1 portnum 2 z0 50" in deck
-    assert deck.count("sp lin 8 5.7e+10 6.4e+10") == 17
-    assert "wrdata sp_run_off.txt S_1_1 S_2_1 S_1_2 S_2_2" in deck
+    assert deck.count("sp lin 8 5.7e+10 6.4e+10") == 1
+    assert "wrdata sp_run_0.txt S_1_1 S_2_1 S_1_2 S_2_2" in deck
     assert "option temp=85" in deck
     assert "Xzterm zterm 0 0 rppd w=8u l=1.27u b=0" in deck
     assert "let gate_transfer = mag(v(xpath.xdet.gp)/v(xpath.term))" in deck
-    # the reference state's word, then the off state's
-    assert "alter voff dc = 1.2" in deck and "Vser ser 0 dc 1.2" in deck
+    # the reference state's word: series path on, off switch open
+    assert "Vser ser 0 dc 1.2" in deck and "Voff off 0 dc 0" in deck
+    deck = bench.rf_deck_60(settings(tmp_path), 85.0, "run", states=("0", "off"))
+    assert deck.count("sp lin 8 5.7e+10 6.4e+10") == 2 and "alter voff dc = 1.2" in deck
 
 
-def test_the_levels_deck_runs_on_the_60_ghz_front_end(tmp_path):
+def test_the_levels_deck_runs_on_the_60_ghz_front_end_without_the_noise(tmp_path):
     given = settings(tmp_path)
-    given["temp"] = 27.0
     deck = bench.levels_deck(given, 27.0, "60")
     assert str(bench.AFE_60_FILE) in deck and " diecal_afe60\n" in deck
     assert str(bench.afe.AFE_FILE) not in deck
-    assert deck.replace(str(bench.AFE_60_FILE), str(bench.afe.AFE_FILE)).replace(
-        " diecal_afe60\n", " diecal_afe\n") == bench.levels_deck(given, 27.0)
-    with pytest.raises(ValueError):
-        bench.front_end_60("no front end here\n")
+    assert "noise v(" not in deck and "dc iinj" in deck
+    assert "noise v(" in bench.levels_deck(given, 27.0)
 
 
 def test_an_unknown_band_fails():
