@@ -57,9 +57,9 @@ def source_amplitude(dbm):
 
 
 def instance_words(instance, path=AFE_FILE):
-    """The words of an instance line in the front end, as written there."""
+    """The words of an instance line in the front end, as written there, without its comment."""
     for line in Path(path).read_text().splitlines():
-        words = line.split()
+        words = line.split(";")[0].split()
         if words and words[0].lower() == instance.lower():
             return words
     raise ValueError("no instance %s in %s" % (instance, path))

@@ -106,8 +106,83 @@ def test_60_ghz_deck(tmp_path):
     deck = atten_sp.deck_text(atten_sp.BANDS["60"], settings(tmp_path), control_words())
     assert " atten60\n" in deck
     assert "sp lin 45 5.5e+10 6.6e+10" in deck
+    assert "ac lin 45 5.5e+10 6.6e+10" in deck
     assert "Rlin lin_r a_in %.4g" % atten_sp.coil_top_up(atten_sp.LIN_60) in deck
-    assert "Rlout lout_r term %.4g" % atten_sp.coil_top_up(atten_sp.LOUT_60) in deck
+    # the front end's own step-up, and its termination copied onto the measuring node
+    assert "\nXCstep a_out term cap_cmim " in deck
+    assert "\nVport2 term 0 " in deck
+    assert "\nXz_Rterm zterm 0 0 rppd " in deck and "Xdet zterm " in deck
+    assert "Xdet term " not in deck and " lout" not in deck.lower()
+
+
+# the front end's lines in a bench
+
+def test_front_end_lines_renamed(tmp_path):
+    netlist = tmp_path / "afe.sp"
+    netlist.write_text("Xlterm TERM LTERM_R coil l=60p ; tunes the gate\nRlterm LTERM_R VSS 0.90\n"
+                       "XRterm TERM VSS VSS rppd w=1u l=3.62u b=0\n")
+    nodes = {"TERM": "zterm", "VSS": "0"}
+    text = atten_sp.front_end_lines(("Xlterm", "Rlterm", "XRterm"), nodes, netlist, prefix="z_")
+    assert text.splitlines() == ["Xz_lterm zterm z_lterm_r coil l=60p", "Rz_lterm z_lterm_r 0 0.90",
+                                 "Xz_Rterm zterm 0 0 rppd w=1u l=3.62u b=0"]
+    with pytest.raises(ValueError):
+        atten_sp.front_end_lines(("Xlout",), nodes, netlist)
+
+
+def test_front_end_holds_the_named_parts():
+    for name in atten_sp.STEP_UP_60 + atten_sp.TERMINATION_60:
+        assert atten_sp.afe.instance_words(name, atten_sp.AFE_60)
+
+
+# into the termination
+
+def thru(points=3):
+    s = np.zeros((points, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 1.0
+    return sparams.network_from_arrays(np.linspace(59e9, 61e9, points), s, "thru")
+
+
+def test_a_matched_termination_takes_all_the_power():
+    network = atten_sp.terminated(thru(), np.full(3, 1 / 50))
+    assert np.allclose(network.s[:, 1, 0], 1.0) and np.allclose(network.s[:, 0, 0], 0.0)
+
+
+@pytest.mark.parametrize("ohms", [200.0, 12.5])
+def test_a_mismatched_termination_reflects_the_rest(ohms):
+    # 200 ohm and 12.5 ohm both reflect 0.6 of the wave, so 0.64 of the power arrives
+    network = atten_sp.terminated(thru(), np.full(3, 1 / ohms))
+    assert np.allclose(abs(network.s[:, 1, 0]) ** 2, 0.64)
+    assert np.allclose(network.s[:, 0, 0], 0.6 if ohms > 50 else -0.6)
+
+
+def test_a_termination_with_capacitance_counts_only_its_conductance():
+    # 50 ohm with +j50 ohm of susceptance: half the power reaches the conductance
+    network = atten_sp.terminated(thru(), np.full(3, (1 + 1j) / 50))
+    assert np.allclose(abs(network.s[:, 1, 0]) ** 2, 0.8)
+    assert np.allclose(abs(network.s[:, 0, 0]) ** 2, 0.2)
+
+
+def test_a_termination_without_conductance_or_points_fails():
+    with pytest.raises(ValueError, match="conductance"):
+        atten_sp.terminated(thru(), np.full(3, -1 / 50))
+    with pytest.raises(ValueError, match="admittance points"):
+        atten_sp.terminated(thru(), np.full(2, 1 / 50))
+
+
+def test_termination_file(tmp_path):
+    grid = np.linspace(55e9, 66e9, 45)
+    rows = np.column_stack([grid, np.full(45, 5e-3), np.full(45, 35e-3), np.full(45, 0.92), np.zeros(45)])
+    path = tmp_path / "termination.txt"
+    np.savetxt(path, rows)
+    admittance, share = atten_sp.read_termination(path, grid)
+    assert np.allclose(admittance, 5e-3 + 35e-3j) and np.allclose(share, 0.92)
+    with pytest.raises(ValueError, match="sp grid"):
+        atten_sp.read_termination(path, grid[:-1])
+    path.write_text("55e9 garbled\n")
+    with pytest.raises(ValueError):
+        atten_sp.read_termination(path, grid)
+    with pytest.raises(FileNotFoundError):
+        atten_sp.read_termination(tmp_path / "none.txt", grid)
 
 
 def test_unknown_band_fails():
