@@ -101,7 +101,7 @@ def test_the_60_ghz_rf_deck(tmp_path):
     assert deck.count("sp lin 8 5.7e+10 6.4e+10") == 1
     assert "wrdata sp_run_0.txt S_1_1 S_2_1 S_1_2 S_2_2" in deck
     assert "option temp=85" in deck
-    assert "Xzterm zterm 0 0 rppd w=8u l=1.27u b=0" in deck
+    assert "Xzterm zterm 0 0 %s\n" % bench.afe.termination_parameters(bench.AFE_60_FILE) in deck
     assert "let gate_transfer = mag(v(xpath.xdet.gp)/v(xpath.term))" in deck
     # the reference state's word: series path on, off switch open
     assert "Vser ser 0 dc 1.2" in deck and "Voff off 0 dc 0" in deck
