@@ -69,6 +69,9 @@ def test_60_ghz_trip_windows_use_the_band_carrier_and_step():
     assert text.count("tran 1.2p %gn 0 1.2p" % (trip.CHECK_NS + trip.READ_NS)) == 2
     assert "2.4e+10" not in text
     assert trip.titles(band)["levels"] == ("trip at 60 GHz, settled levels", "trip60_levels")
+    # search decisions stop on the latch at 60 GHz only
+    assert "stop when v(watch_late)" in trip.search_control(1.2, PROBES, BRACKET, band)
+    assert "stop when" not in trip.search_control(1.2, PROBES, BRACKET)
 
 
 def test_unknown_trip_band_fails():
