@@ -24,6 +24,10 @@ PREDICT_NS = 5.0
 PREDICT_FROM_NS = 2.0
 CHECK_NS = 10.0
 
+# At 60 GHz the window is 3 ns with its mean from 1 ns. At -9 dBm (tt, 0.6 ps) the mean over 1 to
+# 3 ns came within 0.04 % of the mean over 2 to 5 ns.
+PREDICTING = {"24": (PREDICT_FROM_NS, PREDICT_NS), "60": (1.0, 3.0)}
+
 # comparator read after the edge
 # Even 20 mV takes 19 ns to reach CMP at ss_hot, most of it integration on the 800 fF
 # drains, so the read stays at the carrier windows' 25 ns. A latch that has not split by
@@ -66,9 +70,13 @@ def carried_cases(cases=CASES):
 def search_control(vdd, probes, cases=CASES, band=afe.BANDS["24"], full=False):
     """The trim search, then a short carrier window a case for the pair's mean currents.
 
-    With full, one more window at 0 dBm in the reference state, for the detector output.
+    With full, one more window at 0 dBm in the reference state, for the detector output. Outside
+    the 24 GHz band each search decision stops once the latch has split, so the deck must hold
+    DECISION_WATCH.
     """
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
+    if band.name != "24":
+        text += afe.stop_at_decision()
     text += afe.refined_search(vdd)
     for name in SEARCH_NAMES:
         text += 'echo "%s = $&%s"\n' % (name, name)
@@ -86,19 +94,20 @@ def search_control(vdd, probes, cases=CASES, band=afe.BANDS["24"], full=False):
 
 def predicting_window(name, dbm, probes, band=afe.BANDS["24"]):
     """A short carrier window that prints each finger's current at its start and its mean."""
-    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), band.carrier_hz)
+    start_ns, stop_ns = PREDICTING[band.name]
+    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), band.source_hz)
     text += "option method=trap trtol=1000\n"
-    text += "tran %gp %gn 0 %gp\n" % (band.rf_step_ps, PREDICT_NS, band.rf_step_ps)
+    text += "tran %gp %gn 0 %gp\n" % (band.rf_step_ps, stop_ns, band.rf_step_ps)
     for side in SIDES:
         for index, (probe, _) in enumerate(probes[side]):
             label = "%s_%s%d" % (name, side, index)
             text += "let current_mean = %s[0]\n" % probe
             text += 'echo "%s_start = $&current_mean"\n' % label
-            text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, PREDICT_FROM_NS, PREDICT_NS)
+            text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, start_ns, stop_ns)
             text += "let current_mean = current_window\n"
             text += 'echo "%s_mean = $&current_mean"\n' % label
     text += "destroy all\noption method=gear trtol=7\n"
-    text += "alter @vrf[sin] = [ 0 0 %g ]\n" % band.carrier_hz
+    text += "alter @vrf[sin] = [ 0 0 %g ]\n" % band.source_hz
     return text
 
 
@@ -236,8 +245,9 @@ def main(argv=None):
         run_name, suffix = "channel", ""
         titles = ("channel, search and predicting windows", "channel decisions")
 
-    output = ngspice.run(afe.deck(titles[0], settings, search_control(vdd, probes, cases, band, full), band=band),
-                         settings["dir"], run_name + "_search")
+    watch = afe.DECISION_WATCH if full else ""
+    output = ngspice.run(afe.deck(titles[0], settings, search_control(vdd, probes, cases, band, full), extra=watch,
+                                  band=band), settings["dir"], run_name + "_search")
     carried = [name for name, _, _, _ in carried_cases(cases)] + (["full"] if full else [])
     labels = [label for name in carried for label in window_labels(name, probes)]
     found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)

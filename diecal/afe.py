@@ -26,12 +26,26 @@ class Band:
     subckt: str
     carrier_hz: float
     rf_step_ps: float
+    prewarp: bool = False
+
+    @property
+    def source_hz(self):
+        """Frequency of the RF source. With prewarp it lies below the carrier, so that the trapezoidal
+        rule's frequency warping at the band's step puts every linear part of the circuit at the carrier."""
+        if not self.prewarp:
+            return self.carrier_hz
+        step = self.rf_step_ps * 1e-12
+        return math.atan(math.pi * self.carrier_hz * step) / (math.pi * step)
 
 
-# Both bands step at 14 points a carrier period.
+# The trapezoidal rule answers a source at f as the circuit would answer tan(pi f h)/(pi h).
+# At 14 points a period that is 1.7 % high, which the broad 24 GHz path hardly sees, but the
+# 60 GHz step-up is tuned, and the detector's current step at 1.2 ps read 4 % under that at
+# 0.6 ps. With the source prewarped, 2 ps and 0.6 ps agree within 0.1 % at -9 dBm and 1.2 %
+# at -21 dBm, and 2 ps costs 0.6 of 1.2 ps.
 BANDS = {
     "24": Band("24", AFE_FILE, "diecal_afe", CARRIER_HZ, RF_STEP_PS),
-    "60": Band("60", ROOT / "circuits" / "diecal_afe60.sp", "diecal_afe60", 60e9, 1.2),
+    "60": Band("60", ROOT / "circuits" / "diecal_afe60.sp", "diecal_afe60", 60e9, 2.0, prewarp=True),
 }
 
 
@@ -94,7 +108,7 @@ def testbench(vdd, band=BANDS["24"]):
         "Rvref vref_source vref 50",
         "",
         "* RF sample, off until a window sets its amplitude",
-        "Vrf rf_source 0 sin(0 0 %g) ac 1" % band.carrier_hz,
+        "Vrf rf_source 0 sin(0 0 %g) ac 1" % band.source_hz,
         "Rrf rf_source rfin 50",
         "",
         "* comparator clock: held low until the edge that a run sets",
@@ -248,20 +262,20 @@ def rf_window(dbm, window_ns, vdd, spacing_ns, decide=True, read_ns=CARRIER_READ
               start_sample=False, band=BANDS["24"]):
     """A carrier window from the operating point, ending on a comparator edge.
 
-    The window runs with the trapezoidal rule at the band's fixed step (14 points a
-    carrier period, 3 ps at 24 GHz).  Gear's damping read the RF device current 13 % low at that
+    The window runs with the trapezoidal rule at the band's fixed step (3 ps at
+    24 GHz, 14 points a carrier period).  Gear's damping read the RF device current 13 % low at that
     step, and gear under its own step control took 1.2 ps steps and 2.6 times the
     CPU for a result within 1 % of the trapezoidal one.  Every nanosecond costs about
     3 CPU-seconds, so a window that only samples the output stops at the edge.
     """
     amplitude = source_amplitude(dbm) if dbm is not None else 0.0
-    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, band.carrier_hz)
+    text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (amplitude, band.source_hz)
     text += "option method=trap trtol=1000\n"
     step_ps = band.rf_step_ps if dbm is not None else 100
     text += clocked_run(window_ns, vdd, step_ps, tail_ns=read_ns, spacing_ns=spacing_ns, decide=decide,
                         latch=latch, start_sample=start_sample)
     text += "option method=gear trtol=7\n"
-    return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % band.carrier_hz
+    return text + "alter @vrf[sin] = [ 0 0 %g ]\n" % band.source_hz
 
 
 def settled(early, middle, late):

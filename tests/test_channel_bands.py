@@ -1,5 +1,6 @@
 """The channel bench's band option: the 24 GHz decks as they were, and the 60 GHz band's own parts."""
 
+import math
 from pathlib import Path
 
 import pytest
@@ -30,21 +31,34 @@ def test_24_ghz_testbench_as_before():
 
 # 60 GHz band
 
-def test_60_ghz_windows_use_the_band_carrier_and_step():
+def test_60_ghz_windows_use_the_band_source_and_step():
     band = afe.band("60")
+    source = " %g ]" % band.source_hz
     text = channel.search_control(1.2, PROBES, channel.band_cases(band, "tt"), band, full=True)
-    assert text.count(" 6e+10 ]") == 8
-    assert text.count("tran 1.2p 5n 0 1.2p") == 4
+    assert text.count(source) == 8
+    assert text.count("tran 2p 3n 0 2p") == 4 and "from=1n to=3n" in text
     assert "2.4e+10" not in text and "tran 3p" not in text
+    # the search stops each decision at the watch, before its first clocked run
+    assert text.index("stop when v(watch_late)") < text.index("alter @vclk[pwl]")
     text = channel.check_control(1.2, 70, FORCING, channel.band_cases(band, "ss_hot"), band)
-    assert text.count("tran 1.2p %gn 0 1.2p" % (channel.CHECK_NS + channel.READ_NS)) == 2
-    assert "2.4e+10" not in text
+    assert text.count("tran 2p %gn 0 2p" % (channel.CHECK_NS + channel.READ_NS)) == 2
+    assert text.count(source) == 4 and "2.4e+10" not in text
+
+
+def test_the_60_ghz_source_is_prewarped_to_the_step():
+    # tan(pi f h) / (pi h) of the source frequency is the carrier the circuit answers
+    band = afe.band("60")
+    step = band.rf_step_ps * 1e-12
+    assert math.tan(math.pi * band.source_hz * step) / (math.pi * step) == pytest.approx(60e9, rel=1e-9)
+    assert 57e9 < band.source_hz < 58e9
+    assert afe.band("24").source_hz == 24e9
 
 
 def test_60_ghz_testbench_holds_its_front_end():
-    text = afe.testbench(1.2, afe.band("60"))
-    assert " diecal_afe60\n" in text and "sin(0 0 6e+10)" in text
-    assert afe.band("60").file.name == "diecal_afe60.sp"
+    band = afe.band("60")
+    text = afe.testbench(1.2, band)
+    assert " diecal_afe60\n" in text and "sin(0 0 %g)" % band.source_hz in text
+    assert band.file.name == "diecal_afe60.sp"
 
 
 def test_60_ghz_cases_by_corner():
