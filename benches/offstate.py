@@ -1,6 +1,7 @@
 """Large sample on the off attenuator during the search: reflection, trim shift and switch voltages."""
 
 import argparse
+import dataclasses
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -64,9 +65,16 @@ def node_vectors(ports, terminals, nets):
     return vectors
 
 
+def stepping(band):
+    """The windows' fixed step in ps, 16 points a carrier period, and the source frequency, prewarped
+    for that step where the band's windows are."""
+    step_ps = 1e12 / band.carrier_hz / POINTS
+    return step_ps, dataclasses.replace(band, rf_step_ps=step_ps).source_hz
+
+
 def control(vdd, amplitude, vectors, probes, prefix="", band=afe.BANDS["24"]):
     stop_ns = SETTLE_NS + WINDOW_NS
-    step = 1 / band.carrier_hz / POINTS
+    step_ps, source_hz = stepping(band)
     saved = ["rf_source", "rfin", "vload_copy#branch"]
     saved += [probe for side in probes.values() for probe, _ in side]
     saved += sorted(set(vector for vector in vectors.values() if vector != "0"))
@@ -76,8 +84,8 @@ def control(vdd, amplitude, vectors, probes, prefix="", band=afe.BANDS["24"]):
     text += "save %s\n" % " ".join(saved)
     text += "set wr_singlescale\nset wr_vecnames\noption method=trap trtol=1000\n"
     for name, volts in (("quiet", 0.0), ("sample", amplitude)):
-        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (volts, band.carrier_hz)
-        text += "tran %.6gp %gn 0 %.6gp\n" % (step * 1e12, stop_ns, step * 1e12)
+        text += "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (volts, source_hz)
+        text += "tran %.6gp %gn 0 %.6gp\n" % (step_ps, stop_ns, step_ps)
         text += "wrdata %s%s.txt %s\n" % (prefix, name, " ".join(saved))
         text += "echo %s run done\ndestroy all\n" % name
     return text
@@ -108,7 +116,8 @@ def measure(settings, netlist_path, form, amplitude, band=afe.BANDS["24"]):
     ports, terminals = offstate.switch_terminals(netlist, ATTENUATORS[band.name])
     vectors = node_vectors(ports, terminals, port_nets(band))
     probes = pair_probes(netlist)
-    period = 1 / band.carrier_hz
+    # a prewarped source runs below the carrier, so its own period sets the means
+    period = 1 / stepping(band)[1]
     title = "" if band.name == "24" else " at %s GHz" % band.name
 
     cells = os.path.expandvars(afe.CELL_FILE)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import model, offstate, trip
+from benches import channel, model, offstate, trip
 from diecal import afe
 from diecal import offstate as measures
 
@@ -60,13 +60,15 @@ def test_24_ghz_model_decks_as_before(tmp_path):
 
 # 60 GHz trip
 
-def test_60_ghz_trip_windows_use_the_band_carrier_and_step():
+def test_60_ghz_trip_windows_use_the_band_source_and_step():
     band = afe.band("60")
+    start_ns, stop_ns = channel.PREDICTING["60"]
     text = trip.search_control(1.2, PROBES, BRACKET, band)
-    assert text.count("tran 1.2p 5n 0 1.2p") == 2
+    assert text.count("tran %gp %gn 0 %gp" % (band.rf_step_ps, stop_ns, band.rf_step_ps)) == 2
+    assert text.count(" %g ]" % band.source_hz) == 4
     assert "2.4e+10" not in text and "tran 3p" not in text
     text = trip.confirm_control(1.2, 70, confirmations(), band)
-    assert text.count("tran 1.2p %gn 0 1.2p" % (trip.CHECK_NS + trip.READ_NS)) == 2
+    assert text.count("tran %gp %gn 0 %gp" % (band.rf_step_ps, trip.CHECK_NS + trip.READ_NS, band.rf_step_ps)) == 2
     assert "2.4e+10" not in text
     assert trip.titles(band)["levels"] == ("trip at 60 GHz, settled levels", "trip60_levels")
     # search decisions stop on the latch at 60 GHz only
@@ -100,14 +102,18 @@ def test_a_front_end_without_one_attenuator_fails(tmp_path):
     assert offstate.port_nets(band)["rfout"] == "xafe.a_out"
 
 
-def test_60_ghz_offstate_steps_16_points_a_period():
+def test_60_ghz_offstate_steps_16_points_a_period_with_a_prewarped_source():
     band = afe.band("60")
     text = offstate.control(1.08, afe.source_amplitude(3.0), vectors(band), PROBES, "schematic_", band)
     step_ps = 1e12 / 60e9 / 16
     assert text.count("tran %.6gp 6n 0 %.6gp" % (step_ps, step_ps)) == 2
-    assert "alter @vrf[sin] = [ 0 0.893367 6e+10 ]" in text
+    # tan(pi f h) / (pi h) of the source is the carrier: atan(pi / 16) / (pi / 16) of 60 GHz
+    source_hz = offstate.stepping(band)[1]
+    assert source_hz == pytest.approx(60e9 * math.atan(math.pi / 16) / (math.pi / 16), rel=1e-12)
+    assert source_hz == pytest.approx(59.2463e9, rel=1e-5)
+    assert "alter @vrf[sin] = [ 0 0.893367 %g ]" % source_hz in text
     assert "xafe.xatten.gt1a" in text and "xafe.a_in" in text
-    assert math.isclose(afe.source_amplitude(3.0), 0.893367, rel_tol=1e-6)
+    assert offstate.stepping(afe.band("24")) == (pytest.approx(1e12 / 24e9 / 16), 24e9)
 
 
 def test_unknown_offstate_band_fails():
