@@ -212,18 +212,34 @@ def smallest_margin(margins):
     return min(margins.values())
 
 
-def detector_control(vdd, steps):
-    """OUTP - OUTN at code 64 in the reference state with TH_EN and SEARCH low, quiet and then with
-    the 0 dBm current steps forced, which is where the output settles under that carrier."""
-    text = afe.hold_state("0", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd) + afe.hold("SEARCH", 0, vdd)
+def detector_hold(vdd):
+    return afe.hold_state("0", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd) + afe.hold("SEARCH", 0, vdd)
+
+
+def detector_control(vdd, steps, probes, band):
+    """OUTP - OUTN at code 64 in the reference state with TH_EN and SEARCH low, quiet and with the
+    0 dBm current steps forced, then a predicting window at 0 dBm from that forced point."""
+    text = detector_hold(vdd)
     text += forced(0.0, 0.0) + afe.differential("vdiff_quiet", "64", vdd)
     text += forced(*steps) + afe.differential("vdiff_at", "64", vdd)
-    return text + 'echo "quiet_vdiff = $&vdiff_quiet"\necho "full_vdiff = $&vdiff_at"\n'
+    text += 'echo "quiet_vdiff = $&vdiff_quiet"\necho "full_vdiff = $&vdiff_at"\n'
+    text += "save %s\n" % " ".join(probe for side in SIDES for probe, _ in probes[side])
+    return text + predicting_window("held", FULL_DBM, probes, band)
+
+
+def held_control(vdd, steps):
+    """OUTP - OUTN at code 64 with the current steps read at the forced point forced in turn."""
+    return detector_hold(vdd) + forced(*steps) + afe.differential("vdiff_at", "64", vdd) + 'echo "held_vdiff = $&vdiff_at"\n'
 
 
 def detector_out_mv(found):
-    """Settled fall of OUTP - OUTN that 0 dBm brings, in mV."""
-    return 1e3 * (found["quiet_vdiff"] - found["full_vdiff"])
+    """Fall of OUTP - OUTN that 0 dBm brings, in mV, no more than the settled fall.
+
+    The current steps read at the quiet output hold the output at full_vdiff. Once OUTP falls far
+    enough for the cascode to leave saturation, the steps read again at that level are smaller, so
+    the level that they hold (held_vdiff) lies at or above the settled one.
+    """
+    return 1e3 * (found["quiet_vdiff"] - found["held_vdiff"])
 
 
 def main(argv=None):
@@ -240,7 +256,8 @@ def main(argv=None):
     if full:
         run_name, suffix = "channel%s" % band.name, "_%s" % band.name
         titles = ("channel at %s GHz, search and predicting windows" % band.name,
-                  "channel at %s GHz, decisions and detector output" % band.name)
+                  "channel at %s GHz, decisions and detector output" % band.name,
+                  "channel at %s GHz, detector output at the steps read at its forced level" % band.name)
     else:
         run_name, suffix = "channel", ""
         titles = ("channel, search and predicting windows", "channel decisions")
@@ -257,12 +274,17 @@ def main(argv=None):
 
     control = check_control(vdd, code, forcing, cases, band)
     if full:
-        control += detector_control(vdd, forcing["full"])
+        control += detector_control(vdd, forcing["full"], probes, band)
     output = ngspice.run(afe.deck(titles[1], settings, control, extra=FORCING + afe.DECISION_WATCH, band=band),
                          settings["dir"], run_name)
     names = ["%s_%s" % (name, kind) for name, _, _, _ in cases for kind in ("decision", "xa", "xb") + SAMPLES]
-    names += ["quiet_vdiff", "full_vdiff"] if full else []
+    names += ["quiet_vdiff", "full_vdiff"] + window_labels("held", probes) if full else []
     found.update(ngspice.require(ngspice.figures(output), names))
+    if full:
+        held = current_steps(found, probes, "held")
+        output = ngspice.run(afe.deck(titles[2], settings, held_control(vdd, held), extra=FORCING, band=band),
+                             settings["dir"], run_name + "_detector")
+        found.update(ngspice.require(ngspice.figures(output), ["held_vdiff"]))
 
     print("trim_code = %d" % code)
     print("turnover_mv = %.3f" % (1e3 * turnover))
@@ -279,7 +301,10 @@ def main(argv=None):
         print("%s_margin_mv = %.3f" % (name, margins[name]))
     checked(found, vdd, cases)
     if full:
-        print("detector pair currents up %.4f and %.4f uA at 0 dBm" % tuple(1e6 * step for step in forcing["full"]))
+        print("at 0 dBm the pair currents rise %.4f and %.4f uA from the quiet output, which would hold OUTP - OUTN "
+              "%.2f mV lower, and %.4f and %.4f uA from there, which hold it %.2f mV lower"
+              % (1e6 * forcing["full"][0], 1e6 * forcing["full"][1], 1e3 * (found["quiet_vdiff"] - found["full_vdiff"]),
+                 1e6 * held[0], 1e6 * held[1], detector_out_mv(found)))
         print("detector_out%s_mv = %.3f" % (suffix, detector_out_mv(found)))
     print("decision_margin%s_mv = %.3f" % (suffix, smallest_margin(margins)))
     print("wrong_decisions%s = %d" % (suffix, wrong_decisions(found, cases)))

@@ -90,14 +90,22 @@ def test_wrong_decisions_count_only_the_cases_run():
 # detector output at 0 dBm
 
 def test_detector_output_is_the_fall_of_outp_less_outn():
-    assert channel.detector_out_mv({"quiet_vdiff": 0.004, "full_vdiff": -0.030}) == pytest.approx(34.0)
-    assert channel.detector_out_mv({"quiet_vdiff": -0.030, "full_vdiff": 0.004}) == pytest.approx(-34.0)
+    found = {"quiet_vdiff": 0.004, "full_vdiff": -0.5, "held_vdiff": -0.030}
+    assert channel.detector_out_mv(found) == pytest.approx(34.0)
+    found.update(quiet_vdiff=-0.030, held_vdiff=0.004)
+    assert channel.detector_out_mv(found) == pytest.approx(-34.0)
     with pytest.raises(KeyError):
-        channel.detector_out_mv({"quiet_vdiff": 0.004})
+        channel.detector_out_mv({"quiet_vdiff": 0.004, "full_vdiff": -0.030})
 
 
 def test_detector_control_forces_the_full_steps_after_a_quiet_point():
-    text = channel.detector_control(1.2, (2.5e-6, 0.1e-6))
+    band = afe.band("60")
+    text = channel.detector_control(1.2, (2.5e-6, 0.1e-6), PROBES, band)
     quiet, full = text.index("alter @iforce_p[pwl] = [ 0 0 1p 0 ]"), text.index("alter @iforce_p[pwl] = [ 0 2.5e-06 1p 0 ]")
     assert quiet < text.index("let vdiff_quiet") < full < text.index("let vdiff_at")
     assert text.count("\nop\n") == 2
+    # the window from the forced point reads the steps there, at the band's step
+    window = text.index("tran 2p 3n 0 2p")
+    assert window > text.index("let vdiff_at") and "held_detector0_mean" in text[window:]
+    text = channel.held_control(1.2, (2.2e-6, 0.1e-6))
+    assert "alter @iforce_p[pwl] = [ 0 2.2e-06 1p 0 ]" in text and "held_vdiff" in text and "tran" not in text
