@@ -561,7 +561,7 @@ remove it, at the cost of a series device in the drawn detector.
 ## 57 to 64 GHz model, trip and off state
 
 The 60 GHz model, trip and off-state benches are the 24 GHz ones with a band option
-(`--band 60`), so the 24 GHz decks are unchanged. The model takes the trip from the same
+(`--band 60`), and the 24 GHz decks are unchanged. The model takes the trip from the same
 equations as at 24 GHz: the S-parameters from RFIN to the termination node, terminated by the
 termination's own impedance, then the gate's share of the termination voltage and the detector's
 DC curve. At 60 GHz the step-up places coils and a capacitor between the attenuator and TERM, so
@@ -569,35 +569,46 @@ the S-parameters are taken on the front end itself, with XRterm taken out and po
 place, and the step-up, the detector at its own bias and the rest of the front end in place.
 On the first cut a direct AC run of the whole front end gave the same gate voltage at 60 GHz as
 the model's product of gain and gate share (0.1022 of the source's open-circuit voltage, tt).
-The trip bench brackets the model's trip and confirms it as at 24 GHz, with the band's carrier and
-its 1.2 ps step. The off-state bench runs the schematic attenuator only, since `atten60` is not
-drawn, so it has one form instead of the joined and finger-by-finger forms of 24 GHz.
+The trip bench brackets the model's trip and confirms it as at 24 GHz, with the band's 2 ps step
+and prewarped source. The off-state bench keeps 16 points a carrier period with the source
+prewarped for that step, and runs the schematic attenuator only, since `atten60` is not drawn, so
+it has one form instead of the joined and finger-by-finger forms of 24 GHz.
 
-The step-up front end (commit 0c94ef0, schematic attenuator and step-up, extracted detector) gives:
+On the step-up front end (schematic attenuator and step-up, extracted detector) the benches give:
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | Run |
+| Figure | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Trip at 60 GHz, reference state, dBm | -14.24 | -12.22 | -10.84 | -15.29 | `model60`, model |
 | Trip spread over 57, 60 and 64 GHz, dB | 1.43 | 0.71 | 1.99 | 0.82 | `model60`, model |
-| Trip at 60 GHz, reference state, dBm | -14.40 | | | | `trip60`, transistors |
-| Reflected share of +3 dBm, off state, dB | -0.66 | -0.32 | -0.79 | -0.66 | `offstate60`, transistors |
+| Trip at 60 GHz, reference state, dBm | -14.54 | | | | `trip60`, transistors |
+| Reflected share of +3 dBm, off state, dB | -0.65 | -0.31 | -0.78 | -0.65 | `offstate60`, transistors |
 | Trim shift from +3 dBm, off state, mV | -0.0001 | -0.0001 | -0.0001 | -0.0002 | `offstate60`, transistors |
 
-The model's trip is 0.15 dB above the transistor trip at tt, as at 24 GHz.
+The tt runs and the ss_cold off state are from commit 1cb539e, the rest from commit e881096, whose
+benches and circuits are the same. The model's trip is 0.30 dB above the transistor trip at tt,
+as at 24 GHz.
 
 **The 60 GHz trip drifts +1.22 dB at 85 C.** The model's trip in the reference state at tt moves
-by -0.09 and +1.22 dB at -40 and 85 C against 27 C (`model60` at tt, commit e260547, schematic
-attenuator and step-up, extracted detector), against +/-0.5 dB. The termination gain falls by
-1.40 dB from 27 to 85 C and rises by 0.85 dB at -40 C, twice the 24 GHz attenuator's
-change, because the switches' resistance is a larger share of every arm at 60 GHz. The shaped
-detector bias was fitted to the 24 GHz channel and gives the detector's part as +0.80 and -0.23 dB,
-so it can't cancel the larger swing of the 60 GHz path. With the first cut's plain 50 Ohm
-termination the drift was -0.13 and +0.98 dB (commit 4d5073d), so the step-up adds about
-0.24 dB at 85 C. A second detector bias for the 60 GHz detector with a larger exponent, or a
-60 GHz path whose loss moves less with temperature, would be needed. Both sit in the front end
-and in the shared bias, not in the model.
+by -0.09 and +1.22 dB at -40 and 85 C against 27 C (`model60` at tt, commit 1cb539e), against
++/-0.5 dB. The termination gain falls by 1.40 dB from 27 to 85 C and rises by 0.85 dB at -40 C,
+twice the 24 GHz attenuator's change, because the switches' resistance is a larger share of every
+arm at 60 GHz. The shaped detector bias was fitted to the 24 GHz channel and gives the detector's
+part as +0.80 and -0.23 dB, so it can't cancel the larger swing of the 60 GHz path. With the first
+cut's plain 50 Ohm termination the drift was -0.13 and +0.98 dB (commit 4d5073d), so the step-up
+adds about 0.24 dB at 85 C. A detector bias of its own for the 60 GHz detector with a larger
+exponent, or a 60 GHz path whose loss moves less with temperature, is needed. Both sit in the
+front end and the shared bias, not in the model, and the row is pending.
 
-**A 60 GHz confirmation costs about four minutes.** One confirmation (a 10 ns check window and the
-comparator's read) stopped on its decision 15.4 ns after the edge at tt and took 263 CPU-seconds
-(first-cut front end, run by hand from the bench's deck), about 10 CPU-seconds a carrier
-nanosecond. The two confirmations are about two thirds of the trip bench's time.
+**A 1.2 ps step read the transistor trip 0.14 dB high.** The first `trip60` run at tt stepped the
+carrier at 1.2 ps and found -14.40 dBm (commit 0c94ef0). The trapezoidal rule answers a source at
+f as the circuit would answer a slightly higher frequency, which the tuned step-up turns into a
+smaller detector current. With the band's 2 ps step and a source prewarped to cancel the warping,
+the same bench finds -14.54 dBm (commit 1cb539e), and the model's error grows from 0.15 to 0.30 dB.
+On the off state the prewarped source moved the reflection by 0.007 dB at tt (run by hand from
+the bench's deck).
+
+**The confirmations took two thirds of the trip bench.** At 1.2 ps one confirmation (a 10 ns
+check window and the comparator's read) stopped on its decision 15.4 ns after the edge at tt and
+took 263 CPU-seconds, and the whole bench took 13.6 CPU-minutes (commit 0c94ef0). The 2 ps step,
+3 ns predicting windows and search decisions stopped at the decision watch bring it to
+5.5 CPU-minutes (commit 1cb539e), of which the two confirmations take 3.7.
