@@ -595,9 +595,11 @@ twice the 24 GHz attenuator's change, because the switches' resistance is a larg
 arm at 60 GHz. The shaped detector bias was fitted to the 24 GHz channel and gives the detector's
 part as +0.80 and -0.23 dB, so it can't cancel the larger swing of the 60 GHz path. With the first
 cut's plain 50 Ohm termination the drift was -0.13 and +0.98 dB (commit 4d5073d), so the step-up
-adds about 0.24 dB at 85 C. A detector bias of its own for the 60 GHz detector with a larger
-exponent, or a 60 GHz path whose loss moves less with temperature, is needed. Both sit in the
-front end and the shared bias, not in the model, and the row is pending.
+adds about 0.24 dB at 85 C. A larger exponent does not help. With an ideal detector current of
+1 uA·(T/300 K)^m in place of the detector bias (a scratch copy of the front end, `model60` at tt),
+m = 3.1 gives -0.14 and +1.21 dB, close to the built bias, and m = 3.8 gives +0.51 and +0.98 dB.
+The cold end rises three times faster than the hot end falls, so no power law meets the row at both
+ends. The hot end of the 60 GHz path's loss must come down in the front end, and the row is pending.
 
 **A 1.2 ps step read the transistor trip 0.14 dB high.** The first `trip60` run at tt stepped the
 carrier at 1.2 ps and found -14.40 dBm (commit 0c94ef0). The trapezoidal rule answers a source at
