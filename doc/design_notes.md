@@ -616,3 +616,61 @@ from the held-state run. The front ends' figure includes the bench's bridge inve
 single channel's 27.65 uW does. The two front ends are the same blocks with no mismatch drawn, so
 with no RF both sit at code 64 with the same output. The CPU-minutes are user and system time of
 the whole `signoff sim` run, on the shared eight-core machine.
+
+
+## 57 to 64 GHz model, trip and off state
+
+The 60 GHz model, trip and off-state benches are the 24 GHz ones with a band option
+(`--band 60`), and the 24 GHz decks are unchanged. The model takes the trip from the same
+equations as at 24 GHz: the S-parameters from RFIN to the termination node, terminated by the
+termination's own impedance, then the gate's share of the termination voltage and the detector's
+DC curve. At 60 GHz the step-up places coils and a capacitor between the attenuator and TERM, so
+the S-parameters are taken on the front end itself, with XRterm taken out and port 2 in its
+place, and the step-up, the detector at its own bias and the rest of the front end in place.
+On the first cut a direct AC run of the whole front end gave the same gate voltage at 60 GHz as
+the model's product of gain and gate share (0.1022 of the source's open-circuit voltage, tt).
+The trip bench brackets the model's trip and confirms it as at 24 GHz, with the band's 2 ps step
+and prewarped source. The off-state bench keeps 16 points a carrier period with the source
+prewarped for that step, and runs the schematic attenuator only, since `atten60` is not drawn, so
+it has one form instead of the joined and finger-by-finger forms of 24 GHz.
+
+On the step-up front end (schematic attenuator and step-up, extracted detector) the benches give:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Trip at 60 GHz, reference state, dBm | -14.24 | -12.22 | -10.84 | -15.29 | `model60`, model |
+| Trip spread over 57, 60 and 64 GHz, dB | 1.43 | 0.71 | 1.99 | 0.82 | `model60`, model |
+| Trip at 60 GHz, reference state, dBm | -14.54 | | | | `trip60`, transistors |
+| Reflected share of +3 dBm, off state, dB | -0.65 | -0.31 | -0.78 | -0.65 | `offstate60`, transistors |
+| Trim shift from +3 dBm, off state, mV | -0.0001 | -0.0001 | -0.0001 | -0.0002 | `offstate60`, transistors |
+
+The tt runs and the ss_cold off state are from commit 1cb539e, the rest from commit e881096, whose
+benches and circuits are the same. The model's trip is 0.30 dB above the transistor trip at tt,
+as at 24 GHz.
+
+**The 60 GHz trip drifts +1.22 dB at 85 C.** The model's trip in the reference state at tt moves
+by -0.09 and +1.22 dB at -40 and 85 C against 27 C (`model60` at tt, commit 1cb539e), against
++/-0.5 dB. The termination gain falls by 1.40 dB from 27 to 85 C and rises by 0.85 dB at -40 C,
+twice the 24 GHz attenuator's change, because the switches' resistance is a larger share of every
+arm at 60 GHz. The shaped detector bias was fitted to the 24 GHz channel and gives the detector's
+part as +0.80 and -0.23 dB, so it can't cancel the larger swing of the 60 GHz path. With the first
+cut's plain 50 Ohm termination the drift was -0.13 and +0.98 dB (commit 4d5073d), so the step-up
+adds about 0.24 dB at 85 C. A larger exponent does not help. With an ideal detector current of
+1 uA·(T/300 K)^m in place of the detector bias (a scratch copy of the front end, `model60` at tt),
+m = 3.1 gives -0.14 and +1.21 dB, close to the built bias, and m = 3.8 gives +0.51 and +0.98 dB.
+The cold end rises three times faster than the hot end falls, so no power law meets the row at both
+ends. The hot end of the 60 GHz path's loss must come down in the front end, and the row is pending.
+
+**A 1.2 ps step read the transistor trip 0.14 dB high.** The first `trip60` run at tt stepped the
+carrier at 1.2 ps and found -14.40 dBm (commit 0c94ef0). The trapezoidal rule answers a source at
+f as the circuit would answer a slightly higher frequency, which the tuned step-up turns into a
+smaller detector current. With the band's 2 ps step and a source prewarped to cancel the warping,
+the same bench finds -14.54 dBm (commit 1cb539e), and the model's error grows from 0.15 to 0.30 dB.
+On the off state the prewarped source moved the reflection by 0.007 dB at tt (run by hand from
+the bench's deck).
+
+**The confirmations took two thirds of the trip bench.** At 1.2 ps one confirmation (a 10 ns
+check window and the comparator's read) stopped on its decision 15.4 ns after the edge at tt and
+took 263 CPU-seconds, and the whole bench took 13.6 CPU-minutes (commit 0c94ef0). The 2 ps step,
+3 ns predicting windows and search decisions stopped at the decision watch bring it to
+5.5 CPU-minutes (commit 1cb539e), of which the two confirmations take 3.7.
