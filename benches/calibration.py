@@ -561,10 +561,8 @@ def main():
     print("analog_monitor_power_uw = %.3f" % (power * us))
 
     if arguments.logic_power_at == settings["corner"]:
-        cycles = logic_share.measure(settings)
+        cycles = logic_share.measure_held(settings)
         logic_power = sum(cycles) / len(cycles)
-        # the dual logic's power is taken over one such cycle
-        print("logic_cycle_spread_pct = %.3f" % logic_share.spread_pct(cycles))
         print("logic_monitor_power_uw = %.3f" % (logic_power * us))
         print("monitor_power_uw = %.3f" % ((power + logic_power) * us))
 

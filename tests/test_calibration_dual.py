@@ -138,13 +138,10 @@ def logic_wave(powers, vdd=1.0, done_at=0.0):
     return {"time": time, "supply": supply, "done": np.where(time >= done_at, vdd, 0.0)}
 
 
-def test_cycle_powers_read_each_cycle_and_their_spread():
+def test_cycle_powers_read_each_cycle():
     wave = logic_wave([2e-6, 1e-6, 3e-6])
     found = logic_power.cycle_powers(wave, 1.0, (1000.0, 4000.0))
     assert found == pytest.approx([2e-6, 1e-6, 3e-6], rel=2e-3)
-    assert logic_power.spread_pct(found) == pytest.approx(50.0, rel=1e-2)
-    assert logic_power.spread_pct([3e-6, 1e-6, 2e-6]) == pytest.approx(50.0)
-    assert logic_power.spread_pct([1e-6]) == 0.0
 
 
 def test_cycle_powers_need_whole_cycles_while_monitoring():
@@ -153,10 +150,6 @@ def test_cycle_powers_need_whole_cycles_while_monitoring():
         logic_power.cycle_powers(wave, 1.0, (1000.0, 2500.0))
     with pytest.raises(ngspice.SimulationError):
         logic_power.cycle_powers(logic_wave([2e-6, 1e-6], done_at=2.5e-6), 1.0, (1000.0, 3000.0))
-    with pytest.raises(ValueError):
-        logic_power.spread_pct([])
-    with pytest.raises(ValueError):
-        logic_power.spread_pct([-1e-6, 1e-6])
 
 
 def test_dual_held_deck_wires_every_port_and_starts_at_done(tmp_path):

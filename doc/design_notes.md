@@ -585,9 +585,10 @@ master latch as initial conditions with the clock low, where the master holds. O
 settles and the next is averaged. Run this way, the single logic gives 1.316 uW at tt, as its full
 run did in the CI run of 1b77c77 (1.316 uW), and its first cycle after the start reads 1.2 % high,
 which is why that cycle is left out. One averaged cycle is enough, because the three cycles of the
-single logic's full run in that CI run differ from their mean by at most 0.012 %, and the
-calibration bench prints that spread (`logic_cycle_spread_pct`) at tt. The held-state runs take 80 CPU-seconds for the single logic
-and 114 for the dual one at tt, against about 10 CPU-minutes for the single logic's full run.
+single logic's full run in that CI run differ from their mean by at most 0.012 %. The held-state
+runs take 80 CPU-seconds for the single logic and 114 for the dual one at tt, against about 10
+CPU-minutes for the single logic's full run, so the 24 GHz power row now takes its logic share
+from a held-state run too, and the full run is no longer part of the bench.
 
 **The dual calibration cost 7 CPU-minutes a corner.** At ff_cold the run to DONE took 262
 CPU-seconds, the 2.6 us of monitoring after it 61 and each of the four held-line checks 27. KLU
