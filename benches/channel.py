@@ -49,9 +49,9 @@ SEARCH_NAMES = ("trim_code", "offset_halfsteps", "vdiff_below", "vdiff_at", "vdi
 FORCING = "Iforce_p xafe.outp 0 pwl(0 0 1p 0)\nIforce_n xafe.outn 0 pwl(0 0 1p 0)\n"
 
 # 57 to 64 GHz channel
-# A 60 GHz carrier costs about 2.5 times the CPU of a 24 GHz one, so only tt runs the four
-# cases; the other corners run one alarm and one quiet case. The detector output at 0 dBm
-# comes from a predicting window and a forced operating point in the same run.
+# A 60 GHz carrier window costs about twice the CPU of a 24 GHz one, so only tt runs the four
+# cases, and the other corners one alarm and one quiet case. The detector output at 0 dBm comes
+# from predicting windows and forced operating points in the same run.
 CORNER_CASES_60 = ("ref_above", "ref_below")
 FULL_DBM = 0.0
 

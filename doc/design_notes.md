@@ -556,3 +556,123 @@ DAC, extracted detector). The loads still carry 0.28 uA each (OUTP and OUTN sit 
 in the same run), so most of it is the subthreshold leakage of the 50 um pair and cascode
 devices with their gates at 0 V, not the DAC. A header switch between VDD and the loads would
 remove it, at the cost of a series device in the drawn detector.
+
+## 57 to 64 GHz front end
+
+The 60 GHz front end `diecal_afe60` keeps Lin (70 pH) and `atten60`, and replaces Lout and the
+plain 50 Ohm termination with a step-up into a termination of about 194 Ohm at TERM. The
+detector, trim DAC and comparator are the 24 GHz cells.
+
+| Part | Value | Purpose |
+|---|---|---|
+| Xlaout, A_OUT to VSS | 76 pH coil, Q 15 at 60 GHz | resonates the attenuator's output capacitance |
+| XCstep, A_OUT to TERM | cmim 4.57 x 4.57 um, 32 fF | series arm of the step-up |
+| Xlterm, TERM to VSS | 60 pH coil, Q 15 at 60 GHz | tunes out the detector input |
+| XRterm, TERM to VSS | rppd 1 x 3.62 um, 1.0 kOhm | termination, with the coil's loss and the detector's input in parallel |
+
+The `atten60_sp` bench now measures the attenuator into this load. Its two-port runs from RFIN
+to TERM with Lin, `atten60`, Xlaout and XCstep, with a 50 Ohm port in place of everything from
+TERM to ground. A copy of that termination (Xlterm, XRterm and a biased detector) on its own
+node gives its admittance at every point, and each state's S-parameters are terminated with it.
+Its insertion loss is the available power at RFIN over the power that reaches the termination's
+conductance, so it contains Lin, the attenuator, the shunt coil at A_OUT and the mismatch, while
+the loss in Xlterm and in the detector's input counts as termination, since it sets the gate
+voltage just as the rppd does. The RMS error and isolation are read the same way. From the
+`atten60_sp` runs of commit 3c98be3 (schematic `atten60`, extracted detector):
+
+| Corner | Termination (Ohm) | Gate share | RMS error (dB) | Isolation (dB) | Insertion loss (dB) | Off-state S11 (dB) |
+|---|---|---|---|---|---|---|
+| tt | 194.7 | 0.918 | 0.33 | 82.1 | 12.37 | -0.198 |
+| ss_cold | 199.9 | 0.926 | 0.21 | 82.8 | 13.96 | -0.193 |
+| ss_hot | 201.3 | 0.925 | 0.37 | 84.5 | 15.99 | -0.186 |
+| ff_cold | 187.2 | 0.907 | 0.43 | 79.8 | 10.31 | -0.216 |
+
+The step-up from A_OUT to TERM is 6.1 dB at 60 GHz (tt), from an ac analysis of the RF path
+outside the benches.
+
+**A 60 GHz window costs 10 CPU-seconds a nanosecond.** We timed a 10 ns carrier window at
+-9 dBm, written by `afe.deck` with the 60 GHz band on the first-cut front end (commit 0a1a43e,
+tt, schematic with the extracted detector), at 1.2 ps and 14 points a period as the 24 GHz
+windows step. The operating point took 3.2 CPU-seconds and the window 98.8, so 9.9 CPU-seconds
+a nanosecond (0.165 CPU-minutes), against about 3 at 24 GHz. The 2 ps step with a prewarped
+source (below) costs 0.6 of that.
+
+**The detector's input is 92 fF, not 35 fF.** An ac analysis of the biased extracted detector
+reads 92.5 fF with 1.18 mS across it at 60 GHz (tt), 29 Ohm of reactance, and a gate share of
+0.918. The R and C in parallel then never look like more than 14 Ohm in series, so an L-section
+of Lout and the detector's own capacitance can't reach 50 Ohm. On the first cut the gate saw
+0.102 V per volt of source at 60 GHz against 0.205 V at 24 GHz in `diecal_afe`, which would put
+the trip near -8 dBm.
+
+**A series coil between the two capacitances lost a quarter of the power.** The attenuator's
+output looks like 51 Ohm with 88 fF across it (tt), so any series arm sits at about 5 to 13 Ohm,
+where a Q 15 coil loses much of the power. We cascaded the attenuator's S-parameters at A_OUT
+and the detector's admittance, both from ngspice at the four corners, with ideal coils, resistors
+and capacitors in a scratch script, and searched each network for the largest gate voltage with
+the termination at 200 Ohm or less and at most 0.35 dB of RMS error at every corner (gate volts
+per source volt at tt, insertion loss as above):
+
+| Network | Termination (Ohm) | Gate (V/V) | Insertion loss (dB) |
+|---|---|---|---|
+| first cut, Lout 105 pH into 50 Ohm | 47 | 0.102 | 12.8 |
+| series coil, shunt coil at TERM | 200 | 0.194 | 13.5 |
+| shunt coil at A_OUT, series coil, shunt coil at TERM | 200 | 0.207 | 12.9 |
+| shunt coil at A_OUT, series cmim, shunt coil at TERM (built) | 194 | 0.218 | 12.4 |
+
+The last was then confirmed in ngspice with the kit's cmim and rppd (0.2177 V/V).
+
+**The step-up can't place the trip at -15 dBm within 200 Ohm.** The coil at TERM carries the
+gate's reactive current, and at Q 15 its loss alone is about 2.3 mS, with 1.2 mS more in the
+detector's input, so the rppd can only add about 1 mS below 200 Ohm. The channel's own levels put
+the trip near -14.55 dBm at tt (below), inside -17 to -13 dBm but short of its middle. Raising the
+termination to 250 Ohm would give 0.237 V/V, about -15 dBm, outside the planned 150 to 200 Ohm.
+
+**The insertion loss stays over its stretch row.** The reference state reads 12.37 dB at tt
+against 12 dB. Even a lossless network would leave 11.87 dB, the attenuator's own maximum
+available gain at A_OUT with Lin (tt), so the remaining 0.5 dB is the shunt coil at A_OUT and
+the mismatch over the band. The row stays open until `atten60` itself loses less.
+
+**The trapezoidal rule detuned the step-up.** The rule answers a source at f as the circuit
+would answer tan(pi f h)/(pi h), 1.7 % high at 14 points a period. The broad 24 GHz path hardly
+sees it, but the tuned 60 GHz step-up does: the detector's current step at -9 dBm (tt, mean
+over 2 to 5 ns) read 2.32 uA at 1.2 ps, 2.42 uA at 0.6 ps, 2.17 uA at 1.6 ps and 1.94 uA at 2 ps, close to what
+the warped frequency predicts from the network's ac response. The 60 GHz source is therefore
+set to atan(pi f h)/(pi h), 57.4 GHz at 2 ps, so that every linear part answers as at 60 GHz.
+With that, 2 ps and 0.6 ps agree within 0.1 % at -9 dBm and 1.2 % at -21 dBm (means over 1 to
+3 ns), and 2 ps costs 0.6 of 1.2 ps. These were windows written by `afe.deck` on commit 3c98be3
+at tt, outside the benches.
+
+**The channel bench at 60 GHz took 16.9 CPU-minutes at ss_hot and over 20 at tt.** The first
+`channel60` runs (commit 3c98be3, 1.2 ps steps) spent 5 to 6 CPU-minutes on the search and the
+5 ns predicting windows and the rest in the check windows, and the tt run reached its 20-minute
+limit in its last case. Three changes brought it down without moving a decision. The source is
+prewarped and steps at 2 ps (above). The predicting windows are 3 ns with their mean from 1 ns,
+because at -9 dBm the mean over 1 to 3 ns came within 0.04 % of the mean over 2 to 5 ns (tt,
+0.6 ps). The search's decisions stop at the decision watch, which gave the same codes, decisions
+and levels at ss_hot in half the time. The check windows are those of the 24 GHz bench. A quiet
+case at ss_hot still runs to its full read, because the low latch node passes 0.4 of the supply
+only about 25 ns after the edge.
+
+**The forced 0 dBm level overstated the detector output.** The current steps read from the quiet
+output at 0 dBm would hold OUTP 0.74 V under VDD at tt and 1.07 V at ff_cold (947 mV of fall),
+where the cascode no longer holds the pair's drain. The bench therefore runs one more 3 ns window
+at 0 dBm from that forced level and forces the steps read there. Those can only be smaller, so
+the fall they hold is at most the settled fall, and the first level bounds it from the other side
+(563.9 against 579.1 mV at tt, 240.8 against 243.8 mV at ss_hot).
+
+From the `channel60` runs of commit 489abf0 (schematic, extracted detector), each case decided
+from its predicted settled output:
+
+| Corner | Cases | Smallest margin (mV) | Wrong decisions | Detector output at 0 dBm (mV) | CPU-minutes |
+|---|---|---|---|---|---|
+| tt | RF off, -9 and -21 dBm, -9 dBm at 15 dB | 15.54 (-21 dBm) | 0 | 563.9 | 8.3 |
+| ss_cold | -9 and -21 dBm | 17.19 (-21 dBm) | 0 | 441.0 | 8.6 |
+| ss_hot | -9 and -21 dBm | 13.19 (-9 dBm) | 0 | 240.8 | 7.9 |
+| ff_cold | -9 and -21 dBm | 14.61 (-21 dBm) | 0 | 906.5 | 7.6 |
+
+Interpolating the settled levels at -21 and -9 dBm in milliwatts, as the trip bench does, puts
+the trip at -14.55 dBm at tt, -12.52 dBm at ss_cold, -11.22 dBm at ss_hot and -15.75 dBm at
+ff_cold. These are estimates from the channel's levels, not from the trip bench. The four runs
+took 32.4 CPU-minutes together, against the 6 a corner we aimed at. The search and its predicting
+windows take about 2 CPU-minutes a corner, and each check window with a carrier 1.8 (tt) to 2.7
+(ss_hot), since it runs 10 ns before the edge and up to 25 ns after it.
