@@ -41,11 +41,11 @@ class Band:
 # The trapezoidal rule answers a source at f as the circuit would answer tan(pi f h)/(pi h).
 # At 14 points a period that is 1.7 % high, which the broad 24 GHz path hardly sees, but the
 # 60 GHz step-up is tuned, and the detector's current step at 1.2 ps read 4 % under that at
-# 0.6 ps. With the source prewarped, the steps at 2.4 ps came within 1.5 % of those at 0.6 ps
-# at -21, -9 and 0 dBm, and 2.4 ps costs half of 1.2 ps.
+# 0.6 ps. With the source prewarped, 2 ps and 0.6 ps agree within 0.1 % at -9 dBm and 1.2 %
+# at -21 dBm, and 2 ps costs 0.6 of 1.2 ps.
 BANDS = {
     "24": Band("24", AFE_FILE, "diecal_afe", CARRIER_HZ, RF_STEP_PS),
-    "60": Band("60", ROOT / "circuits" / "diecal_afe60.sp", "diecal_afe60", 60e9, 2.4, prewarp=True),
+    "60": Band("60", ROOT / "circuits" / "diecal_afe60.sp", "diecal_afe60", 60e9, 2.0, prewarp=True),
 }
 
 

@@ -36,12 +36,12 @@ def test_60_ghz_windows_use_the_band_source_and_step():
     source = " %g ]" % band.source_hz
     text = channel.search_control(1.2, PROBES, channel.band_cases(band, "tt"), band, full=True)
     assert text.count(source) == 8
-    assert text.count("tran %gp 3n 0 %gp" % (band.rf_step_ps, band.rf_step_ps)) == 4 and "from=1n to=3n" in text
+    assert text.count("tran 2p 3n 0 2p") == 4 and "from=1n to=3n" in text
     assert "2.4e+10" not in text and "tran 3p" not in text
     # the search stops each decision at the watch, before its first clocked run
     assert text.index("stop when v(watch_late)") < text.index("alter @vclk[pwl]")
     text = channel.check_control(1.2, 70, FORCING, channel.band_cases(band, "ss_hot"), band)
-    assert text.count("tran %gp %gn 0 %gp" % (band.rf_step_ps, channel.CHECK_NS + channel.READ_NS, band.rf_step_ps)) == 2
+    assert text.count("tran 2p %gn 0 2p" % (channel.CHECK_NS + channel.READ_NS)) == 2
     assert text.count(source) == 4 and "2.4e+10" not in text
 
 
@@ -50,7 +50,7 @@ def test_the_60_ghz_source_is_prewarped_to_the_step():
     band = afe.band("60")
     step = band.rf_step_ps * 1e-12
     assert math.tan(math.pi * band.source_hz * step) / (math.pi * step) == pytest.approx(60e9, rel=1e-9)
-    assert 55e9 < band.source_hz < 60e9
+    assert 57e9 < band.source_hz < 58e9
     assert afe.band("24").source_hz == 24e9
 
 
@@ -105,7 +105,7 @@ def test_detector_control_forces_the_full_steps_after_a_quiet_point():
     assert quiet < text.index("let vdiff_quiet") < full < text.index("let vdiff_at")
     assert text.count("\nop\n") == 2
     # the window from the forced point reads the steps there, at the band's step
-    window = text.index("tran %gp 3n 0 %gp" % (band.rf_step_ps, band.rf_step_ps))
+    window = text.index("tran 2p 3n 0 2p")
     assert window > text.index("let vdiff_at") and "held_detector0_mean" in text[window:]
     text = channel.held_control(1.2, (2.2e-6, 0.1e-6))
     assert "alter @iforce_p[pwl] = [ 0 2.2e-06 1p 0 ]" in text and "held_vdiff" in text and "tran" not in text
