@@ -635,12 +635,23 @@ the mismatch over the band. The row stays open until `atten60` itself loses less
 **The trapezoidal rule detuned the step-up.** The rule answers a source at f as the circuit
 would answer tan(pi f h)/(pi h), 1.7 % high at 14 points a period. The broad 24 GHz path hardly
 sees it, but the tuned 60 GHz step-up does: the detector's current step at -9 dBm (tt, mean
-over 2 to 5 ns) read 2.32 uA at 1.2 ps, 2.42 uA at 0.6 ps, 2.17 uA at 1.6 ps and 1.94 uA at 2 ps, close to what
-the warped frequency predicts from the network's ac response. The 60 GHz source is therefore
+over 2 to 5 ns) read 2.42 uA at 0.6 ps, 2.32 uA at 1.2 ps, 2.17 uA at 1.6 ps and 1.94 uA at
+2 ps, close to what the warped frequency predicts from the network's ac response. The 60 GHz source is therefore
 set to atan(pi f h)/(pi h), 57.4 GHz at 2 ps, so that every linear part answers as at 60 GHz.
-With that, 2 ps and 0.6 ps agree within 0.1 % at -9 dBm and 1.2 % at -21 dBm (means over 1 to
-3 ns), and 2 ps costs 0.6 of 1.2 ps. These were windows written by `afe.deck` on commit 3c98be3
-at tt, outside the benches.
+With that, the current steps at 2 and 2.4 ps came within 1.5 % of those at 0.6 ps at -21, -9
+and 0 dBm, and 3 ps within 0.9 % (means over 1 to 3 ns):
+
+| Step (ps) | -21 dBm (uA) | -9 dBm (uA) | 0 dBm (uA) |
+|---|---|---|---|
+| 0.6 | 0.1500 | 2.430 | 19.48 |
+| 2.0 | 0.1482 | 2.428 | 19.50 |
+| 2.4 | 0.1478 | 2.431 | 19.54 |
+| 3.0 | 0.1511 | | 19.65 |
+
+The band steps at 2 ps, which costs 0.6 of 1.2 ps. At 2.4 ps the `channel60` runs took longer,
+not shorter (9.3 against 8.3 CPU-minutes at tt and 8.4 against 7.9 at ss_hot, commit d672d2f,
+with the same decisions), so we kept 2 ps. The windows of the table were written by `afe.deck`
+on commit 3c98be3 at tt, outside the benches.
 
 **The channel bench at 60 GHz took 16.9 CPU-minutes at ss_hot and over 20 at tt.** The first
 `channel60` runs (commit 3c98be3, 1.2 ps steps) spent 5 to 6 CPU-minutes on the search and the
