@@ -595,7 +595,7 @@ outside the benches.
 tt, schematic with the extracted detector), at 1.2 ps and 14 points a period as the 24 GHz
 windows step. The operating point took 3.2 CPU-seconds and the window 98.8, so 9.9 CPU-seconds
 a nanosecond (0.165 CPU-minutes), against about 3 at 24 GHz. The 2 ps step with a prewarped
-source (below) costs 0.6 of that.
+source (below) costs about 0.6 of 1.2 ps.
 
 **The detector's input is 92 fF, not 35 fF.** An ac analysis of the biased extracted detector
 reads 92.5 fF with 1.18 mS across it at 60 GHz (tt), 29 Ohm of reactance, and a gate share of
@@ -648,10 +648,12 @@ and 0 dBm, and 3 ps within 0.9 % (means over 1 to 3 ns):
 | 2.4 | 0.1478 | 2.431 | 19.54 |
 | 3.0 | 0.1511 | | 19.65 |
 
-The band steps at 2 ps, which costs 0.6 of 1.2 ps. At 2.4 ps the `channel60` runs took longer,
-not shorter (9.3 against 8.3 CPU-minutes at tt and 8.4 against 7.9 at ss_hot, commit d672d2f,
-with the same decisions), so we kept 2 ps. The windows of the table were written by `afe.deck`
-on commit 3c98be3 at tt, outside the benches.
+The windows of the table were written by `afe.deck` on commit 3c98be3 at tt, outside the
+benches. On the built front end, two 3 ns windows at -9 dBm in one deck (tt) took 42 and 36
+CPU-seconds at 1.2 ps, 26 and 20 at 2 ps and 19 and 23 at 2.4 ps. The gain from 2 to 2.4 ps is
+smaller than the spread of CPU time between runs on the shared machine: the `channel60` runs at
+2.4 ps took 9.3 against 8.3 CPU-minutes at tt and 8.4 against 7.9 at ss_hot (commit d672d2f,
+the same decisions). So the band steps at 2 ps, the more accurate of the two.
 
 **The channel bench at 60 GHz took 16.9 CPU-minutes at ss_hot and over 20 at tt.** The first
 `channel60` runs (commit 3c98be3, 1.2 ps steps) spent 5 to 6 CPU-minutes on the search and the
