@@ -688,4 +688,6 @@ the trip at -14.55 dBm at tt, -12.52 dBm at ss_cold, -11.22 dBm at ss_hot and -1
 ff_cold. These are estimates from the channel's levels, not from the trip bench. The four runs
 took 32.4 CPU-minutes together, against the 6 a corner we aimed at. The search and its predicting
 windows take about 2 CPU-minutes a corner, and each check window with a carrier 1.8 (tt) to 2.7
-(ss_hot), since it runs 10 ns before the edge and up to 25 ns after it.
+(ss_hot), since it runs 10 ns before the edge and up to 25 ns after it. CPU time also moves by
+up to a third between runs on the shared machine: ss_cold took 5.8 CPU-minutes at commit 36afbd4
+and 8.6 at 489abf0, which adds one 3 ns window of about 30 CPU-seconds.
