@@ -241,7 +241,7 @@ def deck(settings, data_file):
     return ("calibration from enable\n"
             + ngspice.include_lines(settings, *CHANNEL_FILES, cells)
             + ".param logic_on = 1\n"
-            + ".options method=gear reltol=1e-4\n"
+            + ".options method=gear reltol=1e-4 klu\n"
             + logic(image) + testbench()
             + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
 
