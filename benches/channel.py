@@ -23,6 +23,9 @@ SIDES = ("detector", "replica")
 PREDICT_NS = 5.0
 PREDICT_FROM_NS = 2.0
 CHECK_NS = 10.0
+# comparator edge of the decision run that follows a carrier window
+DECISION_EDGE_NS = 5.0
+CARRIER_VECTORS = "let carrier_start = 0\nlet carrier_late = 0\n"
 
 # At 60 GHz the window is 3 ns with its mean from 1 ns. At -9 dBm (tt, 0.6 ps) the mean over 1 to
 # 3 ns came within 0.04 % of the mean over 2 to 5 ns.
@@ -142,16 +145,42 @@ def forced(detector, replica):
             + "alter @iforce_n[pwl] = [ 0 %.6g 1p 0 ]\n" % replica)
 
 
+def held(detector, replica):
+    """The forcing sinks held at the pair's current steps for a whole run."""
+    return ("alter @iforce_p[pwl] = [ 0 %.6g 1 %.6g ]\n" % (detector, detector)
+            + "alter @iforce_n[pwl] = [ 0 %.6g 1 %.6g ]\n" % (replica, replica))
+
+
+def case_window(dbm, steps, vdd, band=afe.BANDS["24"]):
+    """One case from its predicted settled output. Leaves decision, xa_final and xb_final, and
+    OUTP - OUTN over the first and last 5 ns of the carrier window in diff_start and diff_late.
+
+    The carrier window runs with the sinks dropping to zero 1 ps in and shows that the output stays
+    where they put it. The comparator is then fired on the same output with the carrier off and the
+    sinks holding the current steps, at 100 ps steps, because its 11 to 21 ns decision at the
+    carrier's step cost as much again as the window (the margins and decisions were the same both
+    ways in the 24 GHz channel at tt).
+    """
+    if dbm is None:
+        return forced(0.0, 0.0) + afe.rf_window(None, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True,
+                                                 start_sample=True, band=band)
+    text = forced(*steps)
+    text += afe.rf_window(dbm, CHECK_NS, vdd, None, decide=False, start_sample=True, band=band)
+    text += "let carrier_start = diff_start\nlet carrier_late = diff_late\n"
+    text += held(*steps)
+    text += afe.clocked_run(DECISION_EDGE_NS, vdd, 100, tail_ns=READ_NS, latch=True)
+    return text + "let diff_start = carrier_start\nlet diff_late = carrier_late\n"
+
+
 def check_control(vdd, code, forcing, cases=CASES, band=afe.BANDS["24"]):
-    """Each case from its predicted settled output, with the comparator fired at the end."""
+    """Each case from its predicted settled output, then the comparator on that output."""
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("SEARCH", 0, vdd)
     text += "let trim_code = %d\n" % code + afe.hold_code("trim_code", vdd)
     text += afe.hold("TH_EN", 1, vdd)
-    text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
+    text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision() + CARRIER_VECTORS
     for name, state, dbm, _ in cases:
         text += afe.hold_state(state, vdd)
-        text += forced(*forcing.get(name, (0.0, 0.0)))
-        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True, band=band)
+        text += case_window(dbm, forcing.get(name, (0.0, 0.0)), vdd, band)
         text += 'echo "%s_decision = $&decision"\n' % name
         for sample in SAMPLES:
             text += 'echo "%s_%s = $&diff_%s"\n' % (name, sample, sample)

@@ -4,8 +4,8 @@ import argparse
 import math
 from pathlib import Path
 
-from benches.channel import (CHECK_NS, FORCING, READ_NS, SIDES, check_window, current_steps, forced,
-                             predicting_window, window_labels)
+from benches.channel import (CARRIER_VECTORS, FORCING, SIDES, case_window, check_window, current_steps,
+                             forced, predicting_window, window_labels)
 from benches.model import model_trip_dbm
 from benches.offstate import pair_probes
 from diecal import afe, ngspice
@@ -66,12 +66,11 @@ def levels_control(vdd, code, steps):
 
 
 def confirm_control(vdd, code, cases, band=afe.BANDS["24"]):
-    """Each confirmation from its predicted settled output, with the comparator fired at the end."""
+    """Each confirmation from its predicted settled output, then the comparator on that output."""
     text = held_code(vdd, code)
-    text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision()
-    for name, dbm, (detector, replica) in cases:
-        text += forced(detector, replica)
-        text += afe.rf_window(dbm, CHECK_NS, vdd, None, read_ns=READ_NS, latch=True, start_sample=True, band=band)
+    text += "save xafe.xcmp.xa xafe.xcmp.xb\n" + afe.stop_at_decision() + CARRIER_VECTORS
+    for name, dbm, steps in cases:
+        text += case_window(dbm, steps, vdd, band)
         text += 'echo "%s_decision = $&decision"\n' % name
         text += 'echo "%s_start = $&diff_start"\necho "%s_late = $&diff_late"\n' % (name, name)
         text += 'echo "%s_xa = $&xa_final"\necho "%s_xb = $&xb_final"\n' % (name, name)

@@ -68,7 +68,8 @@ def test_60_ghz_trip_windows_use_the_band_source_and_step():
     assert text.count(" %g ]" % band.source_hz) == 4
     assert "2.4e+10" not in text and "tran 3p" not in text
     text = trip.confirm_control(1.2, 70, confirmations(), band)
-    assert text.count("tran %gp %gn 0 %gp" % (band.rf_step_ps, trip.CHECK_NS + trip.READ_NS, band.rf_step_ps)) == 2
+    assert text.count("tran %gp %gn 0 %gp" % (band.rf_step_ps, channel.CHECK_NS, band.rf_step_ps)) == 2
+    assert text.count("tran 100p %gn 0 100p" % (channel.DECISION_EDGE_NS + channel.READ_NS)) == 2
     assert "2.4e+10" not in text
     assert trip.titles(band)["levels"] == ("trip at 60 GHz, settled levels", "trip60_levels")
     # search decisions stop on the latch at 60 GHz only

@@ -88,7 +88,11 @@ def test_an_undecided_latch_or_a_garbled_decision_fails():
 def test_the_check_deck_forces_each_carried_case_and_clears_the_rest():
     text = channel.check_control(1.08, 70, {"ref_above": (0.97e-6, 0.016e-6), "ref_below": (0.06e-6, 0.0),
                                             "att15": (0.04e-6, 0.0)})
-    assert text.count("alter @iforce_p[pwl]") == len(channel.CASES)
+    # a carried case drops its sinks in the carrier window and holds them for its decision
+    assert text.count("alter @iforce_p[pwl]") == len(channel.CASES) + len(channel.carried_cases())
     assert "alter @iforce_p[pwl] = [ 0 9.7e-07 1p 0 ]" in text
+    assert "alter @iforce_p[pwl] = [ 0 9.7e-07 1 9.7e-07 ]" in text
+    assert "alter @iforce_n[pwl] = [ 0 1.6e-08 1 1.6e-08 ]" in text
     assert "alter @iforce_p[pwl] = [ 0 0 1p 0 ]" in text
-    assert text.count("tran 3p %gn 0 3p" % (channel.CHECK_NS + channel.READ_NS)) == len(channel.carried_cases())
+    assert text.count("tran 3p %gn 0 3p" % channel.CHECK_NS) == len(channel.carried_cases())
+    assert text.count("tran 100p %gn 0 100p" % (channel.DECISION_EDGE_NS + channel.READ_NS)) == len(channel.carried_cases())

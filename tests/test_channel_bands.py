@@ -14,7 +14,7 @@ PROBES = {"detector": [("@n.xafe.xdet.x2.nsg13_lv_nmos[ids]", -1), ("@n.xafe.xde
 FORCING = {"ref_above": (0.97e-6, 0.016e-6), "ref_below": (0.06e-6, 0.0), "att15": (0.04e-6, 0.0)}
 
 
-# 24 GHz control text, written by the bench before it had bands
+# 24 GHz control text as the bench writes it, pinned so that a change to a band shows
 
 def test_24_ghz_search_as_before():
     assert channel.search_control(1.2, PROBES) == (CASES / "search_control.txt").read_text()
@@ -41,7 +41,9 @@ def test_60_ghz_windows_use_the_band_source_and_step():
     # the search stops each decision at the watch, before its first clocked run
     assert text.index("stop when v(watch_late)") < text.index("alter @vclk[pwl]")
     text = channel.check_control(1.2, 70, FORCING, channel.band_cases(band, "ss_hot"), band)
-    assert text.count("tran 2p %gn 0 2p" % (channel.CHECK_NS + channel.READ_NS)) == 2
+    # each carried case: a carrier window at the band's step, then the decision at 100 ps steps
+    assert text.count("tran 2p %gn 0 2p" % channel.CHECK_NS) == 2
+    assert text.count("tran 100p %gn 0 100p" % (channel.DECISION_EDGE_NS + channel.READ_NS)) == 2
     assert text.count(source) == 4 and "2.4e+10" not in text
 
 
