@@ -62,10 +62,17 @@ def toy_deck(control, offset_mv=0.0, ramp=0.0):
             + afe.testbench(vdd) + ".control\n" + afe.prelude() + control + ".endc\n.end\n")
 
 
+def toy_steps(dbm, state=0):
+    """Sink currents that hold the toy's output where its carrier puts it: its square-law drop
+    alpha A^2 / 2 (A^2 = 8 * 50 * P) across the 1 kOhm behind OUTP."""
+    drop = 3.1623 * 8 * 50 * 1e-3 * 10 ** (dbm / 10) / 2 * 10 ** (-state / 10)
+    return (drop / 1e3, 0.0)
+
+
 def test_trip_confirmed_on_known_trip(tmp_path):
     import benches.trip as trip
-    # the toy trips at -15 dBm; its outputs are ideal sources, so the forcing sinks do nothing
-    cases = [(name, -15.0 + offset, (0.0, 0.0)) for name, offset, _ in trip.CONFIRMS]
+    # the toy trips at -15 dBm; the comparator decides on the output that the sinks hold
+    cases = [(name, -15.0 + offset, toy_steps(-15.0 + offset)) for name, offset, _ in trip.CONFIRMS]
     deck = toy_deck(trip.confirm_control(1.2, 64, cases), offset_mv=0.0)
     deck = deck.replace(".control\n", trip.FORCING + afe.DECISION_WATCH + ".control\n")
     found = ngspice.figures(ngspice.run(deck, tmp_path, "confirm"))
@@ -138,8 +145,8 @@ def test_windows_without_a_decision_stop_at_the_edge():
 
 def test_channel_cases_on_known_trip(tmp_path):
     import benches.channel as channel
-    # the toy's outputs are ideal sources that can't be forced, so its 1 ns filter shows as drift
-    forcing = {name: (0.0, 0.0) for name, _, _, _ in channel.carried_cases()}
+    # the toy's carrier window starts from the forced level and its 1 ns filter then shows as drift
+    forcing = {name: toy_steps(dbm, int(state)) for name, state, dbm, _ in channel.carried_cases()}
     deck = toy_deck(channel.check_control(1.2, 58, forcing), offset_mv=-4.1)
     deck = deck.replace(".control\n", channel.FORCING + afe.DECISION_WATCH + ".control\n")
     found = ngspice.figures(ngspice.run(deck, tmp_path, "channel"))
@@ -156,12 +163,13 @@ def test_channel_cases_on_known_trip(tmp_path):
     assert channel.wrong_decisions(found) == 1
 
 
-def test_detector_drop(tmp_path):
+def test_detector_bench_windows_at_0_dbm_from_code_64():
     import benches.detector as detector
-    output = ngspice.run(toy_deck(detector.control(1.2)), tmp_path, "detector")
-    drop = detector.drop_mv(ngspice.figures(output))
-    # toy: drop = alpha * A^2 / 2 with A^2 = 8 * 50 * P
-    assert drop == pytest.approx(3.1623 * 8 * 50 * 1e-3 / 2 * 1e3, rel=0.02)
+    probes = {"detector": [("@n.xafe.xdet.x2.nsg13_lv_nmos[ids]", -1)], "replica": [("@n.xafe.xdet.x0.nsg13_lv_nmos[ids]", -1)]}
+    text = detector.predicting_control(1.2, probes)
+    assert "let trial = 64" in text and "alter vh_att0 dc = 1.2000" in text
+    assert "alter @vrf[sin] = [ 0 %.6g 2.4e+10 ]" % afe.source_amplitude(0.0) in text
+    assert "save @n.xafe.xdet.x2.nsg13_lv_nmos[ids] @n.xafe.xdet.x0.nsg13_lv_nmos[ids]" in text
 
 
 def test_coil_value_read_from_front_end(tmp_path):

@@ -22,8 +22,11 @@ Bsquare SQUARE VSS v = toy_alpha * v(RFIN)^2 * 10^(-v(STATE)/10)
 Rfilter SQUARE SQUARE_FILTERED 1k
 Cfilter SQUARE_FILTERED VSS 1p
 Bdiff DIFF VSS v = toy_offset - (v(CODE) - 64)*toy_step + (v(SEARCH)>0.6)*toy_step/2
-Boutp OUTP VSS v = 1.1 + v(DIFF)/2 - v(SQUARE_FILTERED) - toy_ramp*time
-Boutn OUTN VSS v = 1.1 - v(DIFF)/2 - (v(TH_EN)>0.6)*toy_threshold
+Boutp OUTP_SOURCE VSS v = 1.1 + v(DIFF)/2 - v(SQUARE_FILTERED) - toy_ramp*time
+Boutn OUTN_SOURCE VSS v = 1.1 - v(DIFF)/2 - (v(TH_EN)>0.6)*toy_threshold
+* 1 kOhm behind each output, so that a bench's forcing sink of I pulls it down by I times 1 kOhm
+Routp OUTP_SOURCE OUTP 1k
+Routn OUTN_SOURCE OUTN 1k
 Xcmp OUTN OUTP CMP_CLK CMP VDD VSS toy_comparator
 Rok BIAS_OK VDD 1k
 .ends
