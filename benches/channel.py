@@ -73,14 +73,11 @@ def carried_cases(cases=CASES):
 def search_control(vdd, probes, cases=CASES, band=afe.BANDS["24"], full=False):
     """The trim search, then a short carrier window a case for the pair's mean currents.
 
-    With full, one more window at 0 dBm in the reference state, for the detector output. Outside
-    the 24 GHz band each search decision stops once the latch has split, so the deck must hold
-    DECISION_WATCH.
+    With full, one more window at 0 dBm in the reference state, for the detector output. Each
+    search decision stops once the latch has split, so the deck must hold DECISION_WATCH.
     """
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
-    if band.name != "24":
-        text += afe.stop_at_decision()
-    text += afe.refined_search(vdd)
+    text += afe.stop_at_decision() + afe.refined_search(vdd)
     for name in SEARCH_NAMES:
         text += 'echo "%s = $&%s"\n' % (name, name)
 
@@ -291,8 +288,8 @@ def main(argv=None):
         run_name, suffix = "channel", ""
         titles = ("channel, search and predicting windows", "channel decisions")
 
-    watch = afe.DECISION_WATCH if full else ""
-    output = ngspice.run(afe.deck(titles[0], settings, search_control(vdd, probes, cases, band, full), extra=watch,
+    output = ngspice.run(afe.deck(titles[0], settings, search_control(vdd, probes, cases, band, full),
+                                  extra=afe.DECISION_WATCH,
                                   band=band), settings["dir"], run_name + "_search")
     carried = [name for name, _, _, _ in carried_cases(cases)] + (["full"] if full else [])
     labels = [label for name in carried for label in window_labels(name, probes)]

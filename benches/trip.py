@@ -31,13 +31,10 @@ def monitoring(vdd):
 def search_control(vdd, probes, bracket_dbm, band=afe.BANDS["24"]):
     """The refined search, then a short carrier window at each bracket power in the reference state.
 
-    Outside the 24 GHz band each search decision stops once the latch has split, so the deck must
-    hold DECISION_WATCH.
+    Each search decision stops once the latch has split, so the deck must hold DECISION_WATCH.
     """
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
-    if band.name != "24":
-        text += afe.stop_at_decision()
-    text += afe.refined_search(vdd)
+    text += afe.stop_at_decision() + afe.refined_search(vdd)
     for name in SEARCH_NAMES:
         text += 'echo "%s = $&%s"\n' % (name, name)
     text += monitoring(vdd)
@@ -135,8 +132,8 @@ def main(argv=None):
     model_dbm = model_trip_dbm(settings, band.name)
     bracket = [model_dbm + offset for offset in BRACKET_DB]
     title, run = names["search"]
-    watch = "" if band.name == "24" else afe.DECISION_WATCH
-    output = ngspice.run(afe.deck(title, settings, search_control(vdd, probes, bracket, band), extra=watch, band=band),
+    output = ngspice.run(afe.deck(title, settings, search_control(vdd, probes, bracket, band), extra=afe.DECISION_WATCH,
+                                  band=band),
                          settings["dir"], run)
     labels = [label for name in BRACKET_NAMES for label in window_labels(name, probes)]
     found = ngspice.require(ngspice.figures(output), list(SEARCH_NAMES) + labels)

@@ -296,13 +296,15 @@ def settled(early, middle, late):
     return (early * late - middle ** 2) / (early + late - 2 * middle)
 
 
-def trim_search(vdd, edge_ns=20.0, refine=False):
+def trim_search(vdd, edge_ns=SAMPLE_NS, refine=False):
     """The rounded 7-bit search of the bench, with SEARCH held high.
 
     A trial bit is kept when the comparator is low, since a set bit sinks from
     OUTP.  Leaves the code in trim_code.  With refine, one more decision at the
     final code with SEARCH low tells which half step the offset lies in, and
     offset_halfsteps holds the offset in half steps, rounded to the nearer quarter.
+    Each trial starts from the operating point at its own code, so the edge comes
+    as soon as the 5 ns level sample before it allows.
     """
     text = hold("SEARCH", 1, vdd)
     text += ("let trim_code = 0\n"

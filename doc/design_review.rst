@@ -332,8 +332,15 @@ Review of the built channel and of the extensions
        dB at tt, so the trip would land near -9 dBm.
      - breaks own rows
      - Loss budgeted at 12 to 13 dB and the trip placed by a passive step-up into 150 to 200
-       Ohm at the detector gate.
-     - The 57 to 64 GHz channel, not built yet (listed in ``signoff/pending``).
+       Ohm at the detector gate. The detector's input proved to be 92.5 fF with about 850 Ohm
+       across it, not 35 fF, so a plain L-section could not reach 50 Ohm. The built step-up is a
+       high-pass L-C-L (76 pH, 32 fF, 60 pH) into 1 kOhm, which with the coil and the detector is
+       194 Ohm at tt, 6.1 dB of voltage step-up with a gate share of 0.91 to 0.93.
+     - ``atten60_sp`` at every corner into the front end's own step-up and termination (rows
+       ``rms_error_60``, ``isolation_60``, stretch ``insertion_loss_60``); ``trip60`` at tt
+       against -17 to -13 dBm and the model (rows ``function_tt_60``, ``model_agreement_60``);
+       ``channel60`` at every corner (row ``detector_out_60``); ``model60`` (rows
+       ``trip_corners_60``, ``trip_band_60``, ``trip_drift_60``).
    * - E2
      - BIAS_OK waiting for half the 27 C current of a current shaped as T^2.5 could hold the
        reset for good at -40 C, and release it at a third of the final current at 85 C.
@@ -348,9 +355,12 @@ Review of the built channel and of the extensions
      - The 60 GHz channel's transistor windows would take CI near 300 CPU-minutes.
      - breaks the CI budget
      - Predicted settled windows, the four cases at tt only, and the rest from the model or
-       recorded targets. The 24 GHz channel bench already decides from predicted settled
-       windows.
-     - The 57 to 64 GHz channel, not built yet (listed in ``signoff/pending``).
+       recorded targets. A 60 GHz window was timed first (9.9 CPU-seconds a nanosecond at
+       14 points a period). The 60 GHz carrier runs at 2 ps steps with its source prewarped
+       for the trapezoidal rule, the comparator decides every carried case on the checked
+       output with the carrier off, and the logic's share of the monitoring power comes from
+       a run started in its monitoring state.
+     - The README's per-bench table from the clean-clone run, and its whole CPU time.
    * - E4
      - A re-trim that starts while the transmitter is over its level puts up to +6 dBm on the
        off attenuator, and leaving monitoring with +3 dBm needs 8.2 output time constants

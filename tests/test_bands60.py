@@ -72,9 +72,9 @@ def test_60_ghz_trip_windows_use_the_band_source_and_step():
     assert text.count("tran 100p %gn 0 100p" % (channel.DECISION_EDGE_NS + channel.READ_NS)) == 2
     assert "2.4e+10" not in text
     assert trip.titles(band)["levels"] == ("trip at 60 GHz, settled levels", "trip60_levels")
-    # search decisions stop on the latch at 60 GHz only
-    assert "stop when v(watch_late)" in trip.search_control(1.2, PROBES, BRACKET, band)
-    assert "stop when" not in trip.search_control(1.2, PROBES, BRACKET)
+    # search decisions stop on the latch in both bands, before the first clocked run
+    for text in (trip.search_control(1.2, PROBES, BRACKET, band), trip.search_control(1.2, PROBES, BRACKET)):
+        assert text.index("stop when v(watch_late)") < text.index("alter @vclk[pwl]")
 
 
 def test_unknown_trip_band_fails():

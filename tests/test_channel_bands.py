@@ -14,7 +14,7 @@ PROBES = {"detector": [("@n.xafe.xdet.x2.nsg13_lv_nmos[ids]", -1), ("@n.xafe.xde
 FORCING = {"ref_above": (0.97e-6, 0.016e-6), "ref_below": (0.06e-6, 0.0), "att15": (0.04e-6, 0.0)}
 
 
-# 24 GHz control text as the bench writes it, pinned so that a change to a band shows
+# 24 GHz control text as the bench writes it, pinned so that a change made for another band shows
 
 def test_24_ghz_search_as_before():
     assert channel.search_control(1.2, PROBES) == (CASES / "search_control.txt").read_text()

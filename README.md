@@ -1,14 +1,29 @@
 # Diecal
 
-Diecal is a self-calibrating RF power-monitor channel for the transmitter of a 24 GHz radar
-sensor chip, designed at transistor level on IHP SG13G2 with the open PDK. It samples the
-coupled transmit output, compares it with a programmed level and raises ALARM when the sample
-is above that level. A dual-function 4-bit attenuator sets the level in 1 dB steps and also
+Diecal is a self-calibrating RF power monitor for the transmitter of a dual-band radar sensor
+chip, designed at transistor level on IHP SG13G2 with the open PDK. It has two channels on one
+logic block: one for the 24 GHz output and one for the 57 to 64 GHz output. Each channel samples
+the coupled transmit output, compares it with a programmed level and raises its ALARM when the
+sample is above that level. A dual-function 4-bit attenuator sets the level in 1 dB steps and also
 turns the path off, a square-law detector works against a matched replica, and a StrongARM
-comparator with a 7-bit current trim makes the decision. The comparator offset is trimmed
-again at every enable by a rounded successive-approximation search, with the attenuator off,
-and with RETRIM high the search is repeated while monitoring, once every 64 to 4,096 cycles.
-The detector's bias current rises with temperature, so that the trip holds over temperature.
+comparator with a 7-bit current trim makes the decision. The comparator offsets are trimmed again
+at every enable by a rounded successive-approximation search, both channels in the same seven
+cycles with the attenuators off, and with RETRIM high the search is repeated while monitoring,
+once every 64 to 4,096 cycles. The detector's bias current rises with temperature, so that the
+trip holds over temperature. The 60 GHz channel uses the same detector, trim DAC, comparator and
+bias cells behind its own attenuator and a passive step-up into its detector.
+
+```
+RFIN24 ── diecal_afe (atten, 24 GHz) ────────── CMP24 ──┐
+RFIN60 ── diecal_afe60 (atten60, step-up) ───── CMP60 ──┤
+                                                        ▼
+CLK, EN, RETRIM, RETRIM_PERIOD[1:0] ──► diecal_ctrl, CHANNELS = 2 ──► DONE, ALARM24, ALARM60
+LVL24[3:0], LVL60[3:0] ───────────────►   one sequencer, one search per channel in the same cycles
+            TRIM, SER, REF, ATT, OFF of each channel; SEARCH, TH_EN, CMP_CLK shared ──► both front ends
+```
+
+One channel, as the 24 GHz front end draws it (the 60 GHz one replaces Lout and the 50 ohm
+termination by an L-C-L step-up into 194 ohm):
 
 ```
             coupled sample (50 ohm)

@@ -264,6 +264,31 @@ figures, because the machine's speed moved every run by up to a fifth. In the sl
 supply ramps, queued among the last own rows, ended 4 minutes after the rest, so the own rows
 with the longest runs now come first.
 
+**Both channels added about 75 CPU-minutes to a CI of 176 to 200.** Their first runs took 32.4
+CPU-minutes for channel60 at the four corners, 21 for calibration_dual, 7.2 for offstate60, 5.5
+for trip60, about 3 for model60 and 6.3 for the dual logic's flow. Four changes to the benches
+won part of it back, each checked against the figures it replaced:
+
+- The comparator of a carried case decided at the carrier's 3 ps step, and its 11 to 21 ns
+  decision cost as much again as the 10 ns window before the edge. The carrier window now stops
+  at the edge, and the comparator is fired on the same output in a run of its own, with the
+  carrier off and the forcing sinks holding the pair's current steps, at 100 ps steps. The
+  window still shows that the output stays where the sinks put it. The channel at tt gave the same
+  four decisions and margins (16.037 mV at worst) with its decision runs taking 2.7 CPU-minutes
+  against 7, and channel60 at ss_hot the same 13.191 mV in 5.9 CPU-minutes against 7.9.
+- The 0 dBm detector row read the fall reached in a 15 ns window (51.3 mV at ss_hot), a bound
+  below the settled fall, in 2.7 CPU-minutes a corner. It now reads the settled fall from the
+  pair's current steps as channel60 does: the steps at the quiet output, then the smaller steps at
+  the level those hold, whose level is at or above the settled one. That gives 346 mV at ss_hot
+  in 1.1 CPU-minutes, in the channel's sign-off and in the drawn core's.
+- The logic's share of the 24 GHz monitoring power comes from the held-state run of the dual
+  logic (1.316 uW either way, 80 CPU-seconds against 10 minutes).
+- The 24 GHz calibration runs on KLU, as the dual one does (the same codes and cycles at
+  ff_cold, the settle time 1 ns and the analog power 0.004 uW apart).
+
+The dual logic's flow is a bench of its own, `logic_flow_dual`, with its own time-out, so that
+signoff runs the two flows one at a time on one core each instead of side by side.
+
 ## Decision margin, DAC weights and finger form
 
 **An alarm was decided by a fraction of a step.** At ss_hot the `ref_above` case was decided with
