@@ -164,7 +164,7 @@ def check_control(vdd):
     """Decisions of the channel's own comparator at the neighbours of the logic's final code.
 
     The logic is replaced by held lines in the search's state (attenuator off, SEARCH
-    low at code 64 as before the search, then high at the three codes). The comparator
+    low at code 64 as before the search, then high at the two codes). The comparator
     fires from an operating point at each code and is read READ_NS after its edge,
     together with its latch nodes, so an undecided latch is seen.
     """
@@ -179,7 +179,7 @@ def check_control(vdd):
     text += hold("SEARCH", 0, vdd)
     text += ("save xchan.xafe.outp xchan.xafe.outn xchan.cmp xchan.xafe.xcmp.xa xchan.xafe.xcmp.xb\n"
              "let probe = 0\n"
-             "while probe < 4\n"
+             "while probe < 3\n"
              "  if probe eq 1\n"
              "    " + hold("SEARCH", 1, vdd) +
              "  end\n"
@@ -207,7 +207,7 @@ def check_control(vdd):
 def control(vdd, data_file):
     text = ("set num_threads=1\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-            "let check_codes = vector(4)\n"
+            "let check_codes = vector(3)\n"
             "let probe = 0\nlet trial = 0\nlet rest = 0\nlet volts = 0\n"
             "let last = 0\nlet q = 0\nlet xa = 0\nlet xb = 0\nlet vdiff = 0\nlet code_final = 0\n"
             "save %s\n" % " ".join(SAVED))
@@ -224,13 +224,13 @@ def control(vdd, data_file):
         text += "let code_final = code_final + %d*(v(xchan.trim%d)[length(v(xchan.trim%d))-1] gt %.4f)\n" % (
             2 ** bit, bit, bit, vdd / 2)
     text += 'echo "final_code = $&code_final"\n'
-    # codes 64, final - 1, final and final + 1, clamped to the range
+    # codes 64, final - 1 and final + 1, clamped to the range; the final code's own decision
+    # decides nothing about the code
     text += ("let check_codes[0] = 64\n"
              "let check_codes[1] = code_final - 1\n"
-             "let check_codes[2] = code_final\n"
-             "let check_codes[3] = code_final + 1\n"
+             "let check_codes[2] = code_final + 1\n"
              "if code_final < 1\n  let check_codes[1] = 0\nend\n"
-             "if code_final > 126\n  let check_codes[3] = 127\nend\n")
+             "if code_final > 126\n  let check_codes[2] = 127\nend\n")
     text += "destroy all\n"
     return text + check_control(vdd)
 
@@ -246,8 +246,8 @@ def deck(settings, data_file):
             + ".control\n" + control(settings["vdd"], data_file) + ".endc\n.end\n")
 
 
-def checks(text, vdd, label="check", count=4):
-    """The decisions of the check at codes 64, final - 1, final and final + 1 (the dual check leaves out final)."""
+def checks(text, vdd, label="check", count=3):
+    """The decisions of the check at codes 64, final - 1 and final + 1."""
     found = []
     for line in text.splitlines():
         words = line.split()
@@ -553,9 +553,9 @@ def main():
                                       "settled, so the search started unsettled"
                                       % (1e3 * times["start_level"], 1e3 * probes[0]["vdiff"]))
 
-    below, at, above = probes[1], probes[2], probes[3]
-    print("check: CMP %d at code %d, %d at code %d, %d at code %d"
-          % (below["decision"], below["code"], at["decision"], at["code"], above["decision"], above["code"]))
+    below, above = probes[1], probes[2]
+    print("check: CMP %d at code %d, %d at code %d"
+          % (below["decision"], below["code"], above["decision"], above["code"]))
     alarm_peak = max(level for moment, level in zip(wave["time"], wave["alarm"]) if moment >= times["done"])
     power, _ = monitoring_power(wave, vdd, times["done"])
     print("analog_monitor_power_uw = %.3f" % (power * us))

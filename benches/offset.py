@@ -74,6 +74,10 @@ Rprobe_clk probe_clk_source probe_clk_drive 50
 Xprobe_clk probe_clk probe_clk_drive probe_vdd 0 sg13g2_inv_1
 Xprobe probe_n probe_p probe_clk probe_q probe_vdd 0 comparator
 Xprobe_load probe_load probe_q probe_vdd 0 sg13g2_inv_1
+* decision watch, as the front end's: rises about 3 ns after the latch splits with Q at a rail
+Bprobe_watch probe_watch 0 v = ((min(v(xprobe.xa), v(xprobe.xb)) < 0.4*v(probe_vdd)) && (max(v(xprobe.xa), v(xprobe.xb)) > 0.9*v(probe_vdd)) && ((v(probe_q) < 0.1*v(probe_vdd)) || (v(probe_q) > 0.9*v(probe_vdd)))) ? 1 : 0
+Rprobe_watch probe_watch probe_watch_late 1k
+Cprobe_watch probe_watch_late 0 1p
 .endif
 """ % impedance
 
@@ -170,7 +174,9 @@ def control(vdd, temperature, drift):
         text += front_end_levels(supply, prefix, bits=not prefix, with_noise=not prefix)
 
     # the comparator alone, at the levels that the front end gave
-    text += "alterparam phase = 2\nreset\nsave probe_q probe_clk xprobe.xa xprobe.xb xprobe.dp\n"
+    text += "alterparam phase = 2\nreset\nsave probe_q probe_clk xprobe.xa xprobe.xb xprobe.dp probe_watch_late\n"
+    # each decision stops once the latch has split, not at the full read
+    text += "stop when v(probe_watch_late) > 0.95\n"
     # the run's own condition last, so that the noise below starts from its last decision
     for prefix, run_temperature, supply in reversed(runs):
         text += "option temp=%g\nalter vprobe_supply dc = %g\n" % (run_temperature, supply)

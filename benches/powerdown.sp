@@ -2,7 +2,7 @@ Diecal power-down current with the clock running
 .include "$ROOT/circuits/diecal_afe.sp"
 .include "$ROOT/circuits/diecal_channel.sp"
 .include "$ROOT/build/rtl/diecal_ctrl.spice"
-.options method=gear reltol=1e-4 rshunt=1e12 itl4=100
+.options method=gear reltol=1e-4 rshunt=1e12 itl4=100 klu
 
 * supply
 Vsupply vdd 0 {vdd}

@@ -17,21 +17,23 @@ def check_text(decisions, decided=True):
     return "\n".join(lines)
 
 
-def test_check_reads_four_decided_decisions():
-    found = calibration.checks(check_text([(64, 0), (70, 0), (71, 0), (72, 1)]), 1.2)
-    assert [probe["decision"] for probe in found] == [0, 0, 0, 1]
-    assert [probe["code"] for probe in found] == [64, 70, 71, 72]
+def test_check_reads_three_decided_decisions():
+    found = calibration.checks(check_text([(64, 0), (70, 0), (72, 1)]), 1.2)
+    assert [probe["decision"] for probe in found] == [0, 0, 1]
+    assert [probe["code"] for probe in found] == [64, 70, 72]
 
 
 def test_undecided_latch_fails():
     with pytest.raises(ngspice.SimulationError):
-        calibration.checks(check_text([(64, 0), (70, 0), (71, 0), (72, 1)], decided=False), 1.2)
+        calibration.checks(check_text([(64, 0), (70, 0), (72, 1)], decided=False), 1.2)
 
 
 def test_missing_or_garbled_check_fails():
     with pytest.raises(ngspice.SimulationError):
-        calibration.checks(check_text([(64, 0), (70, 0), (71, 1)]), 1.2)
-    garbled = check_text([(64, 0), (70, 0), (71, 0), (72, 1)]).replace("q 0 ", "q zero ", 1)
+        calibration.checks(check_text([(64, 0), (70, 0)]), 1.2)
+    with pytest.raises(ngspice.SimulationError):
+        calibration.checks(check_text([(64, 0), (70, 0), (71, 0), (72, 1)]), 1.2)
+    garbled = check_text([(64, 0), (70, 0), (72, 1)]).replace("q 0 ", "q zero ", 1)
     with pytest.raises(ngspice.SimulationError):
         calibration.checks(garbled, 1.2)
 
