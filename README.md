@@ -64,14 +64,14 @@ drawn blocks) ended SIGNOFF PASS in that run.
 | RMS amplitude error, 16 states, 22 to 26 GHz | at most 0.6 dB | 0.50 dB | ss_hot |
 | Isolation, off state, 24 GHz | at least 30 dB | 79.8 dB | ss_hot |
 | Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 9.0 dB, missed (5.9 at ff_cold, 7.0 at tt) | ss_hot |
-| Detector output, 0 dBm, reference state | at least 20 mV | 51.3 mV | ss_hot |
+| Detector output, 0 dBm, reference state (settled fall, a bound from below) | at least 20 mV | 346 mV | ss_hot |
 | Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
 | Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -28.3 to 27.1 mV | tt, 85 C, 1.32 V |
 | Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples, each with its own DAC) | within +/-1.5 mV | -1.38 to 1.36 mV | tt, 85 C, 1.32 V |
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold, 18 at tt, 19 at ss_hot) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
 | Trip power, reference state | -17 to -13 dBm | -14.00 dBm | tt |
-| Supply power while monitoring | at most 30 uW | 28.96 uW: 27.65 uW of channel with the detector bias and 1.32 uW of logic with the re-trim | tt |
+| Supply power while monitoring | at most 30 uW | 28.97 uW: 27.65 uW of channel with the detector bias and 1.32 uW of logic with the re-trim | tt |
 | Power-down current at 85 C (stretch) | at most 500 nA | 2,551 nA, missed (536 at tt, 124 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
 | Model trip against the transistor trip | at most 0.5 dB | 0.30 dB (model -13.70 dBm) | tt |
@@ -97,6 +97,30 @@ The project's own rows of the trip over temperature and the re-trim:
 | Alarm decision margin past the turnover | at least 1 mV | 16.0 mV (16.3 to 17.0 at the other corners) | tt |
 | Trim DAC step error at the carries into bits 4 to 6, 3 sigma (stretch) | within +/-0.5 LSB | -2.35 to 1.75 LSB, missed | tt, -40 C |
 | Superposition of the trim DAC's bit weights | within +/-0.5 uV | -1.46 to 1.38 uV, missed (listed in `signoff/pending`) | tt, 85 C, 1.08 V |
+
+The 57 to 64 GHz channel and both channels on the shared logic. The rows marked with a make
+target are not run by CI; their record in `doc/results` names its commit.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| RMS amplitude error, 16 states, 57 to 64 GHz, into the front end's step-up | at most 0.6 dB | 0.43 dB | ff_cold |
+| Isolation, off state, 60 GHz | at least 30 dB | 79.8 dB | ff_cold |
+| Insertion loss, reference state, 60 GHz, into the step-up and termination (stretch) | at most 12 dB | 16.0 dB, missed (12.4 at tt, 10.3 at ff_cold) | ss_hot |
+| Detector output, 0 dBm, reference state, 60 GHz (settled fall, a bound from below) | at least 20 mV | 241 mV (564 at tt) | ss_hot |
+| Trip power, reference state, 60 GHz, transistors (`make trip60`) | -17 to -13 dBm | -14.54 dBm (`doc/results/trip60.md`, commit ef1d50c) | tt |
+| Model trip against the transistor trip, 60 GHz (`make trip60`) | at most 0.5 dB | 0.30 dB (model -14.24 dBm) | tt |
+| Trip at every corner, 60 GHz (model) | printed | -14.24 (tt), -12.22 (ss_cold), -10.84 (ss_hot), -15.29 dBm (ff_cold) | every corner |
+| Trip spread over 57, 60 and 64 GHz (model) | printed | 0.71 to 1.99 dB | every corner |
+| Trip drift at tt, -40 and 85 C against 27 C, 60 GHz (model) | within +/-0.5 dB | -0.09 and +1.22 dB, missed (listed in `signoff/pending`) | tt |
+| Wrong alarm decisions at 60 GHz: four cases at tt, -9 and -21 dBm at the other corners | 0 | 0 | every corner |
+| Alarm decision margin at 60 GHz | at least 1 mV | 13.2 mV (15.5 at tt) | ss_hot |
+| Off state at 60 GHz: reflection of a +3 dBm sample (`make offstate60`) | at least -1 dB | -0.78 dB (`doc/results/offstate60.md`, commit ef1d50c) | ss_hot |
+| Off state at 60 GHz: trim shift (`make offstate60`) | within +/-0.19 mV | -0.0002 mV | ff_cold |
+| Calibration of both channels from EN, both codes checked on their own comparators | at most 40 cycles | 18 cycles at tt in CI; 20 (ss_cold), 19 (ss_hot), 17 (ff_cold) with `make calibration-dual` (`doc/results/calibration_dual.md`) | every corner |
+| Monitoring power, both channels and the logic | at most 60 uW | 57.11 uW: 55.26 uW of both front ends and 1.85 uW of the dual logic | tt |
+| Dual logic bench failures, unknown outputs | 0 | 0, 0 | Icarus, RTL and netlist |
+| Dual logic setup and hold slack, slow and fast corners, 5 % derate | at least 0 | 17.8 ns, 0.108 ns | routed logic |
+| Dual logic routing violations | 0 | 0 | routed logic |
 
 The other own rows (trim step 0.753 to 0.763 mV, SEARCH shift 0.377 to 0.382 mV, threshold 19.96
 to 20.22 mV, BIAS_OK supply threshold 1.003 to 1.006 V, DAC settling 0.042 mV at tt, and the
@@ -201,12 +225,15 @@ specification (about 23 minutes of wall time on eight cores):
 `make layout` writes the GDS files and the extracted netlists to `build/layout/`, and `make
 layout-plots` redraws the layout pictures in `doc/plots/`.
 
-Four longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
+Seven longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
 `make drift` holds each offset sample's draw while temperature and supply move to the far ends
 of their ranges, `make calibration-transistors` runs the calibration with the logic's
 transistors in place of its co-simulated netlist, `make trip-temperature` runs the transistor
 trip search at -40 and 85 C at typical against the model, and `make retrim` enters a re-trim
-from monitoring with a +3 dBm sample at ss_hot with the logic co-simulated.
+from monitoring with a +3 dBm sample at ss_hot with the logic co-simulated. For the 57 to 64 GHz
+channel, `make trip60` runs its transistor trip search at typical against the model, `make
+offstate60` its off state with a +3 dBm sample at every corner, and `make calibration-dual` the
+calibration of both channels at every corner.
 
 The project needs the `signoff` command, which is installed on the design machines and in CI
 and is not part of this repository, together with ngspice with its XSPICE Icarus bridge
@@ -214,7 +241,7 @@ and is not part of this repository, together with ngspice with its XSPICE Icarus
 under `$FLOW_HOME` (`/opt/orfs/flow` when unset), the ihp-sg13g2 PDK under `$PDK_ROOT` (with its
 KLayout PCell library), Python 3 with the packages in `requirements.txt` (cocotb among them) and
 GNU make. `.ci/run` installs the packages and runs
-everything above except the four record targets. Only a run that ends with SIGNOFF PASS is signed
+everything above except the seven record targets. Only a run that ends with SIGNOFF PASS is signed
 off. Until then the run ends SIGNOFF OPEN, and every item that is not met yet is listed with its
 reason in `signoff/pending`.
 

@@ -1,7 +1,8 @@
 # Diecal datasheet
 
 Diecal watches the 24 GHz transmit output of a radar sensor chip through a coupled sample and
-raises ALARM when the sample is above a programmed level. The level is set in 1 dB steps by a
+raises ALARM when the sample is above a programmed level. A dual-band part has a second channel
+of the same kind for its 57 to 64 GHz output on the same logic (section 57 to 64 GHz channel). The level is set in 1 dB steps by a
 4-bit attenuator in front of a square-law detector, so the detector and the comparator always
 work at one trip of 20 mV. At every enable the channel turns its attenuator off, which isolates
 the detector from the transmitter, and trims the comparator offset by a rounded 7-bit search.
@@ -134,7 +135,7 @@ same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are es
 |---|---|---|---|---|
 | Trip power, reference state, 24 GHz | -14.00 dBm | tt only | -17 to -13 dBm | extracted, trip from predicted settled levels, confirmed 1 dB either side |
 | Model trip against the transistor trip | 0.30 dB (-13.70 against -14.00 dBm) | tt only | at most 0.5 dB | model and extracted (same run) |
-| Detector output drop, 0 dBm, reference state | 98.2 mV | 51.3 mV (ss_hot) | at least 20 mV | extracted |
+| Detector output drop, 0 dBm, reference state, settled (a bound from below) | 551 mV | 346 mV (ss_hot) | at least 20 mV | extracted |
 | RMS amplitude error, 16 states, 22 to 26 GHz | 0.17 dB | 0.50 dB (ss_hot) | at most 0.6 dB | extracted |
 | Insertion loss, reference state, 24 GHz | 7.0 dB | 9.0 dB (ss_hot) | under 6 dB (stretch, missed) | extracted |
 | Isolation, off state, 24 GHz | 81.1 dB | 79.8 dB (ss_hot) | at least 30 dB | extracted |
@@ -144,7 +145,7 @@ same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are es
 | Calibration time from EN | | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
 | Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted |
 | Smallest alarm decision margin | 16.0 mV | 16.0 mV (tt) | at least 1 mV | extracted |
-| Supply power while monitoring | 28.96 uW | tt only | at most 30 uW | extracted, logic co-simulated, and the logic alone on transistors (below) |
+| Supply power while monitoring | 28.97 uW | tt only | at most 30 uW | extracted, logic co-simulated, and the logic alone on transistors (below) |
 | Power-down current at 85 C | 536 nA | 2,551 nA (ff_cold) | under 500 nA (stretch, missed) | extracted, logic on transistors |
 | Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg | schematic |
 | Logic bench, failed checks | 0 | | 0 | RTL and netlist in Icarus |
@@ -180,10 +181,70 @@ The project's own rows, from the same run:
 
 The monitoring power comes from the `calibration` run at tt, in two parts. With every analog
 block on transistors and the logic co-simulated behind kit inverter pairs, the channel draws
-27.65 uW from its supply over four cycles of monitoring. The logic alone on transistors, clocked
-into monitoring and then at 1 MHz (`benches/logic_power.py`), adds 1.32 uW with the re-trim's
-counter and synchronisers, so the channel draws 28.96 uW while monitoring, under the 30 uW of its
-limit (CI run of commit d7a5d71).
+27.65 uW from its supply over four cycles of monitoring. The logic alone on transistors, started
+in its monitoring state with every flip-flop set as Icarus found it at DONE and averaged over one
+1 MHz cycle after one settling cycle (`benches/logic_power.py`), adds 1.32 uW with the re-trim's
+counter and synchronisers, so the channel draws 28.97 uW while monitoring, under the 30 uW of its
+limit. The same logic clocked through its search into monitoring on transistors gave 1.316 uW too
+(CI run of commit 1b77c77).
+
+## 57 to 64 GHz channel
+
+The dual-band monitor (`circuits/diecal_dual.sp`) adds a channel for the 57 to 64 GHz transmit
+output beside the 24 GHz one, on one logic block built with CHANNELS = 2. Both channels calibrate
+in the same seven cycles after the shared settle wait, each with its own comparator and TRIM
+word, and DONE rises once both are monitoring. RETRIM and its period serve both channels, and a
+re-trim waits while either ALARM is high.
+
+| Pin | Direction | Description |
+|---|---|---|
+| RFIN24, RFIN60 | input | Coupled samples of the two transmit outputs, 50 Ohm |
+| VREF, CLK, EN, RETRIM, RETRIM_PERIOD[1:0] | input | As for the single channel, shared |
+| LVL24[3:0], LVL60[3:0] | input | Programmed level of each channel, 0 to 15 dB above its reference-state trip |
+| DONE | output | High while both channels monitor |
+| ALARM24, ALARM60 | output | Each channel's sample above its programmed level |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The 60 GHz front end (`diecal_afe60`) has its own attenuator, `atten60`, with the same sections
+and decode as `atten`, sized for 57 to 64 GHz. Its reference-state loss is near 12.4 dB at tt
+against 7 dB at 24 GHz, because the switches' on-resistance is a larger share of every arm. A
+passive step-up makes up for it: a shunt coil of 76 pH at the attenuator's output, a series
+32 fF capacitor and a shunt coil of 60 pH at the termination node, into 1 kOhm in parallel with
+the detector's input (92.5 fF with about 850 Ohm across it at 60 GHz). The termination is then
+194 Ohm at tt and the detector gate sees 6.1 dB more voltage than a 50 Ohm termination would
+give. The detector, trim DAC, comparator, bias and detector bias are the 24 GHz cells, each
+channel with its own.
+
+Every figure in the table comes from the same CI run as the characteristics above, unless it
+names a make target, whose record in `doc/results` names its commit. The attenuator `atten60`
+and the step-up are schematics (they are not drawn yet), the detector is the extracted one.
+
+| Parameter | tt | Worst over corners | Limit | Source |
+|---|---|---|---|---|
+| RMS amplitude error, 16 states, 57 to 64 GHz, into the step-up | 0.33 dB | 0.43 dB (ff_cold) | at most 0.6 dB | schematic |
+| Isolation, off state, 60 GHz | 82.1 dB | 79.8 dB (ff_cold) | at least 30 dB | schematic |
+| Insertion loss, reference state, 60 GHz, to the power into the termination | 12.4 dB | 16.0 dB (ss_hot) | under 12 dB (stretch, missed) | schematic |
+| Detector output drop, 0 dBm, reference state, settled (a bound from below) | 564 mV | 241 mV (ss_hot) | at least 20 mV | extracted detector |
+| Trip power, reference state, 60 GHz | -14.54 dBm | tt only | -17 to -13 dBm | transistors, `make trip60` |
+| Model trip against the transistor trip | 0.30 dB (-14.24 against -14.54 dBm) | tt only | at most 0.5 dB | model, `make trip60` |
+| Trip power over the corners | -14.24 dBm | -10.84 dBm (ss_hot), -15.29 dBm (ff_cold) | printed | model |
+| Trip spread over 57, 60 and 64 GHz | 1.43 dB | 1.99 dB (ss_hot) | printed | model |
+| Trip drift, -40 and 85 C against 27 C at tt | -0.09 and +1.22 dB | tt only | within +/-0.5 dB (missed) | model |
+| Wrong alarm decisions, four cases at tt, -9 and -21 dBm at the other corners | 0 | 0 | 0 | extracted detector |
+| Smallest alarm decision margin | 15.5 mV | 13.2 mV (ss_hot) | at least 1 mV | extracted detector |
+| Reflection of a +3 dBm sample in the off state | -0.65 dB | -0.78 dB (ss_hot) | at least -1 dB | `make offstate60` |
+| Trim shift from a +3 dBm sample in the off state | -0.0001 mV | -0.0002 mV (ff_cold) | within +/-0.19 mV | `make offstate60` |
+| Calibration of both channels from EN | 18 cycles | 20 cycles (ss_cold, `make calibration-dual`) | at most 40 cycles | extracted detectors, logic co-simulated |
+| Supply power of both channels and the logic while monitoring | 57.11 uW | tt only | at most 60 uW | as for one channel, both front ends and the dual logic |
+| Dual logic setup and hold slack, slow and fast corners, 5 % derate | | 17.8 ns, 0.108 ns | at least 0 | routed logic, OpenROAD |
+
+The 60 GHz trip moves more with temperature than the 24 GHz one. The path's gain falls 1.40 dB
+from 27 to 85 C and rises 0.85 dB at -40 C, twice the 24 GHz attenuator's change, and the
+detector bias, shaped for the 24 GHz channel, takes back only part of it. The re-trim does not
+help here, because it cancels offset and not responsivity. Until a bias or a path for 60 GHz holds
+the trip, LVL60 should allow for a trip up to 1.2 dB higher at 85 C, for example one step lower
+when the part is hot. The monitoring power of both channels is 57.11 uW, of
+which the two front ends draw 55.26 uW and the dual logic 1.85 uW (held-state run, one cycle).
 
 ## Model
 

@@ -289,6 +289,20 @@ won part of it back, each checked against the figures it replaced:
 The dual logic's flow is a bench of its own, `logic_flow_dual`, with its own time-out, so that
 signoff runs the two flows one at a time on one core each instead of side by side.
 
+Even so, the clean-clone CI of commit 2c5d712 took 252.9 CPU-minutes and 36.6 minutes. Under
+eight runs at once every run took about a third longer than alone (calibration_dual 26.5
+CPU-minutes, channel60 25.0, offstate60 11.1, trip60 5.3). Following the plan's rule for the
+60 GHz channel, the transistor trip at 60 GHz (`make trip60`), the off state at 60 GHz at every
+corner (`make offstate60`) and the dual calibration at every corner (`make calibration-dual`)
+became make targets whose results are recorded in `doc/results`, and CI keeps the model's 60 GHz
+trip at every corner, the 60 GHz decisions and detector output at every corner and the dual
+calibration and power at tt. Three more cuts, each with the same figures: the offset bench's
+operating points skip the plain Newton attempt and step gmin by a factor of 100 (2.7 against 3.8
+CPU-seconds an operating point at -40 C), its bisection stops each decision once the probe's
+latch has split, and the 24 GHz calibration's check leaves out the final code itself, whose
+decision decides nothing (the dual check already did). The power-down bench runs on KLU (the
+same 535.72 nA at tt, 12 % less CPU).
+
 ## Decision margin, DAC weights and finger form
 
 **An alarm was decided by a fraction of a step.** At ss_hot the `ref_above` case was decided with
