@@ -11,8 +11,8 @@ SIDES = ("detector", "replica")
 
 # carrier windows in ns
 # The pair's mean current steps up within a nanosecond of the carrier, while the output
-# filter settles with 64 to 77 ns. A short window gives that current from 2 to 5 ns, 72
-# whole periods. The check window then starts from an operating point with the same
+# filter settles with 64 to 77 ns. A short window gives that current from 1 to 3 ns, 48
+# whole periods at 24 GHz. The check window then starts from an operating point with the same
 # current drawn from OUTP and OUTN, which is where the output settles with the carrier
 # on, and the forcing sinks drop to zero 1 ps into the window.
 # After those first nanoseconds the mean current still creeps up by about 3 % over a
@@ -20,16 +20,16 @@ SIDES = ("detector", "replica")
 # start at ss_hot, -9 dBm moved from -11.71 to -12.47 mV in 150 ns, towards about -12.7 mV.
 # An alarm is therefore decided short of its settled level, and a quiet case's drop of a
 # few mV grows by under 0.1 mV after its decision.
-PREDICT_NS = 5.0
-PREDICT_FROM_NS = 2.0
+PREDICT_NS = 3.0
+PREDICT_FROM_NS = 1.0
 CHECK_NS = 10.0
 # comparator edge of the decision run that follows a carrier window
 DECISION_EDGE_NS = 5.0
 CARRIER_VECTORS = "let carrier_start = 0\nlet carrier_late = 0\n"
 
-# At 60 GHz the window is 3 ns with its mean from 1 ns. At -9 dBm (tt, 0.6 ps) the mean over 1 to
-# 3 ns came within 0.04 % of the mean over 2 to 5 ns.
-PREDICTING = {"24": (PREDICT_FROM_NS, PREDICT_NS), "60": (1.0, 3.0)}
+# At -9 dBm and 60 GHz (tt, 0.6 ps) the mean over 1 to 3 ns came within 0.04 % of the mean over
+# 2 to 5 ns, and both bands now use the shorter window.
+PREDICTING = {"24": (PREDICT_FROM_NS, PREDICT_NS), "60": (PREDICT_FROM_NS, PREDICT_NS)}
 
 # comparator read after the edge
 # Even 20 mV takes 19 ns to reach CMP at ss_hot, most of it integration on the 800 fF

@@ -301,7 +301,13 @@ operating points skip the plain Newton attempt and step gmin by a factor of 100 
 CPU-seconds an operating point at -40 C), its bisection stops each decision once the probe's
 latch has split, and the 24 GHz calibration's check leaves out the final code itself, whose
 decision decides nothing (the dual check already did). The power-down bench runs on KLU (the
-same 535.72 nA at tt, 12 % less CPU).
+same figures at every corner, 12 % less CPU). The 24 GHz predicting windows now take the pair's
+current from 1 to 3 ns, as the 60 GHz ones do, instead of 2 to 5 ns. That moved the figures a
+little, because the mean current still creeps up in those nanoseconds: the trip at tt from
+-13.995 to -13.973 dBm (model error 0.298 to 0.277 dB), the channel's smallest margin at ss_hot
+from 16.97 to 17.02 mV with the alarm case's from 24.95 to 24.43 mV, and the settled detector
+output at 0 dBm at ss_hot from 346 to 339 mV, while every check window still moved by at most
+0.02 mV.
 
 ## Decision margin, DAC weights and finger form
 
