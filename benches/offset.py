@@ -92,11 +92,8 @@ def front_end_levels(vdd, prefix, bits=False, with_noise=False):
     """
     text = afe.hold_state("off", vdd) + afe.hold("EN", 1, vdd) + afe.hold("TH_EN", 0, vdd)
     text += afe.hold("SEARCH", 0, vdd)
-    # Every operating point here needs gmin stepping, so the deck skips the plain Newton attempt
-    # (noopiter) and divides gmin by 100 at a step instead of 10, which cut an operating point at
-    # -40 C from 3.8 to 2.7 CPU-seconds with the same levels to 1 nV. At reltol 1e-4 and the
-    # default vntol of 1 uV the end point of an operating point scattered by up to 1.2 uV, which
-    # the superposition check would see, so these points are solved tighter.
+    # At reltol 1e-4 and the default vntol of 1 uV the end point of an operating point scattered
+    # by up to 1.2 uV, which the superposition check would see, so these points are solved tighter.
     text += "set numdgt=10\noption reltol=1e-5 vntol=1e-8\n"
     for code in (63, 65, 64) if with_noise else CODES:
         text += "let trial = %d\n" % code + afe.hold_code("trial", vdd)
@@ -193,7 +190,7 @@ def deck(settings, drift):
     cells = os.path.expandvars(CELL_FILE)
     return ("offset before trim\n"
             + ngspice.include_lines(settings, afe.AFE_FILE, cells)
-            + ".param phase = 1\n.options method=gear reltol=1e-4 noopiter gminfactor=100\n"
+            + ".param phase = 1\n" + afe.OPTIONS + "\n"
             + ".if (phase == 1)\n" + afe.testbench(settings["vdd"]) + ".endif\n"
             + probe_circuit(source_impedance())
             + ".control\n" + control(settings["vdd"], settings["temp"], drift) + ".endc\n.end\n")

@@ -134,7 +134,13 @@ def testbench(vdd, band=BANDS["24"]):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, settings, control, options=".options method=gear reltol=1e-4", extra="", band=BANDS["24"]):
+# Every operating point of the front end needs gmin stepping, so the plain Newton attempt is
+# skipped and gmin falls by 100 at a step instead of 10 (the offset bench's levels were the same
+# to 1 nV, at 2.7 against 3.8 CPU-seconds an operating point).
+OPTIONS = ".options method=gear reltol=1e-4 noopiter gminfactor=100"
+
+
+def deck(title, settings, control, options=OPTIONS, extra="", band=BANDS["24"]):
     """A whole deck: signoff's header and cells, the front end, the testbench, extra lines and control code."""
     from diecal.ngspice import include_lines
     cells = os.path.expandvars(CELL_FILE)

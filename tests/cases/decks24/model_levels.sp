@@ -3,7 +3,7 @@ model, levels and gate sweep
 .include "RUN/cells.spice"
 .include "ROOT/circuits/diecal_afe.sp"
 .include "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter gminfactor=100
 * supplies and references
 Vsupply vdd 0 1.0800
 Vvref vref_source 0 0.6000

@@ -198,7 +198,10 @@ kit's stock OpenROAD flow that the `logic_flow` bench runs.
 The dual-band monitor is `circuits/diecal_dual.sp`: the 24 GHz front end `diecal_afe`, the 57 to
 64 GHz front end `diecal_afe60` and one logic block, `diecal_ctrl` built with CHANNELS = 2
 (`build/rtl/diecal_ctrl_dual.*`). The logic is released once both front ends' BIAS_OK are high.
-Its calibration from EN is the `calibration_dual` bench (`benches/calibration.py --dual`).
+Its calibration from EN is the `calibration_dual` bench (`benches/calibration.py --dual`). The
+60 GHz benches are the 24 GHz ones run with `--band 60`: `atten60_sp`, `channel60` (decisions
+and detector output) and `model60` in CI, and the transistor trip and the off state as `make
+trip60` and `make offstate60`.
 
 | Port | Direction | Use |
 |---|---|---|
