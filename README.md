@@ -44,10 +44,11 @@ CLK, EN, RETRIM, RETRIM_PERIOD[1:0], LVL[3:0] ── diecal_ctrl (search, re-tri
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 1b77c77 (CI=true,
+Every figure below comes from the run of `.ci/run` on a clean clone of commit b393121 (CI=true,
 an empty HOME, nothing else running on the eight-core machine; `signoff run signoff/diecal.toml`,
 worst over the corners tt, ss_cold, ss_hot and ff_cold unless a row names fewer), unless the row
-names another run. That run ended with exit 0 after 25.3 minutes and 190.5 CPU-minutes: core
+names another run. That run ended with exit 0 after 28.0 minutes and 204.8 CPU-minutes, over the
+200 of the budget (section Bench run times): core
 SIGNOFF PASS, and diecal SIGNOFF OPEN with only the items of `signoff/pending` open. The
 attenuator and the detector pair are simulated from their extracted layout (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per
 device); the coils, the trim DAC, the comparator, the bias, the detector bias and the logic are
@@ -64,17 +65,17 @@ drawn blocks) ended SIGNOFF PASS in that run.
 | RMS amplitude error, 16 states, 22 to 26 GHz | at most 0.6 dB | 0.50 dB | ss_hot |
 | Isolation, off state, 24 GHz | at least 30 dB | 79.8 dB | ss_hot |
 | Insertion loss, reference state, 24 GHz (stretch) | at most 6 dB | 9.0 dB, missed (5.9 at ff_cold, 7.0 at tt) | ss_hot |
-| Detector output, 0 dBm, reference state (settled fall, a bound from below) | at least 20 mV | 346 mV | ss_hot |
+| Detector output, 0 dBm, reference state (settled fall, a bound from below) | at least 20 mV | 339 mV | ss_hot |
 | Comparator noise, input-referred | at most 300 uV | 143 uV | ss_hot |
 | Offset before trim, mean +/- 3 sigma, 30 samples | within +/-35.4 mV | -28.3 to 27.1 mV | tt, 85 C, 1.32 V |
 | Offset after trim with noise, mean +/- 3 sigma, 30 samples (model fed by the transistor samples, each with its own DAC) | within +/-1.5 mV | -1.38 to 1.36 mV | tt, 85 C, 1.32 V |
 | Calibration time from EN | at most 40 cycles | 20 cycles (17 at ff_cold, 18 at tt, 19 at ss_hot) | ss_cold |
 | Wrong alarm decisions, four cases | 0 | 0 | every corner |
-| Trip power, reference state | -17 to -13 dBm | -14.00 dBm | tt |
+| Trip power, reference state | -17 to -13 dBm | -13.97 dBm | tt |
 | Supply power while monitoring | at most 30 uW | 28.97 uW: 27.65 uW of channel with the detector bias and 1.32 uW of logic with the re-trim | tt |
 | Power-down current at 85 C (stretch) | at most 500 nA | 2,551 nA, missed (536 at tt, 124 at ss) | ff_cold |
 | Bias loop phase margin | at least 60 deg | 64.1 deg | ff_cold |
-| Model trip against the transistor trip | at most 0.5 dB | 0.30 dB (model -13.70 dBm) | tt |
+| Model trip against the transistor trip | at most 0.5 dB | 0.28 dB (model -13.70 dBm) | tt |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus, RTL and netlist |
 | Logic setup and hold slack, slow and fast corners, 5 % derate | at least 0 | 17.9 ns, 0.113 ns | routed logic |
 | Logic routing violations | 0 | 0 | routed logic |
@@ -94,7 +95,7 @@ The project's own rows of the trip over temperature and the re-trim:
 | Detector bias loop phase margin | at least 60 deg | 75.9 deg | ff_cold |
 | Re-trim from monitoring with a +3 dBm sample, code against the no-RF code (`make retrim`) | within one step | 0 steps, OUTP 623 mV low when the attenuator turned off (`doc/results/retrim.md`, commit cf10e85, logic co-simulated) | ss_hot |
 | Re-trim blind time at 4,096 cycles | at most 1 % | 0.22 % | logic bench and `make retrim` |
-| Alarm decision margin past the turnover | at least 1 mV | 16.0 mV (16.3 to 17.0 at the other corners) | tt |
+| Alarm decision margin past the turnover | at least 1 mV | 16.1 mV (16.3 to 17.0 at the other corners) | tt |
 | Trim DAC step error at the carries into bits 4 to 6, 3 sigma (stretch) | within +/-0.5 LSB | -2.35 to 1.75 LSB, missed | tt, -40 C |
 | Superposition of the trim DAC's bit weights | within +/-0.5 uV | -1.46 to 1.38 uV, missed (listed in `signoff/pending`) | tt, 85 C, 1.08 V |
 
@@ -135,52 +136,57 @@ three attempts that did not reach it (`doc/design_notes.md`, section Crossed cor
 ## Bench run times
 
 The CI budget is 200 CPU-minutes and 30 minutes of wall time on eight cores, and 120 minutes on
-two. The clean-clone run of commit 1b77c77 took 190.5 CPU-minutes (user and system time of the
-whole `.ci/run`, measured with `/usr/bin/time`) and 25.3 minutes on eight cores; the diecal
-sign-off's rows took 23.8 minutes of it and its planted faults 1.0. Three earlier clean-clone runs
-of the same benches on the same machine took 176.2 CPU-minutes and 24.3 minutes (commit d7a5d71),
-199.8 CPU-minutes and 29.7 minutes (commit 1e37545, every run 10 to 20 % slower, and the supply
-ramps last in the queue) and 187.5 CPU-minutes and 25.3 minutes (commit 0c22fb1), so the
-machine's own speed moves the total by about a tenth. Every figure was the same in the four runs.
-The whole run was not made on two cores, where the same CPU time would come to about 95 minutes
-if the cores stay busy.
+two. The clean-clone run of commit b393121, with both channels, took 204.8 CPU-minutes (user and
+system time of the whole `.ci/run`, measured with `/usr/bin/time`) and 28.0 minutes on eight
+cores, so it is still 2 % over the CPU budget; the diecal sign-off's rows took 26.0 minutes of it
+and its planted faults 1.5. The run before it (commit 30c663d) took 207.0 CPU-minutes and 31.7
+minutes, and the first one with both channels (commit 2c5d712) 252.9 and 36.6. The 24 GHz channel
+alone took 176.2 to 199.8 CPU-minutes in four clean-clone runs of the same benches (commits
+d7a5d71 to 1b77c77), so the machine's own speed moves the total by about a tenth. What was cut,
+and what moved to recorded make targets, is in `doc/design_notes.md`, section Benches. The whole
+run was not made on two cores, where the same CPU time would come to about 102 minutes if the
+cores stay busy.
 
 The drawn core's sign-off runs beside the channel's. signoff gives every run one core and every
 ngspice run holds one thread, so each run's wall time below stands for its CPU time. With eight
-runs at once they share the machine's memory: the channel took 7.6, 8.5, 9.5 and 6.5 minutes at
-tt, ss_cold, ss_hot and ff_cold with only the four corners running (`signoff sim ... channel -j
-4`, same circuits), against 8.5, 9.4, 10.7 and 7.8 in the run of d7a5d71.
+runs at once they share the machine's memory, and a run can take up to a third longer than alone
+(channel60 at ss_hot: 5.9 minutes alone, 6.1 in this run, 7.9 in the run of commit 2c5d712).
 
-<!-- Generated by python3 doc/bench_times.py build/signoff/diecal/spec, from the CI run of commit 1b77c77; do not edit. -->
+<!-- Generated by python3 doc/bench_times.py build/signoff/diecal/spec, from the CI run of commit b393121; do not edit. -->
 | Bench | Runs | Minutes, summed over the runs | Longest run, minutes |
 |---|---|---|---|
-| offset | 120 | 40.9 | 0.6 |
-| channel | 4 | 39.1 | 11.2 |
-| calibration | 4 | 28.0 | 15.5 |
-| ramp_enable | 4 | 12.1 | 4.6 |
-| detector | 4 | 10.0 | 2.7 |
-| powerdown | 4 | 9.9 | 2.6 |
-| calibration_mismatch | 2 | 7.7 | 4.4 |
-| offstate | 4 | 7.6 | 2.0 |
-| trim_settle | 4 | 7.0 | 2.4 |
-| trip | 1 | 6.8 | 6.8 |
-| model | 7 | 3.8 | 1.0 |
-| bias_start | 4 | 3.4 | 1.0 |
-| detector_bias_start | 7 | 3.1 | 0.7 |
-| logic_flow | 1 | 3.0 | 3.0 |
-| trim_levels | 4 | 2.0 | 0.6 |
-| comparator_tran | 4 | 0.9 | 0.2 |
-| comp_noise | 4 | 0.8 | 0.2 |
-| bias_enable | 4 | 0.7 | 0.2 |
-| detector_noise | 4 | 0.5 | 0.2 |
+| offset | 120 | 31.6 | 0.5 |
+| channel60 | 4 | 26.4 | 7.7 |
+| channel | 4 | 21.2 | 5.4 |
+| calibration | 4 | 16.3 | 5.3 |
+| ramp_enable | 4 | 14.4 | 5.2 |
+| trim_settle | 4 | 9.7 | 3.2 |
+| calibration_dual | 1 | 9.5 | 9.5 |
+| offstate | 4 | 9.4 | 2.5 |
+| calibration_mismatch | 2 | 8.4 | 4.3 |
+| powerdown | 4 | 7.6 | 2.2 |
+| bias_start | 4 | 6.1 | 1.7 |
+| detector | 4 | 5.9 | 1.6 |
+| logic_flow_dual | 1 | 5.5 | 5.5 |
+| detector_bias_start | 7 | 5.1 | 1.0 |
+| model | 7 | 4.9 | 1.1 |
+| model60 | 6 | 4.6 | 1.2 |
+| trip | 1 | 4.5 | 4.5 |
+| logic_flow | 1 | 4.4 | 4.4 |
+| trim_levels | 4 | 2.6 | 0.7 |
+| comparator_tran | 4 | 1.5 | 0.4 |
+| bias_enable | 4 | 1.1 | 0.4 |
+| comp_noise | 4 | 0.9 | 0.2 |
+| detector_noise | 4 | 0.7 | 0.2 |
+| detector_bias_loop | 4 | 0.5 | 0.1 |
+| logic_sim | 1 | 0.5 | 0.5 |
 | atten_sp | 4 | 0.3 | 0.1 |
-| detector_bias_loop | 4 | 0.3 | 0.1 |
-| logic_sim | 1 | 0.3 | 0.3 |
-| bias_loop | 4 | 0.3 | 0.1 |
-| all | 203 | 188.6 | |
+| bias_loop | 4 | 0.2 | 0.1 |
+| atten60_sp | 4 | 0.2 | 0.1 |
+| all | 219 | 204.0 | |
 
-The longest single run is the calibration at tt, which also runs the logic alone on transistors
-for its share of the monitoring power (about 10 minutes on KLU). The own rows with the longest
+The longest single run is the dual calibration at tt, which also runs the dual logic alone on
+transistors from its held monitoring state for its share of the monitoring power. The own rows with the longest
 runs come first in `signoff/diecal.toml`, so that the last runs to start are short. The costs of
 the benches and what was done about them are in `doc/design_notes.md`, section Benches.
 

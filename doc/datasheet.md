@@ -122,7 +122,7 @@ and the 2 dB and 8 dB sections take their reference paths.
 ## Characteristics
 
 Every figure in this section comes from `signoff run signoff/diecal.toml` in the run of `.ci/run`
-on a clean clone of commit d7a5d71, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
+on a clean clone of commit b393121, over the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C),
 ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), unless a row names fewer or names another run.
 That run ended with exit 0, diecal SIGNOFF OPEN with only the items of `signoff/pending` open.
 The source column says what was
@@ -133,9 +133,9 @@ same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are es
 
 | Parameter | tt | Worst over corners | Limit | Source |
 |---|---|---|---|---|
-| Trip power, reference state, 24 GHz | -14.00 dBm | tt only | -17 to -13 dBm | extracted, trip from predicted settled levels, confirmed 1 dB either side |
-| Model trip against the transistor trip | 0.30 dB (-13.70 against -14.00 dBm) | tt only | at most 0.5 dB | model and extracted (same run) |
-| Detector output drop, 0 dBm, reference state, settled (a bound from below) | 551 mV | 346 mV (ss_hot) | at least 20 mV | extracted |
+| Trip power, reference state, 24 GHz | -13.97 dBm | tt only | -17 to -13 dBm | extracted, trip from predicted settled levels, confirmed 1 dB either side |
+| Model trip against the transistor trip | 0.28 dB (-13.70 against -13.97 dBm) | tt only | at most 0.5 dB | model and extracted (same run) |
+| Detector output drop, 0 dBm, reference state, settled (a bound from below) | 545 mV | 339 mV (ss_hot) | at least 20 mV | extracted |
 | RMS amplitude error, 16 states, 22 to 26 GHz | 0.17 dB | 0.50 dB (ss_hot) | at most 0.6 dB | extracted |
 | Insertion loss, reference state, 24 GHz | 7.0 dB | 9.0 dB (ss_hot) | under 6 dB (stretch, missed) | extracted |
 | Isolation, off state, 24 GHz | 81.1 dB | 79.8 dB (ss_hot) | at least 30 dB | extracted |
@@ -144,7 +144,7 @@ same corner ("model"), or the logic in Icarus and OpenROAD. Noise figures are es
 | Offset after trim with noise, mean +/- 3 sigma, 30 samples | | -1.38 to 1.36 mV (85 C, 1.32 V) | within +/-1.5 mV | model fed by the transistor samples, each with its own DAC |
 | Calibration time from EN | | 20 cycles (ss_cold) | at most 40 cycles | extracted, logic co-simulated |
 | Wrong alarm decisions, four function cases | 0 | 0 | 0 | extracted |
-| Smallest alarm decision margin | 16.0 mV | 16.0 mV (tt) | at least 1 mV | extracted |
+| Smallest alarm decision margin | 16.1 mV | 16.1 mV (tt) | at least 1 mV | extracted |
 | Supply power while monitoring | 28.97 uW | tt only | at most 30 uW | extracted, logic co-simulated, and the logic alone on transistors (below) |
 | Power-down current at 85 C | 536 nA | 2,551 nA (ff_cold) | under 500 nA (stretch, missed) | extracted, logic on transistors |
 | Bias loop phase margin | 74.1 deg | 64.1 deg (ff_cold) | at least 60 deg | schematic |

@@ -309,6 +309,13 @@ from 16.97 to 17.02 mV with the alarm case's from 24.95 to 24.43 mV, and the set
 output at 0 dBm at ss_hot from 346 to 339 mV, while every check window still moved by at most
 0.02 mV.
 
+The clean-clone CI of commit 30c663d then took 207.0 CPU-minutes and 31.7 minutes. The dual
+logic's flow, whose rows stood late among the own rows, started last and ran 4.5 minutes past
+every other run, so its rows now come first. Every front-end deck now skips the plain Newton
+attempt and steps gmin by 100, as the offset bench does: the model at tt and channel60 at ff_cold
+gave the same figures, and the 0 dBm detector output at tt moved from 544.93 to 544.77 mV, inside
+the operating point's own tolerance.
+
 ## Decision margin, DAC weights and finger form
 
 **An alarm was decided by a fraction of a step.** At ss_hot the `ref_above` case was decided with
