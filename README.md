@@ -48,11 +48,11 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit b3
 an empty HOME, nothing else running on the eight-core machine; `signoff run signoff/diecal.toml`,
 worst over the corners tt, ss_cold, ss_hot and ff_cold unless a row names fewer), unless the row
 names another run. That run ended with exit 0 after 28.0 minutes and 204.8 CPU-minutes, over the
-200 of the budget (section Bench run times): core
-SIGNOFF PASS, and diecal SIGNOFF OPEN with only the items of `signoff/pending` open. The
-attenuator and the detector pair are simulated from their extracted layout (Magic's capacitance extraction of `layout/draw_core.py`'s drawing, fingers joined per
-device); the coils, the trim DAC, the comparator, the bias, the detector bias and the logic are
-schematics. signoff's own table marks every row of `signoff/diecal.toml` as met on the schematic,
+200 of the budget (section Bench run times): core SIGNOFF PASS, and diecal SIGNOFF OPEN with
+only the items of `signoff/pending` open. The 24 GHz attenuator and the detector pair are
+simulated from their extracted layout (Magic's capacitance extraction of `layout/draw_core.py`'s
+drawing, fingers joined per device); `atten60`, the 60 GHz step-up, the coils, the trim DAC, the
+comparator, the bias, the detector bias and the logic are schematics. signoff's own table marks every row of `signoff/diecal.toml` as met on the schematic,
 because each bench also holds blocks that are not drawn. Noise figures are estimates from
 `.noise`. The whole channel runs with every analog block on transistors and the logic as its
 gate-level netlist co-simulated in Icarus, because ngspice stops runs with the logic's transistors
