@@ -26,10 +26,8 @@ CHECK_NS = 10.0
 # comparator edge of the decision run that follows a carrier window
 DECISION_EDGE_NS = 5.0
 CARRIER_VECTORS = "let carrier_start = 0\nlet carrier_late = 0\n"
-
 # At -9 dBm and 60 GHz (tt, 0.6 ps) the mean over 1 to 3 ns came within 0.04 % of the mean over
-# 2 to 5 ns, and both bands now use the shorter window.
-PREDICTING = {"24": (PREDICT_FROM_NS, PREDICT_NS), "60": (PREDICT_FROM_NS, PREDICT_NS)}
+# 2 to 5 ns, so both bands use the shorter window.
 
 # comparator read after the edge
 # Even 20 mV takes 19 ns to reach CMP at ss_hot, most of it integration on the 800 fF
@@ -94,16 +92,15 @@ def search_control(vdd, probes, cases=CASES, band=afe.BANDS["24"], full=False):
 
 def predicting_window(name, dbm, probes, band=afe.BANDS["24"]):
     """A short carrier window that prints each finger's current at its start and its mean."""
-    start_ns, stop_ns = PREDICTING[band.name]
     text = "alter @vrf[sin] = [ 0 %.6g %g ]\n" % (afe.source_amplitude(dbm), band.source_hz)
     text += "option method=trap trtol=1000\n"
-    text += "tran %gp %gn 0 %gp\n" % (band.rf_step_ps, stop_ns, band.rf_step_ps)
+    text += "tran %gp %gn 0 %gp\n" % (band.rf_step_ps, PREDICT_NS, band.rf_step_ps)
     for side in SIDES:
         for index, (probe, _) in enumerate(probes[side]):
             label = "%s_%s%d" % (name, side, index)
             text += "let current_mean = %s[0]\n" % probe
             text += 'echo "%s_start = $&current_mean"\n' % label
-            text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, start_ns, stop_ns)
+            text += "meas tran current_window avg %s from=%gn to=%gn\n" % (probe, PREDICT_FROM_NS, PREDICT_NS)
             text += "let current_mean = current_window\n"
             text += 'echo "%s_mean = $&current_mean"\n' % label
     text += "destroy all\noption method=gear trtol=7\n"

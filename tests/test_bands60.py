@@ -62,7 +62,7 @@ def test_24_ghz_model_decks_as_before(tmp_path):
 
 def test_60_ghz_trip_windows_use_the_band_source_and_step():
     band = afe.band("60")
-    start_ns, stop_ns = channel.PREDICTING["60"]
+    stop_ns = channel.PREDICT_NS
     text = trip.search_control(1.2, PROBES, BRACKET, band)
     assert text.count("tran %gp %gn 0 %gp" % (band.rf_step_ps, stop_ns, band.rf_step_ps)) == 2
     assert text.count(" %g ]" % band.source_hz) == 4
