@@ -117,7 +117,7 @@ target are not run by CI; their record in `doc/results` names its commit.
 | Alarm decision margin at 60 GHz | at least 1 mV | 13.2 mV (15.5 at tt) | ss_hot |
 | Off state at 60 GHz: reflection of a +3 dBm sample (`make offstate60`) | at least -1 dB | -0.78 dB (`doc/results/offstate60.md`, commit ef1d50c) | ss_hot |
 | Off state at 60 GHz: trim shift (`make offstate60`) | within +/-0.19 mV | -0.0002 mV | ff_cold |
-| Calibration of both channels from EN, both codes checked on their own comparators | at most 40 cycles | 18 cycles at tt in CI; 20 (ss_cold), 19 (ss_hot), 17 (ff_cold) with `make calibration-dual` (`doc/results/calibration_dual.md`) | every corner |
+| Calibration of both channels from EN, both codes checked on their own comparators | at most 40 cycles | 18 cycles at tt in CI; 20 (ss_cold), 19 (ss_hot), 17 (ff_cold) with `make calibration-dual` (`doc/results/calibration_dual.md`, commit ef1d50c) | every corner |
 | Monitoring power, both channels and the logic | at most 60 uW | 57.11 uW: 55.26 uW of both front ends and 1.85 uW of the dual logic | tt |
 | Dual logic bench failures, unknown outputs | 0 | 0, 0 | Icarus, RTL and netlist |
 | Dual logic setup and hold slack, slow and fast corners, 5 % derate | at least 0 | 17.8 ns, 0.108 ns | routed logic |
