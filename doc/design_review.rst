@@ -6,7 +6,7 @@ reviewed as built. Each finding below is a failing case, with its severity, the 
 that covers it. The first review (R1 to R9) came before any design work. The second (S1 to S5)
 was done by reading the plan and the specification, with no simulation, and its cases were then
 checked against the circuits and logic as built. The third (C1 to C9) read and ran the first cut
-on transistors. The fourth (F1 to F9) read and ran the built channel with its drawn core, and the
+on transistors. The fourth (F1 to F10) read and ran the built channel with its drawn core, and the
 extensions beyond the specification were reviewed from their plan (E1 to E5). Runs named "CI" are the sign-off run of `.ci/run` on a clean clone, on the
 schematic; the README names its commit.
 
@@ -327,6 +327,12 @@ Review of the built channel and of the extensions
        and stop when the image does not load.
      - ``tests/test_cosim_load.py``: a run from a path with capitals, and a missing image that
        fails.
+   * - F10
+     - The +3 dBm rating gave off-state voltages alone; while monitoring, the input switches'
+       gates follow the sample past 1.6 V to bulk.
+     - low
+     - The datasheet says so.
+     - No run: no requirement sets a rating; ``offstate`` reads the off state.
    * - E1
      - At 60 GHz four bypass switches 2.5 times narrower put the reference-state loss near 11.6
        dB at tt, so the trip would land near -9 dBm.

@@ -368,7 +368,7 @@ monitoring:
 | Reset, bias start and settle wait after EN | off | +3 dBm |
 | Search at enable | off | +3 dBm |
 | Re-trim (RETRIM high) | off | +3 dBm; a re-trim does not start while ALARM is high |
-| Monitoring, LVL 0 to 15 | LVL state | +3 dBm, because EN can fall at any time and turn the attenuator off with the sample present |
+| Monitoring, LVL 0 to 15 | LVL state | +3 dBm, because EN can fall at any time and turn the attenuator off with the sample present; +3 dBm here exceeds the model cards' gate-to-bulk limit |
 
 While monitoring at LVL 15 the trip itself lies at +1.3 dBm (tt, 27 C) to +3.1 dBm (ss_hot) in the
 model (`model` bench, trip in the reference state plus 15 dB and the state's trip error, CI run of
@@ -384,12 +384,14 @@ At +3 dBm the off attenuator reflects -0.43 to -0.93 dB of the available power (
 run of commit d917658, extracted attenuator, worst at ss_hot). At the crossing of the fast process,
 85 C and 1.08 V, which no locked corner covers, it reflects only -1.27 dB (`signoff sim` on commit
 45fcbcd, extracted), a case still open in `signoff/pending`. At +3 dBm the largest voltages on
-any switch in that CI run are 1.00 V from drain to source, 1.40 V from gate to drain or source
-and 1.09 V from drain or source to bulk. The kit's sg13_lv model cards set
-safe-operating limits of 1.6 V on every terminal pair and give 1.5 V as the largest drain-source
-voltage. At +6 dBm the drain-to-bulk voltage reaches 1.69 V, and at +10 dBm half of the sample is
-absorbed and a switch sees 2.4 V from drain to source (a sweep with the `offstate` bench,
-schematic, outside CI).
+any switch in the off state in that CI run are 1.00 V from drain to source, 1.40 V from gate to
+drain or source and 1.09 V from drain or source to bulk. While monitoring, the input switches'
+gates sit at VDD and follow the sample, so a +3 dBm sample takes their gate-to-bulk voltage above
+the model cards' 1.6 V, while their gate-to-channel voltages stay within it. The kit's sg13_lv
+model cards set safe-operating limits of 1.6 V on every terminal pair and give 1.5 V as the
+largest drain-source voltage. At +6 dBm the drain-to-bulk voltage reaches 1.69 V, and at +10 dBm
+half of the sample is absorbed and a switch sees 2.4 V from drain to source (a sweep with the
+`offstate` bench, schematic, outside CI).
 
 ## Application notes
 
