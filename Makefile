@@ -64,10 +64,13 @@ layout: build/layout/stamp
 
 layout-gds: build/layout/gds.stamp
 
-build/layout/gds.stamp: layout/draw_core.py
+# Every part of N+ Activ outside NWell lies within 20 um of a substrate tie (latch-up rule LU.b),
+# measured on each drawn cell
+build/layout/gds.stamp: layout/draw_core.py diecal/ties.py
 	mkdir -p build/layout
 	$(KLAYOUT) -rd out=build/layout -r layout/draw_core.py > build/layout/draw.log 2>&1 || { cat build/layout/draw.log; exit 1; }
 	test -s build/layout/atten.gds && test -s build/layout/detector.gds
+	python3 -m diecal.ties build/layout/atten.gds build/layout/detector.gds > build/layout/ties.log 2>&1 || { cat build/layout/ties.log; exit 1; }
 	touch $@
 
 # Magic's netlist holds each finger as a device; the kit's models take a multi-finger device

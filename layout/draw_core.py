@@ -347,6 +347,16 @@ def draw_detector():
     via_array(cell, "Metal1", "Metal5", left[0], -51.0, left[1], -48.0)
     rect(cell, "Metal5", left[0], -51.0, -60.0, -48.0)
 
+    # substrate tie over the cascodes: the row under the pair alone leaves their top ends 21.5 um
+    # from a tie, against the 20 um of latch-up rule LU.b; this one is 0.85 um above them, between
+    # their gate bars and the loads, and joins the plates' ground strap on Metal5 at both ends,
+    # below the supply's Metal3 to the loads at 24.57 um
+    tie = (-8.4, 22.85, 8.4, 23.63)
+    pcell(cell, "ptap1", {"w": "%gu" % snap(tie[2] - tie[0]), "l": "%gu" % snap(tie[3] - tie[1])}, tie[0], tie[1])
+    rect(cell, "Metal1", *tie)
+    for x0, x1 in ((tie[0], tie[0] + 1.3), (tie[2] - 1.3, tie[2])):
+        via_array(cell, "Metal1", "Metal5", x0, tie[1], x1, 24.2)
+
     # ports, in the schematic's order
     label(cell, "Metal5", "RFIN", -3.0, -33.5, 3.0, -32.0)
     label(cell, "TopMetal1", "OUTP", -6.6, 40.0, -4.96, 41.64)

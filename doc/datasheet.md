@@ -341,13 +341,17 @@ logic_flow` on the re-trim's first commit, 0fcc963).
 
 The attenuator and the detector pair are drawn by `layout/draw_core.py` from the kit's PCells
 (`make layout`). Both pass the kit's KLayout DRC deck with no error and match their schematics
-in LVS (`signoff run signoff/core.toml`). They are simulated from Magic's capacitance extraction,
-with the fingers of each transistor joined into one device as the kit's models expect.
+in LVS (`signoff run signoff/core.toml`). Every part of their N+ Activ outside NWell lies within
+20 um of a substrate tie, as latch-up rule LU.b asks: the farthest is 8.38 um away in the
+attenuator and 15.26 um in the detector pair (`diecal/ties.py`, which `make layout` runs on the
+drawn cells). They are simulated from Magic's capacitance extraction, with the fingers of each
+transistor joined into one device as the kit's models expect. The wiring capacitance is the
+sign-off's extraction figure (`signoff run signoff/core.toml --only pex` on the cells as drawn now).
 
 | Cell | Size | Wiring capacitance | Drawn as |
 |---|---|---|---|
 | atten | 77.5 x 108.8 um | 228.6 fF | Series arms in one row from RFIN to RFOUT in signal order, bypass switches in a row above, shunt arms on the ground rail below, each 46 um gate feed beside its switch |
-| detector | 112.0 x 134.5 um | 214.8 fF | Ten 5 um fingers a side in ABBA order between two dummies, cascodes, loads and filter capacitors mirrored about the pair's axis, loads in two bars each in ABBA order, the coupling capacitor under the middle of the pair |
+| detector | 112.0 x 134.5 um | 217.4 fF | Ten 5 um fingers a side in ABBA order between two dummies, cascodes, loads and filter capacitors mirrored about the pair's axis, a substrate tie across the cascodes' top ends joined to the plates' ground strap, loads in two bars each in ABBA order, the coupling capacitor under the middle of the pair |
 
 ![Attenuator layout, RFIN at the left and RFOUT at the right](plots/layout_atten.png)
 

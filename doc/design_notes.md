@@ -442,6 +442,15 @@ can't be drawn on the 5 nm grid, so the schematic now carries the drawn widths (
 estimated wire loads are gone, because the extraction supplies the wiring and LVS refuses ideal
 capacitors. On the schematic this moved the RMS error at ff_cold from 0.37 to 0.49 dB.
 
+**The cascodes' top ends lay beyond the latch-up rule's reach.** With the tie row under the pair
+as the detector's only substrate tie near them, the top 3 um of both cascodes lay more than the
+20 um of rule LU.b from a tie, 23.0 um at their far corners (`diecal/ties.py` on the detector as
+drawn without the tie). The kit's KLayout deck does not show it, because its LU.b flags only an
+N+ Activ shape that no grown tie touches at all. A tie now runs across the cascodes' top ends,
+between their gate bars and the loads, joined at both ends to the filter plates' ground strap on
+Metal5. The farthest N+ Activ is 15.26 um from a tie, `make layout` fails on any part beyond
+20 um, and each output gained 0.5 fF to ground in the extraction.
+
 ## Crossed corners
 
 Each block's shortest bench was run once outside CI at four crossings of the ranges that the
