@@ -347,7 +347,7 @@ def draw_detector():
     via_array(cell, "Metal1", "Metal5", left[0], -51.0, left[1], -48.0)
     rect(cell, "Metal5", left[0], -51.0, -60.0, -48.0)
 
-    # substrate tie over the cascodes: the row under the pair alone leaves their top ends 21.5 um
+    # substrate tie over the cascodes: the row under the pair alone leaves their top ends 23.0 um
     # from a tie, against the 20 um of latch-up rule LU.b; this one is 0.85 um above them, between
     # their gate bars and the loads, and joins the plates' ground strap on Metal5 at both ends,
     # below the supply's Metal3 to the loads at 24.57 um

@@ -239,8 +239,8 @@ specification (22.0 minutes of wall time on eight cores in the clean-clone CI ru
 
 `make layout` writes the GDS files and the extracted netlists to `build/layout/`, and fails when
 any part of a drawn cell's N+ Activ outside NWell lies more than 20 um from a substrate tie
-(latch-up rule LU.b, measured by `diecal/ties.py`, which the kit's deck judges only per shape). `make
-layout-plots` redraws the layout pictures in `doc/plots/`.
+(latch-up rule LU.b, which the kit's deck judges only per shape; measured by `diecal/ties.py`).
+`make layout-plots` redraws the layout pictures in `doc/plots/`.
 
 Seven longer runs are make targets whose outcome is recorded in `doc/results/`, failures too:
 `make drift` holds each offset sample's draw while temperature and supply move to the far ends

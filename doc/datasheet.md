@@ -344,9 +344,9 @@ The attenuator and the detector pair are drawn by `layout/draw_core.py` from the
 in LVS (`signoff run signoff/core.toml`). Every part of their N+ Activ outside NWell lies within
 20 um of a substrate tie, as latch-up rule LU.b asks: the farthest is 8.38 um away in the
 attenuator and 15.26 um in the detector pair (`diecal/ties.py`, which `make layout` runs on the
-drawn cells). They are simulated from Magic's capacitance extraction, with the fingers of each
-transistor joined into one device as the kit's models expect. The wiring capacitance is the
-sign-off's extraction figure (`signoff run signoff/core.toml --only pex` on the cells as drawn now).
+drawn cells, in the clean-clone CI run of commit bf34304). They are simulated from Magic's
+capacitance extraction, with the fingers of each transistor joined into one device as the kit's
+models expect. The wiring capacitance is the sign-off's extraction figure from the same run.
 
 | Cell | Size | Wiring capacitance | Drawn as |
 |---|---|---|---|

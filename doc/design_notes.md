@@ -449,7 +449,8 @@ drawn without the tie). The kit's KLayout deck does not show it, because its LU.
 N+ Activ shape that no grown tie touches at all. A tie now runs across the cascodes' top ends,
 between their gate bars and the loads, joined at both ends to the filter plates' ground strap on
 Metal5. The farthest N+ Activ is 15.26 um from a tie, `make layout` fails on any part beyond
-20 um, and each output gained 0.5 fF to ground in the extraction.
+20 um, and each output gained 0.5 fF to ground in the extraction (Magic's, at commits c2ac3ff
+and bf34304).
 
 ## Crossed corners
 
