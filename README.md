@@ -143,10 +143,12 @@ planted faults 1.5. The run before it (commit 30c663d) took 207.0 CPU-minutes an
 and the first one with both channels (commit 2c5d712) 252.9 and 36.6. A later clean-clone run of
 commit 93e1893, whose benches differ from those of b393121 only by commit fc6d007 (one predicting
 window in place of a table of two equal entries) and whose other changes are to documents, took
-170.2 CPU-minutes (10,098.1 s user and 114.5 s system) and 22.6 minutes, within the budget. The
-24 GHz channel alone took 176.2 to 199.8 CPU-minutes in four clean-clone runs of the same benches
-(commits d7a5d71 to 1b77c77), and the runs of b393121 and 93e1893 differ by a sixth, so the
-machine's own speed moves the total by a tenth to a sixth. What was cut, and what moved to
+170.2 CPU-minutes (10,098.1 s user and 114.5 s system) and 22.6 minutes, within the budget, and
+one of commit bf34304, with the same benches and a substrate tie added to the detector's layout,
+took 76.2 CPU-minutes (4,503.7 s user and 70.0 s system) and 10.3 minutes. The 24 GHz channel
+alone took 176.2 to 199.8 CPU-minutes in four clean-clone runs of the same benches (commits
+d7a5d71 to 1b77c77), and the runs of 93e1893 and bf34304 differ by a factor of 2.2, so the
+machine that a run lands on moves its total by up to that factor. What was cut, and what moved to
 recorded make targets, is in `doc/design_notes.md`, section Benches. The whole run was not made
 on two cores, where the CPU time of the run of b393121 would come to about 102 minutes if the
 cores stay busy.
